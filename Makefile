@@ -1,0 +1,45 @@
+# Birdiv flow. `make` builds the tool and the whole library into build/;
+# `make test` proves it (DRC, LVS, views, damage tests).
+SHELL     := /bin/bash
+PYTHON    ?= python3
+VENV      := .venv
+BUILD     := build
+TEMPLATE  := tall12
+CELLS     := $(shell grep -v '^\s*\#' cells/LIBRARY | grep -v '^\s*$$')
+BIRDIV    := $(BUILD)/tool/birdiv
+JOBS      ?= $(shell nproc)
+
+.PHONY: all tool library test bench clean
+all: library
+
+$(VENV)/.stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+Z3_DIR = $(shell $(VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
+
+tool: $(VENV)/.stamp
+	cmake -S . -B $(BUILD)/tool -DZ3_DIR=$(Z3_DIR) > /dev/null
+	cmake --build $(BUILD)/tool -j $(JOBS)
+
+$(BUILD)/%.place: cells/%.net tool
+	$(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD)
+
+$(BUILD)/%.gds: $(BUILD)/%.place
+	$(BIRDIV) route $<
+
+$(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
+	$(BIRDIV) techlef --template $(TEMPLATE) -o $@
+
+library: tool $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.gds)
+	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
+
+test: library
+	$(VENV)/bin/python -m pytest -n $(JOBS) tests
+
+bench: tool
+	$(VENV)/bin/python verify/bench.py --birdiv $(BIRDIV) --cells $(CELLS)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,22 @@
+// LEF views: the cell MACRO (pins with their real shapes, OBS for every
+// other metal) and the technology LEF for our SITE.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "geom/Rect.h"
+#include "tech/Template.h"
+
+namespace birdiv {
+
+enum class PinDirection { Input, Output, Power, Ground };
+
+std::string cellLef(const std::string &cell, int width, int height, const std::vector<Shape> &shapes,
+                    const std::map<std::string, PinDirection> &pins, const Template &t);
+
+std::string siteLef(const Template &t);
+
+std::string siteName(const Template &t);
+
+}  // namespace birdiv

@@ -1,0 +1,148 @@
+// birdiv: one command per stage. Each stage reads and writes a plain file.
+//   birdiv place CELL.net --template tall12 -o DIR   -> DIR/CELL.place
+//   birdiv route DIR/CELL.place                      -> DIR/CELL.route, .gds, .lef
+//   birdiv write DIR/CELL.route                      -> DIR/CELL.gds, .lef (rerun alone)
+//   birdiv techlef --template tall12 -o FILE         -> SITE definition LEF
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "gds/GdsWriter.h"
+#include "layout/CellLayout.h"
+#include "lef/LefWriter.h"
+#include "netlist/Netlist.h"
+#include "place/Placer.h"
+#include "route/GridRouter.h"
+#include "route/RouteFile.h"
+#include "tech/Template.h"
+#include "util/AtomicFile.h"
+#include "util/Error.h"
+
+using namespace birdiv;
+
+namespace {
+
+const char *kUsage =
+    "usage: birdiv place NETLIST --template NAME [-o DIR] [--timeout-ms N]\n"
+    "       birdiv route CELL.place [-o DIR]\n"
+    "       birdiv write CELL.route [--template NAME] [-o DIR]\n"
+    "       birdiv techlef --template NAME -o FILE\n";
+
+struct Args {
+  std::vector<std::string> positional;
+  std::map<std::string, std::string> options;
+  std::string get(const std::string &k, const std::string &def = "") const {
+    auto it = options.find(k);
+    return it == options.end() ? def : it->second;
+  }
+};
+
+Args parseArgs(int argc, char **argv) {
+  Args a;
+  for (int i = 2; i < argc; ++i) {
+    std::string s = argv[i];
+    if (s == "-o" || s.rfind("--", 0) == 0) {
+      if (i + 1 >= argc) throw Error("option " + s + " needs a value");
+      a.options[s] = argv[++i];
+    } else {
+      a.positional.push_back(s);
+    }
+  }
+  return a;
+}
+
+std::string dirOf(const std::string &path) {
+  auto slash = path.rfind('/');
+  return slash == std::string::npos ? "." : path.substr(0, slash);
+}
+
+void writeViews(const RoutedCell &rc, const Template &t, const std::string &dir) {
+  std::map<std::string, PinDirection> pins;
+  for (const auto &[pin, d] : rc.pinDirections)
+    pins[pin] = d == "input" ? PinDirection::Input : d == "output" ? PinDirection::Output
+                : d == "power" ? PinDirection::Power : PinDirection::Ground;
+  writeFileAtomically(dir + "/" + rc.cell + ".gds", gdsStream(rc.cell, rc.shapes, rc.labels, t));
+  writeFileAtomically(dir + "/" + rc.cell + ".lef", cellLef(rc.cell, rc.width, rc.height, rc.shapes, pins, t));
+}
+
+int cmdPlace(const Args &a) {
+  if (a.positional.size() != 1) throw Error("place needs one netlist");
+  Template t = Template::load(findTemplateFile(a.get("--template", "tall12")));
+  Netlist nl = Netlist::parse(a.positional[0]);
+  PlaceOptions opt;
+  opt.timeoutMs = unsigned(std::stoul(a.get("--timeout-ms", "60000")));
+  Placement pl = placeCell(nl, t, opt);
+  pl.templatePath = t.path();
+  pl.netlistPath = a.positional[0];
+  const std::string out = a.get("-o", ".") + "/" + nl.cell + ".place";
+  pl.write(out);
+  std::printf("%s: %d slots, %s, %.2f s -> %s\n", nl.cell.c_str(), pl.slots, pl.proven ? "optimum proven" : "optimum NOT proven",
+              pl.seconds, out.c_str());
+  return 0;
+}
+
+std::string pinDirection(const Placement &pl, const std::string &pin) {
+  if (pin == "VDD") return "power";
+  if (pin == "VSS") return "ground";
+  for (const auto &f : pl.fingers)
+    if (f.drain == pin || f.source == pin) return "output";
+  return "input";
+}
+
+int cmdRoute(const Args &a) {
+  if (a.positional.size() != 1) throw Error("route needs one .place file");
+  Placement pl = Placement::read(a.positional[0]);
+  Template t = Template::load(pl.templatePath);
+  CellLayout cell = drawCell(pl, t);
+  RouteResult rr = routeCell(pl, cell, t);
+  RoutedCell rc{pl.cell, cell.width, cell.height, cell.shapes, cell.labels, {}};
+  rc.shapes.insert(rc.shapes.end(), rr.wires.begin(), rr.wires.end());
+  rc.labels.insert(rc.labels.end(), rr.labels.begin(), rr.labels.end());
+  for (const auto &p : pl.pins) rc.pinDirections[p] = pinDirection(pl, p);
+  const std::string dir = a.get("-o", dirOf(a.positional[0]));
+  writeFileAtomically(dir + "/" + pl.cell + ".route", rc.text());
+  writeViews(rc, t, dir);
+  std::printf("%s: %.2f um wide, routed in %d attempt(s) -> %s/%s.{route,gds,lef}\n", pl.cell.c_str(), cell.width / 1000.0,
+              rr.attempts, dir.c_str(), pl.cell.c_str());
+  return 0;
+}
+
+int cmdWrite(const Args &a) {
+  if (a.positional.size() != 1) throw Error("write needs one .route file");
+  RoutedCell rc = RoutedCell::read(a.positional[0]);
+  Template t = Template::load(findTemplateFile(a.get("--template", "tall12")));
+  writeViews(rc, t, a.get("-o", dirOf(a.positional[0])));
+  return 0;
+}
+
+int cmdTechLef(const Args &a) {
+  Template t = Template::load(findTemplateFile(a.get("--template", "tall12")));
+  const std::string out = a.get("-o");
+  if (out.empty()) throw Error("techlef needs -o FILE");
+  writeFileAtomically(out, siteLef(t));
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  if (argc < 2) {
+    std::fputs(kUsage, stderr);
+    return 2;
+  }
+  const std::string cmd = argv[1];
+  try {
+    Args a = parseArgs(argc, argv);
+    if (cmd == "place") return cmdPlace(a);
+    if (cmd == "route") return cmdRoute(a);
+    if (cmd == "write") return cmdWrite(a);
+    if (cmd == "techlef") return cmdTechLef(a);
+    std::fputs(kUsage, stderr);
+    return 2;
+  } catch (const std::exception &e) {
+    std::fprintf(stderr, "birdiv: error: %s\n", e.what());
+    return 1;
+  }
+}

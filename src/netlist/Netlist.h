@@ -1,0 +1,39 @@
+// A cell's schematic: one SPICE subcircuit of sg13_lv_nmos / sg13_lv_pmos
+// devices, plus Birdiv annotations in comments:
+//   * birdiv: clock NET                 the net whose wire length is minimised
+//   * birdiv: copy NAME DEV DEV ...     devices that hold one storage copy (TMR)
+//   * birdiv: sites N                   least width in sites (fill, tap, decap)
+//   * birdiv: taps no                   no tap bands (fill cells, see tap policy)
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace birdiv {
+
+enum class MosType { N, P };
+
+struct Device {
+  std::string name;
+  MosType type;
+  std::string drain, gate, source, bulk;
+  int w = 0, l = 0;  // nm
+  int line = 0;      // where it was declared, for messages
+};
+
+struct Netlist {
+  std::string file;
+  std::string cell;
+  std::vector<std::string> pins;  // in .subckt order
+  std::vector<Device> devices;
+  std::string clock;              // may be empty
+  int minSites = 0;
+  bool taps = true;
+  std::map<std::string, std::vector<std::string>> copies;  // storage copies
+
+  static Netlist parse(const std::string &path);
+  bool isPin(const std::string &net) const;
+  static bool isSupply(const std::string &net) { return net == "VDD" || net == "VSS"; }
+};
+
+}  // namespace birdiv

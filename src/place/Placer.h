@@ -1,0 +1,24 @@
+// The z3 placer: orders fingers into the N and P diffusion rows.
+//
+// Model: each finger gets a slot (gate column) and a flip. Two fingers in
+// adjacent slots of one row must share the diffusion net between them; an
+// N and a P finger in one column must have the same gate net (one poly, one
+// contact). Fingers of different storage copies stay the template's
+// separation apart. Objectives, in order: slots (cell width), clock-net span,
+// total net span.
+#pragma once
+#include <string>
+
+#include "netlist/Netlist.h"
+#include "place/Placement.h"
+#include "tech/Template.h"
+
+namespace birdiv {
+
+struct PlaceOptions {
+  unsigned timeoutMs = 60000;
+};
+
+Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &opt);
+
+}  // namespace birdiv

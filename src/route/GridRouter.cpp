@@ -1,0 +1,408 @@
+#include "route/GridRouter.h"
+
+#include <algorithm>
+#include <climits>
+#include <functional>
+#include <map>
+#include <memory>
+#include <queue>
+#include <set>
+
+#include "route/SpacingChecker.h"
+#include "util/Error.h"
+
+namespace birdiv {
+
+namespace {
+
+enum Layer { M1 = 0, M2 = 1 };
+
+struct Node {
+  int layer, xi, yi;
+  bool operator<(const Node &o) const { return std::tie(layer, xi, yi) < std::tie(o.layer, o.xi, o.yi); }
+  bool operator==(const Node &o) const { return layer == o.layer && xi == o.xi && yi == o.yi; }
+};
+
+class Router {
+ public:
+  Router(const Placement &pl, const CellLayout &cell, const Template &t) : pl_(pl), cell_(cell), t_(t) {
+    for (int x : cell.gateX) xs_.push_back(x);
+    for (int x : cell.diffX) xs_.push_back(x);
+    for (int x = t.tpl("m2_offset"); x < cell.width; x += t.tpl("m2_pitch")) {
+      xs_.push_back(x);
+      trackX_.insert(x);
+    }
+    for (int y = t.tpl("m1_offset"); y < cell.height; y += t.tpl("m1_pitch")) ys_.push_back(y);
+    for (auto *v : {&xs_, &ys_}) {
+      std::sort(v->begin(), v->end());
+      v->erase(std::unique(v->begin(), v->end()), v->end());
+    }
+    m1w_ = t.rule("M1_a");
+    m2w_ = t.rule("M2_a");
+    via_ = t.rule("V1_a");
+    // Via landings. Metal1 gets the endcap on all four sides: a landing that
+    // only covers the wire's direction leaves notches beside diffusion straps.
+    m1PadW_ = via_ + 2 * t.rule("V1_c1");
+    m1PadH_ = via_ + 2 * t.rule("V1_c1");
+    m2PadW_ = std::max(m2w_, via_ + 2 * t.rule("M2_c"));
+    m2PadH_ = via_ + 2 * t.rule("M2_c1");
+  }
+
+  RouteResult run() {
+    std::vector<std::string> order = netsToRoute();
+    const int maxAttempts = 4 * int(order.size()) + 4;
+    std::string lastFailed;
+    for (int attempt = 1; attempt <= maxAttempts; ++attempt) {
+      std::string failed;
+      if (tryOrder(order, failed)) {
+        finishPins();
+        meetMetal1Area();
+        result_.attempts = attempt;
+        return result_;
+      }
+      lastFailed = failed;
+      order.erase(std::find(order.begin(), order.end(), failed));
+      order.insert(order.begin(), failed);
+    }
+    throw Error(pl_.cell + ": unroutable: net " + lastFailed + " could not be connected after " +
+                std::to_string(maxAttempts) + " rip-up attempts");
+  }
+
+ private:
+  const Placement &pl_;
+  const CellLayout &cell_;
+  const Template &t_;
+  std::vector<int> xs_, ys_;
+  std::set<int> trackX_;
+  int m1w_, m2w_, via_, m1PadW_, m1PadH_, m2PadW_, m2PadH_;
+  std::unique_ptr<SpacingChecker> check_;
+  RouteResult result_;
+
+  bool isPin(const std::string &net) const {
+    return !Netlist::isSupply(net) && std::find(pl_.pins.begin(), pl_.pins.end(), net) != pl_.pins.end();
+  }
+
+  // Nets that own fixed Metal1 landings, in a deterministic first order:
+  // internal nets, then pins, then supplies.
+  std::vector<std::string> netsToRoute() const {
+    std::map<std::string, int> count;
+    for (const auto &s : cell_.shapes)
+      if (s.layer == "Metal1" && !s.net.empty()) count[s.net]++;
+    for (const auto &g : cell_.gates) count[g.net]++;
+    std::vector<std::string> nets;
+    for (const auto &[net, n] : count)
+      if (n > 1 || isPin(net)) nets.push_back(net);
+    auto rank = [&](const std::string &n) { return Netlist::isSupply(n) ? 2 : isPin(n) ? 1 : 0; };
+    std::stable_sort(nets.begin(), nets.end(), [&](auto &a, auto &b) { return rank(a) < rank(b); });
+    for (const auto &p : pl_.pins)
+      if (isPin(p) && !count.count(p)) throw Error(pl_.cell + ": pin " + p + " connects to no device");
+    return nets;
+  }
+
+  int x(const Node &n) const { return xs_[n.xi]; }
+  int y(const Node &n) const { return ys_[n.yi]; }
+
+  std::vector<Shape> viaShapes(const Node &n, const std::string &net) const {
+    return {{"Via1", net, centredRect(x(n), y(n), via_, via_)},
+            {"Metal1", net, centredRect(x(n), y(n), m1PadW_, m1PadH_)},
+            {"Metal2", net, centredRect(x(n), y(n), m2PadW_, m2PadH_)}};
+  }
+
+  std::vector<Shape> stepShapes(const Node &a, const Node &b, const std::string &net) const {
+    if (a.layer != b.layer) return viaShapes(a, net);
+    const int hw = (a.layer == M1 ? m1w_ : m2w_) / 2;
+    Rect r{std::min(x(a), x(b)) - hw, std::min(y(a), y(b)) - hw, std::max(x(a), x(b)) + hw, std::max(y(a), y(b)) + hw};
+    return {{a.layer == M1 ? "Metal1" : "Metal2", net, r}};
+  }
+
+  bool legal(const std::vector<Shape> &shapes, const std::vector<Shape> &pending) const {
+    return std::all_of(shapes.begin(), shapes.end(), [&](const Shape &s) { return check_->allowed(s, pending); });
+  }
+
+  std::vector<Node> neighbours(const Node &n) const {
+    std::vector<Node> out;
+    auto push = [&](int layer, int xi, int yi) {
+      if (xi >= 0 && yi >= 0 && xi < int(xs_.size()) && yi < int(ys_.size())) out.push_back({layer, xi, yi});
+    };
+    if (n.layer == M1) {
+      push(M1, n.xi - 1, n.yi);
+      push(M1, n.xi + 1, n.yi);
+    }
+    push(n.layer, n.xi, n.yi - 1);
+    push(n.layer, n.xi, n.yi + 1);
+    push(1 - n.layer, n.xi, n.yi);
+    return out;
+  }
+
+  long stepCost(const Node &a, const Node &b) const {
+    if (a.layer != b.layer) return 600;
+    long len = std::abs(x(a) - x(b)) + std::abs(y(a) - y(b));
+    return a.layer == M1 && a.xi == b.xi ? 2 * len : len;  // Metal1 prefers horizontal
+  }
+
+  // What a net must connect: fixed landings (diffusion straps, rails: all
+  // their grid points are one metal), gates (one contact on any allowed
+  // track) and, for a signal pin, one Metal2 node on a pin track.
+  struct Group {
+    enum Kind { Fixed, Gate, Pin } kind;
+    std::set<Node> nodes;
+    int gate = -1;
+  };
+
+  std::vector<Group> terminals(const std::string &net) const {
+    std::vector<Group> groups;
+    for (const auto &s : cell_.shapes) {
+      if (s.layer != "Metal1" || s.net != net) continue;
+      Group g{Group::Fixed, {}, -1};
+      for (int xi = 0; xi < int(xs_.size()); ++xi)
+        for (int yi = 0; yi < int(ys_.size()); ++yi)
+          if (s.r.contains(xs_[xi], ys_[yi])) g.nodes.insert({M1, xi, yi});
+      if (g.nodes.empty()) throw Error(pl_.cell + ": a landing of net " + net + " holds no grid point");
+      groups.push_back(g);
+    }
+    for (int k = 0; k < int(cell_.gates.size()); ++k) {
+      const GateColumn &gc = cell_.gates[k];
+      if (gc.net != net) continue;
+      Group g{Group::Gate, {}, k};
+      const int xi = int(std::lower_bound(xs_.begin(), xs_.end(), gc.x) - xs_.begin());
+      for (int y : gc.landingYs) g.nodes.insert({M1, xi, int(std::lower_bound(ys_.begin(), ys_.end(), y) - ys_.begin())});
+      groups.push_back(g);
+    }
+    if (isPin(net)) {
+      Group g{Group::Pin, {}, -1};
+      for (int xi = 0; xi < int(xs_.size()); ++xi)
+        if (trackX_.count(xs_[xi]))
+          for (int yi = 0; yi < int(ys_.size()); ++yi) g.nodes.insert({M2, xi, yi});
+      groups.push_back(g);
+    }
+    return groups;
+  }
+
+  // A gate may take its contact at n only if the Metal1 landing fits there.
+  bool landingFits(const Group &g, const Node &n) const {
+    return g.kind != Group::Gate || check_->allowed(cell_.gates[g.gate].metal1Landing(y(n), t_));
+  }
+
+  void land(const Group &g, const Node &n) {
+    if (g.kind != Group::Gate) return;
+    auto shapes = cell_.gates[g.gate].landing(y(n), t_);
+    for (const auto &s : shapes) {
+      result_.wires.push_back(s);
+      if (s.layer == "Metal1") check_->commit(s);
+    }
+  }
+
+  bool tryOrder(const std::vector<std::string> &order, std::string &failed) {
+    check_ = std::make_unique<SpacingChecker>(t_, cell_.width, cell_.height);
+    for (const auto &s : cell_.shapes)
+      if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s);
+    result_ = RouteResult{};
+    for (const auto &net : order)
+      if (!routeNet(net)) {
+        failed = net;
+        return false;
+      }
+    return true;
+  }
+
+  void commit(const std::vector<Shape> &shapes) {
+    for (const auto &s : shapes) {
+      check_->commit(s);
+      result_.wires.push_back(s);
+    }
+  }
+
+  bool routeNet(const std::string &net) {
+    const std::vector<Group> groups = terminals(net);
+    std::vector<bool> joined(groups.size(), false);
+    std::set<Node> tree;
+    auto join = [&](size_t g, const Node &at) {
+      joined[g] = true;
+      if (groups[g].kind == Group::Fixed) tree.insert(groups[g].nodes.begin(), groups[g].nodes.end());
+      else tree.insert(at);
+      land(groups[g], at);
+    };
+    auto fixedIt = std::find_if(groups.begin(), groups.end(), [](const Group &g) { return g.kind == Group::Fixed; });
+    size_t startGroup = fixedIt != groups.end() ? size_t(fixedIt - groups.begin()) : 0;
+    if (groups[startGroup].kind == Group::Fixed) join(startGroup, *groups[startGroup].nodes.begin());
+    for (;;) {
+      // A path that ran over another landing of this net has joined it too.
+      for (size_t g = 0; g < groups.size(); ++g)
+        if (!joined[g] && groups[g].kind == Group::Fixed &&
+            std::any_of(groups[g].nodes.begin(), groups[g].nodes.end(), [&](const Node &n) { return tree.count(n); }))
+          join(g, {});
+      // A net of gates only starts on any landing of its first gate.
+      const bool startsAtGate = tree.empty();
+      std::set<Node> from = tree;
+      if (startsAtGate)
+        for (const Node &n : groups[startGroup].nodes)
+          if (landingFits(groups[startGroup], n)) from.insert(n);
+      // Landings and gates first; the pin track last, from wherever the net ended up.
+      std::map<Node, size_t> goal;
+      for (int pass = 0; pass < 2 && goal.empty(); ++pass)
+        for (size_t g = 0; g < groups.size(); ++g)
+          if (!joined[g] && !(startsAtGate && g == startGroup) && (pass == 1 || groups[g].kind != Group::Pin))
+            for (const Node &n : groups[g].nodes) goal.emplace(n, g);
+      if (goal.empty()) break;
+      std::vector<Node> path = shortestPath(from, goal, groups, net);
+      if (path.empty()) return false;
+      if (startsAtGate) join(startGroup, path.front());
+      for (size_t i = 1; i < path.size(); ++i) commit(stepShapes(path[i - 1], path[i], net));
+      tree.insert(path.begin(), path.end());
+      join(goal.at(path.back()), path.back());
+    }
+    return true;
+  }
+
+  std::vector<Node> shortestPath(const std::set<Node> &from, const std::map<Node, size_t> &to, const std::vector<Group> &groups,
+                                 const std::string &net) {
+    std::map<Node, long> dist;
+    std::map<Node, Node> prev;
+    using Item = std::pair<long, Node>;
+    std::priority_queue<Item, std::vector<Item>, std::greater<Item>> pq;
+    for (const auto &n : from) {
+      dist[n] = 0;
+      pq.push({0, n});
+    }
+    while (!pq.empty()) {
+      auto [d, n] = pq.top();
+      pq.pop();
+      if (d > dist[n]) continue;
+      auto goalIt = to.find(n);
+      if (goalIt != to.end() && !from.count(n) && landingFits(groups[goalIt->second], n)) {
+        std::vector<Node> path{n};
+        while (prev.count(path.back())) path.push_back(prev[path.back()]);
+        std::reverse(path.begin(), path.end());
+        return path;
+      }
+      for (const Node &m : neighbours(n)) {
+        long nd = d + stepCost(n, m);
+        auto it = dist.find(m);
+        if (it != dist.end() && it->second <= nd) continue;
+        // The step before this one is not committed yet but may fill a notch.
+        std::vector<Shape> pending = prev.count(n) ? stepShapes(prev.at(n), n, net) : std::vector<Shape>{};
+        if (!legal(stepShapes(n, m, net), pending)) continue;
+        dist[m] = nd;
+        prev[m] = n;
+        pq.push({nd, m});
+      }
+    }
+    return {};
+  }
+
+  // Metal1 pieces below M1_d (a gate landing with only a via on it) are
+  // widened step by step wherever the spacing rules allow.
+  void meetMetal1Area() {
+    const int64_t need = t_.ruleArea("M1_d");
+    const int grid = t_.rule("grid");
+    std::vector<Shape> all = check_->on("Metal1");
+    for (const auto &piece : connectedPieces(all)) {
+      std::vector<Rect> rects;
+      for (int i : piece) rects.push_back(all[i].r);
+      const std::string &net = all[piece[0]].net;
+      if (net.empty() || unionArea(rects) >= need) continue;
+      Rect grow = all[piece[0]].r;  // the landing itself
+      for (int i : piece)
+        if (all[i].r.area() > grow.area()) grow = all[i].r;
+      for (int step = 0; unionArea(rects) < need; ++step) {
+        bool moved = false;
+        for (int dir = 0; dir < 4 && !moved; ++dir) {
+          Rect g = grow;
+          int d = (dir + step) % 4;
+          if (d == 0) g.y1 += grid; else if (d == 1) g.y0 -= grid; else if (d == 2) g.x1 += grid; else g.x0 -= grid;
+          if (check_->allowed({"Metal1", net, g})) {
+            grow = g;
+            moved = true;
+          }
+        }
+        if (!moved) throw Error(pl_.cell + ": no room to give Metal1 of net " + net + " the area M1_d");
+        rects.push_back(grow);
+      }
+      commit({{"Metal1", net, grow}});
+    }
+  }
+
+  // Groups of same-net shapes that touch, by index.
+  static std::vector<std::vector<int>> connectedPieces(const std::vector<Shape> &shapes) {
+    std::vector<int> parent(shapes.size());
+    for (size_t i = 0; i < shapes.size(); ++i) parent[i] = int(i);
+    std::function<int(int)> root = [&](int i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+    for (size_t i = 0; i < shapes.size(); ++i)
+      for (size_t j = i + 1; j < shapes.size(); ++j)
+        if (shapes[i].net == shapes[j].net && distance2(shapes[i].r, shapes[j].r) == 0) parent[root(int(i))] = root(int(j));
+    std::map<int, std::vector<int>> groups;
+    for (size_t i = 0; i < shapes.size(); ++i) groups[root(int(i))].push_back(int(i));
+    std::vector<std::vector<int>> out;
+    for (auto &[r, g] : groups) out.push_back(g);
+    return out;
+  }
+
+  static int64_t unionArea(const std::vector<Rect> &rects) {
+    std::vector<int> xs;
+    for (const auto &r : rects) { xs.push_back(r.x0); xs.push_back(r.x1); }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    int64_t area = 0;
+    for (size_t i = 0; i + 1 < xs.size(); ++i) {
+      std::vector<std::pair<int, int>> spans;
+      for (const auto &r : rects)
+        if (r.x0 <= xs[i] && r.x1 >= xs[i + 1]) spans.push_back({r.y0, r.y1});
+      std::sort(spans.begin(), spans.end());
+      int64_t covered = 0;
+      int top = INT32_MIN;
+      for (auto [a, b] : spans) {
+        a = std::max(a, top);
+        if (b > a) { covered += b - a; top = b; }
+      }
+      area += covered * (xs[i + 1] - xs[i]);
+    }
+    return area;
+  }
+
+  // Every signal pin gets a Metal2 shape on a track at least the pin length
+  // long; every other Metal2 piece is stretched to meet M2_d.
+  void finishPins() {
+    const int pinLen = t_.tpl("pin_min_len"), grid = t_.rule("grid");
+    std::map<std::pair<std::string, int>, Rect> pieces;  // (net, x) -> vertical extent
+    for (const auto &s : result_.wires)
+      if (s.layer == "Metal2") {
+        auto key = std::make_pair(s.net, (s.r.x0 + s.r.x1) / 2);
+        auto it = pieces.find(key);
+        if (it == pieces.end()) pieces[key] = s.r;
+        else it->second = {std::min(it->second.x0, s.r.x0), std::min(it->second.y0, s.r.y0),
+                           std::max(it->second.x1, s.r.x1), std::max(it->second.y1, s.r.y1)};
+      }
+    std::set<std::string> pinned;
+    for (auto &[key, r] : pieces) {
+      const auto &[net, px] = key;
+      const bool pin = isPin(net) && trackX_.count(px) && !pinned.count(net);
+      const int need = pin ? pinLen : int((t_.ruleArea("M2_d") + r.width() - 1) / r.width() + grid - 1) / grid * grid;
+      Rect grown = r;
+      for (int step = 0; grown.height() < need && step < 2 * need / grid; ++step) {
+        Rect up = grown, down = grown;
+        up.y1 += grid;
+        down.y0 -= grid;
+        Shape su{"Metal2", net, up}, sd{"Metal2", net, down};
+        if (step % 2 == 0 && check_->allowed(su)) grown = up;
+        else if (check_->allowed(sd)) grown = down;
+        else if (check_->allowed(su)) grown = up;
+        else break;
+      }
+      if (grown.height() < need) throw Error(pl_.cell + ": no room to lengthen Metal2 of net " + net + " to " + std::to_string(need) + " nm");
+      if (!(grown == r)) commit({{"Metal2", net, grown}});
+      if (pin) {
+        pinned.insert(net);
+        result_.wires.push_back({"Metal2.pin", net, grown});
+        result_.labels.push_back({"Metal2.txt", net, px, (grown.y0 + grown.y1) / 2});
+      }
+    }
+    for (const auto &p : pl_.pins)
+      if (isPin(p) && !pinned.count(p)) throw Error(pl_.cell + ": pin " + p + " did not reach a Metal2 track");
+  }
+};
+
+}  // namespace
+
+RouteResult routeCell(const Placement &pl, const CellLayout &cell, const Template &t) { return Router(pl, cell, t).run(); }
+
+}  // namespace birdiv

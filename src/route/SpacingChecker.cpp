@@ -1,0 +1,82 @@
+#include "route/SpacingChecker.h"
+
+namespace birdiv {
+
+namespace {
+
+// a minus b, as up to four rectangles of positive area.
+std::vector<Rect> subtract(const Rect &a, const Rect &b) {
+  if (b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0) return {a};
+  std::vector<Rect> out;
+  if (b.y0 > a.y0) out.push_back({a.x0, a.y0, a.x1, b.y0});
+  if (b.y1 < a.y1) out.push_back({a.x0, b.y1, a.x1, a.y1});
+  const int y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+  if (b.x0 > a.x0) out.push_back({a.x0, y0, b.x0, y1});
+  if (b.x1 < a.x1) out.push_back({b.x1, y0, a.x1, y1});
+  return out;
+}
+
+// The region between two disjoint rectangles.
+Rect gapBetween(const Rect &a, const Rect &b) {
+  auto span = [](int a0, int a1, int b0, int b1) {
+    return std::max(a0, b0) <= std::min(a1, b1) ? std::make_pair(std::max(a0, b0), std::min(a1, b1))
+                                                : std::make_pair(std::min(a1, b1), std::max(a0, b0));
+  };
+  auto [x0, x1] = span(a.x0, a.x1, b.x0, b.x1);
+  auto [y0, y1] = span(a.y0, a.y1, b.y0, b.y1);
+  return {x0, y0, x1, y1};
+}
+
+}  // namespace
+
+bool SpacingChecker::gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const {
+  std::vector<Rect> open{gapBetween(a.r, b.r)};
+  auto fillWith = [&](const Shape &f) {
+    if (f.net != a.net || f.layer != a.layer) return;
+    std::vector<Rect> next;
+    for (const Rect &r : open)
+      for (const Rect &piece : subtract(r, f.r)) next.push_back(piece);
+    open.swap(next);
+  };
+  for (const Shape &f : on(a.layer)) fillWith(f);
+  for (const Shape &f : pending) fillWith(f);
+  return std::all_of(open.begin(), open.end(), [](const Rect &r) { return r.width() <= 0 || r.height() <= 0; });
+}
+
+SpacingChecker::SpacingChecker(const Template &t, int cellWidth, int cellHeight) : width_(cellWidth), height_(cellHeight) {
+  // Half the spacing at the outline: two abutting cells then keep the full rule.
+  rules_["Metal1"] = {t.rule("M1_b"), t.rule("M1_e"), t.rule("M1_e_w"), t.rule("M1_b") / 2};
+  rules_["Metal2"] = {t.rule("M2_b"), t.rule("M2_b"), 1 << 30, t.rule("M2_b") / 2};
+  rules_["Via1"] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2};
+}
+
+const std::vector<Shape> &SpacingChecker::on(const std::string &layer) const {
+  static const std::vector<Shape> none;
+  auto it = shapes_.find(layer);
+  return it == shapes_.end() ? none : it->second;
+}
+
+bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending) const {
+  auto ru = rules_.find(s.layer);
+  if (ru == rules_.end()) return true;
+  const LayerRules &r = ru->second;
+  const Rect &a = s.r;
+  if (a.x0 < r.edgeKeepout || a.x1 > width_ - r.edgeKeepout) return false;
+  if (s.layer == "Metal2" && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
+  for (const Shape &o : on(s.layer)) {
+    const int64_t d2 = distance2(a, o.r);
+    const bool wide = std::min(o.r.width(), o.r.height()) > r.wideWidth;
+    const int64_t need = wide ? r.wideSpace : r.space;
+    if (s.layer == "Via1") {
+      if (!(a == o.r) && d2 < need * need) return false;  // the same via twice is fine
+    } else if (o.net == s.net && !o.net.empty()) {
+      // Same net: touch, or keep the spacing, or have the gap filled (no notch).
+      if (d2 > 0 && d2 < need * need && !gapFilled(s, o, pending)) return false;
+    } else if (d2 < need * need) {
+      return false;
+    }
+  }
+  return true;
+}
+
+}  // namespace birdiv

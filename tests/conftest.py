@@ -1,0 +1,91 @@
+"""Shared fixtures. The venv running pytest has no klayout, so every check
+runs as a subprocess of verify/*.py under $PYTHON_EXE (the kit's Python).
+Build outputs are read from $BIRDIV_BUILD (default <repo>/build).
+Run in parallel with `pytest -n auto tests` (pytest-xdist): each DRC is one
+single-threaded KLayout process of about 10 s."""
+import glob
+import os
+import shutil
+import subprocess
+
+import pytest
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VERIFY = os.path.join(REPO, "verify")
+# Hand-written netlists; BIRDIV_CELLS overrides (to test the scripts alone).
+CELLS_DIR = os.environ.get("BIRDIV_CELLS", os.path.join(REPO, "cells"))
+
+
+def library_cells():
+    """cells/LIBRARY (one name a line, # comments), else cells/*.net."""
+    lib = os.path.join(CELLS_DIR, "LIBRARY")
+    if os.path.isfile(lib):
+        names = [ln.split("#", 1)[0].strip() for ln in open(lib)]
+        return [n for n in names if n]
+    return sorted(os.path.basename(p)[:-4] for p in glob.glob(os.path.join(CELLS_DIR, "*.net")))
+
+
+CELLS = library_cells()
+
+
+def pytest_configure(config):
+    for m in ("drc", "lvs", "lef", "array", "damage"):
+        config.addinivalue_line("markers", f"{m}: {m} checks (slow ones run well under -n auto)")
+
+
+@pytest.fixture(scope="session")
+def repo():
+    return REPO
+
+
+@pytest.fixture(scope="session")
+def build_dir():
+    return os.environ.get("BIRDIV_BUILD", os.path.join(REPO, "build"))
+
+
+@pytest.fixture(scope="session")
+def python_exe():
+    exe = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
+    if not os.path.isfile(exe):
+        pytest.fail(f"kit Python not found: {exe} (set PYTHON_EXE)")
+    return exe
+
+
+@pytest.fixture(scope="session")
+def verify(python_exe, build_dir):
+    """verify(script, *args) -> CompletedProcess with .out = stdout+stderr."""
+    env = dict(os.environ, PYTHON_EXE=python_exe, BIRDIV_BUILD=build_dir)
+
+    def run(script, *args):
+        p = subprocess.run([python_exe, os.path.join(VERIFY, script), *map(str, args)],
+                           env=env, capture_output=True, text=True)
+        p.out = p.stdout + p.stderr
+        return p
+    return run
+
+
+@pytest.fixture
+def run_dir(tmp_path):
+    """A fresh run directory for one DRC/LVS run."""
+    d = tmp_path / "run"
+    d.mkdir()
+    return d
+
+
+@pytest.fixture(scope="session")
+def cell_file(build_dir):
+    """cell_file(cell, ext) -> path of build/<cell>.<ext>; fails if missing."""
+    def get(cell, ext):
+        p = os.path.join(build_dir, f"{cell}.{ext}")
+        if not os.path.isfile(p):
+            pytest.fail(f"{p} not built")
+        return p
+    return get
+
+
+@pytest.fixture(scope="session")
+def openroad():
+    exe = shutil.which("openroad")
+    if not exe:
+        pytest.fail("openroad not on PATH")
+    return exe

@@ -1,0 +1,102 @@
+"""Build an abutment test array `birdiv_array` from cell GDS files, so DRC can
+see every cell next to every other and next to its mirror image.
+usage: array.py OUT.gds CELL... [--build DIR] [--labels cells|none]
+                [--spice OUT.cdl] [--cells-dir DIR]
+  row 0: the cells side by side, no gaps, a `tap` cell at each end if
+         build/tap.gds exists;
+  row 1: the same, mirrored about the x axis (MX), below row 0: shares VSS;
+  row 2: unmirrored, below row 1: shares VDD with row 1.
+--labels none strips all text so the array has no labels at any level (for an
+LVS that must not join nets by name).
+--spice OUT.cdl also writes the matching schematic from cells/<cell>.net: every
+signal pin its own net, VSS one net (all p-taps join the substrate), VDD one net
+for row 0 and one shared by rows 1 and 2. Compare with lvs.py --no_simplify."""
+import argparse
+import os
+import sys
+
+import klayout.db as kdb
+
+import tech
+
+
+def outline_width(ly, cell, t):
+    """Cell width from its prBoundary (shapes may overhang the outline)."""
+    box = cell.dbbox_per_layer(ly.layer(*t.layer("prBoundary")))
+    if box.empty():
+        sys.exit(f"array: {cell.name} has no prBoundary")
+    if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
+        sys.exit(f"array: {cell.name} outline does not start at 0,0: {box}")
+    return box.width()
+
+
+def subckt_pins(path, name):
+    """Pin names of `.subckt name ...` in a SPICE file (with + continuations)."""
+    lines = open(path).read().replace("\n+", " ").splitlines()
+    for ln in lines:
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
+            return [p for p in w[2:] if "=" not in p]
+    sys.exit(f"array: no .subckt {name} in {path}")
+
+
+def write_spice(out, row, cells_dir):
+    text, body = [], []
+    for name in dict.fromkeys(row):
+        text.append(open(os.path.join(cells_dir, name + ".net")).read())
+    for r in range(3):
+        vdd = "VDD_R0" if r == 0 else "VDD_R12"
+        for i, name in enumerate(row):
+            pins = subckt_pins(os.path.join(cells_dir, name + ".net"), name)
+            nets = [vdd if p == "VDD" else "VSS" if p == "VSS" else f"r{r}c{i}_{p}"
+                    for p in pins]
+            body.append(f"X{r}_{i} {' '.join(nets)} {name}")
+    with open(out, "w") as f:
+        f.write("\n".join(text) + "\n.subckt birdiv_array\n" + "\n".join(body)
+                + "\n.ends birdiv_array\n")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("out"); ap.add_argument("cells", nargs="+")
+    ap.add_argument("--build", default=tech.build_dir())
+    ap.add_argument("--labels", choices=("cells", "none"), default="cells")
+    ap.add_argument("--spice", help="also write the array schematic here")
+    ap.add_argument("--cells-dir", default=tech.cells_dir())
+    a = ap.parse_args()
+    t = tech.load()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    row = list(a.cells)
+    if os.path.isfile(os.path.join(a.build, "tap.gds")):
+        row = ["tap"] + row + ["tap"]
+    for name in dict.fromkeys(row):  # each file once; names are unique
+        path = os.path.join(a.build, name + ".gds")
+        if not os.path.isfile(path):
+            sys.exit(f"array: {path} not found")
+        ly.read(path)
+        if ly.cell(name) is None:
+            sys.exit(f"array: {path} has no cell {name}")
+    if a.labels == "none":
+        for li in ly.layer_indexes():
+            ly.clear_layer(li, kdb.Shapes.STexts)
+    top = ly.create_cell("birdiv_array")
+    h = t.tpl["row_height"]
+    # (mirror, y of the cell origin): MX at y=0 puts row 1 in -h..0 with its
+    # VSS rail on row 0's; row 2 at -2h has its VDD on row 1's VDD at -h.
+    for mirror, y in ((False, 0.0), (True, 0.0), (False, -2 * h)):
+        x = 0.0
+        for name in row:
+            c = ly.cell(name)
+            tr = kdb.DTrans(kdb.DTrans.M0 if mirror else kdb.DTrans.R0, x, y)
+            top.insert(kdb.DCellInstArray(c.cell_index(), tr))
+            x += outline_width(ly, c, t)
+    ly.write(a.out)
+    if a.spice:
+        write_spice(a.spice, row, a.cells_dir)
+    print(f"array: {a.out}: 3 rows of {len(row)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
