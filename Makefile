@@ -23,11 +23,13 @@ tool: $(VENV)/.stamp
 	cmake -S . -B $(BUILD)/tool -DZ3_DIR=$(Z3_DIR) > /dev/null
 	cmake --build $(BUILD)/tool -j $(JOBS)
 
-$(BUILD)/%.place: cells/%.net tool
-	$(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD)
-
-$(BUILD)/%.gds: $(BUILD)/%.place
-	$(BIRDIV) route $<
+# Place at the narrowest width first; a cell the router cannot finish is
+# placed again one slot wider (spread), up to three times.
+$(BUILD)/%.gds: cells/%.net tool
+	@for spread in 0 1 2 3; do \
+	  $(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD) --spread $$spread && \
+	  $(BIRDIV) route $(BUILD)/$*.place && exit 0; \
+	done; echo "birdiv: $* did not route at any spread" >&2; exit 1
 
 $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
 	$(BIRDIV) techlef --template $(TEMPLATE) -o $@
@@ -38,8 +40,8 @@ library: tool $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.gds)
 test: library
 	$(VENV)/bin/python -m pytest -n $(JOBS) tests
 
-bench: tool
-	$(VENV)/bin/python verify/bench.py --birdiv $(BIRDIV) --cells $(CELLS)
+bench: library
+	$(VENV)/bin/python verify/bench.py --birdiv $(BIRDIV) --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -25,7 +25,7 @@ using namespace birdiv;
 namespace {
 
 const char *kUsage =
-    "usage: birdiv place NETLIST --template NAME [-o DIR] [--timeout-ms N]\n"
+    "usage: birdiv place NETLIST --template NAME [-o DIR] [--timeout-ms N] [--spread SLOTS] [--max-slots N]\n"
     "       birdiv route CELL.place [-o DIR]\n"
     "       birdiv write CELL.route [--template NAME] [-o DIR]\n"
     "       birdiv techlef --template NAME -o FILE\n";
@@ -73,6 +73,8 @@ int cmdPlace(const Args &a) {
   Netlist nl = Netlist::parse(a.positional[0]);
   PlaceOptions opt;
   opt.timeoutMs = unsigned(std::stoul(a.get("--timeout-ms", "60000")));
+  opt.spread = std::stoi(a.get("--spread", "0"));
+  opt.maxSlots = std::stoi(a.get("--max-slots", "0"));
   Placement pl = placeCell(nl, t, opt);
   pl.templatePath = t.path();
   pl.netlistPath = a.positional[0];

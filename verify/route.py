@@ -2,6 +2,7 @@
   cell NAME width W height H
   rect LAYER NET x0 y0 x1 y1
   label LAYER TEXT x y
+  pin NAME DIRECTION
 """
 
 
@@ -11,6 +12,7 @@ class Route:
         self.width = self.height = None
         self.rects = []    # (layer, net, x0, y0, x1, y1), x0<x1, y0<y1
         self.labels = []   # (layer, text, x, y)
+        self.pins = {}     # name -> input|output|power|ground
         with open(path) as f:
             for n, raw in enumerate(f, 1):
                 w = raw.split()
@@ -25,6 +27,8 @@ class Route:
                         x0, y0, x1, y1 = map(int, w[3:7])
                         self.rects.append((w[1], w[2], min(x0, x1), min(y0, y1),
                                            max(x0, x1), max(y0, y1)))
+                    elif w[0] == "pin":
+                        self.pins[w[1]] = w[2]
                     elif w[0] == "label":
                         self.labels.append((w[1], w[2], int(w[3]), int(w[4])))
                     else:

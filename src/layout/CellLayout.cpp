@@ -88,10 +88,15 @@ class Drawer {
     }
   }
 
+  // Towards a neighbour that shares the diffusion, Activ stops Gat_d short of
+  // the neighbour's poly: where the two widths differ, the wider one would
+  // otherwise run beside the other's gate.
   Rect activOf(const PlacedFinger &f) const {
-    const int gx = L_.gateX[f.slot], ext = t_.tpl("diff_ext");
-    if (f.type == MosType::N) return {gx - ext, t_.tpl("nmos_y0"), gx + ext, t_.tpl("nmos_y0") + f.w};
-    return {gx - ext, t_.tpl("pmos_y1") - f.w, gx + ext, t_.tpl("pmos_y1")};
+    const int gx = L_.gateX[f.slot], row = f.type == MosType::N ? 0 : 1;
+    const int free = t_.tpl("diff_ext"), shared = std::min(free, t_.tpl("gate_pitch") - t_.rule("Gat_a") / 2 - t_.rule("Gat_d"));
+    const int left = gx - (finger(row, f.slot - 1) ? shared : free), right = gx + (finger(row, f.slot + 1) ? shared : free);
+    if (f.type == MosType::N) return {left, t_.tpl("nmos_y0"), right, t_.tpl("nmos_y0") + f.w};
+    return {left, t_.tpl("pmos_y1") - f.w, right, t_.tpl("pmos_y1")};
   }
 
   const PlacedFinger *finger(int row, int slot) const {
@@ -102,9 +107,9 @@ class Drawer {
   void drawDevices() {
     std::map<std::string, int> uses;  // net -> gate and diffusion-column uses
     std::set<std::tuple<int, int, std::string>> diffUses;
+    for (const auto &f : pl_.fingers) at_[{f.type == MosType::N ? 0 : 1, f.slot}] = &f;
     for (const auto &f : pl_.fingers) {
       const int row = f.type == MosType::N ? 0 : 1;
-      at_[{row, f.slot}] = &f;
       L_.add("Activ", "", activOf(f));
       uses[f.gate]++;
       diffUses.insert({row, f.slot, f.leftNet()});

@@ -28,6 +28,7 @@ void Placement::write(const std::string &path) const {
     << "taps " << (taps ? "yes" : "no") << "\n"
     << "slots " << slots << "\n"
     << "proven " << (proven ? "yes" : "no") << "\n"
+    << "spread " << spread << "\n"
     << "solve_seconds " << seconds << "\n"
     << "clock_span " << clockSpan << "\n"
     << "wire_span " << wireSpan << "\n";
@@ -63,6 +64,7 @@ Placement Placement::read(const std::string &path) {
     else if (key == "sites") ok = bool(ss >> p.minSites);
     else if (key == "taps") { std::string v; ok = bool(ss >> v); p.taps = v == "yes"; }
     else if (key == "proven") { std::string v; ok = bool(ss >> v); p.proven = v == "yes"; }
+    else if (key == "spread") ok = bool(ss >> p.spread);
     else if (key == "solve_seconds") ok = bool(ss >> p.seconds);
     else if (key == "clock_span") ok = bool(ss >> p.clockSpan);
     else if (key == "wire_span") ok = bool(ss >> p.wireSpan);

@@ -31,6 +31,7 @@ struct Placement {
   int minSites = 0;
   bool taps = true;
   bool proven = false;
+  int spread = 0;    // slots added beyond the optimum so that the cell routes
   double seconds = 0;
   int clockSpan = 0, wireSpan = 0;  // half-slot units, as minimised
 

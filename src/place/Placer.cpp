@@ -31,13 +31,23 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   pl.fingers = splitIntoFingers(nl, t);
   auto &fs = pl.fingers;
   const int n = int(fs.size());
-  if (n == 0) return pl;
+  if (n == 0) {
+    pl.proven = true;  // nothing to place: the width is the annotation
+    return pl;
+  }
 
   std::map<std::string, int> netId;
   auto id = [&](const std::string &net) { return netId.emplace(net, int(netId.size())).first->second; };
   int nN = 0, nP = 0;
   for (const auto &f : fs) (f.type == MosType::N ? nN : nP)++;
-  const int maxSlots = 2 * std::max(nN, nP) + std::min(nN, nP);
+
+  // Storage copies: Activ edge to Activ edge at least the separation.
+  const int pitch = t.tpl("gate_pitch");
+  const int sepSlots = (t.tpl("tmr_separation") + 2 * t.tpl("diff_ext") + pitch - 1) / pitch;
+  // Enough columns for any placement: every finger apart, plus the gaps between copies.
+  int maxSlots = 2 * std::max(nN, nP) + std::min(nN, nP) + opt.spread +
+                 std::max(0, int(nl.copies.size()) - 1) * sepSlots;
+  if (opt.maxSlots > 0) maxSlots = std::min(maxSlots, opt.maxSlots);
 
   z3::context c;
   z3::optimize o(c);
@@ -70,9 +80,6 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
       }
     }
 
-  // Storage copies: Activ edge to Activ edge at least the separation.
-  const int pitch = t.tpl("gate_pitch");
-  const int sepSlots = (t.tpl("tmr_separation") + 2 * t.tpl("diff_ext") + pitch - 1) / pitch;
   std::map<std::string, std::string> copyOf;
   for (const auto &[copy, devs] : nl.copies)
     for (const auto &d : devs) copyOf[d] = copy;
@@ -106,11 +113,15 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   o.minimize(clockSpan);
   o.minimize(wireSpan);
 
-  const z3::check_result r = o.check();
+  z3::check_result r = o.check();
+  if (r == z3::sat && opt.spread > 0) {
+    o.add(width >= o.get_model().eval(width, true).get_numeral_int() + opt.spread);
+    r = o.check();
+  }
   if (r == z3::unsat) {
     std::string why = nl.copies.empty() ? "gate nets and diffusion sharing cannot be satisfied"
-                                        : "storage copies cannot be kept " + std::to_string(t.um("tmr_separation")) +
-                                              " um apart within " + std::to_string(maxSlots) + " slots";
+                                        : "storage copies cannot be kept " + std::to_string(t.tpl("tmr_separation")) +
+                                              " nm apart within " + std::to_string(maxSlots) + " slots";
     throw Error(nl.file + ": placement of " + nl.cell + " is unsatisfiable: " + why);
   }
   z3::model m = o.get_model();
@@ -126,6 +137,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   pl.clockSpan = value(clockSpan);
   pl.wireSpan = value(wireSpan);
   pl.proven = r == z3::sat;
+  pl.spread = opt.spread;
   pl.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return pl;
 }

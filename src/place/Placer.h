@@ -17,6 +17,8 @@ namespace birdiv {
 
 struct PlaceOptions {
   unsigned timeoutMs = 60000;
+  int spread = 0;    // slots beyond the narrowest placement, for a cell too dense to route
+  int maxSlots = 0;  // a cap on the width in slots (0: none beyond what any placement needs)
 };
 
 Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &opt);

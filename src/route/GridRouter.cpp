@@ -55,8 +55,8 @@ class Router {
     for (int attempt = 1; attempt <= maxAttempts; ++attempt) {
       std::string failed;
       if (tryOrder(order, failed)) {
-        finishPins();
-        meetMetal1Area();
+        meetArea("Metal1", "M1_d");
+        meetArea("Metal2", "M2_d");
         result_.attempts = attempt;
         return result_;
       }
@@ -124,10 +124,8 @@ class Router {
     auto push = [&](int layer, int xi, int yi) {
       if (xi >= 0 && yi >= 0 && xi < int(xs_.size()) && yi < int(ys_.size())) out.push_back({layer, xi, yi});
     };
-    if (n.layer == M1) {
-      push(M1, n.xi - 1, n.yi);
-      push(M1, n.xi + 1, n.yi);
-    }
+    push(n.layer, n.xi - 1, n.yi);
+    push(n.layer, n.xi + 1, n.yi);
     push(n.layer, n.xi, n.yi - 1);
     push(n.layer, n.xi, n.yi + 1);
     push(1 - n.layer, n.xi, n.yi);
@@ -137,7 +135,8 @@ class Router {
   long stepCost(const Node &a, const Node &b) const {
     if (a.layer != b.layer) return 600;
     long len = std::abs(x(a) - x(b)) + std::abs(y(a) - y(b));
-    return a.layer == M1 && a.xi == b.xi ? 2 * len : len;  // Metal1 prefers horizontal
+    if (a.layer == M1) return a.xi == b.xi ? 2 * len : len;  // Metal1 prefers horizontal
+    return a.xi == b.xi ? len : 4 * len;                      // Metal2 vertical, short jogs only
   }
 
   // What a net must connect: fixed landings (diffusion straps, rails: all
@@ -178,12 +177,32 @@ class Router {
     return groups;
   }
 
-  // A gate may take its contact at n only if the Metal1 landing fits there.
-  bool landingFits(const Group &g, const Node &n) const {
+  // A signal pin: Metal2 on the track through n, the pin length long, placed
+  // centred on n or ending at it, whichever fits first.
+  bool pinShape(const Node &n, const std::string &net, Shape &out) const {
+    const int len = t_.tpl("pin_min_len"), hw = m2w_ / 2, pad = m2PadH_ / 2;
+    for (int y0 : {y(n) - len / 2, y(n) - pad, y(n) + pad - len}) {
+      out = {"Metal2", net, {x(n) - hw, y0, x(n) + hw, y0 + len}};
+      if (check_->allowed(out)) return true;
+    }
+    return false;
+  }
+
+  // A gate may take its contact at n only if the Metal1 landing fits there;
+  // a pin track node only if the pin fits.
+  bool landingFits(const Group &g, const Node &n, const std::string &net) const {
+    Shape pin;
+    if (g.kind == Group::Pin) return pinShape(n, net, pin);
     return g.kind != Group::Gate || check_->allowed(cell_.gates[g.gate].metal1Landing(y(n), t_));
   }
 
-  void land(const Group &g, const Node &n) {
+  void land(const Group &g, const Node &n, const std::string &net) {
+    Shape pin;
+    if (g.kind == Group::Pin && pinShape(n, net, pin)) {
+      commit({pin});
+      result_.wires.push_back({"Metal2.pin", net, pin.r});
+      result_.labels.push_back({"Metal2.txt", net, x(n), (pin.r.y0 + pin.r.y1) / 2});
+    }
     if (g.kind != Group::Gate) return;
     auto shapes = cell_.gates[g.gate].landing(y(n), t_);
     for (const auto &s : shapes) {
@@ -220,7 +239,7 @@ class Router {
       joined[g] = true;
       if (groups[g].kind == Group::Fixed) tree.insert(groups[g].nodes.begin(), groups[g].nodes.end());
       else tree.insert(at);
-      land(groups[g], at);
+      land(groups[g], at, net);
     };
     auto fixedIt = std::find_if(groups.begin(), groups.end(), [](const Group &g) { return g.kind == Group::Fixed; });
     size_t startGroup = fixedIt != groups.end() ? size_t(fixedIt - groups.begin()) : 0;
@@ -236,7 +255,7 @@ class Router {
       std::set<Node> from = tree;
       if (startsAtGate)
         for (const Node &n : groups[startGroup].nodes)
-          if (landingFits(groups[startGroup], n)) from.insert(n);
+          if (landingFits(groups[startGroup], n, net)) from.insert(n);
       // Landings and gates first; the pin track last, from wherever the net ended up.
       std::map<Node, size_t> goal;
       for (int pass = 0; pass < 2 && goal.empty(); ++pass)
@@ -244,8 +263,18 @@ class Router {
           if (!joined[g] && !(startsAtGate && g == startGroup) && (pass == 1 || groups[g].kind != Group::Pin))
             for (const Node &n : groups[g].nodes) goal.emplace(n, g);
       if (goal.empty()) break;
-      std::vector<Node> path = shortestPath(from, goal, groups, net);
-      if (path.empty()) return false;
+      // The search checks each step against what is committed; a whole path
+      // can still make a notch or neck with itself or its landings. Such a
+      // path is refused and its offending node barred, and the search reruns.
+      std::set<Node> barred;
+      std::vector<Node> path;
+      for (int tries = 0;; ++tries) {
+        path = shortestPath(from, goal, groups, net, barred);
+        if (path.empty() || tries > 40) return false;
+        Node bad;
+        if (pathIsClean(path, net, startsAtGate ? &groups[startGroup] : nullptr, groups[goal.at(path.back())], bad)) break;
+        barred.insert(bad);
+      }
       if (startsAtGate) join(startGroup, path.front());
       for (size_t i = 1; i < path.size(); ++i) commit(stepShapes(path[i - 1], path[i], net));
       tree.insert(path.begin(), path.end());
@@ -254,13 +283,42 @@ class Router {
     return true;
   }
 
+  // All shapes a path adds (its steps and the gate landings at its ends),
+  // checked as one: each against the others of the path and the layout.
+  bool pathIsClean(const std::vector<Node> &path, const std::string &net, const Group *startGate, const Group &endGroup,
+                   Node &bad) const {
+    std::vector<std::pair<Shape, Node>> added;
+    if (startGate && startGate->kind == Group::Gate)
+      added.push_back({cell_.gates[startGate->gate].metal1Landing(y(path.front()), t_), path.front()});
+    for (size_t i = 1; i < path.size(); ++i)
+      for (const Shape &s : stepShapes(path[i - 1], path[i], net)) added.push_back({s, path[i]});
+    if (endGroup.kind == Group::Gate) added.push_back({cell_.gates[endGroup.gate].metal1Landing(y(path.back()), t_), path.back()});
+    Shape pin;
+    if (endGroup.kind == Group::Pin && pinShape(path.back(), net, pin)) added.push_back({pin, path.back()});
+    std::vector<Shape> all;
+    for (const auto &a : added) all.push_back(a.first);
+    for (size_t i = 0; i < added.size(); ++i) {
+      const Shape &s = added[i].first;
+      bool ok = check_->allowed(s, all);
+      for (size_t j = 0; ok && j < added.size(); ++j)
+        if (j != i && added[j].first.layer == s.layer && check_->sameNetClash(s, added[j].first, all)) ok = false;
+      if (!ok) {
+        bad = added[i].second;
+        if (startGate && i == 0 && path.size() > 1) bad = path.front();
+        return false;
+      }
+    }
+    return true;
+  }
+
   std::vector<Node> shortestPath(const std::set<Node> &from, const std::map<Node, size_t> &to, const std::vector<Group> &groups,
-                                 const std::string &net) {
+                                 const std::string &net, const std::set<Node> &barred) {
     std::map<Node, long> dist;
     std::map<Node, Node> prev;
     using Item = std::pair<long, Node>;
     std::priority_queue<Item, std::vector<Item>, std::greater<Item>> pq;
     for (const auto &n : from) {
+      if (barred.count(n)) continue;
       dist[n] = 0;
       pq.push({0, n});
     }
@@ -269,13 +327,14 @@ class Router {
       pq.pop();
       if (d > dist[n]) continue;
       auto goalIt = to.find(n);
-      if (goalIt != to.end() && !from.count(n) && landingFits(groups[goalIt->second], n)) {
+      if (goalIt != to.end() && !from.count(n) && landingFits(groups[goalIt->second], n, net)) {
         std::vector<Node> path{n};
         while (prev.count(path.back())) path.push_back(prev[path.back()]);
         std::reverse(path.begin(), path.end());
         return path;
       }
       for (const Node &m : neighbours(n)) {
+        if (barred.count(m)) continue;
         long nd = d + stepCost(n, m);
         auto it = dist.find(m);
         if (it != dist.end() && it->second <= nd) continue;
@@ -290,35 +349,36 @@ class Router {
     return {};
   }
 
-  // Metal1 pieces below M1_d (a gate landing with only a via on it) are
-  // widened step by step wherever the spacing rules allow.
-  void meetMetal1Area() {
-    const int64_t need = t_.ruleArea("M1_d");
+  // Metal pieces below the area rule (M1_d, M2_d), such as a gate landing
+  // with only a via on it, grow step by step wherever spacing allows.
+  void meetArea(const std::string &layer, const std::string &areaRule) {
+    const int64_t need = t_.ruleArea(areaRule);
     const int grid = t_.rule("grid");
-    std::vector<Shape> all = check_->on("Metal1");
+    std::vector<Shape> all = check_->on(layer);
     for (const auto &piece : connectedPieces(all)) {
       std::vector<Rect> rects;
       for (int i : piece) rects.push_back(all[i].r);
       const std::string &net = all[piece[0]].net;
       if (net.empty() || unionArea(rects) >= need) continue;
-      Rect grow = all[piece[0]].r;  // the landing itself
+      Rect grow = all[piece[0]].r;
       for (int i : piece)
         if (all[i].r.area() > grow.area()) grow = all[i].r;
+      const bool tall = grow.height() >= grow.width();  // grow along the shape first
       for (int step = 0; unionArea(rects) < need; ++step) {
         bool moved = false;
-        for (int dir = 0; dir < 4 && !moved; ++dir) {
+        for (int k = 0; k < 4 && !moved; ++k) {
+          const int d = (tall ? 0 : 2) ^ ((step + k) % 4);
           Rect g = grow;
-          int d = (dir + step) % 4;
           if (d == 0) g.y1 += grid; else if (d == 1) g.y0 -= grid; else if (d == 2) g.x1 += grid; else g.x0 -= grid;
-          if (check_->allowed({"Metal1", net, g})) {
+          if (check_->allowed({layer, net, g})) {
             grow = g;
             moved = true;
           }
         }
-        if (!moved) throw Error(pl_.cell + ": no room to give Metal1 of net " + net + " the area M1_d");
+        if (!moved) throw Error(pl_.cell + ": no room to give " + layer + " of net " + net + " the area " + areaRule);
         rects.push_back(grow);
       }
-      commit({{"Metal1", net, grow}});
+      commit({{layer, net, grow}});
     }
   }
 
@@ -359,46 +419,6 @@ class Router {
     return area;
   }
 
-  // Every signal pin gets a Metal2 shape on a track at least the pin length
-  // long; every other Metal2 piece is stretched to meet M2_d.
-  void finishPins() {
-    const int pinLen = t_.tpl("pin_min_len"), grid = t_.rule("grid");
-    std::map<std::pair<std::string, int>, Rect> pieces;  // (net, x) -> vertical extent
-    for (const auto &s : result_.wires)
-      if (s.layer == "Metal2") {
-        auto key = std::make_pair(s.net, (s.r.x0 + s.r.x1) / 2);
-        auto it = pieces.find(key);
-        if (it == pieces.end()) pieces[key] = s.r;
-        else it->second = {std::min(it->second.x0, s.r.x0), std::min(it->second.y0, s.r.y0),
-                           std::max(it->second.x1, s.r.x1), std::max(it->second.y1, s.r.y1)};
-      }
-    std::set<std::string> pinned;
-    for (auto &[key, r] : pieces) {
-      const auto &[net, px] = key;
-      const bool pin = isPin(net) && trackX_.count(px) && !pinned.count(net);
-      const int need = pin ? pinLen : int((t_.ruleArea("M2_d") + r.width() - 1) / r.width() + grid - 1) / grid * grid;
-      Rect grown = r;
-      for (int step = 0; grown.height() < need && step < 2 * need / grid; ++step) {
-        Rect up = grown, down = grown;
-        up.y1 += grid;
-        down.y0 -= grid;
-        Shape su{"Metal2", net, up}, sd{"Metal2", net, down};
-        if (step % 2 == 0 && check_->allowed(su)) grown = up;
-        else if (check_->allowed(sd)) grown = down;
-        else if (check_->allowed(su)) grown = up;
-        else break;
-      }
-      if (grown.height() < need) throw Error(pl_.cell + ": no room to lengthen Metal2 of net " + net + " to " + std::to_string(need) + " nm");
-      if (!(grown == r)) commit({{"Metal2", net, grown}});
-      if (pin) {
-        pinned.insert(net);
-        result_.wires.push_back({"Metal2.pin", net, grown});
-        result_.labels.push_back({"Metal2.txt", net, px, (grown.y0 + grown.y1) / 2});
-      }
-    }
-    for (const auto &p : pl_.pins)
-      if (isPin(p) && !pinned.count(p)) throw Error(pl_.cell + ": pin " + p + " did not reach a Metal2 track");
-  }
 };
 
 }  // namespace

@@ -1,5 +1,5 @@
 // Grid router on Metal1 (both directions, horizontal preferred) and Metal2
-// (vertical only, on its own tracks and over diffusion columns). Nets are
+// (vertical preferred, on its own tracks and over diffusion columns). Nets are
 // routed one at a time as Steiner trees grown by Dijkstra from the part
 // already connected; every wire, via and landing is checked against the
 // layout so far by SpacingChecker. A net that fails is moved to the front

@@ -9,8 +9,9 @@ namespace birdiv {
 
 std::string RoutedCell::text() const {
   std::ostringstream o;
-  o << "# birdiv routed cell; coordinates in nm. rect LAYER NET x0 y0 x1 y1 ('-' = no net); label LAYER TEXT x y\n"
+  o << "# birdiv routed cell; coordinates in nm. pin NAME DIRECTION; rect LAYER NET x0 y0 x1 y1 ('-' = no net); label LAYER TEXT x y\n"
     << "cell " << cell << " width " << width << " height " << height << "\n";
+  for (const auto &[pin, dir] : pinDirections) o << "pin " << pin << " " << dir << "\n";
   for (const auto &s : shapes)
     o << "rect " << s.layer << " " << (s.net.empty() ? "-" : s.net) << " " << s.r.x0 << " " << s.r.y0 << " " << s.r.x1
       << " " << s.r.y1 << "\n";

@@ -29,6 +29,21 @@ Rect gapBetween(const Rect &a, const Rect &b) {
 
 }  // namespace
 
+bool SpacingChecker::sameNetClash(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const {
+  auto ru = rules_.find(a.layer);
+  if (ru == rules_.end() || a.layer == "Via1") return false;
+  const LayerRules &r = ru->second;
+  const int64_t d2 = distance2(a.r, b.r);
+  if (d2 == 0) {
+    const int ox = std::min(a.r.x1, b.r.x1) - std::max(a.r.x0, b.r.x0);
+    const int oy = std::min(a.r.y1, b.r.y1) - std::max(a.r.y0, b.r.y0);
+    return ox < r.width && oy < r.width;  // a corner overlap leaves a neck
+  }
+  const bool wide = std::min(b.r.width(), b.r.height()) > r.wideWidth;
+  const int64_t need = wide ? r.wideSpace : r.space;
+  return d2 < need * need && !gapFilled(a, b, pending);
+}
+
 bool SpacingChecker::gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const {
   std::vector<Rect> open{gapBetween(a.r, b.r)};
   auto fillWith = [&](const Shape &f) {
@@ -45,9 +60,9 @@ bool SpacingChecker::gapFilled(const Shape &a, const Shape &b, const std::vector
 
 SpacingChecker::SpacingChecker(const Template &t, int cellWidth, int cellHeight) : width_(cellWidth), height_(cellHeight) {
   // Half the spacing at the outline: two abutting cells then keep the full rule.
-  rules_["Metal1"] = {t.rule("M1_b"), t.rule("M1_e"), t.rule("M1_e_w"), t.rule("M1_b") / 2};
-  rules_["Metal2"] = {t.rule("M2_b"), t.rule("M2_b"), 1 << 30, t.rule("M2_b") / 2};
-  rules_["Via1"] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2};
+  rules_["Metal1"] = {t.rule("M1_b"), t.rule("M1_e"), t.rule("M1_e_w"), t.rule("M1_b") / 2, t.rule("M1_a")};
+  rules_["Metal2"] = {t.rule("M2_b"), t.rule("M2_b"), 1 << 30, t.rule("M2_b") / 2, t.rule("M2_a")};
+  rules_["Via1"] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2, t.rule("V1_a")};
 }
 
 const std::vector<Shape> &SpacingChecker::on(const std::string &layer) const {
@@ -70,8 +85,7 @@ bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending) 
     if (s.layer == "Via1") {
       if (!(a == o.r) && d2 < need * need) return false;  // the same via twice is fine
     } else if (o.net == s.net && !o.net.empty()) {
-      // Same net: touch, or keep the spacing, or have the gap filled (no notch).
-      if (d2 > 0 && d2 < need * need && !gapFilled(s, o, pending)) return false;
+      if (sameNetClash(s, o, pending)) return false;
     } else if (d2 < need * need) {
       return false;
     }

@@ -1,0 +1,40 @@
+"""Facts about one generated cell, read from the files the flow leaves in
+build/ (the .place and .route files) and from its schematic in cells/."""
+import os
+import re
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def read_place(path):
+    """The .place file's scalar records and its finger count."""
+    info = {"fingers": 0}
+    for line in open(path):
+        w = line.split("#", 1)[0].split()
+        if not w:
+            continue
+        if w[0] == "finger":
+            info["fingers"] += 1
+        elif len(w) == 2:
+            info[w[0]] = w[1]
+    return info
+
+
+def device_count(netlist):
+    """Devices (M or X lines) in a hand-written cell netlist."""
+    return sum(1 for ln in open(netlist) if re.match(r"\s*[MmXx]\S*\s", ln))
+
+
+def cell_size(route_path):
+    """(width, height) in nm from the .route file's cell record."""
+    for line in open(route_path):
+        w = line.split()
+        if w and w[0] == "cell":
+            kv = dict(zip(w[2::2], w[3::2]))
+            return int(kv["width"]), int(kv["height"])
+    raise ValueError(f"{route_path}: no cell record")
+
+
+def library_cells(cells_dir=os.path.join(REPO, "cells")):
+    names = [ln.split("#", 1)[0].strip() for ln in open(os.path.join(cells_dir, "LIBRARY"))]
+    return [n for n in names if n]

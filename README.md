@@ -1,0 +1,82 @@
+# Birdiv
+
+Radiation-tolerant divider cells for the IHP SG13G2 130 nm open process, and
+`birdiv`, the C++17 tool that lays them out: a z3 placer, a grid router on
+Metal1/Metal2, and our own GDS and LEF writers. The kit's own KLayout DRC and
+LVS decks sign every cell off.
+
+This release (issue 2) holds the foundation: the tall12 template
+(`docs/template.md`), the tool, and the support cells inv_x1, inv_x4,
+buf_x2, buf_x8, tiehi, tielo, tap, fill1, fill2, fill4 and decap.
+
+## Set-up: two commands
+
+On a machine of kind `chip` (Debian 13 with the kits in `$PDK_ROOT`, KLayout's
+Python at `$PYTHON_EXE`, OpenROAD, cmake, g++):
+
+```
+make          # builds birdiv and the whole library into build/, writes reports/cells.md
+make test     # proves it: kit DRC and LVS of every cell and an abutment array, views, damage tests
+```
+
+`make` creates a project venv (`.venv`) and installs `requirements.txt` into
+it: z3-solver (its wheel ships `z3/include/z3++.h` and `z3/lib/libz3.so`, which
+the build links with an rpath, so `birdiv` runs without environment tweaks),
+pytest and pytest-xdist. Nothing else is installed by hand. `make bench`
+times place and route per cell into `reports/bench.md`.
+
+## The flow
+
+Each stage is one `birdiv` command that reads and writes a plain file, so any
+stage can be rerun alone:
+
+```
+birdiv place cells/inv_x1.net --template tall12 -o build/   # -> build/inv_x1.place
+birdiv route build/inv_x1.place                             # -> build/inv_x1.{route,gds,lef}
+birdiv write build/inv_x1.route                             # GDS and LEF again from the .route
+birdiv techlef --template tall12 -o build/tall12.tech.lef   # our SITE
+```
+
+- `cells/<cell>.net`: the hand-written schematic (a SPICE subcircuit of
+  `sg13_lv_nmos`/`sg13_lv_pmos`). It is the LVS reference; it is never derived
+  from a layout. Comments `* birdiv: clock NET`, `* birdiv: copy NAME DEV...`
+  (TMR storage copies), `* birdiv: sites N`, `* birdiv: taps no` guide the tool.
+  `cells/LIBRARY` lists the cells that `make` builds.
+- `.place`: every transistor finger with its slot (gate column), row and
+  orientation, plus whether z3 proved the optimum and how long it took.
+- `.route`: every rectangle of the finished cell with its layer and net.
+- `.gds`, `.lef`: written from the `.route` by `src/gds` and `src/lef`.
+
+If the narrowest placement does not route, `make` places the cell one column
+wider (`--spread`), up to three times; reports/cells.md shows it.
+
+| folder | what |
+|---|---|
+| `src/tech` | reads `tech/tall12.tech`, the one file with layers, kit rules and template numbers |
+| `src/netlist` | the SPICE reader |
+| `src/place` | fingering and the z3 placement model; the `.place` file |
+| `src/layout` | draws the template frame and the placed devices |
+| `src/route` | spacing checker, grid router, the `.route` file |
+| `src/gds`, `src/lef` | our GDSII and LEF writers |
+| `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, damage, read-back, reports |
+| `tests/` | pytest; `tests/cases/` holds inputs we wrote |
+| `reports/` | generated, committed: `cells.md`, `bench.md` |
+
+Outputs land in `build/` (never committed: GDS, routed files). Committed:
+sources, netlists, the template, reports.
+
+## Tests
+
+`make test` runs pytest in parallel (`-n $(nproc)`): for every cell the kit's
+`run_drc.py --no_density` (extra rules deck on) with zero errors and
+`run_lvs.py` matching `cells/<cell>.net`; the same on an abutment array of all
+cells in three rows (middle row mirrored); GDS read back by KLayout equal,
+shape for shape, to the `.route`; LEF read by OpenROAD with no warning and pins
+equal to the GDS pin shapes; damaged copies (the only contact of a node
+removed must fail LVS, a Metal1 gap cut below M1.b must fail DRC); the placer's
+known optimum and separation; one-line errors on bad input that leave good
+output alone. `.ci/run` calls `make test`.
+
+## Packages
+
+z3-solver comes from PyPI as the brief asks; no substitute was needed.
