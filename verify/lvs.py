@@ -26,7 +26,9 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("gds"); ap.add_argument("netlist")
     ap.add_argument("topcell"); ap.add_argument("rundir")
-    # Only for arrays whose inner pins stay unconnected (KIT-NOTES); not for cells.
+    # Not used by the tests: the array now has top-level rail labels and is
+    # compared with the default simplify (tests/test_array.py). Kept for
+    # hand runs on unlabelled layouts (KIT-NOTES).
     ap.add_argument("--no_simplify", action="store_true")
     a = ap.parse_args()
     py = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"

@@ -7,8 +7,9 @@ extracts the cell's conductors with klayout.db and checks:
      (so VDD and VSS are not connected to each other);
   3. every Metal1 and Metal2 shape belongs to a labelled net (no floating
      metal, nothing that is not part of a pin).
-Conductors: Metal2 -Via1- Metal1 -Cont- Activ; an n-tap (Activ in NWell,
-outside pSD) also joins NWell. Layers come from the tech file (verify/tech.py).
+Conductors: Metal2 -Via1- Metal1 -Cont- Activ outside GatPoly; an n-tap
+(that Activ in NWell, outside pSD) also joins NWell. Poly is left out: the
+cells this is for have none, and a gate is no connection anyway. Layers come from the tech file (verify/tech.py).
 usage: rails_check.py GDS TOPCELL [NETLIST]   (NETLIST default cells/TOPCELL.net)
 exit 0 pass, 1 fail, 2 input missing."""
 import os
@@ -41,7 +42,7 @@ def check(gds, topcell, netlist, t):
         return [f"top cell {topcell} not in {gds}"], ""
     top.flatten(True)
     li = {n: ly.layer(*t.layer(n)) for n in
-          ("Activ", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD",
+          ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD",
            "Metal1.txt", "Metal2.txt")}
     bad = []
 
@@ -58,16 +59,18 @@ def check(gds, topcell, netlist, t):
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     reg = {n: l2n.make_layer(li[n], n) for n in ("Activ", "Cont", "Metal1", "Via1",
-                                                  "Metal2", "NWell", "pSD")}
-    ntap = (reg["Activ"] & reg["NWell"]) - reg["pSD"]
+                                                  "Metal2", "NWell", "pSD", "GatPoly")}
+    # Diffusion conducts only outside gates (a channel is no wire).
+    diff = reg["Activ"] - reg["GatPoly"]
+    l2n.register(diff, "diff")
+    ntap = (diff & reg["NWell"]) - reg["pSD"]
     l2n.register(ntap, "ntap")
-    for a, b in (("Metal2", "Via1"), ("Via1", "Metal1"), ("Metal1", "Cont"),
-                 ("Cont", "Activ")):
-        l2n.connect(reg[a], reg[b])
-    l2n.connect(ntap, reg["Activ"])
-    l2n.connect(ntap, reg["NWell"])
-    for n in reg:
-        l2n.connect(reg[n])
+    conductors = [reg["Metal2"], reg["Via1"], reg["Metal1"], reg["Cont"], diff,
+                  ntap, reg["NWell"]]
+    for c in conductors:
+        l2n.connect(c)
+    for a, b in zip(conductors, conductors[1:]):
+        l2n.connect(a, b)
     l2n.extract_netlist()
 
     # Which net each label is on (by cluster), per pin.
