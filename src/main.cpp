@@ -4,6 +4,7 @@
 //   birdiv write DIR/CELL.route                      -> DIR/CELL.gds, .lef (rerun alone)
 //   birdiv techlef --template tall12 -o FILE         -> SITE definition LEF
 #include <cstdio>
+#include <filesystem>
 #include <iostream>
 #include <map>
 #include <string>
@@ -72,15 +73,18 @@ int cmdPlace(const Args &a) {
   Template t = Template::load(findTemplateFile(a.get("--template", "tall12")));
   Netlist nl = Netlist::parse(a.positional[0]);
   PlaceOptions opt;
-  opt.timeoutMs = unsigned(std::stoul(a.get("--timeout-ms", "60000")));
+  opt.timeoutMs = unsigned(std::stoul(a.get("--timeout-ms", "20000")));
   opt.spread = std::stoi(a.get("--spread", "0"));
   opt.maxSlots = std::stoi(a.get("--max-slots", "0"));
   Placement pl = placeCell(nl, t, opt);
   pl.templatePath = t.path();
   pl.netlistPath = a.positional[0];
-  const std::string out = a.get("-o", ".") + "/" + nl.cell + ".place";
+  const std::string dir = a.get("-o", ".");
+  std::filesystem::create_directories(dir);
+  const std::string out = dir + "/" + nl.cell + ".place";
   pl.write(out);
-  std::printf("%s: %d slots, %s, %.2f s -> %s\n", nl.cell.c_str(), pl.slots, pl.proven ? "optimum proven" : "optimum NOT proven",
+  std::printf("%s: %d slots (%s, bound %d), wire span %d (bound %d%s), %.2f s -> %s\n", nl.cell.c_str(), pl.slots,
+              pl.proven ? "proven optimal" : "NOT proven", pl.widthBound, pl.wireSpan, pl.wireSpanBound, pl.spanProven ? ", proven" : "",
               pl.seconds, out.c_str());
   return 0;
 }
@@ -104,6 +108,7 @@ int cmdRoute(const Args &a) {
   rc.labels.insert(rc.labels.end(), rr.labels.begin(), rr.labels.end());
   for (const auto &p : pl.pins) rc.pinDirections[p] = pinDirection(pl, p);
   const std::string dir = a.get("-o", dirOf(a.positional[0]));
+  std::filesystem::create_directories(dir);
   writeFileAtomically(dir + "/" + pl.cell + ".route", rc.text());
   writeViews(rc, t, dir);
   std::printf("%s: %.2f um wide, routed in %d attempt(s) -> %s/%s.{route,gds,lef}\n", pl.cell.c_str(), cell.width / 1000.0,

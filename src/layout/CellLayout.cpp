@@ -107,7 +107,9 @@ class Drawer {
   void drawDevices() {
     std::map<std::string, int> uses;  // net -> gate and diffusion-column uses
     std::set<std::tuple<int, int, std::string>> diffUses;
-    for (const auto &f : pl_.fingers) at_[{f.type == MosType::N ? 0 : 1, f.slot}] = &f;
+    for (const auto &f : pl_.fingers)
+      if (!at_.emplace(std::make_pair(f.type == MosType::N ? 0 : 1, f.slot), &f).second)
+        throw Error(pl_.cell + ": two fingers in slot " + std::to_string(f.slot) + " of one row (" + f.device + ")");
     for (const auto &f : pl_.fingers) {
       const int row = f.type == MosType::N ? 0 : 1;
       L_.add("Activ", "", activOf(f));

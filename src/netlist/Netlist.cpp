@@ -77,12 +77,15 @@ Netlist Netlist::parse(const std::string &path) {
       else if (tok[0] == "copy" && tok.size() >= 3) {
         nl.copies[tok[1]].assign(tok.begin() + 2, tok.end());
         copyLines[tok[1]] = ll.line;
+      } else if (tok[0] == "group" && tok.size() >= 3) {
+        nl.groups[tok[1]].assign(tok.begin() + 2, tok.end());
+        copyLines[tok[1]] = ll.line;
       } else if (tok[0] == "sites" && tok.size() == 2) {
         nl.minSites = std::atoi(tok[1].c_str());
         if (nl.minSites <= 0) throw fileError(path, ll.line, "sites needs a positive count");
       } else if (tok[0] == "taps" && tok.size() == 2 && (tok[1] == "yes" || tok[1] == "no")) {
         nl.taps = tok[1] == "yes";
-      } else throw fileError(path, ll.line, "unknown birdiv annotation (expected clock, copy, sites or taps)");
+      } else throw fileError(path, ll.line, "unknown birdiv annotation (expected clock, copy, group, sites or taps)");
       continue;
     }
     if (head == ".SUBCKT") {
@@ -131,10 +134,11 @@ Netlist Netlist::parse(const std::string &path) {
   if (inside) throw Error(path + ": .subckt " + nl.cell + " has no .ends");
   for (const char *s : {"VDD", "VSS"})
     if (!nl.isPin(s)) throw Error(path + ": cell " + nl.cell + " must have a " + s + " pin");
-  for (const auto &[name, devs] : nl.copies)
+  for (const auto *m : {&nl.copies, &nl.groups})
+    for (const auto &[name, devs] : *m)
     for (const auto &dn : devs)
       if (std::none_of(nl.devices.begin(), nl.devices.end(), [&](const Device &d) { return d.name == dn; }))
-        throw fileError(path, copyLines[name], "copy " + name + " names unknown device " + dn);
+        throw fileError(path, copyLines[name], name + " names unknown device " + dn);
   return nl;
 }
 

@@ -2,6 +2,7 @@
 // devices, plus Birdiv annotations in comments:
 //   * birdiv: clock NET                 the net whose wire length is minimised
 //   * birdiv: copy NAME DEV DEV ...     devices that hold one storage copy (TMR)
+//   * birdiv: group NAME DEV DEV ...    devices placed together as one block
 //   * birdiv: sites N                   least width in sites (fill, tap, decap)
 //   * birdiv: taps no                   no tap bands (fill cells, see tap policy)
 #pragma once
@@ -30,6 +31,7 @@ struct Netlist {
   int minSites = 0;
   bool taps = true;
   std::map<std::string, std::vector<std::string>> copies;  // storage copies
+  std::map<std::string, std::vector<std::string>> groups;  // placement blocks
 
   static Netlist parse(const std::string &path);
   bool isPin(const std::string &net) const;

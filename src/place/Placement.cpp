@@ -28,6 +28,9 @@ void Placement::write(const std::string &path) const {
     << "taps " << (taps ? "yes" : "no") << "\n"
     << "slots " << slots << "\n"
     << "proven " << (proven ? "yes" : "no") << "\n"
+    << "span_proven " << (spanProven ? "yes" : "no") << "\n"
+    << "wire_span_bound " << wireSpanBound << "\n"
+    << "width_bound " << widthBound << "\n"
     << "spread " << spread << "\n"
     << "solve_seconds " << seconds << "\n"
     << "clock_span " << clockSpan << "\n"
@@ -65,6 +68,9 @@ Placement Placement::read(const std::string &path) {
     else if (key == "taps") { std::string v; ok = bool(ss >> v); p.taps = v == "yes"; }
     else if (key == "proven") { std::string v; ok = bool(ss >> v); p.proven = v == "yes"; }
     else if (key == "spread") ok = bool(ss >> p.spread);
+    else if (key == "span_proven") { std::string v; ok = bool(ss >> v); p.spanProven = v == "yes"; }
+    else if (key == "wire_span_bound") ok = bool(ss >> p.wireSpanBound);
+    else if (key == "width_bound") ok = bool(ss >> p.widthBound);
     else if (key == "solve_seconds") ok = bool(ss >> p.seconds);
     else if (key == "clock_span") ok = bool(ss >> p.clockSpan);
     else if (key == "wire_span") ok = bool(ss >> p.wireSpan);

@@ -30,10 +30,13 @@ struct Placement {
   int slots = 0;
   int minSites = 0;
   bool taps = true;
-  bool proven = false;
+  bool proven = false;      // the width is the narrowest possible
+  bool spanProven = false;  // and the spans the shortest at that width
   int spread = 0;    // slots added beyond the optimum so that the cell routes
   double seconds = 0;
   int clockSpan = 0, wireSpan = 0;  // half-slot units, as minimised
+  int wireSpanBound = 0;            // the solver's lower bound on wireSpan
+  int widthBound = 0;               // slots: every narrower width was shown impossible
 
   void write(const std::string &path) const;
   static Placement read(const std::string &path);

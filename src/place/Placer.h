@@ -16,11 +16,14 @@
 namespace birdiv {
 
 struct PlaceOptions {
-  unsigned timeoutMs = 60000;
+  unsigned timeoutMs = 20000;  // the whole placement; phase 2 gets what phase 1 leaves
   int spread = 0;    // slots beyond the narrowest placement, for a cell too dense to route
   int maxSlots = 0;  // a cap on the width in slots (0: none beyond what any placement needs)
 };
 
 Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &opt);
+
+// Clock-net and total net span of a placement, in half-slot units.
+void measureSpans(Placement &pl);
 
 }  // namespace birdiv

@@ -48,24 +48,41 @@ class Router {
     m2PadH_ = via_ + 2 * t.rule("M2_c1");
   }
 
+  // Negotiated congestion (PathFinder): every net is routed ignoring the
+  // others' wires except for a price on each conflict; nets that still
+  // conflict are ripped up and rerouted with the price raised and a history
+  // cost on the contested grid points, until no conflict is left.
   RouteResult run() {
-    std::vector<std::string> order = netsToRoute();
-    const int maxAttempts = 4 * int(order.size()) + 4;
-    std::string lastFailed;
-    for (int attempt = 1; attempt <= maxAttempts; ++attempt) {
-      std::string failed;
-      if (tryOrder(order, failed)) {
+    const std::vector<std::string> order = netsToRoute();
+    check_ = std::make_unique<SpacingChecker>(t_, cell_.width, cell_.height);
+    for (const auto &s : cell_.shapes)
+      if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s, false);
+    std::set<std::string> dirty(order.begin(), order.end());
+    const int maxRounds = 60;
+    for (int round = 1; round <= maxRounds; ++round) {
+      for (const auto &net : order) {
+        if (!dirty.count(net)) continue;
+        check_->removeSoft(net);
+        routes_.erase(net);
+        if (!routeNet(net))
+          throw Error(pl_.cell + ": unroutable: net " + net + " has no legal path even past other nets' wires");
+      }
+      dirty = conflictedNets();
+      if (dirty.empty()) {
+        for (const auto &net : order)
+          for (const auto &s : routes_[net].shapes) result_.wires.push_back(s);
+        for (const auto &net : order)
+          for (const auto &l : routes_[net].labels) result_.labels.push_back(l);
         meetArea("Metal1", "M1_d");
         meetArea("Metal2", "M2_d");
-        result_.attempts = attempt;
+        result_.attempts = round;
         return result_;
       }
-      lastFailed = failed;
-      order.erase(std::find(order.begin(), order.end(), failed));
-      order.insert(order.begin(), failed);
+      presentFactor_ *= 1.6;
     }
-    throw Error(pl_.cell + ": unroutable: net " + lastFailed + " could not be connected after " +
-                std::to_string(maxAttempts) + " rip-up attempts");
+    std::string names;
+    for (const auto &n : dirty) names += " " + n;
+    throw Error(pl_.cell + ": unroutable: nets still in conflict after " + std::to_string(maxRounds) + " rounds:" + names);
   }
 
  private:
@@ -77,6 +94,47 @@ class Router {
   int m1w_, m2w_, via_, m1PadW_, m1PadH_, m2PadW_, m2PadH_;
   std::unique_ptr<SpacingChecker> check_;
   RouteResult result_;
+  struct NetRoute {
+    std::vector<Shape> shapes;                   // everything drawn for the net
+    std::vector<std::pair<Shape, Node>> metal;   // its soft metal, with the grid point it came from
+    std::vector<Label> labels;
+  };
+  std::map<std::string, NetRoute> routes_;
+  std::map<Node, double> history_;
+  double presentFactor_ = 1.0;
+  static constexpr double kConflictCost = 1500;  // nm of wire one conflict is worth at the start
+
+  // Nets whose wires violate spacing with another net's; their grid points get history.
+  std::set<std::string> conflictedNets() {
+    std::set<std::string> out;
+    for (const auto &[net, r] : routes_)
+      for (const auto &[shape, node] : r.metal)
+        if (check_->conflicts(shape) > 0) {
+          out.insert(net);
+          history_[node] += 1.0;
+        }
+    return out;
+  }
+
+  // Draws a shape of a net, with the fillers that close short gaps to the
+  // net's shapes already drawn (no notch is left behind).
+  void addSoft(const std::string &net, const Shape &s, const Node &at) {
+    routes_[net].shapes.push_back(s);
+    if (s.layer != "Metal1" && s.layer != "Metal2" && s.layer != "Via1") return;
+    std::vector<Shape> fillers;
+    check_->allowed(s, {}, &fillers);
+    routes_[net].metal.push_back({s, at});
+    check_->commit(s, true);
+    for (const auto &f : fillers) addSoft(net, f, at);
+  }
+
+  double price(const std::vector<Shape> &shapes, const Node &at) const {
+    int n = 0;
+    for (const auto &s : shapes) n += check_->conflicts(s);
+    if (n == 0) return 0;
+    auto h = history_.find(at);
+    return n * kConflictCost * presentFactor_ * (1.0 + (h == history_.end() ? 0.0 : h->second));
+  }
 
   bool isPin(const std::string &net) const {
     return !Netlist::isSupply(net) && std::find(pl_.pins.begin(), pl_.pins.end(), net) != pl_.pins.end();
@@ -199,36 +257,12 @@ class Router {
   void land(const Group &g, const Node &n, const std::string &net) {
     Shape pin;
     if (g.kind == Group::Pin && pinShape(n, net, pin)) {
-      commit({pin});
-      result_.wires.push_back({"Metal2.pin", net, pin.r});
-      result_.labels.push_back({"Metal2.txt", net, x(n), (pin.r.y0 + pin.r.y1) / 2});
+      addSoft(net, pin, n);
+      routes_[net].shapes.push_back({"Metal2.pin", net, pin.r});
+      routes_[net].labels.push_back({"Metal2.txt", net, x(n), (pin.r.y0 + pin.r.y1) / 2});
     }
     if (g.kind != Group::Gate) return;
-    auto shapes = cell_.gates[g.gate].landing(y(n), t_);
-    for (const auto &s : shapes) {
-      result_.wires.push_back(s);
-      if (s.layer == "Metal1") check_->commit(s);
-    }
-  }
-
-  bool tryOrder(const std::vector<std::string> &order, std::string &failed) {
-    check_ = std::make_unique<SpacingChecker>(t_, cell_.width, cell_.height);
-    for (const auto &s : cell_.shapes)
-      if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s);
-    result_ = RouteResult{};
-    for (const auto &net : order)
-      if (!routeNet(net)) {
-        failed = net;
-        return false;
-      }
-    return true;
-  }
-
-  void commit(const std::vector<Shape> &shapes) {
-    for (const auto &s : shapes) {
-      check_->commit(s);
-      result_.wires.push_back(s);
-    }
+    for (const auto &s : cell_.gates[g.gate].landing(y(n), t_)) addSoft(net, s, n);
   }
 
   bool routeNet(const std::string &net) {
@@ -270,13 +304,16 @@ class Router {
       std::vector<Node> path;
       for (int tries = 0;; ++tries) {
         path = shortestPath(from, goal, groups, net, barred);
-        if (path.empty() || tries > 40) return false;
+        if (path.empty() || tries > 40) {
+          return false;
+        }
         Node bad;
         if (pathIsClean(path, net, startsAtGate ? &groups[startGroup] : nullptr, groups[goal.at(path.back())], bad)) break;
         barred.insert(bad);
       }
       if (startsAtGate) join(startGroup, path.front());
-      for (size_t i = 1; i < path.size(); ++i) commit(stepShapes(path[i - 1], path[i], net));
+      for (size_t i = 1; i < path.size(); ++i)
+        for (const auto &sh : stepShapes(path[i - 1], path[i], net)) addSoft(net, sh, path[i]);
       tree.insert(path.begin(), path.end());
       join(goal.at(path.back()), path.back());
     }
@@ -335,12 +372,13 @@ class Router {
       }
       for (const Node &m : neighbours(n)) {
         if (barred.count(m)) continue;
-        long nd = d + stepCost(n, m);
+        const std::vector<Shape> step = stepShapes(n, m, net);
+        long nd = d + stepCost(n, m) + long(price(step, m));
         auto it = dist.find(m);
         if (it != dist.end() && it->second <= nd) continue;
         // The step before this one is not committed yet but may fill a notch.
         std::vector<Shape> pending = prev.count(n) ? stepShapes(prev.at(n), n, net) : std::vector<Shape>{};
-        if (!legal(stepShapes(n, m, net), pending)) continue;
+        if (!legal(step, pending)) continue;
         dist[m] = nd;
         prev[m] = n;
         pq.push({nd, m});
@@ -370,7 +408,7 @@ class Router {
           const int d = (tall ? 0 : 2) ^ ((step + k) % 4);
           Rect g = grow;
           if (d == 0) g.y1 += grid; else if (d == 1) g.y0 -= grid; else if (d == 2) g.x1 += grid; else g.x0 -= grid;
-          if (check_->allowed({layer, net, g})) {
+          if (check_->allowed({layer, net, g}) && check_->conflicts({layer, net, g}) == 0) {
             grow = g;
             moved = true;
           }
@@ -378,7 +416,8 @@ class Router {
         if (!moved) throw Error(pl_.cell + ": no room to give " + layer + " of net " + net + " the area " + areaRule);
         rects.push_back(grow);
       }
-      commit({{layer, net, grow}});
+      check_->commit({layer, net, grow}, false);
+      result_.wires.push_back({layer, net, grow});
     }
   }
 

@@ -1,5 +1,7 @@
 #include "route/SpacingChecker.h"
 
+#include <algorithm>
+
 namespace birdiv {
 
 namespace {
@@ -65,32 +67,70 @@ SpacingChecker::SpacingChecker(const Template &t, int cellWidth, int cellHeight)
   rules_["Via1"] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2, t.rule("V1_a")};
 }
 
-const std::vector<Shape> &SpacingChecker::on(const std::string &layer) const {
-  static const std::vector<Shape> none;
+std::vector<Shape> SpacingChecker::on(const std::string &layer) const {
+  std::vector<Shape> out;
   auto it = shapes_.find(layer);
-  return it == shapes_.end() ? none : it->second;
+  if (it != shapes_.end())
+    for (const Entry &e : it->second) out.push_back(e.shape);
+  return out;
 }
 
-bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending) const {
+void SpacingChecker::removeSoft(const std::string &net) {
+  for (auto &[layer, entries] : shapes_)
+    entries.erase(std::remove_if(entries.begin(), entries.end(), [&](const Entry &e) { return e.soft && e.shape.net == net; }),
+                  entries.end());
+}
+
+bool SpacingChecker::tooClose(const Shape &a, const Shape &b) const {
+  const LayerRules &r = rules_.at(a.layer);
+  const bool wide = std::min(b.r.width(), b.r.height()) > r.wideWidth || std::min(a.r.width(), a.r.height()) > r.wideWidth;
+  const int64_t need = wide ? r.wideSpace : r.space;
+  if (a.layer == "Via1" && a.r == b.r) return false;  // the same via twice
+  return distance2(a.r, b.r) < need * need;
+}
+
+bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending, std::vector<Shape> *fillers) const {
   auto ru = rules_.find(s.layer);
   if (ru == rules_.end()) return true;
   const LayerRules &r = ru->second;
   const Rect &a = s.r;
   if (a.x0 < r.edgeKeepout || a.x1 > width_ - r.edgeKeepout) return false;
   if (s.layer == "Metal2" && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
-  for (const Shape &o : on(s.layer)) {
-    const int64_t d2 = distance2(a, o.r);
-    const bool wide = std::min(o.r.width(), o.r.height()) > r.wideWidth;
-    const int64_t need = wide ? r.wideSpace : r.space;
-    if (s.layer == "Via1") {
-      if (!(a == o.r) && d2 < need * need) return false;  // the same via twice is fine
-    } else if (o.net == s.net && !o.net.empty()) {
-      if (sameNetClash(s, o, pending)) return false;
-    } else if (d2 < need * need) {
+  auto it = shapes_.find(s.layer);
+  if (it == shapes_.end()) return true;
+  for (const Entry &e : it->second) {
+    const Shape &o = e.shape;
+    if (o.net == s.net && !o.net.empty() && s.layer != "Via1") {
+      if (sameNetClash(s, o, pending)) {
+        // A short gap to a same-net shape is closed with a filler, if the filler itself fits.
+        const Shape fill{s.layer, s.net, gapBetween(s.r, o.r)};
+        const bool diagonal = std::max(s.r.x0, o.r.x0) >= std::min(s.r.x1, o.r.x1) &&
+                              std::max(s.r.y0, o.r.y0) >= std::min(s.r.y1, o.r.y1);
+        if (distance2(s.r, o.r) == 0 || diagonal || !fits(fill)) return false;
+        if (fillers) fillers->push_back(fill);
+      }
+    } else if ((!e.soft || (s.layer == "Via1" && o.net == s.net)) && tooClose(s, o)) {
       return false;
     }
   }
   return true;
+}
+
+bool SpacingChecker::fits(const Shape &fill) const {
+  auto it = shapes_.find(fill.layer);
+  if (it == shapes_.end()) return true;
+  for (const Entry &e : it->second)
+    if (e.shape.net != fill.net && !e.soft && tooClose(fill, e.shape)) return false;
+  return true;
+}
+
+int SpacingChecker::conflicts(const Shape &s) const {
+  auto it = shapes_.find(s.layer);
+  if (it == shapes_.end()) return 0;
+  int n = 0;
+  for (const Entry &e : it->second)
+    if (e.soft && e.shape.net != s.net && tooClose(s, e.shape)) ++n;
+  return n;
 }
 
 }  // namespace birdiv

@@ -1,7 +1,10 @@
-// Answers the router's one question: may this rectangle of this net go on
-// this layer? Enforces width-independent spacing (M1_b, M1_e beside wide
-// lines, M2_b, V1_b), same-net notches (touch or keep the full spacing) and
-// the keep-out at the cell's left and right edges that makes abutment safe.
+// The router's view of the design rules. Shapes are hard (the fixed
+// landings and rails of the cell) or soft (a routed net's wires, which
+// negotiation may rip up). `allowed` answers whether a shape may go down at
+// all: spacing to hard shapes of other nets, same-net notches and necks, and
+// the keep-out at the outline that makes abutment safe. `conflicts` counts
+// the soft shapes of other nets it would violate spacing with: the price the
+// negotiating router pays, and what must reach zero.
 #pragma once
 #include <map>
 #include <string>
@@ -17,18 +20,29 @@ class SpacingChecker {
   SpacingChecker(const Template &t, int cellWidth, int cellHeight);
 
   // `pending` holds same-path shapes not yet committed (they may fill a notch).
-  bool allowed(const Shape &s, const std::vector<Shape> &pending = {}) const;
+  // A short gap to a shape of the same net is allowed when a filler can close
+  // it; the fillers needed are appended to `fillers` when it is given.
+  bool allowed(const Shape &s, const std::vector<Shape> &pending = {}, std::vector<Shape> *fillers = nullptr) const;
+  int conflicts(const Shape &s) const;
   // Two shapes of one net: they must overlap by a full width (no neck), or
   // keep the spacing, or have the gap between them filled (no notch).
   bool sameNetClash(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
-  void commit(const Shape &s) { shapes_[s.layer].push_back(s); }
-  const std::vector<Shape> &on(const std::string &layer) const;
+
+  void commit(const Shape &s, bool soft) { shapes_[s.layer].push_back({s, soft}); }
+  void removeSoft(const std::string &net);
+  std::vector<Shape> on(const std::string &layer) const;
 
  private:
-  bool gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
+  struct Entry {
+    Shape shape;
+    bool soft;
+  };
   struct LayerRules { int space, wideSpace, wideWidth, edgeKeepout, width; };
+  bool tooClose(const Shape &a, const Shape &b) const;
+  bool fits(const Shape &fill) const;  // spacing to other nets' hard shapes  // different nets (or any two vias)
+  bool gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
   std::map<std::string, LayerRules> rules_;
-  std::map<std::string, std::vector<Shape>> shapes_;
+  std::map<std::string, std::vector<Entry>> shapes_;
   int width_, height_;
 };
 

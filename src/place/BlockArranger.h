@@ -1,0 +1,27 @@
+// The second level of the placer for larger cells: blocks (each storage copy,
+// each annotated group, the rest) are placed on their own by the row model
+// and then set side by side here. A z3 model orders them with one empty
+// column between neighbours (a diffusion break) and keeps storage-copy blocks
+// the separation apart; it minimises the total width.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace birdiv {
+
+struct Block {
+  std::string name;
+  int width = 0;        // slots
+  bool isCopy = false;  // a storage copy of a TMR cell
+};
+
+struct Arrangement {
+  std::vector<int> offsets;  // first slot of each block
+  int width = 0;
+  bool proven = false;
+};
+
+// Throws birdiv::Error (naming `what`) when the blocks cannot fit in maxSlots.
+Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots, int maxSlots, const std::string &what);
+
+}  // namespace birdiv
