@@ -26,7 +26,7 @@ using namespace birdiv;
 namespace {
 
 const char *kUsage =
-    "usage: birdiv place NETLIST --template NAME [-o DIR] [--timeout-ms N] [--spread SLOTS] [--max-slots N]\n"
+    "usage: birdiv place NETLIST --template NAME [-o DIR] [--effort N] [--spread SLOTS] [--max-slots N]\n"
     "       birdiv route CELL.place [-o DIR]\n"
     "       birdiv write CELL.route [--template NAME] [-o DIR]\n"
     "       birdiv techlef --template NAME -o FILE\n";
@@ -73,7 +73,7 @@ int cmdPlace(const Args &a) {
   Template t = Template::load(findTemplateFile(a.get("--template", "tall12")));
   Netlist nl = Netlist::parse(a.positional[0]);
   PlaceOptions opt;
-  opt.timeoutMs = unsigned(std::stoul(a.get("--timeout-ms", "20000")));
+  opt.effort = unsigned(std::stoul(a.get("--effort", std::to_string(opt.effort))));
   opt.spread = std::stoi(a.get("--spread", "0"));
   opt.maxSlots = std::stoi(a.get("--max-slots", "0"));
   Placement pl = placeCell(nl, t, opt);
@@ -111,7 +111,7 @@ int cmdRoute(const Args &a) {
   std::filesystem::create_directories(dir);
   writeFileAtomically(dir + "/" + pl.cell + ".route", rc.text());
   writeViews(rc, t, dir);
-  std::printf("%s: %.2f um wide, routed in %d attempt(s) -> %s/%s.{route,gds,lef}\n", pl.cell.c_str(), cell.width / 1000.0,
+  std::printf("%s: %.2f um wide, routed in %d round(s) -> %s/%s.{route,gds,lef}\n", pl.cell.c_str(), cell.width / 1000.0,
               rr.attempts, dir.c_str(), pl.cell.c_str());
   return 0;
 }

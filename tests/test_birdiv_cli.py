@@ -99,13 +99,15 @@ def test_failed_stage_leaves_good_output(birdiv, tmp_path):
         assert (tmp_path / f"inv_x1.{ext}").read_bytes() == data, ext
 
 
-def test_gds_is_deterministic(birdiv, tmp_path):
-    good = os.path.join(REPO, "cells", "buf_x2.net")
+def test_flow_is_deterministic(birdiv, tmp_path):
+    # z3 runs on a resource limit, not a clock, so placement and all views repeat exactly.
+    good = os.path.join(REPO, "cells", "cqual_x1.net")
     outs = []
     for run in ("a", "b"):
         d = tmp_path / run
         d.mkdir()
-        assert birdiv("place", good, "--template", "tall12", "-o", d, "--spread", "1").returncode == 0
-        assert birdiv("route", d / "buf_x2.place").returncode == 0
-        outs.append(((d / "buf_x2.gds").read_bytes(), (d / "buf_x2.lef").read_bytes()))
+        assert birdiv("place", good, "--template", "tall12", "-o", d).returncode == 0
+        assert birdiv("route", d / "cqual_x1.place").returncode == 0
+        fingers = [ln for ln in (d / "cqual_x1.place").read_text().splitlines() if ln.startswith("finger")]
+        outs.append((fingers, *((d / f"cqual_x1.{ext}").read_bytes() for ext in ("gds", "lef"))))
     assert outs[0] == outs[1]

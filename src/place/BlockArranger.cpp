@@ -19,7 +19,8 @@ Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots,
   for (int a = 0; a < nb; ++a)
     for (int b = a + 1; b < nb; ++b) {
       // Copies: last device of one to first of the next at least the separation.
-      const int gap = blocks[a].isCopy && blocks[b].isCopy ? separationSlots : 2;
+      const bool apart = !blocks[a].copy.empty() && !blocks[b].copy.empty() && blocks[a].copy != blocks[b].copy;
+      const int gap = apart ? separationSlots : 2;
       o.add(off[a] + blocks[a].width - 1 + gap <= off[b] || off[b] + blocks[b].width - 1 + gap <= off[a]);
     }
   if (maxSlots > 0) o.add(width <= maxSlots);

@@ -12,7 +12,7 @@ namespace birdiv {
 struct Block {
   std::string name;
   int width = 0;        // slots
-  bool isCopy = false;  // a storage copy of a TMR cell
+  std::string copy;     // the storage copy its devices belong to, "" for none
 };
 
 struct Arrangement {

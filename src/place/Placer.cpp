@@ -34,20 +34,39 @@ void measureSpans(Placement &pl) {
 
 namespace {
 
-// Storage copies and annotated groups become blocks; the remaining devices one more.
-std::vector<std::pair<std::string, std::vector<std::string>>> blocksOf(const Netlist &nl) {
-  std::vector<std::pair<std::string, std::vector<std::string>>> blocks;
+// Annotated groups become blocks, then what is left of each storage copy,
+// then the remaining devices. Each block carries the copy its devices belong to.
+struct BlockDevices {
+  std::string name, copy;
+  std::vector<std::string> devices;
+};
+
+std::vector<BlockDevices> blocksOf(const Netlist &nl) {
+  std::map<std::string, std::string> copyOf;
+  for (const auto &[copy, devs] : nl.copies)
+    for (const auto &d : devs)
+      if (!copyOf.emplace(d, copy).second) throw Error(nl.file + ": device " + d + " is in two copies");
+  std::vector<BlockDevices> blocks;
   std::set<std::string> taken;
-  for (const auto *m : {&nl.copies, &nl.groups})
-    for (const auto &[name, devs] : *m) {
-      for (const auto &d : devs)
-        if (!taken.insert(d).second) throw Error(nl.file + ": device " + d + " is in two copies or groups");
-      blocks.push_back({name, devs});
+  for (const auto &[name, devs] : nl.groups) {
+    BlockDevices b{name, copyOf.count(devs[0]) ? copyOf[devs[0]] : "", {}};
+    for (const auto &d : devs) {
+      if (!taken.insert(d).second) throw Error(nl.file + ": device " + d + " is in two groups");
+      if ((copyOf.count(d) ? copyOf[d] : "") != b.copy) throw Error(nl.file + ": group " + name + " mixes storage copies");
+      b.devices.push_back(d);
     }
-  std::vector<std::string> rest;
+    blocks.push_back(b);
+  }
+  for (const auto &[copy, devs] : nl.copies) {
+    BlockDevices b{copy, copy, {}};
+    for (const auto &d : devs)
+      if (!taken.count(d)) b.devices.push_back(d);
+    if (!b.devices.empty()) blocks.push_back(b);
+  }
+  BlockDevices rest{"rest", "", {}};
   for (const auto &d : nl.devices)
-    if (!taken.count(d.name)) rest.push_back(d.name);
-  if (!rest.empty()) blocks.push_back({"rest", rest});
+    if (!taken.count(d.name) && !copyOf.count(d.name)) rest.devices.push_back(d.name);
+  if (!rest.devices.empty()) blocks.push_back(rest);
   return blocks;
 }
 
@@ -68,7 +87,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   if (pl.fingers.empty()) {
     pl.proven = pl.spanProven = true;  // nothing to place: the width is the annotation
   } else if (nl.copies.empty() && nl.groups.empty()) {
-    RowProblem rp{&pl.fingers, {}, nl.clock, opt.timeoutMs, opt.spread, opt.maxSlots};
+    RowProblem rp{&pl.fingers, {}, nl.clock, opt.effort, opt.spread, opt.maxSlots};
     RowSolution s = solveRows(rp, t, what);
     pl.slots = s.width;
     pl.proven = s.widthProven;
@@ -82,18 +101,22 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
     std::vector<std::vector<PlacedFinger>> placed;
     bool allProven = true;
     int boundSum = 0, copyBound = 0, nN = 0, nP = 0;
-    for (const auto &[name, devs] : blocks) {
+    for (const auto &b : blocks) {
       std::vector<PlacedFinger> fs;
       for (const auto &f : pl.fingers)
-        if (std::count(devs.begin(), devs.end(), f.device)) fs.push_back(f);
-      RowProblem rp{&fs, {}, nl.clock, opt.timeoutMs / unsigned(blocks.size()), 0, 0};
-      RowSolution s = solveRows(rp, t, what + " (block " + name + ")");
-      const bool isCopy = nl.copies.count(name) > 0;
-      shapes.push_back({name, s.width, isCopy});
+        if (std::count(b.devices.begin(), b.devices.end(), f.device)) fs.push_back(f);
+      RowProblem rp{&fs, {}, nl.clock, opt.effort, 0, 0};
+      RowSolution s = solveRows(rp, t, what + " (block " + b.name + ")");
+      shapes.push_back({b.name, s.width, b.copy});
       placed.push_back(fs);
       allProven = allProven && s.widthProven;
       boundSum += s.widthBound;
-      if (isCopy) copyBound += s.widthBound;
+    }
+    for (const auto &[copy, devs] : nl.copies) {  // a copy needs a column per finger of its fuller row
+      int cn = 0, cp = 0;
+      for (const auto &f : pl.fingers)
+        if (std::count(devs.begin(), devs.end(), f.device)) (f.type == MosType::N ? cn : cp)++;
+      copyBound += std::max(cn, cp);
     }
     for (const auto &f : pl.fingers) (f.type == MosType::N ? nN : nP)++;
     const int sep = separationSlots(t);

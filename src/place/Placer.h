@@ -16,7 +16,9 @@
 namespace birdiv {
 
 struct PlaceOptions {
-  unsigned timeoutMs = 20000;  // the whole placement; phase 2 gets what phase 1 leaves
+  // Solver effort in z3 resource units (rlimit), not seconds, so that a
+  // placement is the same on every machine and every run.
+  unsigned effort = 150000000;
   int spread = 0;    // slots beyond the narrowest placement, for a cell too dense to route
   int maxSlots = 0;  // a cap on the width in slots (0: none beyond what any placement needs)
 };

@@ -25,7 +25,6 @@ int separationSlots(const Template &t) {
 }
 
 RowSolution solveRows(const RowProblem &p, const Template &t, const std::string &what) {
-  const auto start = std::chrono::steady_clock::now();
   std::vector<PlacedFinger> &fs = *p.fingers;
   const int n = int(fs.size());
   std::map<std::string, int> netId;
@@ -42,7 +41,7 @@ RowSolution solveRows(const RowProblem &p, const Template &t, const std::string 
   z3::context c;
   z3::optimize o(c);
   z3::params params(c);
-  params.set("timeout", p.timeoutMs);
+  params.set("rlimit", p.effort);
   o.set(params);
 
   std::vector<FingerVars> v;
@@ -105,9 +104,6 @@ RowSolution solveRows(const RowProblem &p, const Template &t, const std::string 
 
   // Phase 1: the narrowest width, proven by showing every narrower one
   // unsatisfiable. Plain satisfiability is far quicker than optimisation.
-  const auto elapsedMs = [&] {
-    return unsigned(std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count());
-  };
   z3::solver sat(c);
   sat.add(o.assertions());
   int width = 0;
@@ -115,12 +111,12 @@ RowSolution solveRows(const RowProblem &p, const Template &t, const std::string 
   std::unique_ptr<z3::model> model;
   // Each width gets a slice of the budget: an undecided width is skipped,
   // and the report then gives the gap to the last width shown impossible.
-  const unsigned slice = std::max(500u, p.timeoutMs / 6);
+  const unsigned slice = std::max(1u, p.effort / 6);
   RowSolution sol;
   sol.widthBound = std::max(nN, nP);
   for (int w = std::max(nN, nP); w <= maxSlots && !model; ++w) {
     z3::params sliceParams(c);
-    sliceParams.set("timeout", slice);
+    sliceParams.set("rlimit", slice);
     sat.set(sliceParams);
     sat.push();
     for (int i = 0; i < n; ++i) sat.add(v[i].slot < w);
@@ -135,7 +131,7 @@ RowSolution solveRows(const RowProblem &p, const Template &t, const std::string 
     }
     sat.pop();
   }
-  if (!model && !widthProven) throw Error(what + ": no placement found within " + std::to_string(p.timeoutMs) + " ms");
+  if (!model && !widthProven) throw Error(what + ": no placement found within an effort of " + std::to_string(p.effort));
   if (!model) {
     std::string why = p.copies.empty() ? "gate nets and diffusion sharing cannot be satisfied"
                                        : "storage copies cannot be kept " + std::to_string(t.tpl("tmr_separation")) +
@@ -150,13 +146,13 @@ RowSolution solveRows(const RowProblem &p, const Template &t, const std::string 
   o.add(2 * v[0].slot <= width - 1);
   o.add(spanLimits);
   z3::params p2(c);
-  p2.set("timeout", std::max(2000u, p.timeoutMs > elapsedMs() ? p.timeoutMs - elapsedMs() : 2000u));
+  p2.set("rlimit", p.effort);
   o.set(p2);
   z3::optimize::handle clockHandle = o.minimize(clockSpan);
   z3::optimize::handle wireHandle = o.minimize(wireSpan);
   const z3::check_result r2 = o.check();
   z3::model m = *model;
-  // After a timeout the optimiser's last model may be partial: take it only if it satisfies everything.
+  // After running out of effort the optimiser's last model may be partial: take it only if it satisfies everything.
   if (r2 != z3::unsat) {
     z3::model best = o.get_model();
     const z3::expr_vector all = o.assertions();

@@ -20,7 +20,7 @@ struct RowProblem {
   std::vector<PlacedFinger> *fingers = nullptr;               // slots and flips are written back
   std::map<std::string, std::vector<std::string>> copies;    // copy name -> devices
   std::string clock;
-  unsigned timeoutMs = 20000;
+  unsigned effort = 150000000;  // z3 resource units (rlimit): deterministic, unlike a timeout
   int spread = 0, maxSlots = 0;
 };
 

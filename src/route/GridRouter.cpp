@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <climits>
+#include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <map>
 #include <memory>
@@ -110,6 +112,8 @@ class Router {
     for (const auto &[net, r] : routes_)
       for (const auto &[shape, node] : r.metal)
         if (check_->conflicts(shape) > 0) {
+          if (std::getenv("BIRDIV_DEBUG") && presentFactor_ > 1e6)
+            std::fprintf(stderr, "conflict %s %s %d %d %d %d at %d,%d\n", net.c_str(), shape.layer.c_str(), shape.r.x0, shape.r.y0, shape.r.x1, shape.r.y1, x(node), y(node));
           out.insert(net);
           history_[node] += 1.0;
         }
@@ -194,7 +198,7 @@ class Router {
     if (a.layer != b.layer) return 600;
     long len = std::abs(x(a) - x(b)) + std::abs(y(a) - y(b));
     if (a.layer == M1) return a.xi == b.xi ? 2 * len : len;  // Metal1 prefers horizontal
-    return a.xi == b.xi ? len : 4 * len;                      // Metal2 vertical, short jogs only
+    return a.xi == b.xi ? len : 2 * len;                      // Metal2 prefers vertical
   }
 
   // What a net must connect: fixed landings (diffusion straps, rails: all
@@ -239,11 +243,25 @@ class Router {
   // centred on n or ending at it, whichever fits first.
   bool pinShape(const Node &n, const std::string &net, Shape &out) const {
     const int len = t_.tpl("pin_min_len"), hw = m2w_ / 2, pad = m2PadH_ / 2;
+    int best = -1;
     for (int y0 : {y(n) - len / 2, y(n) - pad, y(n) + pad - len}) {
-      out = {"Metal2", net, {x(n) - hw, y0, x(n) + hw, y0 + len}};
-      if (check_->allowed(out)) return true;
+      const Shape s{"Metal2", net, {x(n) - hw, y0, x(n) + hw, y0 + len}};
+      if (!check_->allowed(s)) continue;
+      const int c = check_->conflicts(s);  // prefer the placement no other net contests
+      if (best < 0 || c < best) {
+        best = c;
+        out = s;
+      }
     }
-    return false;
+    return best >= 0;
+  }
+
+  // The price of what reaching a goal draws there: a gate's Metal1 landing or a pin.
+  double landingPrice(const Group &g, const Node &n, const std::string &net) const {
+    Shape s;
+    if (g.kind == Group::Pin && pinShape(n, net, s)) return price({s}, n);
+    if (g.kind == Group::Gate) return price({cell_.gates[g.gate].metal1Landing(y(n), t_)}, n);
+    return 0;
   }
 
   // A gate may take its contact at n only if the Metal1 landing fits there;
@@ -305,6 +323,15 @@ class Router {
       for (int tries = 0;; ++tries) {
         path = shortestPath(from, goal, groups, net, barred);
         if (path.empty() || tries > 40) {
+          if (std::getenv("BIRDIV_DEBUG")) {
+            std::fprintf(stderr, "net %s: %s after %d tries\n from:", net.c_str(), path.empty() ? "no path" : "unclean", tries);
+            for (const Node &f : from) std::fprintf(stderr, " %d:%d,%d", f.layer, x(f), y(f));
+            std::fprintf(stderr, "\n goal:");
+            for (const auto &[g, k] : goal) std::fprintf(stderr, " %d:%d,%d", g.layer, x(g), y(g));
+            std::fprintf(stderr, "\n barred:");
+            for (const Node &b : barred) std::fprintf(stderr, " %d:%d,%d", b.layer, x(b), y(b));
+            std::fprintf(stderr, "\n");
+          }
           return false;
         }
         Node bad;
@@ -338,7 +365,9 @@ class Router {
       const Shape &s = added[i].first;
       bool ok = check_->allowed(s, all);
       for (size_t j = 0; ok && j < added.size(); ++j)
-        if (j != i && added[j].first.layer == s.layer && check_->sameNetClash(s, added[j].first, all)) ok = false;
+        if (j != i && added[j].first.layer == s.layer && check_->sameNetClash(s, added[j].first, all) &&
+            !check_->fillable(s, added[j].first))
+          ok = false;
       if (!ok) {
         bad = added[i].second;
         if (startGate && i == 0 && path.size() > 1) bad = path.front();
@@ -374,6 +403,8 @@ class Router {
         if (barred.count(m)) continue;
         const std::vector<Shape> step = stepShapes(n, m, net);
         long nd = d + stepCost(n, m) + long(price(step, m));
+        auto goalOfM = to.find(m);
+        if (goalOfM != to.end()) nd += long(landingPrice(groups[goalOfM->second], m, net));
         auto it = dist.find(m);
         if (it != dist.end() && it->second <= nd) continue;
         // The step before this one is not committed yet but may fill a notch.

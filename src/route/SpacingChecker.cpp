@@ -102,12 +102,8 @@ bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending, 
     const Shape &o = e.shape;
     if (o.net == s.net && !o.net.empty() && s.layer != "Via1") {
       if (sameNetClash(s, o, pending)) {
-        // A short gap to a same-net shape is closed with a filler, if the filler itself fits.
-        const Shape fill{s.layer, s.net, gapBetween(s.r, o.r)};
-        const bool diagonal = std::max(s.r.x0, o.r.x0) >= std::min(s.r.x1, o.r.x1) &&
-                              std::max(s.r.y0, o.r.y0) >= std::min(s.r.y1, o.r.y1);
-        if (distance2(s.r, o.r) == 0 || diagonal || !fits(fill)) return false;
-        if (fillers) fillers->push_back(fill);
+        if (!fillable(s, o)) return false;
+        if (fillers) fillers->push_back({s.layer, s.net, gapBetween(s.r, o.r)});
       }
     } else if ((!e.soft || (s.layer == "Via1" && o.net == s.net)) && tooClose(s, o)) {
       return false;
@@ -116,11 +112,16 @@ bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending, 
   return true;
 }
 
+bool SpacingChecker::fillable(const Shape &a, const Shape &b) const {
+  const bool diagonal = std::max(a.r.x0, b.r.x0) >= std::min(a.r.x1, b.r.x1) && std::max(a.r.y0, b.r.y0) >= std::min(a.r.y1, b.r.y1);
+  return distance2(a.r, b.r) > 0 && !diagonal && fits({a.layer, a.net, gapBetween(a.r, b.r)});
+}
+
 bool SpacingChecker::fits(const Shape &fill) const {
   auto it = shapes_.find(fill.layer);
   if (it == shapes_.end()) return true;
   for (const Entry &e : it->second)
-    if (e.shape.net != fill.net && !e.soft && tooClose(fill, e.shape)) return false;
+    if (e.shape.net != fill.net && tooClose(fill, e.shape)) return false;  // fillers are not negotiated
   return true;
 }
 

@@ -28,6 +28,8 @@ class SpacingChecker {
   // keep the spacing, or have the gap between them filled (no notch).
   bool sameNetClash(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
 
+  // A short straight gap between two shapes of one net that a filler can close.
+  bool fillable(const Shape &a, const Shape &b) const;
   void commit(const Shape &s, bool soft) { shapes_[s.layer].push_back({s, soft}); }
   void removeSoft(const std::string &net);
   std::vector<Shape> on(const std::string &layer) const;

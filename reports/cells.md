@@ -8,13 +8,20 @@ added beyond the placer's optimum because the narrowest placement did not route.
 | cell | sites | width um | area um2 | devices / fingers | slots | place s | optimum proven | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|
 | inv_x1 | 3 | 1.44 | 7.26 | 2 / 2 | 1 (+0) | 0.02 | yes | 0 errors | match |
-| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 0.13 | yes | 0 errors | match |
-| buf_x2 | 6 | 2.88 | 14.52 | 4 / 6 | 4 (+1) | 0.33 | yes | 0 errors | match |
-| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 4.08 | yes | 0 errors | match |
+| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 0.04 | yes | 0 errors | match |
+| buf_x2 | 5 | 2.40 | 12.10 | 4 / 6 | 3 (+0) | 0.03 | yes | 0 errors | match |
+| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 0.62 | yes | 0 errors | match |
 | tiehi | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 0.02 | yes | 0 errors | match |
 | tielo | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 0.02 | yes | 0 errors | match |
-| tap | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | not run |
-| fill1 | 1 | 0.48 | 2.42 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | not run |
-| fill2 | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | not run |
-| fill4 | 4 | 1.92 | 9.68 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | not run |
-| decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 0.15 | yes | 0 errors | match |
+| tap | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | no devices; rails apart |
+| fill1 | 1 | 0.48 | 2.42 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | no devices; rails apart |
+| fill2 | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | no devices; rails apart |
+| fill4 | 4 | 1.92 | 9.68 | 0 / 0 | 0 (+0) | 0.00 | yes | 0 errors | no devices; rails apart |
+| decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 0.07 | yes | 0 errors | match |
+| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 1.93 | yes | 0 errors | match |
+| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 2.65 | yes | 0 errors | match |
+| setf_x1 | 13 | 6.24 | 31.45 | 16 / 16 | 10 (+0) | 9.01 | no | 0 errors | match |
+| cqual_x1 | 9 | 4.32 | 21.77 | 8 / 11 | 7 (+0) | 0.31 | yes | 0 errors | match |
+| tspc_dff_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 0.73 | yes | 0 errors | match |
+| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 0.82 | yes | 0 errors | match |
+| div23_x1 | 21 | 10.08 | 50.80 | 26 / 26 | 17 (+0) | 2.42 | no | 0 errors | match |
