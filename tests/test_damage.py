@@ -49,3 +49,30 @@ def test_m1_space_cut_fails_drc(verify, cell_file, tmp_path, run_dir):
     p = verify("drc.py", bad, CELL, run_dir)
     assert p.returncode == 1, p.out
     assert re.search(r"^\s+M1\.b: [1-9]", p.out, re.M), p.out
+
+
+@pytest.mark.lvs
+@pytest.mark.damage
+def test_div23_con_in_swap_fails_lvs(verify, cell_file, tmp_path, run_dir):
+    """CON and IN swapped on a copy of div23_x1 (the functional check of the
+    same swap is in test_function.py)."""
+    cell = "div23_x1"
+    bad = tmp_path / f"{cell}_swap.gds"
+    p = verify("damage.py", cell_file(cell, "gds"), bad, "--route", cell_file(cell, "route"),
+               "--swap-labels", "CON", "IN")
+    assert p.returncode == 0, p.out
+    p = verify("lvs.py", bad, os.path.join(CELLS_DIR, cell + ".net"), cell, run_dir)
+    assert p.returncode == 1 and f"LVS {cell}: mismatch" in p.out, p.out
+
+
+@pytest.mark.lvs
+@pytest.mark.damage
+def test_voter_inner_node_cut_fails_lvs(verify, cell_file, tmp_path, run_dir):
+    """The voter's output-stage inner node (nY, between the mirror majority
+    gate and the output inverter) cut in a copy of maj3_x1."""
+    cell = "maj3_x1"
+    bad = tmp_path / f"{cell}_cut.gds"
+    p = verify("damage.py", cell_file(cell, "gds"), bad, "--route", cell_file(cell, "route"), "--cut-net", "nY")
+    assert p.returncode == 0, p.out
+    p = verify("lvs.py", bad, os.path.join(CELLS_DIR, cell + ".net"), cell, run_dir)
+    assert p.returncode == 1 and f"LVS {cell}: mismatch" in p.out, p.out

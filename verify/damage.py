@@ -1,10 +1,14 @@
 """Write a copy of a cell GDS with one deliberate fault, so the tests can
 prove that DRC and LVS really catch faults (not just pass everything).
-usage: damage.py IN.gds OUT.gds [--route R] (--remove-contact NET | --m1-space-cut)
+usage: damage.py IN.gds OUT.gds [--route R] (--remove-contact NET | --m1-space-cut |
+                                              --swap-labels A B | --cut-net NET)
   --remove-contact NET  delete the net's only Cont shape (fails if it has more,
                         since then removing one would change nothing in LVS)
   --m1-space-cut        move the facing edge of one Metal1 shape so the gap to a
                         shape of another net is M1_b - 0.01 um (below the rule)
+  --swap-labels A B     exchange two pin labels (two inputs swapped)
+  --cut-net NET         delete the net's wiring (Metal1/Via1/Metal2 not over a
+                        contact), leaving its devices' landings apart: a cut node
 Nets come from the .route file (default: IN with .route)."""
 import argparse
 import os
@@ -72,6 +76,46 @@ def m1_space_cut(rt, t):
     sys.exit("damage: no Metal1 pair of different nets to bring below M1_b")
 
 
+def rewrite(a, t, rt):
+    """--swap-labels and --cut-net: edits of several shapes at once."""
+    ly = kdb.Layout()
+    ly.read(a.gds_in)
+    top = ly.cell(rt.cell)
+    top.flatten(True)
+    scale = 1 / (ly.dbu * 1000)
+    if a.swap_labels:
+        x, y = a.swap_labels
+        hits = 0
+        for li in ly.layer_indexes():
+            for s in top.shapes(li).each():
+                if s.is_text() and s.text_string in (x, y):
+                    s.text_string = y if s.text_string == x else x
+                    hits += 1
+        if hits < 2:
+            sys.exit(f"damage: labels {x} and {y} not both found")
+        print(f"damage: swapped labels {x} and {y} ({hits} texts)")
+    else:
+        conts = [kdb.Box(*[round(v * scale) for v in r[2:]]) for r in rt.rects if r[0] == "Cont" and r[1] == a.cut_net]
+        removed = 0
+        for layer in ("Metal1", "Via1", "Metal2", "Metal2.pin"):
+            li = ly.layer(*t.layer(layer))
+            for r in rt.rects:
+                if r[0] != layer or r[1] != a.cut_net:
+                    continue
+                box = kdb.Box(*[round(v * scale) for v in r[2:]])
+                if any(box.contains(c.center()) for c in conts):
+                    continue  # a landing over a contact stays: the devices keep their terminals
+                s = find_box(top, li, [round(v * scale) for v in r[2:]])
+                if s is not None:
+                    top.shapes(li).erase(s)
+                    removed += 1
+        if removed == 0:
+            sys.exit(f"damage: net {a.cut_net} has no wiring to cut")
+        print(f"damage: cut net {a.cut_net} ({removed} shapes removed)")
+    ly.write(a.gds_out)
+    return 0
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("gds_in"); ap.add_argument("gds_out")
@@ -79,9 +123,13 @@ def main():
     m = ap.add_mutually_exclusive_group(required=True)
     m.add_argument("--remove-contact", metavar="NET")
     m.add_argument("--m1-space-cut", action="store_true")
+    m.add_argument("--swap-labels", nargs=2, metavar=("A", "B"))
+    m.add_argument("--cut-net", metavar="NET")
     a = ap.parse_args()
     t = tech.load()
     rt = route.Route(a.route or os.path.splitext(a.gds_in)[0] + ".route")
+    if a.swap_labels or a.cut_net:
+        return rewrite(a, t, rt)
     layer, old, new = remove_contact(rt, a.remove_contact) if a.remove_contact \
         else m1_space_cut(rt, t)
     ly = kdb.Layout()
