@@ -36,6 +36,7 @@ $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
 
 library: tool $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.gds)
 	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
+	$(VENV)/bin/python verify/cell_docs.py
 
 test: library
 	$(VENV)/bin/python -m pytest -n $(JOBS) tests

@@ -24,7 +24,15 @@ Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots,
       o.add(off[a] + blocks[a].width - 1 + gap <= off[b] || off[b] + blocks[b].width - 1 + gap <= off[a]);
     }
   if (maxSlots > 0) o.add(width <= maxSlots);
+  z3::expr apartness = c.int_val(0);
+  for (int a = 0; a < nb; ++a)
+    for (int b = a + 1; b < nb; ++b) {
+      int shared = 0;
+      for (const auto &n : blocks[a].nets) shared += int(blocks[b].nets.count(n));
+      if (shared) apartness = apartness + shared * z3::ite(off[a] > off[b], off[a] - off[b], off[b] - off[a]);
+    }
   o.minimize(width);
+  o.minimize(apartness);
   const z3::check_result r = o.check();
   if (r != z3::sat)
     throw Error(what + " is unsatisfiable: storage copies cannot be kept apart" +

@@ -2,8 +2,10 @@
 // each annotated group, the rest) are placed on their own by the row model
 // and then set side by side here. A z3 model orders them with one empty
 // column between neighbours (a diffusion break) and keeps storage-copy blocks
-// the separation apart; it minimises the total width.
+// the separation apart; it minimises the total width, then the distance
+// between blocks that share nets.
 #pragma once
+#include <set>
 #include <string>
 #include <vector>
 
@@ -13,6 +15,7 @@ struct Block {
   std::string name;
   int width = 0;        // slots
   std::string copy;     // the storage copy its devices belong to, "" for none
+  std::set<std::string> nets;  // signal nets it touches: blocks that share nets are drawn together
 };
 
 struct Arrangement {

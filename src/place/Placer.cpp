@@ -107,7 +107,11 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
         if (std::count(b.devices.begin(), b.devices.end(), f.device)) fs.push_back(f);
       RowProblem rp{&fs, {}, nl.clock, opt.effort, 0, 0};
       RowSolution s = solveRows(rp, t, what + " (block " + b.name + ")");
-      shapes.push_back({b.name, s.width, b.copy});
+      std::set<std::string> nets;
+      for (const auto &f : fs)
+        for (const auto *n : {&f.gate, &f.drain, &f.source})
+          if (!Netlist::isSupply(*n)) nets.insert(*n);
+      shapes.push_back({b.name, s.width, b.copy, nets});
       placed.push_back(fs);
       allProven = allProven && s.widthProven;
       boundSum += s.widthBound;

@@ -60,7 +60,7 @@ class Router {
     for (const auto &s : cell_.shapes)
       if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s, false);
     std::set<std::string> dirty(order.begin(), order.end());
-    const int maxRounds = 60;
+    const int maxRounds = 80;
     for (int round = 1; round <= maxRounds; ++round) {
       for (const auto &net : order) {
         if (!dirty.count(net)) continue;
@@ -80,7 +80,7 @@ class Router {
         result_.attempts = round;
         return result_;
       }
-      presentFactor_ *= 1.6;
+      presentFactor_ = std::min(presentFactor_ * 1.6, 1000.0);  // history keeps growing past the cap
     }
     std::string names;
     for (const auto &n : dirty) names += " " + n;
@@ -317,24 +317,24 @@ class Router {
       if (goal.empty()) break;
       // The search checks each step against what is committed; a whole path
       // can still make a notch or neck with itself or its landings. Such a
-      // path is refused and its offending node barred, and the search reruns.
-      std::set<Node> barred;
+      // path is refused and its offending step barred, and the search reruns.
+      std::set<std::pair<Node, Node>> barred;
       std::vector<Node> path;
       for (int tries = 0;; ++tries) {
         path = shortestPath(from, goal, groups, net, barred);
-        if (path.empty() || tries > 40) {
+        if (path.empty() || tries > 80) {
           if (std::getenv("BIRDIV_DEBUG")) {
             std::fprintf(stderr, "net %s: %s after %d tries\n from:", net.c_str(), path.empty() ? "no path" : "unclean", tries);
             for (const Node &f : from) std::fprintf(stderr, " %d:%d,%d", f.layer, x(f), y(f));
             std::fprintf(stderr, "\n goal:");
             for (const auto &[g, k] : goal) std::fprintf(stderr, " %d:%d,%d", g.layer, x(g), y(g));
             std::fprintf(stderr, "\n barred:");
-            for (const Node &b : barred) std::fprintf(stderr, " %d:%d,%d", b.layer, x(b), y(b));
+            for (const auto &b : barred) std::fprintf(stderr, " %d:%d,%d->%d:%d,%d", b.first.layer, x(b.first), y(b.first), b.second.layer, x(b.second), y(b.second));
             std::fprintf(stderr, "\n");
           }
           return false;
         }
-        Node bad;
+        std::pair<Node, Node> bad;
         if (pathIsClean(path, net, startsAtGate ? &groups[startGroup] : nullptr, groups[goal.at(path.back())], bad)) break;
         barred.insert(bad);
       }
@@ -350,41 +350,44 @@ class Router {
   // All shapes a path adds (its steps and the gate landings at its ends),
   // checked as one: each against the others of the path and the layout.
   bool pathIsClean(const std::vector<Node> &path, const std::string &net, const Group *startGate, const Group &endGroup,
-                   Node &bad) const {
-    std::vector<std::pair<Shape, Node>> added;
+                   std::pair<Node, Node> &bad) const {
+    // Each shape with the step that draws it; a start landing is the step (start, start).
+    std::vector<std::pair<Shape, std::pair<Node, Node>>> added;
+    const size_t last = path.size() - 1;
+    const auto lastStep = path.size() > 1 ? std::make_pair(path[last - 1], path[last]) : std::make_pair(path[0], path[0]);
     if (startGate && startGate->kind == Group::Gate)
-      added.push_back({cell_.gates[startGate->gate].metal1Landing(y(path.front()), t_), path.front()});
+      added.push_back({cell_.gates[startGate->gate].metal1Landing(y(path.front()), t_), {path.front(), path.front()}});
     for (size_t i = 1; i < path.size(); ++i)
-      for (const Shape &s : stepShapes(path[i - 1], path[i], net)) added.push_back({s, path[i]});
-    if (endGroup.kind == Group::Gate) added.push_back({cell_.gates[endGroup.gate].metal1Landing(y(path.back()), t_), path.back()});
+      for (const Shape &s : stepShapes(path[i - 1], path[i], net)) added.push_back({s, {path[i - 1], path[i]}});
+    if (endGroup.kind == Group::Gate) added.push_back({cell_.gates[endGroup.gate].metal1Landing(y(path.back()), t_), lastStep});
     Shape pin;
-    if (endGroup.kind == Group::Pin && pinShape(path.back(), net, pin)) added.push_back({pin, path.back()});
+    if (endGroup.kind == Group::Pin && pinShape(path.back(), net, pin)) added.push_back({pin, lastStep});
     std::vector<Shape> all;
     for (const auto &a : added) all.push_back(a.first);
     for (size_t i = 0; i < added.size(); ++i) {
       const Shape &s = added[i].first;
-      bool ok = check_->allowed(s, all);
-      for (size_t j = 0; ok && j < added.size(); ++j)
-        if (j != i && added[j].first.layer == s.layer && check_->sameNetClash(s, added[j].first, all) &&
-            !check_->fillable(s, added[j].first))
-          ok = false;
-      if (!ok) {
+      if (!check_->allowed(s, all)) {
         bad = added[i].second;
-        if (startGate && i == 0 && path.size() > 1) bad = path.front();
         return false;
       }
+      for (size_t j = i + 1; j < added.size(); ++j)
+        if (added[j].first.layer == s.layer && check_->sameNetClash(s, added[j].first, all) &&
+            !check_->fillable(s, added[j].first)) {
+          bad = added[j].second;  // the later step made the clash: keep the way out open
+          return false;
+        }
     }
     return true;
   }
 
   std::vector<Node> shortestPath(const std::set<Node> &from, const std::map<Node, size_t> &to, const std::vector<Group> &groups,
-                                 const std::string &net, const std::set<Node> &barred) {
+                                 const std::string &net, const std::set<std::pair<Node, Node>> &barred) {
     std::map<Node, long> dist;
     std::map<Node, Node> prev;
     using Item = std::pair<long, Node>;
     std::priority_queue<Item, std::vector<Item>, std::greater<Item>> pq;
     for (const auto &n : from) {
-      if (barred.count(n)) continue;
+      if (barred.count({n, n})) continue;
       dist[n] = 0;
       pq.push({0, n});
     }
@@ -400,7 +403,7 @@ class Router {
         return path;
       }
       for (const Node &m : neighbours(n)) {
-        if (barred.count(m)) continue;
+        if (barred.count({n, m})) continue;
         const std::vector<Shape> step = stepShapes(n, m, net);
         long nd = d + stepCost(n, m) + long(price(step, m));
         auto goalOfM = to.find(m);

@@ -55,7 +55,8 @@ bool SpacingChecker::gapFilled(const Shape &a, const Shape &b, const std::vector
       for (const Rect &piece : subtract(r, f.r)) next.push_back(piece);
     open.swap(next);
   };
-  for (const Shape &f : on(a.layer)) fillWith(f);
+  const Rect gap = open.front();
+  for (const Entry *e : near(a.layer, gap)) fillWith(e->shape);
   for (const Shape &f : pending) fillWith(f);
   return std::all_of(open.begin(), open.end(), [](const Rect &r) { return r.width() <= 0 || r.height() <= 0; });
 }
@@ -67,18 +68,48 @@ SpacingChecker::SpacingChecker(const Template &t, int cellWidth, int cellHeight)
   rules_["Via1"] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2, t.rule("V1_a")};
 }
 
+namespace {
+constexpr int kBucket = 1000;  // nm of x per index bucket
+constexpr int kReach = 400;    // beyond any spacing rule the router checks
+}  // namespace
+
+std::vector<const SpacingChecker::Entry *> SpacingChecker::near(const std::string &layer, const Rect &r) const {
+  std::vector<const Entry *> out;
+  auto it = shapes_.find(layer);
+  if (it == shapes_.end()) return out;
+  const LayerStore &st = it->second;
+  auto bucketOf = [](int x) { return x >= 0 ? x / kBucket : -((-x + kBucket - 1) / kBucket); };
+  if (st.dirty) {
+    st.buckets.clear();
+    for (int i = 0; i < int(st.entries.size()); ++i)
+      for (int b = bucketOf(st.entries[i].shape.r.x0); b <= bucketOf(st.entries[i].shape.r.x1); ++b) st.buckets[b].push_back(i);
+    st.dirty = false;
+  }
+  std::vector<int> idx;
+  for (int b = bucketOf(r.x0 - kReach); b <= bucketOf(r.x1 + kReach); ++b) {
+    auto bt = st.buckets.find(b);
+    if (bt != st.buckets.end()) idx.insert(idx.end(), bt->second.begin(), bt->second.end());
+  }
+  std::sort(idx.begin(), idx.end());
+  idx.erase(std::unique(idx.begin(), idx.end()), idx.end());
+  for (int i : idx) out.push_back(&st.entries[i]);
+  return out;
+}
+
 std::vector<Shape> SpacingChecker::on(const std::string &layer) const {
   std::vector<Shape> out;
   auto it = shapes_.find(layer);
   if (it != shapes_.end())
-    for (const Entry &e : it->second) out.push_back(e.shape);
+    for (const Entry &e : it->second.entries) out.push_back(e.shape);
   return out;
 }
 
 void SpacingChecker::removeSoft(const std::string &net) {
-  for (auto &[layer, entries] : shapes_)
-    entries.erase(std::remove_if(entries.begin(), entries.end(), [&](const Entry &e) { return e.soft && e.shape.net == net; }),
-                  entries.end());
+  for (auto &[layer, st] : shapes_) {
+    auto &v = st.entries;
+    v.erase(std::remove_if(v.begin(), v.end(), [&](const Entry &e) { return e.soft && e.shape.net == net; }), v.end());
+    st.dirty = true;
+  }
 }
 
 bool SpacingChecker::tooClose(const Shape &a, const Shape &b) const {
@@ -96,9 +127,8 @@ bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending, 
   const Rect &a = s.r;
   if (a.x0 < r.edgeKeepout || a.x1 > width_ - r.edgeKeepout) return false;
   if (s.layer == "Metal2" && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
-  auto it = shapes_.find(s.layer);
-  if (it == shapes_.end()) return true;
-  for (const Entry &e : it->second) {
+  for (const Entry *ep : near(s.layer, a)) {
+    const Entry &e = *ep;
     const Shape &o = e.shape;
     if (o.net == s.net && !o.net.empty() && s.layer != "Via1") {
       if (sameNetClash(s, o, pending)) {
@@ -118,19 +148,15 @@ bool SpacingChecker::fillable(const Shape &a, const Shape &b) const {
 }
 
 bool SpacingChecker::fits(const Shape &fill) const {
-  auto it = shapes_.find(fill.layer);
-  if (it == shapes_.end()) return true;
-  for (const Entry &e : it->second)
-    if (e.shape.net != fill.net && tooClose(fill, e.shape)) return false;  // fillers are not negotiated
+  for (const Entry *e : near(fill.layer, fill.r))
+    if (e->shape.net != fill.net && tooClose(fill, e->shape)) return false;  // fillers are not negotiated
   return true;
 }
 
 int SpacingChecker::conflicts(const Shape &s) const {
-  auto it = shapes_.find(s.layer);
-  if (it == shapes_.end()) return 0;
   int n = 0;
-  for (const Entry &e : it->second)
-    if (e.soft && e.shape.net != s.net && tooClose(s, e.shape)) ++n;
+  for (const Entry *e : near(s.layer, s.r))
+    if (e->soft && e->shape.net != s.net && tooClose(s, e->shape)) ++n;
   return n;
 }
 

@@ -30,7 +30,11 @@ class SpacingChecker {
 
   // A short straight gap between two shapes of one net that a filler can close.
   bool fillable(const Shape &a, const Shape &b) const;
-  void commit(const Shape &s, bool soft) { shapes_[s.layer].push_back({s, soft}); }
+  void commit(const Shape &s, bool soft) {
+    LayerStore &st = shapes_[s.layer];
+    st.entries.push_back({s, soft});
+    st.dirty = true;
+  }
   void removeSoft(const std::string &net);
   std::vector<Shape> on(const std::string &layer) const;
 
@@ -44,7 +48,15 @@ class SpacingChecker {
   bool fits(const Shape &fill) const;  // spacing to other nets' hard shapes  // different nets (or any two vias)
   bool gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
   std::map<std::string, LayerRules> rules_;
-  std::map<std::string, std::vector<Entry>> shapes_;
+  // Shapes of one layer with a coarse index by x, rebuilt after changes, so a
+  // query looks only at shapes near the one asked about.
+  struct LayerStore {
+    std::vector<Entry> entries;
+    mutable std::map<int, std::vector<int>> buckets;
+    mutable bool dirty = true;
+  };
+  std::vector<const Entry *> near(const std::string &layer, const Rect &r) const;
+  std::map<std::string, LayerStore> shapes_;
   int width_, height_;
 };
 
