@@ -24,12 +24,13 @@ tool: $(VENV)/.stamp
 	cmake --build $(BUILD)/tool -j $(JOBS)
 
 # Place at the narrowest width first; a cell the router cannot finish is
-# placed again one slot wider (spread), up to three times.
+# placed again with its blocks arranged the other way, then one slot wider
+# (spread), up to three times.
 $(BUILD)/%.gds: cells/%.net tool
-	@for spread in 0 1 2 3; do \
-	  $(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD) --spread $$spread && \
+	@for spread in 0 1 2 3; do for blocks in gather compact; do \
+	  $(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD) --spread $$spread --blocks $$blocks && \
 	  $(BIRDIV) route $(BUILD)/$*.place && exit 0; \
-	done; echo "birdiv: $* did not route at any spread" >&2; exit 1
+	done; done; echo "birdiv: $* did not route at any spread" >&2; exit 1
 
 $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
 	$(BIRDIV) techlef --template $(TEMPLATE) -o $@

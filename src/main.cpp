@@ -3,7 +3,10 @@
 //   birdiv route DIR/CELL.place                      -> DIR/CELL.route, .gds, .lef
 //   birdiv write DIR/CELL.route                      -> DIR/CELL.gds, .lef (rerun alone)
 //   birdiv techlef --template tall12 -o FILE         -> SITE definition LEF
+//   birdiv spacing CELL                              storage-copy separation measured in the GDS
 #include <cstdio>
+#include <cstdlib>
+#include <sys/wait.h>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -26,10 +29,11 @@ using namespace birdiv;
 namespace {
 
 const char *kUsage =
-    "usage: birdiv place NETLIST --template NAME [-o DIR] [--effort N] [--spread SLOTS] [--max-slots N]\n"
+    "usage: birdiv place NETLIST --template NAME [-o DIR] [--effort N] [--spread SLOTS] [--max-slots N] [--blocks gather|compact]\n"
     "       birdiv route CELL.place [-o DIR]\n"
     "       birdiv write CELL.route [--template NAME] [-o DIR]\n"
-    "       birdiv techlef --template NAME -o FILE\n";
+    "       birdiv techlef --template NAME -o FILE\n"
+    "       birdiv spacing CELL [--build DIR] [--netlist FILE]\n";
 
 struct Args {
   std::vector<std::string> positional;
@@ -76,6 +80,9 @@ int cmdPlace(const Args &a) {
   opt.effort = unsigned(std::stoul(a.get("--effort", std::to_string(opt.effort))));
   opt.spread = std::stoi(a.get("--spread", "0"));
   opt.maxSlots = std::stoi(a.get("--max-slots", "0"));
+  const std::string blocks = a.get("--blocks", "gather");
+  if (blocks != "gather" && blocks != "compact") throw Error("--blocks takes gather or compact, not '" + blocks + "'");
+  opt.gatherBlocks = blocks == "gather";
   Placement pl = placeCell(nl, t, opt);
   pl.templatePath = t.path();
   pl.netlistPath = a.positional[0];
@@ -124,6 +131,23 @@ int cmdWrite(const Args &a) {
   return 0;
 }
 
+// The measurement needs the kit's LVS (to find each device in the layout), so
+// it runs as a KLayout script under the kit's Python, as run_drc.py does.
+int cmdSpacing(const Args &a) {
+  if (a.positional.size() != 1) throw Error("spacing needs one cell name");
+  const std::string cell = a.positional[0], build = a.get("--build", "build");
+  const char *py = std::getenv("PYTHON_EXE");
+  const std::string python = py && *py ? py : "/opt/eda/bin/python";
+  if (!std::filesystem::exists(python)) throw Error("spacing needs KLayout's Python: " + python + " not found (set PYTHON_EXE)");
+  const std::string gds = build + "/" + cell + ".gds";
+  if (!std::filesystem::exists(gds)) throw Error(gds + ": no layout (run birdiv route first)");
+  const std::string netlist = a.get("--netlist", std::string(BIRDIV_SOURCE_DIR) + "/cells/" + cell + ".net");
+  const std::string cmd = "'" + python + "' '" BIRDIV_SOURCE_DIR "/verify/spacing.py' '" + gds + "' '" + netlist + "' '" + cell +
+                          "' '" + build + "/spacing_" + cell + "'";
+  const int rc = std::system(cmd.c_str());
+  return WIFEXITED(rc) ? WEXITSTATUS(rc) : 2;
+}
+
 int cmdTechLef(const Args &a) {
   Template t = Template::load(findTemplateFile(a.get("--template", "tall12")));
   const std::string out = a.get("-o");
@@ -146,6 +170,7 @@ int main(int argc, char **argv) {
     if (cmd == "route") return cmdRoute(a);
     if (cmd == "write") return cmdWrite(a);
     if (cmd == "techlef") return cmdTechLef(a);
+    if (cmd == "spacing") return cmdSpacing(a);
     std::fputs(kUsage, stderr);
     return 2;
   } catch (const std::exception &e) {

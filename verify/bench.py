@@ -31,9 +31,11 @@ def main():
     rows = []
     with tempfile.TemporaryDirectory() as d:
         for cell in cellinfo.library_cells():
-            spread = cellinfo.read_place(os.path.join(a.build, cell + ".place")).get("spread", "0")
+            built = cellinfo.read_place(os.path.join(a.build, cell + ".place"))
+            spread, blocks = built.get("spread", "0"), built.get("blocks", "gather")
             net = os.path.join(cellinfo.REPO, "cells", cell + ".net")
-            tp = best_time([a.birdiv, "place", net, "--template", "tall12", "-o", d, "--spread", spread], a.runs)
+            tp = best_time([a.birdiv, "place", net, "--template", "tall12", "-o", d, "--spread", spread,
+                            "--blocks", blocks], a.runs)
             tr = best_time([a.birdiv, "route", os.path.join(d, cell + ".place")], a.runs)
             rows.append(f"| {cell} | {spread} | {tp * 1000:.0f} | {tr * 1000:.0f} |")
             print(rows[-1], flush=True)

@@ -17,6 +17,7 @@ import sys
 
 import klayout.db as kdb
 
+import connectivity
 import tech
 
 
@@ -35,15 +36,9 @@ def check(gds, topcell, netlist, t):
     pins = pins_of(netlist, topcell)
     if pins is None:
         return [f"no .subckt {topcell} in {netlist}"], ""
-    ly = kdb.Layout()
-    ly.read(gds)
-    top = ly.cell(topcell)
+    ly, top = connectivity.load_flat(gds, topcell)
     if top is None:
         return [f"top cell {topcell} not in {gds}"], ""
-    top.flatten(True)
-    li = {n: ly.layer(*t.layer(n)) for n in
-          ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD",
-           "Metal1.txt", "Metal2.txt")}
     bad = []
 
     # Labels: only on the text purposes the kit reads.
@@ -57,21 +52,7 @@ def check(gds, topcell, netlist, t):
                 continue
             labels.append((s.text_string, name[:-4], s.text_dpos))
 
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    reg = {n: l2n.make_layer(li[n], n) for n in ("Activ", "Cont", "Metal1", "Via1",
-                                                  "Metal2", "NWell", "pSD", "GatPoly")}
-    # Diffusion conducts only outside gates (a channel is no wire).
-    diff = reg["Activ"] - reg["GatPoly"]
-    l2n.register(diff, "diff")
-    ntap = (diff & reg["NWell"]) - reg["pSD"]
-    l2n.register(ntap, "ntap")
-    conductors = [reg["Metal2"], reg["Via1"], reg["Metal1"], reg["Cont"], diff,
-                  ntap, reg["NWell"]]
-    for c in conductors:
-        l2n.connect(c)
-    for a, b in zip(conductors, conductors[1:]):
-        l2n.connect(a, b)
-    l2n.extract_netlist()
+    l2n, reg, li = connectivity.extract(ly, top, t)
 
     # Which net each label is on (by cluster), per pin.
     pin_nets = {p: set() for p in pins}

@@ -6,7 +6,8 @@
 
 namespace birdiv {
 
-Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots, int maxSlots, const std::string &what) {
+Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots, int maxSlots, bool gatherByNets,
+                          const std::string &what) {
   z3::context c;
   z3::optimize o(c);
   const int nb = int(blocks.size());
@@ -32,7 +33,7 @@ Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots,
       if (shared) apartness = apartness + shared * z3::ite(off[a] > off[b], off[a] - off[b], off[b] - off[a]);
     }
   o.minimize(width);
-  o.minimize(apartness);
+  if (gatherByNets) o.minimize(apartness);
   const z3::check_result r = o.check();
   if (r != z3::sat)
     throw Error(what + " is unsatisfiable: storage copies cannot be kept apart" +

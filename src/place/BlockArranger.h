@@ -25,6 +25,10 @@ struct Arrangement {
 };
 
 // Throws birdiv::Error (naming `what`) when the blocks cannot fit in maxSlots.
-Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots, int maxSlots, const std::string &what);
+// With `gatherByNets` the blocks that share nets are also drawn together
+// (second objective); without, only the width counts. Either can route where
+// the other does not, so the flow tries both.
+Arrangement arrangeBlocks(const std::vector<Block> &blocks, int separationSlots, int maxSlots, bool gatherByNets,
+                          const std::string &what);
 
 }  // namespace birdiv

@@ -32,6 +32,7 @@ void Placement::write(const std::string &path) const {
     << "wire_span_bound " << wireSpanBound << "\n"
     << "width_bound " << widthBound << "\n"
     << "spread " << spread << "\n"
+    << "blocks " << blocks << "\n"
     << "solve_seconds " << seconds << "\n"
     << "clock_span " << clockSpan << "\n"
     << "wire_span " << wireSpan << "\n";
@@ -68,6 +69,7 @@ Placement Placement::read(const std::string &path) {
     else if (key == "taps") { std::string v; ok = bool(ss >> v); p.taps = v == "yes"; }
     else if (key == "proven") { std::string v; ok = bool(ss >> v); p.proven = v == "yes"; }
     else if (key == "spread") ok = bool(ss >> p.spread);
+    else if (key == "blocks") ok = bool(ss >> p.blocks);
     else if (key == "span_proven") { std::string v; ok = bool(ss >> v); p.spanProven = v == "yes"; }
     else if (key == "wire_span_bound") ok = bool(ss >> p.wireSpanBound);
     else if (key == "width_bound") ok = bool(ss >> p.widthBound);

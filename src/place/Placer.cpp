@@ -82,6 +82,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   pl.minSites = nl.minSites;
   pl.taps = nl.taps;
   pl.spread = opt.spread;
+  pl.blocks = opt.gatherBlocks ? "gather" : "compact";
   pl.fingers = splitIntoFingers(nl, t);
   const std::string what = nl.file + ": placement of " + nl.cell;
   if (pl.fingers.empty()) {
@@ -124,7 +125,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
     }
     for (const auto &f : pl.fingers) (f.type == MosType::N ? nN : nP)++;
     const int sep = separationSlots(t);
-    Arrangement a = arrangeBlocks(shapes, sep, opt.maxSlots, what);
+    Arrangement a = arrangeBlocks(shapes, sep, opt.maxSlots, opt.gatherBlocks, what);
     pl.fingers.clear();
     for (size_t b = 0; b < placed.size(); ++b)
       for (auto f : placed[b]) {
