@@ -5,9 +5,18 @@ Radiation-tolerant divider cells for the IHP SG13G2 130 nm open process, and
 Metal1/Metal2, and our own GDS and LEF writers. The kit's own KLayout DRC and
 LVS decks sign every cell off.
 
-This release (issue 2) holds the foundation: the tall12 template
-(`docs/template.md`), the tool, and the support cells inv_x1, inv_x4,
-buf_x2, buf_x8, tiehi, tielo, tap, fill1, fill2, fill4 and decap.
+The library (`cells/LIBRARY`, figures in `reports/cells.md`, one page per
+cell in `docs/cells/`):
+
+- support cells: inv_x1, inv_x4, buf_x2, buf_x8, tiehi, tielo, tap, fill1,
+  fill2, fill4, decap;
+- divider cells: tspc_dff_x1, tspc_tgl_x1 (TSPC register and toggle),
+  maj3_x1/x2 (voters), setf_x1 (transient filter), cqual_x1 (8/9 control
+  qualifier), div23_x1 (classical 2/3), and the triplicated tmr_tspc_dff_x1
+  and tmr_tspc_tgl_x1;
+- div23_tmr_x1 has its schematic (cells/div23_tmr_x1.net, checked in
+  ngspice) but does not yet place and route inside the CI budget, so it is
+  not in LIBRARY.
 
 ## Set-up: two commands
 
@@ -35,6 +44,7 @@ birdiv place cells/inv_x1.net --template tall12 -o build/   # -> build/inv_x1.pl
 birdiv route build/inv_x1.place                             # -> build/inv_x1.{route,gds,lef}
 birdiv write build/inv_x1.route                             # GDS and LEF again from the .route
 birdiv techlef --template tall12 -o build/tall12.tech.lef   # our SITE
+birdiv spacing tmr_tspc_tgl_x1                              # storage-copy separation, from the GDS
 ```
 
 - `cells/<cell>.net`: the hand-written schematic (a SPICE subcircuit of
@@ -47,8 +57,15 @@ birdiv techlef --template tall12 -o build/tall12.tech.lef   # our SITE
 - `.route`: every rectangle of the finished cell with its layer and net.
 - `.gds`, `.lef`: written from the `.route` by `src/gds` and `src/lef`.
 
-If the narrowest placement does not route, `make` places the cell one column
-wider (`--spread`), up to three times; reports/cells.md shows it.
+Larger cells are placed in blocks: each storage copy (`copy`) and each
+annotated `group` is solved alone by the z3 row model, then a second z3 model
+sets the blocks side by side, storage copies at least `tmr_separation` apart.
+z3 runs on a resource limit (`--effort`), not a clock, so a placement is the
+same on every run. The router negotiates congestion (PathFinder style): nets
+are rerouted with rising prices on contested grid points until no two nets
+violate spacing. If a placement does not route, `make` places it again with
+its blocks arranged the other way (`--blocks compact`), then one column wider
+(`--spread`); reports/cells.md shows what each cell needed.
 
 | folder | what |
 |---|---|
@@ -58,7 +75,8 @@ wider (`--spread`), up to three times; reports/cells.md shows it.
 | `src/layout` | draws the template frame and the placed devices |
 | `src/route` | spacing checker, grid router, the `.route` file |
 | `src/gds`, `src/lef` | our GDSII and LEF writers |
-| `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, damage, read-back, reports |
+| `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, damage, read-back, spacing, kit XOR, reports |
+| `sim/` | ngspice benches: schematic-level function of every cell at typ |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote |
 | `reports/` | generated, committed: `cells.md`, `bench.md` |
 
@@ -73,9 +91,15 @@ sources, netlists, the template, reports.
 cells in three rows (middle row mirrored); GDS read back by KLayout equal,
 shape for shape, to the `.route`; LEF read by OpenROAD with no warning and pins
 equal to the GDS pin shapes; damaged copies (the only contact of a node
-removed must fail LVS, a Metal1 gap cut below M1.b must fail DRC); the placer's
-known optimum and separation; one-line errors on bad input that leave good
-output alone. `.ci/run` calls `make test`.
+removed must fail LVS, a Metal1 gap cut below M1.b must fail DRC, CON and IN
+swapped on div23_x1 must fail LVS and simulation, the voter's inner node cut
+in maj3_x1 must fail LVS, storage copies squeezed below the separation must
+fail `birdiv spacing`); ngspice function of every cell at typ (truth tables,
+divide-by-2 and both modes of 2/3); no cell equal to a kit cell (XOR of
+Activ, GatPoly, Metal1); the placer's known optimum and separation; one-line
+errors on bad input that leave good output alone. `.ci/run` calls `make
+test`; on a fresh clone `make` and `make test` together took 4.5 minutes on
+8 cores.
 
 ## Packages
 
