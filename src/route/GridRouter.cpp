@@ -62,14 +62,21 @@ class Router {
     std::set<std::string> dirty(order.begin(), order.end());
     const int maxRounds = 80;
     for (int round = 1; round <= maxRounds; ++round) {
+      // A net with no legal way through (a filler or landing blocked by
+      // another net's wire) stays open this round and is tried again next.
+      std::set<std::string> open;
       for (const auto &net : order) {
         if (!dirty.count(net)) continue;
         check_->removeSoft(net);
         routes_.erase(net);
-        if (!routeNet(net))
-          throw Error(pl_.cell + ": unroutable: net " + net + " has no legal path even past other nets' wires");
+        if (!routeNet(net)) {
+          check_->removeSoft(net);
+          routes_.erase(net);
+          open.insert(net);
+        }
       }
       dirty = conflictedNets();
+      dirty.insert(open.begin(), open.end());
       if (dirty.empty()) {
         for (const auto &net : order)
           for (const auto &s : routes_[net].shapes) result_.wires.push_back(s);

@@ -11,9 +11,9 @@ the block split or of an undecided width.
 | cell | sites | width um | area um2 | devices / fingers | slots | bound | place s | optimum proven | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
 | inv_x1 | 3 | 1.44 | 7.26 | 2 / 2 | 1 (+0) | 1 | 0.01 | yes | 0 errors | match |
-| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 4 | 0.03 | yes | 0 errors | match |
+| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 4 | 0.02 | yes | 0 errors | match |
 | buf_x2 | 5 | 2.40 | 12.10 | 4 / 6 | 3 (+0) | 3 | 0.02 | yes | 0 errors | match |
-| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 10 | 0.36 | yes | 0 errors | match |
+| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 10 | 0.32 | yes | 0 errors | match |
 | tiehi | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | 0.01 | yes | 0 errors | match |
 | tielo | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | 0.01 | yes | 0 errors | match |
 | tap | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
@@ -21,15 +21,15 @@ the block split or of an undecided width.
 | fill2 | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
 | fill4 | 4 | 1.92 | 9.68 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
 | decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 6 | 0.04 | yes | 0 errors | match |
-| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 7 | 1.14 | yes | 0 errors | match |
-| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 8 | 1.62 | yes | 0 errors | match |
-| setf_x1 | 13 | 6.24 | 31.45 | 16 / 16 | 10 (+0) | 9 | 5.06 | no | 0 errors | match |
+| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 7 | 1.13 | yes | 0 errors | match |
+| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 8 | 1.57 | yes | 0 errors | match |
+| setf_x1 | 13 | 6.24 | 31.45 | 16 / 16 | 10 (+0) | 9 | 4.99 | no | 0 errors | match |
 | cqual_x1 | 9 | 4.32 | 21.77 | 8 / 11 | 7 (+0) | 7 | 0.18 | yes | 0 errors | match |
 | tspc_dff_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 0.46 | yes | 0 errors | match |
-| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 0.47 | yes | 0 errors | match |
-| div23_x1 | 21 | 10.08 | 50.80 | 26 / 26 | 17 (+0) | 14 | 1.38 | no | 0 errors | match |
-| tmr_tspc_dff_x1 | 43 | 20.64 | 104.03 | 53 / 53 | 37 (+0) | 28 | 8.95 | no | 0 errors | match |
-| tmr_tspc_tgl_x1 | 50 | 24.00 | 120.96 | 61 / 61 | 43 (+0) | 37 | 19.71 | no | 0 errors | match |
+| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 0.51 | yes | 0 errors | match |
+| div23_x1 | 21 | 10.08 | 50.80 | 26 / 26 | 17 (+0) | 14 | 1.43 | no | 0 errors | match |
+| tmr_tspc_dff_x1 | 43 | 20.64 | 104.03 | 53 / 53 | 37 (+0) | 28 | 8.97 | no | 0 errors | match |
+| tmr_tspc_tgl_x1 | 50 | 24.00 | 120.96 | 61 / 61 | 43 (+0) | 37 | 20.39 | no | 0 errors | match |
 
 ## Beside the kit's register
 
