@@ -9,7 +9,7 @@ CELLS     := $(shell grep -v '^\s*\#' cells/LIBRARY | grep -v '^\s*$$')
 BIRDIV    := $(BUILD)/tool/birdiv
 JOBS      ?= $(shell nproc)
 
-.PHONY: all tool library test bench clean
+.PHONY: all tool library views test bench clean
 all: library
 
 $(VENV)/.stamp: requirements.txt
@@ -38,6 +38,12 @@ $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
 library: tool $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.gds)
 	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
 	$(VENV)/bin/python verify/cell_docs.py
+
+# The committed LEF views (lef/) are what the flow regenerates; a test
+# compares them. Refresh them here after an intended change.
+views: library
+	mkdir -p lef
+	cp $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.lef) lef/
 
 test: library
 	$(VENV)/bin/python -m pytest -n $(JOBS) tests

@@ -100,8 +100,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
     const auto blocks = blocksOf(nl);
     std::vector<Block> shapes;
     std::vector<std::vector<PlacedFinger>> placed;
-    bool allProven = true;
-    int boundSum = 0, copyBound = 0, nN = 0, nP = 0;
+    int copyBound = 0, nN = 0, nP = 0;
     for (const auto &b : blocks) {
       std::vector<PlacedFinger> fs;
       for (const auto &f : pl.fingers)
@@ -114,8 +113,6 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
           if (!Netlist::isSupply(*n)) nets.insert(*n);
       shapes.push_back({b.name, s.width, b.copy, nets});
       placed.push_back(fs);
-      allProven = allProven && s.widthProven;
-      boundSum += s.widthBound;
     }
     for (const auto &[copy, devs] : nl.copies) {  // a copy needs a column per finger of its fuller row
       int cn = 0, cp = 0;
@@ -136,8 +133,6 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
     // A flat lower bound: every finger needs a column, and copies sit apart.
     const int nCopies = int(nl.copies.size());
     pl.widthBound = std::max({nN, nP, copyBound + std::max(0, nCopies - 1) * (sep - 1)});
-    (void)boundSum;
-    (void)allProven;
     pl.proven = pl.slots - opt.spread == pl.widthBound;  // the block split cost nothing
   }
   measureSpans(pl);

@@ -1,11 +1,7 @@
-// The z3 placer: orders fingers into the N and P diffusion rows.
-//
-// Model: each finger gets a slot (gate column) and a flip. Two fingers in
-// adjacent slots of one row must share the diffusion net between them; an
-// N and a P finger in one column must have the same gate net (one poly, one
-// contact). Fingers of different storage copies stay the template's
-// separation apart. Objectives, in order: slots (cell width), clock-net span,
-// total net span.
+// The z3 placer: orders fingers into the N and P diffusion rows. A small
+// cell is one row problem (RowSolver); a cell with storage copies or
+// annotated groups is placed block by block and the blocks are then set side
+// by side (BlockArranger), copies the template's separation apart.
 #pragma once
 #include <string>
 

@@ -119,8 +119,6 @@ class Router {
     for (const auto &[net, r] : routes_)
       for (const auto &[shape, node] : r.metal)
         if (check_->conflicts(shape) > 0) {
-          if (std::getenv("BIRDIV_DEBUG") && presentFactor_ > 1e6)
-            std::fprintf(stderr, "conflict %s %s %d %d %d %d at %d,%d\n", net.c_str(), shape.layer.c_str(), shape.r.x0, shape.r.y0, shape.r.x1, shape.r.y1, x(node), y(node));
           out.insert(net);
           history_[node] += 1.0;
         }

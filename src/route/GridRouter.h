@@ -1,10 +1,11 @@
 // Grid router on Metal1 (both directions, horizontal preferred) and Metal2
-// (vertical preferred, on its own tracks and over diffusion columns). Nets are
-// routed one at a time as Steiner trees grown by Dijkstra from the part
-// already connected; every wire, via and landing is checked against the
-// layout so far by SpacingChecker. A net that fails is moved to the front
-// and the cell is routed again (rip-up and reroute), a bounded number of times.
-// Signal pins end on a Metal2 track, stretched to the pin length.
+// (vertical preferred, on its own tracks and over diffusion columns). Each net
+// is a Steiner tree grown by Dijkstra from the part already connected; gates
+// take their contact on whichever free track suits the route. Every wire, via
+// and landing is checked by SpacingChecker: against the cell's fixed shapes
+// it must be legal, against other nets' wires it only pays a price, and nets
+// are rerouted with rising prices until none conflict (negotiated congestion).
+// Signal pins end on a Metal2 track, at least the pin length long.
 #pragma once
 #include <string>
 #include <vector>
