@@ -22,6 +22,7 @@ import sys
 
 import klayout.db as kdb
 
+import cellinfo
 import tech
 
 
@@ -36,13 +37,10 @@ def outline_width(ly, cell, t):
 
 
 def subckt_pins(path, name):
-    """Pin names of `.subckt name ...` in a SPICE file (with + continuations)."""
-    lines = open(path).read().replace("\n+", " ").splitlines()
-    for ln in lines:
-        w = ln.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
-            return [p for p in w[2:] if "=" not in p]
-    sys.exit(f"array: no .subckt {name} in {path}")
+    pins = cellinfo.subckt_pins(path, name)
+    if pins is None:
+        sys.exit(f"array: no .subckt {name} in {path}")
+    return pins
 
 
 # Rail nets: name -> (row whose rail carries the label, which rail of that row).

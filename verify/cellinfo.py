@@ -35,6 +35,15 @@ def cell_size(route_path):
     raise ValueError(f"{route_path}: no cell record")
 
 
+def subckt_pins(path, name):
+    """Pin names of `.subckt name ...` in a SPICE file (with + continuations), or None."""
+    for ln in open(path).read().replace("\n+", " ").splitlines():
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
+            return [p for p in w[2:] if "=" not in p]
+    return None
+
+
 def library_cells(cells_dir=os.path.join(REPO, "cells")):
     names = [ln.split("#", 1)[0].strip() for ln in open(os.path.join(cells_dir, "LIBRARY"))]
     return [n for n in names if n]

@@ -17,23 +17,14 @@ import sys
 
 import klayout.db as kdb
 
+import cellinfo
 import connectivity
 import tech
 
 
-def pins_of(path, name):
-    """Pin names of `.subckt name ...` (with + continuations), or None."""
-    lines = open(path).read().replace("\n+", " ").splitlines()
-    for ln in lines:
-        w = ln.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
-            return [p for p in w[2:] if "=" not in p]
-    return None
-
-
 def check(gds, topcell, netlist, t):
     """List of problems (empty = pass) and a one-line summary."""
-    pins = pins_of(netlist, topcell)
+    pins = cellinfo.subckt_pins(netlist, topcell)
     if pins is None:
         return [f"no .subckt {topcell} in {netlist}"], ""
     ly, top = connectivity.load_flat(gds, topcell)
