@@ -6,45 +6,36 @@ hand-written netlist (cells/<cell>.net) plus a stimulus, runs `ngspice -b` in
 a fresh temporary directory (with the kit's .spiceinit copied next to the
 deck), reads the waveforms written by `wrdata`, and judges them.
 
-Conventions (typ corner unless told otherwise):
-  * models: `.lib cornerMOSlv.lib mos_tt`, 1.2 V, 27 C;
-  * the kit's sg13_lv_nmos / sg13_lv_pmos are subcircuits, so the cells'
-    `M... sg13_lv_nmos` lines are rewritten as `XM...` calls in the deck
-    (the cell netlist on disk is never touched);
+Conventions:
+  * corner typ (tech/sg13g2.corners) unless --corner says otherwise; the
+    engine (netlist reading, decks, ngspice runs) is sim/spice.py;
+  * --extracted checks Magic's netlists (build/ext/, pre_layout=0) instead
+    of the schematics;
   * inputs have 50 ps edges (setf pulses: 20 ps, see check_setf), outputs
     carry 5 fF;
   * a cell is instantiated by position, in the pin order of its documented
     interface (PINS below), not by pin name: a netlist whose .subckt pin order
     differs from the interface is wired wrongly and must fail its check.
 
-Usage: python3 sim/bench.py [CELL ...]   (all checked cells by default)
+Usage: python3 sim/bench.py [--corner typ|slow] [--extracted] [CELL ...]
 """
 from __future__ import annotations
 
+import argparse
 import bisect
 import dataclasses
 import os
-import re
-import shutil
-import subprocess
 import sys
-import tempfile
 import time as _time
 
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS_DIR = os.environ.get("BIRDIV_CELLS", os.path.join(REPO, "cells"))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PDK = "ihp-sg13g2"  # the kit these cells are for (the shell may export another PDK)
-NGSPICE = os.environ.get("NGSPICE", "ngspice")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
+from spice import SimError, pwl, run_deck, value_at, window  # noqa: E402,F401
 
-VDD = 1.2
-TEMP = 27.0
-CORNER = "mos_tt"
+REPO = spice.REPO
+CELLS_DIR = os.environ.get("BIRDIV_CELLS", os.path.join(REPO, "cells"))
 EDGE = 50e-12      # input edge time (0-100 %)
 CLOAD = 5e-15      # load on every output
-HI = 0.9 * VDD     # a settled logic 1 is above this
-LO = 0.1 * VDD     # a settled logic 0 is below this
-MID = 0.5 * VDD    # switching threshold for edges
 
 # Documented interface of each cell (pin order, VDD VSS last).
 PINS = {
@@ -69,10 +60,6 @@ PINS = {
 
 # Cells without logic (no devices, or a decap): not simulated for function.
 NO_LOGIC = {"tap", "fill1", "fill2", "fill4"}
-
-
-class SimError(RuntimeError):
-    """ngspice failed or produced no data."""
 
 
 @dataclasses.dataclass
@@ -100,117 +87,43 @@ def _fmt(v):
     return str(v)
 
 
-# ---------------------------------------------------------------- netlists
+# ---------------------------------------------------------------- setup
+
+def configure(corner_name: str = "typ", netlists: str | None = None) -> None:
+    """Corner and netlist source for the checks: `netlists` None means the
+    hand-written schematics (cells/, or BIRDIV_CELLS), "extracted" means
+    Magic's netlists in build/ext/ (pre_layout=0)."""
+    global C, VDD, TEMP, CORNER, HI, LO, MID, SOURCE
+    C = spice.corner(corner_name)
+    VDD, TEMP, CORNER = C.vdd, C.temp, C.section
+    HI, LO, MID = C.hi, C.lo, C.mid
+    SOURCE = netlists
+
 
 def netlist_path(cell: str, cells_dir: str | None = None) -> str:
-    return os.path.join(cells_dir or CELLS_DIR, f"{cell}.net")
+    if SOURCE == "extracted" and cells_dir is None:
+        return spice.extracted_path(cell)
+    return spice.schematic_path(cell, cells_dir or CELLS_DIR)
 
 
-def read_subckt(path: str) -> tuple[str, list[str], str]:
-    """(name, pins, deck text) of the one .subckt in a cell netlist, with
-    continuation lines joined and MOS lines in the kit's X (subcircuit) form."""
-    lines: list[str] = []
-    for raw in open(path):
-        raw = raw.rstrip("\n")
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    name, pins, out, inside = None, [], [], False
-    for ln in lines:
-        s = ln.strip()
-        low = s.lower()
-        if low.startswith(".subckt"):
-            f = s.split()
-            name, pins, inside = f[1], f[2:], True
-            out.append(s)
-        elif low.startswith(".ends"):
-            out.append(s)
-            inside = False
-        elif inside and s and not s.startswith("*"):
-            f = s.split()
-            if f[0][0] in "mM" and len(f) >= 6 and f[5].lower().startswith("sg13_"):
-                f[0] = "X" + f[0]
-            out.append(" ".join(f))
-    if name is None:
-        raise SimError(f"{path}: no .subckt")
-    return name, pins, "\n".join(out)
+def read_subckt(path: str):
+    return spice.read_subckt(path)
 
 
 def device_count(path: str) -> int:
     return sum(1 for ln in read_subckt(path)[2].splitlines() if ln[:1] in "xX")
 
 
-# ---------------------------------------------------------------- stimulus
-
-def pwl(points: list[tuple[float, float]]) -> str:
-    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return f"PWL({body})"
-
-
 def pwl_bits(bits, slot: float, edge: float = EDGE, t0: float = 0.0) -> str:
-    """Level bits[k] from t0 + k*slot; each change starts at the slot boundary
-    and takes `edge`."""
-    pts = [(0.0, VDD * bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            t = t0 + k * slot
-            pts += [(t, VDD * bits[k - 1]), (t + edge, VDD * bits[k])]
-    return pwl(pts)
+    return spice.pwl_bits(bits, slot, VDD, edge, t0)
 
 
 def clock(period: float, delay: float, edge: float = EDGE) -> str:
-    """Full-swing clock, 50 % duty at the 50 % level; first rise at `delay`."""
-    return f"PULSE(0 {VDD} {delay:.6e} {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})"
+    return spice.clock(period, delay, VDD, edge)
 
 
-# ---------------------------------------------------------------- running
-
-def build_deck(subckts: list[str], body: str, probes: list[str], tstop: float,
-               tmax: float = 10e-12, corner: str = CORNER, temp: float = TEMP,
-               op_only: bool = False) -> str:
-    parts = ["* birdiv functional bench", f".lib cornerMOSlv.lib {corner}", *subckts,
-             f"VDD vdd 0 {VDD}", body, f".temp {temp}", ".control", "set wr_singlescale",
-             "set wr_vecnames", "set numdgt=10"]
-    if op_only:
-        parts += ["op", "wrdata out.txt " + " ".join(probes)]
-    else:
-        parts += [f"tran 1p {tstop:.6e} 0 {tmax:.6e}", "wrdata out.txt " + " ".join(probes)]
-    parts += [".endc", ".end", ""]
-    return "\n".join(parts)
-
-
-def run_deck(deck: str, keep: str | None = None) -> dict[str, list[float]]:
-    """Run the deck in a temp dir; return {vector name: values} (incl. 'time'
-    for a transient). `keep`: a directory to copy the deck and log into."""
-    with tempfile.TemporaryDirectory(prefix="birdiv_sim_") as d:
-        shutil.copy(os.path.join(PDK_ROOT, PDK, "libs.tech", "ngspice", ".spiceinit"), d)
-        with open(os.path.join(d, "deck.cir"), "w") as f:
-            f.write(deck)
-        env = dict(os.environ, PDK=PDK, PDK_ROOT=PDK_ROOT)
-        p = subprocess.run([NGSPICE, "-b", "deck.cir"], cwd=d, env=env,
-                           capture_output=True, text=True, timeout=600)
-        log = p.stdout + p.stderr
-        if keep:
-            os.makedirs(keep, exist_ok=True)
-            shutil.copy(os.path.join(d, "deck.cir"), keep)
-            with open(os.path.join(keep, "ngspice.log"), "w") as f:
-                f.write(log)
-        out = os.path.join(d, "out.txt")
-        if p.returncode != 0 or not os.path.isfile(out):
-            raise SimError(f"ngspice failed (rc {p.returncode}):\n{log[-3000:]}")
-        with open(out) as f:
-            header = f.readline().split()
-            cols: list[list[float]] = [[] for _ in header]
-            for ln in f:
-                vals = ln.split()
-                if len(vals) != len(header):
-                    continue
-                for c, v in zip(cols, vals):
-                    c.append(float(v))
-    if not cols or not cols[0]:
-        raise SimError("ngspice wrote no data")
-    return {h.lower(): c for h, c in zip(header, cols)}
+def build_deck(subckts, body, probes, tstop, tmax=10e-12, op_only=False):
+    return spice.build_deck(C, subckts, body, probes, tstop, tmax, op_only)
 
 
 def instance(cell: str, nets: dict[str, str], name: str = "X1") -> str:
@@ -218,35 +131,8 @@ def instance(cell: str, nets: dict[str, str], name: str = "X1") -> str:
     return f"{name} " + " ".join(nets[p] for p in PINS[cell]) + f" {cell}"
 
 
-# ---------------------------------------------------------------- waveforms
-
-def value_at(t: list[float], v: list[float], when: float) -> float:
-    i = bisect.bisect_left(t, when)
-    if i <= 0:
-        return v[0]
-    if i >= len(t):
-        return v[-1]
-    t0, t1 = t[i - 1], t[i]
-    return v[i - 1] + (v[i] - v[i - 1]) * (when - t0) / (t1 - t0) if t1 > t0 else v[i]
-
-
-def crossings(t: list[float], v: list[float], level: float = MID, rising: bool | None = True,
-              after: float = 0.0) -> list[float]:
-    """Interpolated times where v crosses level (rising, falling, or both)."""
-    out = []
-    for i in range(1, len(t)):
-        if t[i] < after:
-            continue
-        a, b = v[i - 1] - level, v[i] - level
-        if a < 0 <= b and rising is not False:
-            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a))
-        elif a >= 0 > b and rising is not True:
-            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
-    return out
-
-
-def window(t, v, t0, t1):
-    return [x for tt, x in zip(t, v) if t0 <= tt <= t1]
+def crossings(t, v, level=None, rising=True, after=0.0):
+    return spice.crossings(t, v, MID if level is None else level, rising, after)
 
 
 def logic(x: float) -> int | None:
@@ -531,15 +417,30 @@ CHECKS = {
 
 
 def main(argv: list[str]) -> int:
-    cells = argv or list(CHECKS)
+    ap = argparse.ArgumentParser(description="Birdiv function checks in ngspice")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--extracted", action="store_true", help="Magic netlists from build/ext/")
+    a = ap.parse_args(argv)
+    try:
+        configure(a.corner, "extracted" if a.extracted else None)
+    except SimError as e:
+        print(f"bench: {e}", file=sys.stderr)
+        return 2
+    unknown = [c for c in a.cells if c not in CHECKS]
+    if unknown:
+        print(f"bench: no check for cell(s) {' '.join(unknown)}", file=sys.stderr)
+        return 2
     bad = 0
-    for c in cells:
+    for c in a.cells or list(CHECKS):
         t0 = _time.time()
         r = CHECKS[c]()
         print(r.report() + f"  ({_time.time() - t0:.1f} s)", flush=True)
         bad += not r.ok
     return 1 if bad else 0
 
+
+configure()
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

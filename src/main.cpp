@@ -4,9 +4,13 @@
 //   birdiv write DIR/CELL.route                      -> DIR/CELL.gds, .lef (rerun alone)
 //   birdiv techlef --template tall12 -o FILE         -> SITE definition LEF
 //   birdiv spacing CELL                              storage-copy separation measured in the GDS
+//   birdiv extract|char|ftoggle|inject ...           ngspice/Magic stages, run as Python scripts
 #include <cstdio>
+#include <cerrno>
 #include <cstdlib>
+#include <cstring>
 #include <sys/wait.h>
+#include <unistd.h>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -33,7 +37,32 @@ const char *kUsage =
     "       birdiv route CELL.place [-o DIR]\n"
     "       birdiv write CELL.route [--template NAME] [-o DIR]\n"
     "       birdiv techlef --template NAME -o FILE\n"
-    "       birdiv spacing CELL [--build DIR] [--netlist FILE]\n";
+    "       birdiv spacing CELL [--build DIR] [--netlist FILE]\n"
+    "       birdiv extract [CELL...]            Magic extraction into build/ext/\n"
+    "       birdiv char --corner typ,slow       Liberty files from the extracted cells\n"
+    "       birdiv ftoggle CELL --corner C      highest input rate that still divides\n"
+    "       birdiv inject CELL --node all       critical charge per node\n";
+
+// Stages driven through ngspice and Magic are Python scripts (standard
+// library only); birdiv hands them its arguments unchanged.
+const std::map<std::string, std::string> kScriptStages = {
+    {"extract", "extract/extract.py"},
+    {"char", "char/char.py"},
+    {"ftoggle", "char/ftoggle.py"},
+    {"inject", "inject/inject.py"},
+};
+
+int runScriptStage(const std::string &script, int argc, char **argv) {
+  const std::string path = std::string(BIRDIV_SOURCE_DIR) + "/" + script;
+  if (!std::filesystem::exists(path)) throw Error(path + ": stage script missing");
+  const char *py = std::getenv("BIRDIV_PYTHON");
+  const std::string python = py && *py ? py : "python3";
+  std::vector<char *> args{const_cast<char *>(python.c_str()), const_cast<char *>(path.c_str())};
+  for (int i = 2; i < argc; ++i) args.push_back(argv[i]);
+  args.push_back(nullptr);
+  execvp(args[0], args.data());
+  throw Error("cannot run " + python + ": " + std::strerror(errno));
+}
 
 struct Args {
   std::vector<std::string> positional;
@@ -165,6 +194,7 @@ int main(int argc, char **argv) {
   }
   const std::string cmd = argv[1];
   try {
+    if (auto it = kScriptStages.find(cmd); it != kScriptStages.end()) return runScriptStage(it->second, argc, argv);
     Args a = parseArgs(argc, argv);
     if (cmd == "place") return cmdPlace(a);
     if (cmd == "route") return cmdRoute(a);

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""birdiv char: characterise the extracted library and write Liberty files.
+
+    python3 char/char.py --corner typ,slow [--cells A,B] [--build build] [--out liberty] [-j N]
+
+Per corner, one characterisation session builds every measurement of every
+cell as an independent ngspice job (char/measure.py), runs them in parallel
+across cores with a progress line per job, and writes
+liberty/birdiv_<corner suffix>.lib (names like the kit's:
+sg13g2_stdcell_typ_1p20V_25C -> birdiv_typ_1p20V_25C) plus the raw figures
+in build/char/<corner>.json for the datasheets. Cells are read from
+build/ext/<cell>.spice (extract/extract.py). With --cells, only those cells
+are characterised and the Liberty file holds just them (used by the tests).
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(HERE)
+sys.path[:0] = [HERE, os.path.join(REPO, "sim"), os.path.join(REPO, "verify")]
+import cells  # noqa: E402
+import liberty  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from cellinfo import cell_size, library_cells  # noqa: E402
+
+MID = 2  # index of the (slew, load) point used for scalar figures
+
+
+def has_devices(netlist):
+    return any(ln[:1] in "xX" for ln in spice.read_subckt(netlist)[2].splitlines())
+
+
+def jobs_for(spec, netlist):
+    """[(key, function name, args)] for one cell."""
+    js = []
+    if not has_devices(netlist):
+        return js
+    if spec.kind == "comb":
+        for a, arc in enumerate(cells.comb_arcs(spec)):
+            for i, s in enumerate(measure.SLEWS):
+                for j, c in enumerate(measure.loads(spec.drive)):
+                    js.append((("arc", a, i, j), "comb_point", (arc, s, c)))
+    if spec.kind in ("comb", "tie", "phys"):
+        for st in cells.leakage_states(spec):
+            js.append((("leak", tuple(sorted(st.items()))), "comb_leakage", (st,)))
+    if spec.kind in ("dff", "toggle", "div23"):
+        for i, s in enumerate(measure.SLEWS):
+            for j, c in enumerate(measure.loads(spec.drive)):
+                js.append((("arc", 0, i, j), "seq_point", (s, c)))
+        js.append((("seqleak",), "seq_leakage", ()))
+        js.append((("mpw", "high"), "min_pulse_width", (True,)))
+        js.append((("mpw", "low"), "min_pulse_width", (False,)))
+    if spec.kind in ("dff", "div23"):
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                for i, cs in enumerate(measure.CONSTRAINT_SLEWS):
+                    for j, ds in enumerate(measure.CONSTRAINT_SLEWS):
+                        js.append(((kind, rising, i, j), "constraint", (kind, rising, cs, ds)))
+    if spec.kind == "div23":
+        js.append((("datacap",), "data_cap_div23", ()))
+    return js
+
+
+def run_job(cell, corner_name, netlist, fname, args):
+    spec = cells.spec(cell)
+    b = measure.Bench(spec, spice.corner(corner_name), netlist)
+    return getattr(measure, fname)(b, *args)
+
+
+def when(state):
+    return "&".join(p if v else "!" + p for p, v in state) if state else ""
+
+
+def assemble(spec, got):
+    """Per-cell results for the Liberty writer from {job key: value}."""
+    res = {"arcs": [], "caps": {}, "leakage": {}}
+    n, m = len(measure.SLEWS), len(measure.LOADS_X1)
+    if spec.kind == "comb":
+        for a, (pin, out, sense, _) in enumerate(cells.comb_arcs(spec)):
+            pts = [[got[("arc", a, i, j)] for j in range(m)] for i in range(n)]
+            arc = {"in": pin, "out": out, "sense": sense, "type": None}
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy"):
+                arc[k] = [[p[k] for p in row] for row in pts]
+            res["arcs"].append(arc)
+            mid = pts[MID][MID]
+            res["caps"][pin] = (mid["cap_rise"], mid["cap_fall"])
+    if spec.kind in ("comb", "tie", "phys"):
+        for key, v in got.items():
+            if key[0] == "leak":
+                res["leakage"][when(key[1])] = v
+    if spec.kind in ("dff", "toggle", "div23"):
+        pts = [[got[("arc", 0, i, j)] for j in range(m)] for i in range(n)]
+        arc = {"in": spec.clock, "out": spec.outputs[0], "type": "rising_edge",
+               "sense": "non_unate" if spec.kind == "dff" else "non_unate"}
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy"):
+            arc[k] = [[p[k] for p in row] for row in pts]
+        res["arcs"].append(arc)
+        mid = pts[MID][MID]
+        res["caps"][spec.clock] = (mid["clock_cap"], mid["clock_cap"])
+        if "data_cap" in mid:
+            res["caps"][spec.data] = (mid["data_cap"], mid["data_cap"])
+        res["clock_energy"] = (mid["clock_rise_energy"], mid["clock_fall_energy"])
+        ck, q = spec.clock, spec.outputs[0]
+        for state, p in got[("seqleak",)].items():
+            res["leakage"][f"{'' if state[0] == '1' else '!'}{ck}&{'' if state[1] == '1' else '!'}{q}"] = p
+        res["min_pulse_width"] = {"high": got[("mpw", "high")], "low": got[("mpw", "low")]}
+    if spec.kind in ("dff", "div23"):
+        k3 = len(measure.CONSTRAINT_SLEWS)
+        for kind in ("setup", "hold"):
+            res[kind] = {("rise" if r else "fall"): [[got[(kind, r, i, j)] for j in range(k3)] for i in range(k3)]
+                         for r in (True, False)}
+    if spec.kind == "div23":
+        c = got[("datacap",)]
+        res["caps"][spec.data] = (c, c)
+    return res
+
+
+def characterise(corner_name, cell_names, build, jobs):
+    corner = spice.corner(corner_name)
+    todo, specs = [], {}
+    for cell in cell_names:
+        netlist = spice.extracted_path(cell, build)
+        if not os.path.isfile(netlist):
+            raise spice.SimError(f"{netlist}: no extracted netlist (run birdiv extract {cell})")
+        spec = cells.spec(cell)
+        specs[cell] = (spec, netlist)
+        todo += [(cell, key, fn, args) for key, fn, args in jobs_for(spec, netlist)]
+    got = {c: {} for c in cell_names}
+    t0 = time.time()
+    print(f"char {corner_name}: {len(todo)} ngspice jobs for {len(cell_names)} cells on {jobs} cores", flush=True)
+    with cf.ProcessPoolExecutor(jobs) as pool:
+        futs = {pool.submit(run_job, cell, corner_name, specs[cell][1], fn, args): (cell, key, fn)
+                for cell, key, fn, args in todo}
+        for n, f in enumerate(cf.as_completed(futs), 1):
+            cell, key, fn = futs[f]
+            try:
+                got[cell][key] = f.result()
+            except spice.SimError as e:
+                raise spice.SimError(f"{cell} {fn}{key}: {str(e).splitlines()[0]}")
+            if n % 25 == 0 or n == len(todo):
+                print(f"char {corner_name}: {n}/{len(todo)} jobs, {time.time() - t0:.0f} s", flush=True)
+    results = {c: assemble(specs[c][0], got[c]) for c in cell_names}
+    return corner, specs, results, time.time() - t0
+
+
+def write_outputs(corner, specs, results, build, out_dir):
+    w = liberty.Writer(corner, measure.SLEWS, measure.LOADS_X1, measure.CONSTRAINT_SLEWS)
+    w.header()
+    for cell, (spec, _) in specs.items():
+        width, height = cell_size(os.path.join(build, cell + ".route"))
+        w.cell(spec, width * height / 1e6, results[cell])
+    os.makedirs(out_dir, exist_ok=True)
+    path = os.path.join(out_dir, f"{liberty.LIBRARY}_{corner.suffix}.lib")
+    save(path, w.text())
+    os.makedirs(os.path.join(build, "char"), exist_ok=True)
+    save(os.path.join(build, "char", f"{corner.name}.json"), json.dumps(results, indent=1, sort_keys=True))
+    return path
+
+
+def save(path, text):
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+def main():
+    ap = argparse.ArgumentParser(description="characterise extracted cells into Liberty")
+    ap.add_argument("--corner", default="typ,slow")
+    ap.add_argument("--cells", default=None, help="comma-separated (default: cells/LIBRARY)")
+    ap.add_argument("--build", default=os.path.join(REPO, "build"))
+    ap.add_argument("--out", default=os.path.join(REPO, "liberty"))
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args()
+    cell_names = a.cells.split(",") if a.cells else library_cells()
+    try:
+        for name in a.corner.split(","):
+            corner, specs, results, secs = characterise(name, cell_names, a.build, a.jobs)
+            path = write_outputs(corner, specs, results, a.build, a.out)
+            print(f"char {name}: {path} ({secs:.0f} s)", flush=True)
+    except spice.SimError as e:
+        print(f"char: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()

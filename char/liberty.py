@@ -1,0 +1,169 @@
+"""Write one Liberty file from the characterisation results of one corner.
+
+Units as the kit's library: time 1 ns, capacitance 1 pF, leakage 1 pW,
+internal energy in pJ (pF x V^2). Numbers are printed with 5 significant
+digits so a rerun on the same machine writes the same file."""
+from __future__ import annotations
+
+LIBRARY = "birdiv"
+
+
+def num(x: float) -> str:
+    s = f"{x:.5g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def values_2d(rows):
+    return ", \\\n".join('"' + ", ".join(num(v) for v in row) + '"' for row in rows)
+
+
+class Writer:
+    def __init__(self, corner, slews, loads_x1, constraint_slews):
+        self.c = corner
+        self.slews, self.loads_x1, self.cslews = slews, loads_x1, constraint_slews
+        self.out = []
+
+    def w(self, depth, text):
+        self.out.append("  " * depth + text)
+
+    def header(self):
+        c = self.c
+        name = f"{LIBRARY}_{c.suffix}"
+        self.w(0, f"library ({name}) {{")
+        for k, v in [("comment", '"Birdiv radiation-tolerant dividers, characterised from Magic extraction (C only), ngspice"'),
+                     ("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
+                     ("current_unit", '"1uA"'), ("leakage_power_unit", '"1pW"'),
+                     ("pulling_resistance_unit", '"1kohm"')]:
+            self.w(1, f"{k} : {v};")
+        self.w(1, "capacitive_load_unit (1,pf);")
+        for k in ("input_threshold_pct", "output_threshold_pct"):
+            for d in ("rise", "fall"):
+                self.w(1, f"{k}_{d} : 50;")
+        for d in ("rise", "fall"):
+            self.w(1, f"slew_lower_threshold_pct_{d} : 20;")
+            self.w(1, f"slew_upper_threshold_pct_{d} : 80;")
+        self.w(1, "slew_derate_from_library : 1;")
+        self.w(1, "nom_process : 1;")
+        self.w(1, f"nom_temperature : {num(c.temp)};")
+        self.w(1, f"nom_voltage : {num(c.vdd)};")
+        self.w(1, f"default_max_transition : {num(self.slews[-1] * 1e9)};")
+        self.w(1, f"operating_conditions ({name}) {{")
+        self.w(2, f"process : 1; temperature : {num(c.temp)}; voltage : {num(c.vdd)};")
+        self.w(1, "}")
+        self.w(1, f"default_operating_conditions : {name};")
+        self.w(1, "voltage_map (VDD, " + num(c.vdd) + ");")
+        self.w(1, "voltage_map (VSS, 0);")
+        self.w(1, "lu_table_template (delay_5x5) {")
+        self.w(2, "variable_1 : input_net_transition;")
+        self.w(2, "variable_2 : total_output_net_capacitance;")
+        self.w(2, f'index_1 ("{", ".join(num(s * 1e9) for s in self.slews)}");')
+        self.w(2, f'index_2 ("{", ".join(num(x * 1e12) for x in self.loads_x1)}");')
+        self.w(1, "}")
+        self.w(1, "power_lut_template (energy_5x5) {")
+        self.w(2, "variable_1 : input_transition_time;")
+        self.w(2, "variable_2 : total_output_net_capacitance;")
+        self.w(2, f'index_1 ("{", ".join(num(s * 1e9) for s in self.slews)}");')
+        self.w(2, f'index_2 ("{", ".join(num(x * 1e12) for x in self.loads_x1)}");')
+        self.w(1, "}")
+        self.w(1, "lu_table_template (constraint_3x3) {")
+        self.w(2, "variable_1 : related_pin_transition;")
+        self.w(2, "variable_2 : constrained_pin_transition;")
+        self.w(2, f'index_1 ("{", ".join(num(s * 1e9) for s in self.cslews)}");')
+        self.w(2, f'index_2 ("{", ".join(num(s * 1e9) for s in self.cslews)}");')
+        self.w(1, "}")
+
+    def table(self, depth, group, template, rows, loads=None, scale=1e9):
+        self.w(depth, f"{group} ({template}) {{")
+        if loads is not None:
+            self.w(depth + 1, f'index_2 ("{", ".join(num(x * 1e12) for x in loads)}");')
+        self.w(depth + 1, "values ( \\")
+        self.out.append(values_2d([[v * scale for v in row] for row in rows]) + " \\")
+        self.w(depth + 1, ");")
+        self.w(depth, "}")
+
+    def cell(self, spec, area, res):
+        """res: results of one cell (see char.py)."""
+        d = 1
+        self.w(d, f"cell ({spec.name}) {{")
+        self.w(d + 1, f"area : {num(area)};")
+        if spec.kind == "phys":
+            self.w(d + 1, "dont_use : true;")
+        leak = res.get("leakage", {})
+        if leak:
+            self.w(d + 1, f"cell_leakage_power : {num(sum(leak.values()) / len(leak) * 1e12)};")
+            for when, p in sorted(leak.items()):
+                if when:
+                    self.w(d + 1, "leakage_power () {")
+                    self.w(d + 2, f"value : {num(p * 1e12)};")
+                    self.w(d + 2, f'when : "{when}";')
+                    self.w(d + 1, "}")
+        self.w(d + 1, 'pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }')
+        self.w(d + 1, 'pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }')
+        if spec.kind in ("dff", "toggle"):
+            nxt = spec.data if spec.kind == "dff" else "IQN"
+            self.w(d + 1, "ff (IQ, IQN) {")
+            self.w(d + 2, f'clocked_on : "{spec.clock}";')
+            self.w(d + 2, f'next_state : "{nxt}";')
+            self.w(d + 1, "}")
+        for pin in spec.inputs:
+            self.input_pin(d + 1, spec, pin, res)
+        for pin in spec.outputs:
+            self.output_pin(d + 1, spec, pin, res)
+        self.w(d, "}")
+
+    def input_pin(self, d, spec, pin, res):
+        caps = res["caps"].get(pin, (0.0, 0.0))
+        self.w(d, f"pin ({pin}) {{")
+        self.w(d + 1, "direction : input;")
+        self.w(d + 1, 'related_power_pin : "VDD"; related_ground_pin : "VSS";')
+        self.w(d + 1, f"capacitance : {num(max(caps) * 1e12)};")
+        self.w(d + 1, f"rise_capacitance : {num(caps[0] * 1e12)};")
+        self.w(d + 1, f"fall_capacitance : {num(caps[1] * 1e12)};")
+        if pin == spec.clock:
+            self.w(d + 1, "clock : true;")
+            mpw = res["min_pulse_width"]
+            self.w(d + 1, f"min_pulse_width_high : {num(mpw['high'] * 1e9)};")
+            self.w(d + 1, f"min_pulse_width_low : {num(mpw['low'] * 1e9)};")
+            self.w(d + 1, "internal_power () {")
+            self.w(d + 2, f"rise_power (scalar) {{ values (\"{num(res['clock_energy'][0] * 1e12)}\"); }}")
+            self.w(d + 2, f"fall_power (scalar) {{ values (\"{num(res['clock_energy'][1] * 1e12)}\"); }}")
+            self.w(d + 1, "}")
+        if pin == spec.data and spec.clock:
+            for kind in ("setup", "hold"):
+                self.w(d + 1, "timing () {")
+                self.w(d + 2, f'related_pin : "{spec.clock}";')
+                self.w(d + 2, f"timing_type : {kind}_rising;")
+                self.table(d + 2, "rise_constraint", "constraint_3x3", res[kind]["rise"])
+                self.table(d + 2, "fall_constraint", "constraint_3x3", res[kind]["fall"])
+                self.w(d + 1, "}")
+        self.w(d, "}")
+
+    def output_pin(self, d, spec, pin, res):
+        loads = [x * spec.drive for x in self.loads_x1]
+        self.w(d, f"pin ({pin}) {{")
+        self.w(d + 1, "direction : output;")
+        self.w(d + 1, 'related_power_pin : "VDD"; related_ground_pin : "VSS";')
+        self.w(d + 1, f"max_capacitance : {num(loads[-1] * 1e12)};")
+        fn = {"dff": "IQ", "toggle": "IQ"}.get(spec.kind, spec.functions.get(pin))
+        if fn is not None:
+            self.w(d + 1, f'function : "{fn}";')
+        for arc in res["arcs"]:
+            if arc["out"] != pin:
+                continue
+            self.w(d + 1, "timing () {")
+            self.w(d + 2, f'related_pin : "{arc["in"]}";')
+            self.w(d + 2, f"timing_sense : {arc['sense']};")
+            if arc["type"]:
+                self.w(d + 2, f"timing_type : {arc['type']};")
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                self.table(d + 2, key, "delay_5x5", arc[key], loads)
+            self.w(d + 1, "}")
+            self.w(d + 1, "internal_power () {")
+            self.w(d + 2, f'related_pin : "{arc["in"]}";')
+            self.table(d + 2, "rise_power", "energy_5x5", arc["rise_energy"], loads, scale=1e12)
+            self.table(d + 2, "fall_power", "energy_5x5", arc["fall_energy"], loads, scale=1e12)
+            self.w(d + 1, "}")
+        self.w(d, "}")
+
+    def text(self):
+        return "\n".join(self.out) + "\n}\n"

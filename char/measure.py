@@ -1,0 +1,396 @@
+"""One characterisation measurement = one ngspice transient of the extracted
+cell, judged in Python from its waveforms. Every function here is a job the
+pool in char/char.py can run on its own core.
+
+Conventions (Liberty thresholds, as the kit's library):
+  * delays 50 % in to 50 % out; transitions 20-80 %; an input slew s is a
+    linear ramp whose 20-80 % time is s (full edge s / 0.6);
+  * the cell has its own supply (VDUT) so the energy drawn by the cell is
+    measured apart from the stimulus; internal energy of an output edge is the
+    cell's supply energy in a window after the causing input edge, minus
+    leakage over the window, minus C_load*VDD^2 for a rising output (the
+    charge the load takes from the supply; tools add 1/2 C V^2 per toggle as
+    switching power);
+  * leakage is the mean supply current in a quiet window times VDD.
+"""
+from __future__ import annotations
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
+import spice  # noqa: E402
+from spice import crossings, value_at  # noqa: E402
+
+SLEWS = [0.01e-9, 0.03e-9, 0.08e-9, 0.2e-9, 0.5e-9]       # 20-80 % input transition
+LOADS_X1 = [1e-15, 3e-15, 8e-15, 20e-15, 50e-15]          # scaled by the cell's drive
+CONSTRAINT_SLEWS = [0.01e-9, 0.08e-9, 0.5e-9]             # clock and data slews for setup/hold
+PERIOD = 2e-9                                              # clock period of the sequential benches
+WINDOW = 0.9e-9                                            # energy window after an input edge
+RESOLUTION = 2e-12                                         # bisection resolution of constraints
+
+
+def loads(drive: int):
+    return [c * drive for c in LOADS_X1]
+
+
+def full_edge(slew: float) -> float:
+    return slew / 0.6
+
+
+class Bench:
+    """Deck pieces for one cell at one corner from one netlist file."""
+
+    def __init__(self, spec, corner, netlist):
+        self.spec, self.c, self.netlist = spec, corner, netlist
+        name, pins, self.subckt = spice.read_subckt(netlist, spec.name)
+        if pins[:len(spec.pins)] != spec.pins:
+            raise spice.SimError(f"{netlist}: pins {' '.join(pins)} differ from the schematic's {' '.join(spec.pins)}")
+        self.pins = pins
+
+    def instance(self, name, nets, supply="vdut"):
+        conn = {**{p: f"{name.lower()}_{p.lower()}" for p in self.pins}, "VDD": supply, "VSS": "0", **nets}
+        return f"{name} " + " ".join(conn[p] for p in self.pins) + f" {self.spec.name}"
+
+    def level(self, bit):
+        return self.c.vdd if bit else 0.0
+
+    def ramp_points(self, edges, start_bit, slew):
+        """PWL through `edges` [(t50, new_bit)] centred on their 50 % time."""
+        e = full_edge(slew)
+        pts, bit = [(0.0, self.level(start_bit))], start_bit
+        for t, nb in edges:
+            pts += [(t - e / 2, self.level(bit)), (t + e / 2, self.level(nb))]
+            bit = nb
+        return spice.pwl(pts)
+
+    def clock_edges(self, first_rise, n, period=PERIOD, high=None):
+        high = period / 2 if high is None else high
+        out = []
+        for k in range(n):
+            out += [(first_rise + k * period, 1), (first_rise + k * period + high, 0)]
+        return out
+
+    def run(self, body, probes, tstop, tmax=2e-12):
+        deck = spice.build_deck(self.c, [self.subckt], "\n".join(body + [f"VDUT vdut 0 {self.c.vdd}"]),
+                                probes, tstop, tmax)
+        return spice.run_deck(deck)
+
+
+# ------------------------------------------------------------ waveform judges
+
+def edge_after(t, v, level, rising, after, before=None):
+    xs = crossings(t, v, level, rising, after)
+    xs = [x for x in xs if before is None or x < before]
+    return xs[0] if xs else None
+
+
+def transition(t, v, vdd, t50, rising):
+    """20-80 % time of the output edge whose 50 % crossing is at t50."""
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    a = [x for x in crossings(t, v, lo if rising else hi, rising) if x <= t50]
+    b = [x for x in crossings(t, v, hi if rising else lo, rising) if x >= t50]
+    if not a or not b:
+        return None
+    return b[0] - a[-1]
+
+
+def charge(t, i, t0, t1):
+    """Integral of i over [t0, t1] (trapezoids on the simulator's points)."""
+    q, prev_t, prev_i = 0.0, t0, value_at(t, i, t0)
+    for tt, ii in zip(t, i):
+        if tt <= t0:
+            continue
+        if tt >= t1:
+            break
+        q += 0.5 * (ii + prev_i) * (tt - prev_t)
+        prev_t, prev_i = tt, ii
+    q += 0.5 * (value_at(t, i, t1) + prev_i) * (t1 - prev_t)
+    return q
+
+
+def mean_current(t, i, t0, t1):
+    return charge(t, i, t0, t1) / (t1 - t0)
+
+
+# ------------------------------------------------------------ arc tables
+
+def _edge_figures(w, c, rel, out, rel_edges, load, slew, vsrc="i(vdut)"):
+    """For every output edge: (rising, delay, transition, internal energy, t_rel)."""
+    t, v, i = w["time"], w[f"v({out})"], w[vsrc]
+    leak_i = -mean_current(t, i, rel_edges[0][0] - 0.35e-9, rel_edges[0][0] - full_edge(slew))
+    res = []
+    for (tr, bit), nxt in zip(rel_edges, rel_edges[1:] + [(t[-1] + 1, None)]):
+        end = min(nxt[0] - full_edge(slew) / 2, tr + WINDOW)
+        for rising in (True, False):
+            x = edge_after(t, v, c.mid, rising, tr, end)
+            if x is None:
+                continue
+            tt = transition(t, v, c.vdd, x, rising)
+            t0 = tr - full_edge(slew) / 2
+            e = -charge(t, i, t0, end) * c.vdd - leak_i * c.vdd * (end - t0)
+            if rising:
+                e -= load * c.vdd ** 2
+            res.append((rising, x - tr, tt, e, tr))
+    return res, leak_i * c.vdd
+
+
+def comb_point(b, arc, slew, load):
+    """One (slew, load) point of a combinational arc: input rises at 0.3 ns and
+    falls at 2.3 ns, side inputs held at the sensitising values."""
+    pin, out, sense, side = arc
+    edges = [(0.3e-9, 1), (2.3e-9, 0)]
+    nets = {out: "out", pin: "rel"}
+    body = [f"VREL rel 0 {b.ramp_points(edges, 0, slew)}"]
+    for p, bit in side.items():
+        nets[p] = f"s_{p.lower()}"
+        body.append(f"VS{p} s_{p.lower()} 0 {b.level(bit)}")
+    body += [b.instance("XDUT", nets), f"CL out 0 {load:.4e}"]
+    w = b.run(body, ["v(rel)", "v(out)", "i(vdut)", "i(vrel)"], 4.3e-9)
+    figs, _ = _edge_figures(w, b.c, "rel", "out", edges, load, slew)
+    r = _arc_record(figs)
+    # input capacitance: charge the source gives the pin on each edge
+    t, i = w["time"], w["i(vrel)"]
+    e = full_edge(slew)
+    r["cap_rise"] = abs(charge(t, i, edges[0][0] - e, edges[0][0] + e + 0.3e-9)) / b.c.vdd
+    r["cap_fall"] = abs(charge(t, i, edges[1][0] - e, edges[1][0] + e + 0.3e-9)) / b.c.vdd
+    return r
+
+
+def _arc_record(figs):
+    r = {}
+    for rising, d, tt, e, _ in figs:
+        k = "rise" if rising else "fall"
+        if d is not None and (f"cell_{k}" not in r or d > r[f"cell_{k}"]):
+            r[f"cell_{k}"], r[f"{k}_transition"], r[f"{k}_energy"] = d, tt, e
+    missing = [k for k in ("cell_rise", "cell_fall") if k not in r or r[k.replace("cell_", "") + "_transition"] is None]
+    if missing:
+        raise spice.SimError(f"no complete output edge for {', '.join(missing)}")
+    return r
+
+
+def seq_stimulus(b, slew, mode_con=None):
+    """Clock and data for a register/divider: 6 clock cycles of PERIOD from
+    0.5 ns. dff: D = 0,1,0,0,1,1 per cycle, changing mid-low phase, so Q rises
+    once, falls once and holds at least once per clock level."""
+    s = b.spec
+    clk = b.clock_edges(0.5e-9, 6)
+    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, slew)}"]
+    nets = {s.clock: "clk", s.outputs[0]: "out"}
+    if s.kind == "dff":
+        pattern = [0, 1, 0, 0, 1, 1]
+        ed, prev = [], 0
+        for k, bit in enumerate(pattern):
+            if bit != prev:
+                ed.append((0.5e-9 + k * PERIOD - PERIOD / 2, bit))
+            prev = bit
+        body.append(f"VD dat 0 {b.ramp_points(ed, 0, 0.08e-9)}")
+        nets[s.data] = "dat"
+    elif s.kind == "div23":
+        body.append(f"VD dat 0 {b.level(mode_con)}")
+        nets[s.data] = "dat"
+    return body, nets, clk
+
+
+def seq_point(b, slew, load):
+    """One (slew, load) point of CLK -> Q (or IN -> OUT, worst of both
+    div23 modes); also clock-pin energies (edges without output change),
+    leakage per state and pin capacitances at this point."""
+    s = b.spec
+    modes = [0, 1] if s.kind == "div23" else [None]
+    recs = []
+    tstop = 0.5e-9 + 6 * PERIOD
+    for mode in modes:
+        body, nets, clk = seq_stimulus(b, slew, mode)
+        body += [b.instance("XDUT", nets), f"CL out 0 {load:.4e}"]
+        probes = ["v(clk)", "v(out)", "i(vdut)", "i(vclk)"] + (["i(vd)"] if s.kind == "dff" else [])
+        w = b.run(body, probes, tstop)
+        skip = 2 if s.kind != "dff" else 1          # power-up state settles
+        figs, leak = _edge_figures(w, b.c, "clk", "out", clk[2 * skip:], load, slew)
+        recs.append((w, figs, leak, clk[2 * skip:]))
+    r = {}
+    for rising in (True, False):
+        k = "rise" if rising else "fall"
+        cand = [f for _, figs, _, _ in recs for f in figs if f[0] == rising]
+        if not cand:
+            raise spice.SimError(f"{s.name}: no {k} edge of {s.outputs[0]} seen")
+        worst = max(cand, key=lambda f: f[1])
+        r[f"cell_{k}"], r[f"{k}_transition"], r[f"{k}_energy"] = worst[1], worst[2], worst[3]
+    # clock-pin energy on edges that change no output, leakage per state, caps
+    w, figs, _, clk = recs[-1]
+    t, i, v = w["time"], w["i(vdut)"], w["v(out)"]
+    caused = {f[4] for f in figs}
+    e_rise, e_fall = [], []
+    for (tr, bit), nxt in zip(clk, clk[1:] + [(tstop, None)]):
+        end = min(nxt[0] - full_edge(slew) / 2, tr + WINDOW)
+        t0 = tr - full_edge(slew) / 2
+        quiet = (t0 - 0.3e-9, t0)
+        li = -mean_current(t, i, *quiet)
+        if tr in caused:
+            continue
+        e = -charge(t, i, t0, end) * b.c.vdd - li * b.c.vdd * (end - t0)
+        (e_rise if bit else e_fall).append(e)
+    r["clock_rise_energy"] = sum(e_rise) / len(e_rise) if e_rise else 0.0
+    r["clock_fall_energy"] = sum(e_fall) / len(e_fall) if e_fall else 0.0
+    e = full_edge(slew)
+    r["clock_cap"] = max(abs(charge(t, w["i(vclk)"], tr - e, tr + e + 0.2e-9)) for tr, _ in clk) / b.c.vdd
+    if "i(vd)" in w:
+        r["data_cap"] = max(abs(charge(t, w["i(vd)"], tr - 0.1e-9, tr + 0.3e-9))
+                            for tr in (1.5e-9, 3.5e-9, 7.5e-9)) / b.c.vdd
+    return r
+
+
+def seq_leakage(b):
+    """Leakage power (W) per (clock level, output level) of a sequential cell:
+    a slow clock (20 ns period) and the mean supply current over the last
+    2 ns of every phase, when every internal node has settled."""
+    s, slow = b.spec, 20e-9
+    clk = b.clock_edges(2e-9, 5, period=slow)
+    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, 0.08e-9)}"]
+    nets = {s.clock: "clk", s.outputs[0]: "out"}
+    if s.kind == "dff":   # D = 1, 1, 0, 0, 1: Q both ways in both clock phases
+        ed = [(2e-9 + 1.5 * slow, 0), (2e-9 + 3.5 * slow, 1)]
+        body.append(f"VD dat 0 {b.ramp_points(ed, 1, 0.08e-9)}")
+        nets[s.data] = "dat"
+    elif s.kind == "div23":
+        body.append(f"VD dat 0 {b.level(1)}")
+        nets[s.data] = "dat"
+    body += [b.instance("XDUT", nets), "CL out 0 5e-15"]
+    w = b.run(body, ["v(out)", "i(vdut)"], 2e-9 + 5 * slow, tmax=20e-12)
+    t, v, i = w["time"], w["v(out)"], w["i(vdut)"]
+    leak = {}
+    for tr, bit in clk:
+        q = b.c.logic(value_at(t, v, tr - 0.1e-9))
+        if q is not None and tr > 5e-9:
+            leak.setdefault(f"{1 - bit}{q}", []).append(-mean_current(t, i, tr - 2e-9, tr - 0.1e-9) * b.c.vdd)
+    return {k: sum(x) / len(x) for k, x in leak.items()}
+
+
+def data_cap_div23(b):
+    """CON pin capacitance of a divider: CON toggles between clock edges."""
+    edges = [(1.5e-9 + k * PERIOD, k % 2 == 0) for k in range(4)]
+    clk = b.clock_edges(0.5e-9, 5)
+    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, 0.08e-9)}",
+            f"VD dat 0 {b.ramp_points([(t, int(x)) for t, x in edges], 0, 0.08e-9)}",
+            b.instance("XDUT", {b.spec.clock: "clk", b.spec.data: "dat", b.spec.outputs[0]: "out"}),
+            "CL out 0 5e-15"]
+    w = b.run(body, ["i(vd)"], 0.5e-9 + 5 * PERIOD)
+    t, i = w["time"], w["i(vd)"]
+    return max(abs(charge(t, i, tt - 0.1e-9, tt + 0.3e-9)) for tt, _ in edges) / b.c.vdd
+
+
+def comb_leakage(b, state):
+    """Leakage power (W) of a combinational/tie/phys cell in one input state."""
+    nets, body = {}, []
+    for p, bit in state.items():
+        nets[p] = f"s_{p.lower()}"
+        body.append(f"VS{p} s_{p.lower()} 0 {b.level(bit)}")
+    body.append(b.instance("XDUT", nets))
+    deck = spice.build_deck(b.c, [b.subckt], "\n".join(body + [f"VDUT vdut 0 {b.c.vdd}"]),
+                            ["i(vdut)"], 0, op_only=True)
+    return abs(spice.run_deck(deck)["i(vdut)"][0]) * b.c.vdd
+
+
+# ------------------------------------------------------------ constraints
+
+def _sampled_outputs(b, w, clk_rises):
+    t, v = w["time"], w["v(out)"]
+    return [b.c.logic(value_at(t, v, tr + 0.75 * PERIOD)) for tr in clk_rises]
+
+
+def _constraint_run(b, data_edges, start_bit, clk_slew, data_slew, con_static=None):
+    s = b.spec
+    clk = b.clock_edges(0.5e-9, 7)
+    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, clk_slew)}",
+            f"VD dat 0 {b.ramp_points(data_edges, start_bit, data_slew)}",
+            b.instance("XDUT", {s.clock: "clk", s.data: "dat", s.outputs[0]: "out"}), "CL out 0 5e-15"]
+    w = b.run(body, ["v(out)"], 0.5e-9 + 7 * PERIOD, tmax=5e-12)
+    return _sampled_outputs(b, w, [e[0] for e in clk if e[1] == 1])
+
+
+def constraint(b, kind, data_rising, clk_slew, data_slew):
+    """Setup or hold time of the data pin for a data edge in one direction.
+
+    The data pin changes once, near clock rise k. Reference runs with the
+    change half a period early and half a period late give two output
+    sequences; k is the first rise (from 3 on) where they differ, i.e. where
+    the data is sampled. Setup: the smallest lead of the data edge before
+    the clock edge that still gives the early sequence. Hold: the smallest
+    lag after the clock edge that still gives the late sequence (may be
+    negative). Bisected to RESOLUTION."""
+    start = 0 if data_rising else 1
+    new = 1 - start
+    ref = {}
+    for k in range(3, 6):
+        tk = 0.5e-9 + k * PERIOD
+        early = _constraint_run(b, [(tk - PERIOD / 2, new)], start, clk_slew, data_slew)
+        late = _constraint_run(b, [(tk + PERIOD / 2, new)], start, clk_slew, data_slew)
+        if None in early or None in late:
+            raise spice.SimError(f"{b.spec.name}: output not at a logic level in the constraint bench")
+        if early != late:
+            ref = {"k": k, "tk": tk, "early": early, "late": late}
+            break
+    if not ref:
+        raise spice.SimError(f"{b.spec.name}: {b.spec.data} is never sampled in the constraint bench")
+    tk = ref["tk"]
+
+    def ok(offset):  # data edge at tk + offset
+        seq = _constraint_run(b, [(tk + offset, new)], start, clk_slew, data_slew)
+        return seq == (ref["early"] if kind == "setup" else ref["late"])
+
+    if kind == "setup":   # pass at -P/2 (early), find the latest passing offset
+        good, bad = -0.45 * PERIOD, 0.45 * PERIOD
+    else:                 # pass at +P/2 (late), find the earliest passing offset
+        good, bad = 0.45 * PERIOD, -0.45 * PERIOD
+    if not ok(good):
+        raise spice.SimError(f"{b.spec.name}: {kind} bench fails even with half a period of margin")
+    if ok(bad):
+        return -bad if kind == "setup" else bad
+    while abs(good - bad) > RESOLUTION:
+        mid = 0.5 * (good + bad)
+        if ok(mid):
+            good = mid
+        else:
+            bad = mid
+    return -good if kind == "setup" else good
+
+
+def min_pulse_width(b, high):
+    """Narrowest clock high (or low) phase that keeps the output sequence of a
+    normal 50 % clock, bisected to RESOLUTION."""
+    s = b.spec
+    n = 7
+
+    def seq(width):
+        edges = []
+        for k in range(n):
+            tr = 0.5e-9 + k * PERIOD
+            edges += [(tr, 1), (tr + (width if high else PERIOD - width), 0)]
+        body = [f"VCLK clk 0 {b.ramp_points(edges, 0, 0.03e-9)}"]
+        nets = {s.clock: "clk", s.outputs[0]: "out"}
+        if s.kind == "dff":
+            # D changes in the middle of the long phase
+            ed = [(0.5e-9 + k * PERIOD + ((width + PERIOD) / 2 if high else (PERIOD - width) / 2), (k + 1) % 2)
+                  for k in range(0, n)]
+            body.append(f"VD dat 0 {b.ramp_points(ed, 0, 0.03e-9)}")
+            nets[s.data] = "dat"
+        elif s.kind == "div23":
+            body.append(f"VD dat 0 {b.level(1)}")
+            nets[s.data] = "dat"
+        body += [b.instance("XDUT", nets), "CL out 0 5e-15"]
+        w = b.run(body, ["v(out)"], 0.5e-9 + n * PERIOD, tmax=5e-12)
+        return _sampled_outputs(b, w, [0.5e-9 + k * PERIOD for k in range(n)])[2:]
+
+    ref = seq(PERIOD / 2)
+    if None in ref:
+        raise spice.SimError(f"{s.name}: output not at a logic level in the pulse-width bench")
+    good, bad = PERIOD / 2, 5e-12
+    if seq(bad) == ref:
+        return bad
+    while good - bad > RESOLUTION:
+        mid = 0.5 * (good + bad)
+        if seq(mid) == ref:
+            good = mid
+        else:
+            bad = mid
+    return good
