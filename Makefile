@@ -35,15 +35,20 @@ $(BUILD)/%.gds: cells/%.net tool
 $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
 	$(BIRDIV) techlef --template $(TEMPLATE) -o $@
 
+# Every cell is extracted with Magic and characterised in ngspice at every
+# corner of tech/sg13g2.corners into build/liberty/ (make views commits it).
 library: tool $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.gds)
+	$(BIRDIV) extract $(CELLS) --kit sg13g2_dfrbp_1
+	$(BIRDIV) char --corner typ,slow --build $(BUILD)
 	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
 	$(VENV)/bin/python verify/cell_docs.py
 
-# The committed LEF views (lef/) are what the flow regenerates; a test
-# compares them. Refresh them here after an intended change.
+# The committed LEF and Liberty views (lef/, liberty/) are what the flow
+# regenerates; tests compare them. Refresh them here after an intended change.
 views: library
-	mkdir -p lef
+	mkdir -p lef liberty
 	cp $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.lef) lef/
+	cp $(BUILD)/liberty/*.lib liberty/
 
 test: library
 	$(VENV)/bin/python -m pytest -n $(JOBS) tests
@@ -53,3 +58,19 @@ bench: library
 
 clean:
 	rm -rf $(BUILD)
+
+# Verilog models and CDL view (docs/verilog.md). `make cdl` rewrites
+# cdl/birdiv.cdl from cells/*.net (a test checks it is current); `make
+# verilog` compiles verilog/birdiv.v with Icarus, where any warning fails;
+# `make equiv` compares the models with the extracted netlists (build/ext,
+# re-extracted when older than the GDS) at typ and slow.
+.PHONY: cdl verilog equiv
+cdl:
+	$(PYTHON) cdl/make_cdl.py
+
+verilog:
+	@for g in -g2012 -g2005; do out=$$(iverilog $$g -Wall -o /dev/null verilog/birdiv.v 2>&1); \
+	  if [ -n "$$out" ]; then echo "$$out"; exit 1; fi; done; echo "verilog/birdiv.v: iverilog -Wall clean"
+
+equiv:
+	$(PYTHON) verify/equiv.py -j $(JOBS)

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """birdiv char: characterise the extracted library and write Liberty files.
 
-    python3 char/char.py --corner typ,slow [--cells A,B] [--build build] [--out liberty] [-j N]
+    python3 char/char.py --corner typ,slow [--cells A,B] [--build build] [--out build/liberty] [-j N]
 
 Per corner, one characterisation session builds every measurement of every
 cell as an independent ngspice job (char/measure.py), runs them in parallel
 across cores with a progress line per job, and writes
-liberty/birdiv_<corner suffix>.lib (names like the kit's:
+build/liberty/birdiv_<corner suffix>.lib (committed as liberty/ by make views) (names like the kit's:
 sg13g2_stdcell_typ_1p20V_25C -> birdiv_typ_1p20V_25C) plus the raw figures
 in build/char/<corner>.json for the datasheets. Cells are read from
 build/ext/<cell>.spice (extract/extract.py). With --cells, only those cells
@@ -176,14 +176,14 @@ def main():
     ap.add_argument("--corner", default="typ,slow")
     ap.add_argument("--cells", default=None, help="comma-separated (default: cells/LIBRARY)")
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
-    ap.add_argument("--out", default=os.path.join(REPO, "liberty"))
+    ap.add_argument("--out", default=None, help="default BUILD/liberty (make views copies it to liberty/)")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     a = ap.parse_args()
     cell_names = a.cells.split(",") if a.cells else library_cells()
     try:
         for name in a.corner.split(","):
             corner, specs, results, secs = characterise(name, cell_names, a.build, a.jobs)
-            path = write_outputs(corner, specs, results, a.build, a.out)
+            path = write_outputs(corner, specs, results, a.build, a.out or os.path.join(a.build, "liberty"))
             print(f"char {name}: {path} ({secs:.0f} s)", flush=True)
     except spice.SimError as e:
         print(f"char: {e}", file=sys.stderr)

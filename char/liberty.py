@@ -1,7 +1,7 @@
 """Write one Liberty file from the characterisation results of one corner.
 
 Units as the kit's library: time 1 ns, capacitance 1 pF, leakage 1 pW,
-internal energy in pJ (pF x V^2). Numbers are printed with 5 significant
+internal energy in pJ (pF x V^2). Numbers are printed with 4 significant
 digits so a rerun on the same machine writes the same file."""
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ LIBRARY = "birdiv"
 
 
 def num(x: float) -> str:
-    s = f"{x:.5g}"
+    s = f"{x:.4g}"
     return "0" if s in ("-0", "0") else s
 
 

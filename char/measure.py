@@ -204,7 +204,7 @@ def seq_point(b, slew, load):
         body, nets, clk = seq_stimulus(b, slew, mode)
         body += [b.instance("XDUT", nets), f"CL out 0 {load:.4e}"]
         probes = ["v(clk)", "v(out)", "i(vdut)", "i(vclk)"] + (["i(vd)"] if s.kind == "dff" else [])
-        w = b.run(body, probes, tstop)
+        w = b.run(body, probes, tstop, tmax=5e-12)
         skip = 2 if s.kind != "dff" else 1          # power-up state settles
         figs, leak = _edge_figures(w, b.c, "clk", "out", clk[2 * skip:], load, slew)
         recs.append((w, figs, leak, clk[2 * skip:]))
@@ -243,7 +243,7 @@ def seq_point(b, slew, load):
 def seq_leakage(b):
     """Leakage power (W) per (clock level, output level) of a sequential cell:
     a slow clock (20 ns period) and the mean supply current over the last
-    2 ns of every phase, when every internal node has settled."""
+    8 ns of every phase, when every internal node has settled."""
     s, slow = b.spec, 20e-9
     clk = b.clock_edges(2e-9, 5, period=slow)
     body = [f"VCLK clk 0 {b.ramp_points(clk, 0, 0.08e-9)}"]
@@ -262,7 +262,7 @@ def seq_leakage(b):
     for tr, bit in clk:
         q = b.c.logic(value_at(t, v, tr - 0.1e-9))
         if q is not None and tr > 5e-9:
-            leak.setdefault(f"{1 - bit}{q}", []).append(-mean_current(t, i, tr - 2e-9, tr - 0.1e-9) * b.c.vdd)
+            leak.setdefault(f"{1 - bit}{q}", []).append(-mean_current(t, i, tr - 8e-9, tr - 0.1e-9) * b.c.vdd)
     return {k: sum(x) / len(x) for k, x in leak.items()}
 
 

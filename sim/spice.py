@@ -156,7 +156,8 @@ def clock(period: float, delay: float, vdd: float, edge: float) -> str:
 
 def header(c: Corner, subckts: list[str]) -> list[str]:
     return ["* birdiv bench", f".lib cornerMOSlv.lib {c.section}", *subckts,
-            f"VDD vdd 0 {c.vdd}", f".temp {c.temp}"]
+            f"VDD vdd 0 {c.vdd}", f".temp {c.temp}",
+            ".options num_threads=1"]  # ngspice is built with OpenMP; a second thread only spins
 
 
 def build_deck(c: Corner, subckts: list[str], body: str, probes: list[str], tstop: float,
@@ -177,7 +178,7 @@ def _ngspice(deck: str, keep: str | None, files: tuple[str, ...]) -> tuple[str, 
         shutil.copy(os.path.join(PDK_ROOT, PDK, "libs.tech", "ngspice", ".spiceinit"), d)
         with open(os.path.join(d, "deck.cir"), "w") as f:
             f.write(deck)
-        env = dict(os.environ, PDK=PDK, PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+        env = dict(os.environ, PDK=PDK, PDK_ROOT=PDK_ROOT)
         p = subprocess.run([NGSPICE, "-b", "deck.cir"], cwd=d, env=env,
                            capture_output=True, text=True, timeout=1800)
         log = p.stdout + p.stderr

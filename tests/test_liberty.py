@@ -1,0 +1,100 @@
+"""Liberty views (issue 4): the committed files equal what `make` regenerates,
+OpenSTA reads them without a word and times a prescaler built from the cells,
+and one arc per cell re-simulates within 10 % of its table (a halved delay is
+caught)."""
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CELLS, REPO
+
+sys.path[:0] = [os.path.join(REPO, "sim"), os.path.join(REPO, "verify")]
+import spice  # noqa: E402
+
+CORNERS = list(spice.corners())
+LIBS = {c: f"birdiv_{spice.corner(c).suffix}.lib" for c in CORNERS}
+CASES = os.path.join(REPO, "tests", "cases")
+
+
+def sta(script):
+    p = subprocess.run(["sta", "-no_splash", "-exit"], input=script, capture_output=True, text=True, timeout=300)
+    return p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_is_regenerated(corner, build_dir):
+    committed = os.path.join(REPO, "liberty", LIBS[corner])
+    built = os.path.join(build_dir, "liberty", LIBS[corner])
+    assert os.path.isfile(committed), f"{committed} missing: run make views"
+    assert open(committed).read() == open(built).read(), f"{LIBS[corner]} differs from the regenerated view: run make views"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_holds_every_cell(corner):
+    text = open(os.path.join(REPO, "liberty", LIBS[corner])).read()
+    assert sorted(re.findall(r"^\s*cell \((\w+)\)", text, re.M)) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_liberty_silently(corner):
+    out = sta(f"read_liberty {os.path.join(REPO, 'liberty', LIBS[corner])}\n")
+    assert not re.search(r"warning|error", out, re.I), out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_a_prescaler(corner):
+    """The 8/9 prescaler (tests/cases/prescaler89.v): the MC -> cqual -> div23
+    CON path is checked against div23's setup time, and the IN -> OUT clock
+    path crosses all three dividers."""
+    lib = os.path.join(REPO, "liberty", LIBS[corner])
+    out = sta(f"""read_liberty {lib}
+read_verilog {CASES}/prescaler89.v
+link_design prescaler89
+read_sdc {CASES}/prescaler89.sdc
+report_checks -to u23/CON -format full_clock_expanded -digits 4
+report_checks -to [get_ports OUT] -format full_clock_expanded -digits 4
+""")
+    assert not re.search(r"warning|error", out, re.I), out
+    assert "uq/CONQ" in out and "library setup time" in out, out
+    setup = re.search(r"(-?\d+\.\d+)\s+library setup time", out)
+    assert setup, out
+    slacks = [float(x) for x in re.findall(r"(-?\d+\.\d+)\s+slack", out)]
+    assert len(slacks) == 2, out
+    # the OUT path goes through every divider stage
+    for pin in ("u23/OUT", "ut1/Q", "ut2/Q", "uout/X"):
+        assert pin in out, f"{pin} not on the reported path:\n{out}"
+
+
+def liberty_check(lib, corner, cells, build_dir):
+    return subprocess.run([sys.executable, os.path.join(REPO, "verify", "liberty_check.py"), lib,
+                           "--corner", corner, "--cells", ",".join(cells), "--build", build_dir],
+                          capture_output=True, text=True, timeout=1200)
+
+
+TIMED = [c for c in CELLS if c not in ("tiehi", "tielo", "tap", "fill1", "fill2", "fill4", "decap")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", TIMED)
+def test_one_arc_resimulates_within_10_percent(cell, corner, build_dir):
+    p = liberty_check(os.path.join(REPO, "liberty", LIBS[corner]), corner, [cell], build_dir)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert re.search(r"cell_rise [+-]\d", p.stdout), p.stdout
+
+
+def test_halved_delay_is_caught(tmp_path, build_dir):
+    text = open(os.path.join(REPO, "liberty", LIBS["typ"])).read()
+    # halve every cell_fall value of tspc_tgl_x1's CLK -> Q arc
+    start = text.index("cell (tspc_tgl_x1)")
+    i = text.index("cell_fall (", start)
+    j = text.index(");", i)
+    block = re.sub(r"\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}",
+                   text[i:j].split("values", 1)[1])
+    damaged = text[:i] + text[i:j].split("values", 1)[0] + "values" + block + text[j:]
+    bad = tmp_path / "halved.lib"
+    bad.write_text(damaged)
+    p = liberty_check(str(bad), "typ", ["tspc_tgl_x1"], build_dir)
+    assert p.returncode == 1 and "OFF by more than" in p.stdout, p.stdout + p.stderr
