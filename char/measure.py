@@ -27,6 +27,8 @@ LOADS_X1 = [1e-15, 3e-15, 8e-15, 20e-15, 50e-15]          # scaled by the cell's
 CONSTRAINT_SLEWS = [0.01e-9, 0.08e-9, 0.5e-9]             # clock and data slews for setup/hold
 PERIOD = 2e-9                                              # clock period of the sequential benches
 WINDOW = 0.9e-9                                            # energy window after an input edge
+CONSTRAINT_PERIOD = 4e-9                                   # room for a slow data path (tmr_tspc_dff's D filter)
+SEEN_AFTER = 2                                             # clock rises a sampled input takes to reach the output
 RESOLUTION = 2e-12                                         # bisection resolution of constraints
 
 
@@ -298,13 +300,14 @@ def _sampled_outputs(b, w, clk_rises):
     return [b.c.logic(value_at(t, v, tr + 0.75 * PERIOD)) for tr in clk_rises]
 
 
-def _constraint_run(b, data_edges, start_bit, clk_slew, data_slew, con_static=None):
+def _constraint_run(b, data_edges, start_bit, clk_slew, data_slew, last_edge):
+    """Output samples after clock rises 0..last_edge (the run stops just after)."""
     s = b.spec
-    clk = b.clock_edges(0.5e-9, 7)
+    clk = b.clock_edges(0.5e-9, last_edge + 1, period=CONSTRAINT_PERIOD)
     body = [f"VCLK clk 0 {b.ramp_points(clk, 0, clk_slew)}",
             f"VD dat 0 {b.ramp_points(data_edges, start_bit, data_slew)}",
             b.instance("XDUT", {s.clock: "clk", s.data: "dat", s.outputs[0]: "out"}), "CL out 0 5e-15"]
-    w = b.run(body, ["v(out)"], 0.5e-9 + 7 * PERIOD, tmax=5e-12)
+    w = b.run(body, ["v(out)"], 0.5e-9 + last_edge * CONSTRAINT_PERIOD + 0.8 * PERIOD, tmax=20e-12)
     return _sampled_outputs(b, w, [e[0] for e in clk if e[1] == 1])
 
 
@@ -313,7 +316,7 @@ def constraint(b, kind, data_rising, clk_slew, data_slew):
 
     The data pin changes once, near clock rise k. Reference runs with the
     change half a period early and half a period late give two output
-    sequences; k is the first rise (from 3 on) where they differ, i.e. where
+    sequences; k is the first rise (from 2 on) where they differ, i.e. where
     the data is sampled. Setup: the smallest lead of the data edge before
     the clock edge that still gives the early sequence. Hold: the smallest
     lag after the clock edge that still gives the late sequence (may be
@@ -321,10 +324,10 @@ def constraint(b, kind, data_rising, clk_slew, data_slew):
     start = 0 if data_rising else 1
     new = 1 - start
     ref = {}
-    for k in range(3, 6):
-        tk = 0.5e-9 + k * PERIOD
-        early = _constraint_run(b, [(tk - PERIOD / 2, new)], start, clk_slew, data_slew)
-        late = _constraint_run(b, [(tk + PERIOD / 2, new)], start, clk_slew, data_slew)
+    for k in range(2, 6):
+        tk = 0.5e-9 + k * CONSTRAINT_PERIOD
+        early = _constraint_run(b, [(tk - CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER)
+        late = _constraint_run(b, [(tk + CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER)
         if None in early or None in late:
             raise spice.SimError(f"{b.spec.name}: output not at a logic level in the constraint bench")
         if early != late:
@@ -335,13 +338,13 @@ def constraint(b, kind, data_rising, clk_slew, data_slew):
     tk = ref["tk"]
 
     def ok(offset):  # data edge at tk + offset
-        seq = _constraint_run(b, [(tk + offset, new)], start, clk_slew, data_slew)
+        seq = _constraint_run(b, [(tk + offset, new)], start, clk_slew, data_slew, ref["k"] + SEEN_AFTER)
         return seq == (ref["early"] if kind == "setup" else ref["late"])
 
     if kind == "setup":   # pass at -P/2 (early), find the latest passing offset
-        good, bad = -0.45 * PERIOD, 0.45 * PERIOD
+        good, bad = -0.45 * CONSTRAINT_PERIOD, 0.45 * CONSTRAINT_PERIOD
     else:                 # pass at +P/2 (late), find the earliest passing offset
-        good, bad = 0.45 * PERIOD, -0.45 * PERIOD
+        good, bad = 0.45 * CONSTRAINT_PERIOD, -0.45 * CONSTRAINT_PERIOD
     if not ok(good):
         raise spice.SimError(f"{b.spec.name}: {kind} bench fails even with half a period of margin")
     if ok(bad):

@@ -6,8 +6,8 @@
 
 Writes build/ext/<cell>.spice: a subcircuit in the schematic's pin order
 (cells/<cell>.net), devices as `X... sg13_lv_nmos` calls (ngspice form),
-coupling and ground capacitance from Magic (mode c; no resistance, see
-docs/characterisation.md), internal nodes named after the schematic:
+wire resistance, coupling and ground capacitance from Magic (mode rc; see
+docs/characterisation.md for why resistance is kept), internal nodes named after the schematic:
   * nets with Metal1 get a Magic label on one of their Metal1 shapes (taken
     from the cell's .route file) before extraction;
   * nets that live only in diffusion (series nodes) are named by matching
@@ -39,11 +39,16 @@ MAGICRC = os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")
 KIT_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 KIT_CDL = os.path.join(KIT, "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 TCL = os.path.join(REPO, "extract", "extract.tcl")
+SUBNODE = re.compile(r"^(.*?)(\.[tn]\d+)?$")  # Magic's resistor-network points of a net
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b(.*)$")
 
 
 class ExtractError(RuntimeError):
     pass
+
+
+def net_of(node):
+    return SUBNODE.match(node).group(1)
 
 
 def schematic_devices(netlist):
@@ -114,18 +119,22 @@ def rewrite(raw, cell, pins, schematic):
     missing = [p for p in pins if p not in got]
     if missing:
         raise ExtractError(f"{cell}: extracted netlist lacks pin(s) {' '.join(missing)} (got {' '.join(got)})")
-    devices = []
+    devices = []   # terminals by net (a resistance network's X.t0, X.n1 ... -> X)
     for ln in lines:
         m = DEVICE.match(ln)
         if m:
-            devices.append([m.group(6), m.group(2), m.group(3), m.group(4)])
+            devices.append([m.group(6)] + [net_of(m.group(k)) for k in (2, 3, 4)])
     rename = {}
     if schematic:
         known = {t for dev in schematic for t in dev[1:]}
         known = {t for dev in devices for t in dev[1:] if t in known}
         rename = name_diffusion_nodes(devices, schematic, known)
     def sub(ln):
-        return " ".join(rename.get(t, t) for t in ln.split(" "))
+        out = []
+        for t in ln.split(" "):
+            m = SUBNODE.match(t)
+            out.append(rename.get(m.group(1), m.group(1)) + (m.group(2) or ""))
+        return " ".join(out)
     out = []
     for i, ln in enumerate(lines):
         if i == head[0]:
@@ -133,6 +142,13 @@ def rewrite(raw, cell, pins, schematic):
             out.append(f".subckt {cell} {' '.join(pins + extra)}")
         else:
             out.append(sub(ln))
+    # a net with no wire resistance is one point, NAME.t0: call it NAME
+    variants = {}
+    for ln in out[head[0] + 1:]:
+        for t in ln.split(" "):
+            variants.setdefault(net_of(t), set()).add(t)
+    lone = {f"{n}.t0": n for n, v in variants.items() if v == {f"{n}.t0"}}
+    out = [" ".join(lone.get(t, t) for t in ln.split(" ")) for ln in out]
     unnamed = sorted({t for dev in devices for t in dev[1:] if rename.get(t, t).startswith("a_")})
     return "\n".join(out) + "\n", unnamed
 
@@ -188,7 +204,7 @@ def main():
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
     ap.add_argument("--out", default=None, help="default BUILD/ext")
-    ap.add_argument("--mode", choices=["c", "lvs"], default="c")
+    ap.add_argument("--mode", choices=["c", "rc", "lvs"], default="rc")
     ap.add_argument("--kit", action="append", default=[], help="kit cell to extract as a reference")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     a = ap.parse_args()

@@ -2,8 +2,9 @@
 # Run by extract/extract.py as:
 #   magic -dnull -noconsole -rcfile <kit magicrc> extract.tcl
 # with the environment carrying EXT_GDS, EXT_CELL, EXT_OUT (a directory) and
-# EXT_MODE: "c" (capacitance to substrate and coupling, no resistance) or
-# "lvs" (devices and connectivity only).
+# EXT_MODE: "c" (capacitance to substrate and coupling, no resistance),
+# "rc" (also wire resistance, to show it does not matter; see
+# docs/characterisation.md) or "lvs" (devices and connectivity only).
 # Cell labels are kept as ports so the netlist is a subcircuit with the
 # cell's pins; the VSS rail and the substrate are one node (Magic calls the
 # substrate "sub"; every p-tap ties it to VSS).
@@ -26,6 +27,12 @@ extract path $out
 extract style ngspice()
 extract do local
 extract all
+if {$mode == "rc"} {
+    extract do resistance
+    extract all
+    extresist tolerance 1
+    extresist all
+}
 ext2spice default
 ext2spice format ngspice
 ext2spice subcircuit top on
@@ -35,6 +42,9 @@ if {$mode == "lvs"} {
 } else {
     ext2spice cthresh 0
     ext2spice rthresh 0
+}
+if {$mode == "rc"} {
+    ext2spice extresist on
 }
 ext2spice -o $out/$cell.spice
 quit -noprompt

@@ -434,7 +434,10 @@ def main(argv: list[str]) -> int:
     bad = 0
     for c in a.cells or list(CHECKS):
         t0 = _time.time()
-        r = CHECKS[c]()
+        try:
+            r = CHECKS[c]()
+        except SimError as e:
+            r = Result(c, False, [str(e).splitlines()[0]], {})
         print(r.report() + f"  ({_time.time() - t0:.1f} s)", flush=True)
         bad += not r.ok
     return 1 if bad else 0

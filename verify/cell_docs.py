@@ -28,7 +28,7 @@ BEHAVIOUR = {
     "maj3_x2": ("| A B C | Y |\n|---|---|\n| 000 001 010 100 | 0 |\n| 011 101 110 111 | 1 |",
                 "As maj3_x1 with the output stage doubled (1.48/2.24)."),
     "setf_x1": ("Y = A after A has been stable for the delay-chain delay. Pulses on A narrower than "
-                "the filtered width (209.5 ps at typ, schematic level: sim/bench.py) never reach Y.",
+                "the filtered width (stated at typ and slow in docs/datasheets/setf_x1.md) never reach Y.",
                 "Delay inverters at the narrowest contacted width (0.30 um) to make the delay long in little area; "
                 "C-element 0.74/1.12; keeper 0.30/0.30 so that the C-element always wins."),
     "cqual_x1": ("| CON A B | CONQ |\n|---|---|\n| 1 0 0 | 1 |\n| any other | 0 |",

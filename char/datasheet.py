@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Write docs/datasheets/<cell>.md for every library cell from the results
+of the flow, each figure beside the same figure of the kit's sg13g2_dfrbp_1
+wired as a toggle:
+
+  * area, pins, pin capacitance, delays, setup/hold, pulse widths and leakage
+    from the committed Liberty files (liberty/) and the kit's Liberty;
+  * fmax from reports/ftoggle.json (char/ftoggle.py);
+  * power at the stated input rate (char/power.py, simulated here);
+  * critical charge from reports/qcrit.json (inject/inject.py);
+  * storage-copy spacing of TMR cells from `birdiv spacing`.
+A waveform plot (SVG) of each clocked cell is written to build/datasheets/
+and linked, not committed.
+
+    python3 char/datasheet.py [CELL ...] [--build build]
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(HERE)
+sys.path[:0] = [HERE, os.path.join(REPO, "sim"), os.path.join(REPO, "verify"), os.path.join(REPO, "inject")]
+import cells  # noqa: E402
+import liberty_check as lc  # noqa: E402
+import power  # noqa: E402
+import spice  # noqa: E402
+from cellinfo import library_cells  # noqa: E402
+
+KIT = power.KIT_TOGGLE
+KIT_LIB = os.path.join(spice.PDK_ROOT, spice.PDK, "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib")
+OUT_DIR = os.path.join(REPO, "docs", "datasheets")
+FTOGGLE = os.path.join(REPO, "reports", "ftoggle.json")
+POINT = (0.03, 0.008)   # stated table point: input transition (ns), load (pF)
+CLOCKED = ("dff", "toggle", "div23")
+
+
+def libs():
+    ours = {c: lc.parse(open(os.path.join(REPO, "liberty", f"birdiv_{k.suffix}.lib")).read()).children[0]
+            for c, k in spice.corners().items()}
+    kit = {c: lc.parse(open(KIT_LIB.format(k.suffix)).read()).children[0] for c, k in spice.corners().items()}
+    return ours, kit
+
+
+def index(g, k):
+    return [float(x) for x in g.attrs[k][0][0].split(",")]
+
+
+def template_index(lib, name):
+    t = [g for g in lib.children if g.name == name][0]
+    return index(t, "index_1"), index(t, "index_2")
+
+
+def arc_delay(lib, cell, out_pin, related, key):
+    """A cell's delay table read at POINT (ns)."""
+    cg = lib.find("cell", cell)[0]
+    for pin in cg.find("pin", out_pin):
+        for tg in pin.find("timing"):
+            if tg.attrs.get("related_pin") != related:
+                continue
+            g = tg.find(key)[0]
+            slews, loads = template_index(lib, g.name)
+            if "index_1" in g.attrs:
+                slews = index(g, "index_1")
+            if "index_2" in g.attrs:
+                loads = index(g, "index_2")
+            return lc.interpolate(lc.table(g), slews, loads, *POINT)
+    return None
+
+
+def attr(lib, cell, key, pin=None):
+    g = lib.find("cell", cell)[0]
+    if pin:
+        g = g.find("pin", pin)[0]
+    v = g.attrs.get(key)
+    return float(v) if v is not None else None
+
+
+def constraint(lib, cell, pin, kind):
+    """Worst setup/hold (ns) over the table of the data pin."""
+    g = lib.find("cell", cell)[0].find("pin", pin)[0]
+    vals = []
+    for tg in g.find("timing"):
+        if tg.attrs.get("timing_type") == f"{kind}_rising":
+            for k in ("rise_constraint", "fall_constraint"):
+                vals += [v for row in lc.table(tg.find(k)[0]) for v in row]
+    return max(vals) if vals else None
+
+
+def fmax(cell):
+    """{corner: (fmax Hz, {mode: fmax})} from reports/ftoggle.json."""
+    if not os.path.isfile(FTOGGLE):
+        return {}
+    out = {}
+    for r in json.load(open(FTOGGLE)).get("results", []):
+        if r["cell"] == cell and r.get("fmax_hz"):
+            f, modes = out.get(r["corner"], (None, {}))
+            modes[r["mode"]] = r["fmax_hz"]
+            out[r["corner"]] = (min(modes.values()), modes)
+    return out
+
+
+def spacing(cell, build):
+    p = subprocess.run([os.path.join(build, "tool", "birdiv"), "spacing", cell, "--build", build],
+                       capture_output=True, text=True, cwd=REPO)
+    m = re.search(r"spacing \S+: ([\d.]+) um between copies (\S+) and (\S+); rule \S+ ([\d.]+) um: (\w+)", p.stdout)
+    return m.groups() if m else None
+
+
+def fmt(x, scale=1.0, digits=3):
+    return "—" if x is None else f"{x * scale:.{digits}g}"
+
+
+def svg_waveform(path, title, t, traces, vdd):
+    """A small hand-written SVG of a few logic waveforms (time in ns)."""
+    W, H, pad, lane = 640, 60 * len(traces) + 40, 60, 60
+    t0, t1 = t[0], t[-1]
+    xs = lambda tt: pad + (tt - t0) / (t1 - t0) * (W - pad - 10)
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{W}" height="{H}" font-family="sans-serif" font-size="11">',
+             f'<text x="{pad}" y="14">{title}</text>']
+    for k, (name, v) in enumerate(traces):
+        base = 30 + lane * (k + 1) - 10
+        pts = " ".join(f"{xs(tt):.1f},{base - vv / vdd * (lane - 20):.1f}" for tt, vv in zip(t[::2], v[::2]))
+        parts += [f'<text x="4" y="{base - 15}">{name}</text>',
+                  f'<polyline fill="none" stroke="black" stroke-width="1" points="{pts}"/>']
+    parts.append(f'<text x="{pad}" y="{H - 4}">{t0 * 1e9:.1f} ns to {t1 * 1e9:.1f} ns</text></svg>')
+    with open(path, "w") as f:
+        f.write("\n".join(parts))
+
+
+def plot(cell, spec, build):
+    """CLK and output of the extracted cell at the stated rate, typ (con=1 for div23)."""
+    c = spice.corner("typ")
+    name, pins, sub = spice.read_subckt(spice.extracted_path(cell, build))
+    nets = {**power.connections(cell, pins, 1), "VDD": "vdd", "VSS": "0"}
+    period = 1 / power.RATE
+    body = [f"VCLK clk 0 {spice.clock(period, period, c.vdd, 30e-12)}", f"VCON con 0 {c.vdd}",
+            f"X1 {' '.join(nets[p] for p in pins)} {name}", "CL out 0 5e-15"]
+    if "D" in pins:
+        body.append(f"EINV out_b 0 VOL = '{c.vdd} - V(out)'")
+    w = spice.run_deck(spice.build_deck(c, [sub], "\n".join(body), ["v(clk)", "v(out)"], 12 * period, 5e-12))
+    os.makedirs(os.path.join(build, "datasheets"), exist_ok=True)
+    path = os.path.join(build, "datasheets", f"{cell}.svg")
+    out_pin = spec.outputs[0]
+    svg_waveform(path, f"{cell}: {spec.clock} and {out_pin}, extracted, typ, {power.RATE / 1e9:g} GHz",
+                 w["time"], [(spec.clock, w["v(clk)"]), (out_pin, w["v(out)"])], c.vdd)
+    return path
+
+
+def setf_width(cell, corner):
+    """Widest pulse the filter removes (ps), extracted, from sim/bench.py."""
+    p = subprocess.run([sys.executable, os.path.join(REPO, "sim", "bench.py"), "--extracted", "--corner", corner, cell],
+                       capture_output=True, text=True)
+    m = re.search(r"filtered_width_ps=([\d.]+)", p.stdout)
+    return float(m.group(1)) if m else None
+
+
+def power_figures(cell, build):
+    return {cn: power.power(cell, cn, build=build) for cn in spice.corners()}
+
+
+def datasheet(cell, ours, kit, figures, build):
+    spec = cells.spec(cell)
+    corners = list(spice.corners())
+    L = [f"# {cell}", "",
+         f"Generated by `char/datasheet.py` from the committed Liberty files, reports/ftoggle.json, "
+         f"reports/qcrit.json and fresh power runs; schematic, device sizes and storage copies: "
+         f"[docs/cells/{cell}.md](../cells/{cell}.md). All figures are from the Magic extraction "
+         f"(wire R and C, devices pre_layout=0).", ""]
+    if spec.kind == "comb":
+        L += ["Function: " + ", ".join(f"{o} = {f}" for o, f in spec.functions.items()), ""]
+    else:
+        L += ["Function: " + {"dff": "rising-edge D register, Q = D at CLK rise",
+                              "toggle": "divide-by-2, Q toggles at every CLK rise",
+                              "div23": "divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1",
+                              "tie": "constant output", "phys": "no logic (physical cell)"}[spec.kind], ""]
+    L += ["| pin | direction | " + " | ".join(f"capacitance {c} (fF)" for c in corners) + " |",
+          "|---|---|" + "---|" * len(corners)]
+    for p in spec.inputs + spec.outputs:
+        d = "input" if p in spec.inputs else "output"
+        caps = [fmt(attr(ours[c], cell, "capacitance", p), 1e3) if d == "input" else "—" for c in corners]
+        L.append(f"| {p} | {d} | " + " | ".join(caps) + " |")
+    L += ["| VDD, VSS | supply | " + " | ".join("—" for _ in corners) + " |", ""]
+    head = "| figure | " + " | ".join(corners) + " | " + " | ".join(f"{KIT} toggle {c}" for c in corners) + " |"
+    rows = [head, "|---|" + "---|" * (2 * len(corners))]
+
+    def row(name, mine, theirs=None):
+        theirs = theirs or ["—"] * len(corners)
+        rows.append(f"| {name} | " + " | ".join(mine) + " | " + " | ".join(theirs) + " |")
+
+    row("area (um2)", [fmt(attr(ours[corners[0]], cell, "area"), 1, 4)] * len(corners),
+        [fmt(attr(kit[corners[0]], KIT, "area"), 1, 4)] * len(corners))
+    if spec.kind in CLOCKED:
+        fm, fk = fmax(cell), fmax(KIT)
+        row("fmax (GHz)", [fmt(fm.get(c, (None,))[0], 1e-9) for c in corners],
+            [fmt(fk.get(c, (None,))[0], 1e-9) for c in corners])
+        if spec.kind == "div23":
+            for mode in (2, 3):
+                row(f"fmax, divide by {mode} (GHz)", [fmt(fm.get(c, (None, {}))[1].get(mode), 1e-9) for c in corners])
+        pw = figures["power"]
+        row(f"power at {power.RATE / 1e9:g} GHz input (uW)", [fmt(pw[cell][c], 1e6) for c in corners],
+            [fmt(pw[KIT][c], 1e6) for c in corners])
+    out, rel = spec.outputs[0] if spec.outputs else None, None
+    for a in (cells.comb_arcs(spec) if spec.kind == "comb" else [(spec.clock, out)] if spec.kind in CLOCKED else []):
+        rel, o = a[0], a[1]
+        for key in ("cell_rise", "cell_fall"):
+            theirs = [fmt(arc_delay(kit[c], KIT, "Q", "CLK", key), 1e3) for c in corners] if spec.kind in CLOCKED else None
+            row(f"{rel} -> {o} {key} (ps) at {POINT[0] * 1e3:.0f} ps, {POINT[1] * 1e3:.0f} fF",
+                [fmt(arc_delay(ours[c], cell, o, rel, key), 1e3) for c in corners], theirs)
+    if spec.data and spec.kind in ("dff", "div23"):
+        for kind in ("setup", "hold"):
+            theirs = [fmt(constraint(kit[c], KIT, "D", kind), 1e3) for c in corners]
+            row(f"{spec.data} {kind}, worst of table (ps)", [fmt(constraint(ours[c], cell, spec.data, kind), 1e3)
+                                                            for c in corners], theirs)
+    if spec.clock:
+        for hl in ("high", "low"):
+            row(f"min pulse width {hl} (ps)", [fmt(attr(ours[c], cell, f"min_pulse_width_{hl}", spec.clock), 1e3)
+                                                for c in corners])
+    if figures.get("setf"):
+        row("widest pulse removed (ps; 20 ps edges, either polarity)", [fmt(figures["setf"][c], 1, 4) for c in corners])
+    row("leakage, mean of states (nW)", [fmt(attr(ours[c], cell, "cell_leakage_power"), 1e-3) for c in corners],
+        [fmt(attr(kit[c], KIT, "cell_leakage_power"), 1e-3) for c in corners])
+    L += rows + [""]
+    if figures.get("spacing"):
+        d, a, b, rule, verdict = figures["spacing"]
+        L += [f"Storage-copy spacing (`birdiv spacing {cell}`, measured in the GDS): {d} um between copies "
+              f"{a} and {b}; rule {rule} um: {verdict}.", ""]
+    try:
+        import inject as inj
+        sec = inj.datasheet_section(cell)
+        if sec:
+            L += [sec.rstrip(), ""]
+    except (ImportError, AttributeError, KeyError):
+        pass
+    if figures.get("plot"):
+        L += [f"Waveform (generated, not committed): [{os.path.relpath(figures['plot'], OUT_DIR)}]"
+              f"({os.path.relpath(figures['plot'], OUT_DIR)})", ""]
+    return "\n".join(L)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--build", default=os.path.join(REPO, "build"))
+    a = ap.parse_args()
+    names = a.cells or library_cells()
+    ours, kit = libs()
+    figures = {c: {} for c in names}
+    pw = {}
+    with cf.ThreadPoolExecutor(os.cpu_count()) as pool:
+        clocked = [c for c in names if cells.spec(c).kind in CLOCKED]
+        fut_p = {c: pool.submit(power_figures, c, a.build) for c in clocked + [KIT]}
+        fut_s = {c: pool.submit(spacing, c, a.build) for c in names if c.startswith("tmr_") or "_tmr" in c}
+        fut_w = {c: pool.submit(plot, c, cells.spec(c), a.build) for c in clocked}
+        fut_f = {c: {k: pool.submit(setf_width, c, k) for k in spice.corners()} for c in names if c.startswith("setf")}
+        for c, fs in fut_f.items():
+            figures[c]["setf"] = {k: f.result() for k, f in fs.items()}
+        for c, f in fut_p.items():
+            pw[c] = f.result()
+        for c, f in fut_s.items():
+            figures[c]["spacing"] = f.result()
+        for c, f in fut_w.items():
+            figures[c]["plot"] = f.result()
+    os.makedirs(OUT_DIR, exist_ok=True)
+    for c in names:
+        figures[c]["power"] = pw
+        with open(os.path.join(OUT_DIR, f"{c}.md"), "w") as f:
+            f.write(datasheet(c, ours, kit, figures[c], a.build) + "\n")
+        print(f"datasheet: docs/datasheets/{c}.md")
+
+
+if __name__ == "__main__":
+    main()
