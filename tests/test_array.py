@@ -1,7 +1,7 @@
 """All library cells abutted in three rows (plain, mirrored, plain) stay DRC
 clean, and the array is LVS-equal to its schematic.
 
-LVS of the array: array.py strips every cell-level text (--labels none), so no
+LVS of the array: abutment_array.py strips every cell-level text (--labels none), so no
 duplicated A/Y/VDD/VSS label joins nets by name, and puts one top-level
 Metal1 label per distinct rail net (VDD_R0, VSS, VDD_R12); the schematic's
 `.subckt birdiv_array` has exactly those nets as ports. The kit deck then runs
@@ -21,7 +21,7 @@ from conftest import CELLS, VERIFY
 sys.path.insert(0, VERIFY)
 import tech  # noqa: E402  (plain Python, no klayout)
 
-ARRAY_CELLS = [c for c in CELLS if c != "tap"]  # array.py adds taps itself
+ARRAY_CELLS = [c for c in CELLS if c != "tap"]  # abutment_array.py adds taps itself
 
 # Applied to the array GDS by the kit Python: flatten the first inv_x1
 # instance and delete every contact of its NMOS source (VSS contacts above
@@ -58,7 +58,7 @@ def array_files(verify, tmp_path_factory):
         pytest.fail("no library cells")
     d = tmp_path_factory.mktemp("array")
     gds, cdl = d / "birdiv_array.gds", d / "birdiv_array.cdl"
-    p = verify("array.py", gds, *ARRAY_CELLS, "--labels", "none", "--spice", cdl)
+    p = verify("abutment_array.py", gds, *ARRAY_CELLS, "--labels", "none", "--spice", cdl)
     assert p.returncode == 0, p.out
     return gds, cdl
 

@@ -21,7 +21,7 @@ from conftest import REPO
 
 import importlib.util  # noqa: E402
 
-# loaded by path: verify/ on sys.path would shadow the stdlib (verify/array.py)
+# loaded by path, as a module of its own name
 _spec = importlib.util.spec_from_file_location("equiv", os.path.join(REPO, "verify", "equiv.py"))
 equiv = importlib.util.module_from_spec(_spec)
 sys.modules["equiv"] = equiv  # ProcessPool/pickling and dataclasses need it registered
@@ -120,33 +120,39 @@ def test_arcs_are_the_documented_ones():
         assert arcs(spec) == table[cell], f"{cell}: specify {arcs(spec)} != doc {table[cell]}"
 
 
-def test_arcs_follow_char_kinds():
-    """The arcs follow the kinds the Liberty characterisation uses
-    (char/cells.py), where that module is present."""
-    try:
-        sys.path.insert(0, os.path.join(REPO, "char"))
-        import cells as char_cells  # noqa: E402
-        specs = {s.name: s for s in char_cells.SPECS}
-    except Exception as e:  # noqa: BLE001 (another person's module, in progress)
-        pytest.skip(f"char/cells.py not usable: {e}")
+def liberty_arcs(cell_group):
+    """Arcs of a Liberty cell in the notation of docs/verilog.md."""
+    out = []
+    for pin in cell_group.find("pin"):
+        for tg in pin.find("timing"):
+            kind = tg.attrs.get("timing_type", "combinational")
+            rel = tg.attrs["related_pin"]
+            if kind == "combinational":
+                out.append(f"{rel} -> {pin.name}")
+            elif kind == "rising_edge":
+                out.append(f"posedge {rel} -> {pin.name}")
+            elif kind in ("setup_rising", "hold_rising"):
+                out.append(f"{kind.split('_')[0]} {pin.name} / posedge {rel}")
+        if "min_pulse_width_high" in pin.attrs:
+            out.append(f"width posedge {pin.name}")
+        if "min_pulse_width_low" in pin.attrs:
+            out.append(f"width negedge {pin.name}")
+    return sorted(out)
+
+
+@pytest.mark.parametrize("corner", sorted(equiv.spice.corners()))
+def test_arcs_match_liberty(corner):
+    """Every specify block has exactly the arcs of the committed Liberty file
+    (delay arcs, setup/hold checks, pulse widths), cell by cell."""
+    import liberty_check  # noqa: E402
+    lib = os.path.join(REPO, "liberty", f"birdiv_{equiv.spice.corner(corner).suffix}.lib")
+    library = liberty_check.parse(open(lib).read()).children[0]
     mods = modules()
-    for cell, (ports, dirs, spec) in mods.items():
-        s = specs.get(cell)
-        if s is None:
-            continue
-        got = arcs(spec)
-        outs = [p for p in ports if dirs[p] == "O"]
-        ins = [p for p in ports if dirs[p] == "I"]
-        if s.kind in ("tie", "phys"):
-            want = []
-        elif s.kind == "comb":
-            want = [f"{i} -> {o}" for i in ins for o in outs]
-        else:
-            ck = s.clock
-            want = [f"posedge {ck} -> {outs[0]}", f"width posedge {ck}", f"width negedge {ck}"]
-            if s.data:
-                want += [f"setup {s.data} / posedge {ck}", f"hold {s.data} / posedge {ck}"]
-        assert got == sorted(want), f"{cell} ({s.kind}): {got} != {sorted(want)}"
+    cells_in_lib = library.find("cell")
+    assert cells_in_lib, lib
+    for cg in cells_in_lib:
+        assert cg.name in mods, f"{cg.name} has no Verilog model"
+        assert arcs(mods[cg.name][2]) == liberty_arcs(cg), f"{cg.name}: specify and Liberty arcs differ"
 
 
 TB_INIT = """`timescale 1ps/1ps

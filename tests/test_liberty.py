@@ -11,7 +11,6 @@ import pytest
 
 from conftest import CELLS, REPO
 
-sys.path[:0] = [os.path.join(REPO, "sim"), os.path.join(REPO, "verify")]
 import spice  # noqa: E402
 
 CORNERS = list(spice.corners())

@@ -1,6 +1,6 @@
 """Build an abutment test array `birdiv_array` from cell GDS files, so DRC can
 see every cell next to every other and next to its mirror image.
-usage: array.py OUT.gds CELL... [--build DIR] [--labels cells|none]
+usage: abutment_array.py OUT.gds CELL... [--build DIR] [--labels cells|none]
                 [--spice OUT.cdl] [--cells-dir DIR]
   row 0: the cells side by side, no gaps, a `tap` cell at each end if
          build/tap.gds exists;

@@ -60,7 +60,7 @@ are split into fingers by the placer (the LVS deck recombines them).
   therefore the fill between two logic cells; a placer must not put more than
   20 um of fill in a row without a `tap` cell (0.96 um, both bands).
 - The kit's DRC is run on every cell alone and on an abutment array (all cells
-  side by side in three rows, the middle one mirrored; `verify/array.py`).
+  side by side in three rows, the middle one mirrored; `verify/abutment_array.py`).
 
 ## Devices and the gate contact
 
