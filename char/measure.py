@@ -26,7 +26,8 @@ SLEWS = [0.01e-9, 0.03e-9, 0.08e-9, 0.2e-9, 0.5e-9]       # 20-80 % input transi
 LOADS_X1 = [1e-15, 3e-15, 8e-15, 20e-15, 50e-15]          # scaled by the cell's drive
 CONSTRAINT_SLEWS = [0.01e-9, 0.08e-9, 0.5e-9]             # clock and data slews for setup/hold
 PERIOD = 2e-9                                              # clock period of the sequential benches
-WINDOW = 0.9e-9                                            # energy window after an input edge
+WINDOW = 0.9e-9                                            # energy window after a clock edge
+COMB_WINDOW = 1.9e-9                                       # ... after a combinational input edge (setf is slow)
 CONSTRAINT_PERIOD = 4e-9                                   # room for a slow data path (tmr_tspc_dff's D filter)
 SEEN_AFTER = 2                                             # clock rises a sampled input takes to reach the output
 RESOLUTION = 2e-12                                         # bisection resolution of constraints
@@ -117,13 +118,14 @@ def mean_current(t, i, t0, t1):
 
 # ------------------------------------------------------------ arc tables
 
-def _edge_figures(w, c, rel, out, rel_edges, load, slew, vsrc="i(vdut)"):
-    """For every output edge: (rising, delay, transition, internal energy, t_rel)."""
+def _edge_figures(w, c, rel, out, rel_edges, load, slew, vsrc="i(vdut)", window=WINDOW):
+    """For every output edge: (rising, delay, transition, internal energy, t_rel);
+    an edge counts when it comes within `window` of its input edge."""
     t, v, i = w["time"], w[f"v({out})"], w[vsrc]
     leak_i = -mean_current(t, i, rel_edges[0][0] - 0.35e-9, rel_edges[0][0] - full_edge(slew))
     res = []
     for (tr, bit), nxt in zip(rel_edges, rel_edges[1:] + [(t[-1] + 1, None)]):
-        end = min(nxt[0] - full_edge(slew) / 2, tr + WINDOW)
+        end = min(nxt[0] - full_edge(slew) / 2, tr + window)
         for rising in (True, False):
             x = edge_after(t, v, c.mid, rising, tr, end)
             if x is None:
@@ -149,7 +151,7 @@ def comb_point(b, arc, slew, load):
         body.append(f"VS{p} s_{p.lower()} 0 {b.level(bit)}")
     body += [b.instance("XDUT", nets), f"CL out 0 {load:.4e}"]
     w = b.run(body, ["v(rel)", "v(out)", "i(vdut)", "i(vrel)"], 4.3e-9)
-    figs, _ = _edge_figures(w, b.c, "rel", "out", edges, load, slew)
+    figs, _ = _edge_figures(w, b.c, "rel", "out", edges, load, slew, window=COMB_WINDOW)
     r = _arc_record(figs)
     # input capacitance: charge the source gives the pin on each edge
     t, i = w["time"], w["i(vrel)"]

@@ -1,5 +1,5 @@
 """Schematic-level functional simulation of every cell with logic, in ngspice
-at the typ corner (mos_tt, 1.2 V, 27 C). The benches live in sim/bench.py;
+at the typ corner (mos_tt, 1.2 V, 25 C: tech/sg13g2.corners). The benches live in sim/bench.py;
 each test runs one cell's bench and asserts its verdict. Negative tests at
 the end prove that the judges fail on a broken cell.
 
@@ -17,7 +17,7 @@ from conftest import CELLS, CELLS_DIR, REPO
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import bench  # noqa: E402
 
-if shutil.which(bench.NGSPICE) is None:
+if shutil.which(bench.spice.NGSPICE) is None:
     pytest.fail("ngspice not on PATH", pytrace=False)
 
 SIM_CELLS = sorted(set(bench.CHECKS) | (set(CELLS) - bench.NO_LOGIC))

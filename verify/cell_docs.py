@@ -51,9 +51,11 @@ BEHAVIOUR = {
                         "one CLK rise later. No node is shared between the copies' feedback paths, so no internal "
                         "transient filter is needed; a strike on the output voter shows as a glitch on Q only.",
                         "0.74/1.12; the clocked majority stage has three PMOS in series when precharging X."),
-    "div23_tmr_x1": ("As div23_x1 in both modes. Each copy reads Q_B through its own majority voter of the three "
-                     "copies' QBb nodes, so a struck copy is pulled back within a cycle. CON and IN are shared: "
-                     "filter CON upstream (setf_x1) where it can be struck.",
+    "div23_tmr_x1": ("As div23_x1 in both modes, with Reg B storing Q_B itself (QB0..2). Each copy reads Q_B "
+                     "through its own majority voter of the three copies' QB nodes (mirror: voted !Q_B for Reg A, "
+                     "its inverter: voted Q_B for Reg B), so a struck copy is pulled back at the next IN rise and "
+                     "no voter feeds two copies. Reg B's first stage reads Reg A's QAb node directly, so there is "
+                     "no Q_A inverter. CON and IN are shared: filter CON upstream (setf_x1) where it can be struck.",
                      "As div23_x1, plus one voter (mirror + inverter, 0.74/1.12) per copy."),
 }
 

@@ -14,8 +14,8 @@ when above 90 % or below 10 % of VDD, anything between is a failure.
           switches both ways); sampled 10 % of a slot before its end
           (slots of 1 ns, 2 ns for setf_x1 whose delay chain is slow on
           purpose).
-  dff     CLK period 2 ns, D a seeded pseudo-random sequence changing at
-          the CLK fall; Q sampled 400 ps before every CLK rise; compared
+  dff     CLK period 2 ns, D a seeded pseudo-random sequence changing
+          150 ps after a CLK rise (past hold, 1.85 ns of setup); Q sampled 400 ps before every CLK rise; compared
           from the first edge on (the first edge defines the state).
   toggle  CLK period 2 ns; Q sampled 400 ps before every rise. The power-up
           state is undefined (X in the model), so the comparison is made up
@@ -23,7 +23,7 @@ when above 90 % or below 10 % of VDD, anything between is a failure.
           model's state (dut.state) is set to the value the analog cell
           shows there, then both run free and every later sample must agree.
   div23   IN period 2 ns, CON a seeded sequence of runs of 0 and 1 (changes
-          at the IN fall, so both modes and every switch between them are
+          150 ps after an IN rise, so both modes and every switch between them are
           seen); CON = 0 for the first 4 edges, which forces Q_A = 0, so at
           the alignment sample the whole state is known from the outputs:
           dut.qa = 0, dut.qb = the analog OUT. Then both run free.
@@ -66,6 +66,7 @@ EDGE = 50e-12
 CLOAD = 5e-15
 PERIOD = 2e-9        # sequential cells
 SAMPLE_BEFORE = 0.4e-9
+DATA_AFTER = 0.15e-9 # a register's data changes this long after the clock rise
 TMAX = 20e-12        # ngspice step limit (edges are 50 ps)
 
 KIND = {
@@ -188,11 +189,13 @@ def stimulus(cell: str, kind: str, ins: list[str], outs: list[str]) -> Stimulus:
             bits = [0] * 4 + _runs(rng, edges - 4, 1, 9, 1)
         if kind in ("dff", "div23"):
             data = "D" if kind == "dff" else "CON"
-            # the value for edge k is applied at the CLK fall before it (t = 0 for edge 0)
+            # the value for edge k is applied DATA_AFTER past edge k-1 (t = 0 for edge 0):
+            # past every hold time, and 1.85 ns of setup (tmr_tspc_dff_x1's D
+            # filter needs 1.3 ns at slow)
             ev = [(0.0, bits[0])]
             for k in range(1, edges):
                 if bits[k] != bits[k - 1]:
-                    ev.append((rise[k - 1] + PERIOD / 2, bits[k]))
+                    ev.append((rise[k - 1] + DATA_AFTER, bits[k]))
             inputs[data] = ev
         samples = [r + PERIOD - SAMPLE_BEFORE for r in rise]   # after edge k, before edge k+1
         align = None if kind == "dff" else 3

@@ -77,6 +77,7 @@ class Router {
       }
       dirty = conflictedNets();
       dirty.insert(open.begin(), open.end());
+      if (std::getenv("BIRDIV_TRACE")) std::fprintf(stderr, "round %d: %zu nets in conflict, %zu open\n", round, dirty.size(), open.size());
       if (dirty.empty()) {
         for (const auto &net : order)
           for (const auto &s : routes_[net].shapes) result_.wires.push_back(s);
@@ -88,6 +89,16 @@ class Router {
         return result_;
       }
       presentFactor_ = std::min(presentFactor_ * 1.6, 1000.0);  // history keeps growing past the cap
+    }
+    if (const char *dump = std::getenv("BIRDIV_DUMP")) {
+      if (FILE *f = std::fopen(dump, "w")) {
+        for (const auto &sh : cell_.shapes)
+          std::fprintf(f, "rect %s %s %d %d %d %d\n", sh.layer.c_str(), sh.net.empty() ? "-" : sh.net.c_str(), sh.r.x0, sh.r.y0, sh.r.x1, sh.r.y1);
+        for (const auto &[net, r] : routes_)
+          for (const auto &[sh, node] : r.metal)
+            std::fprintf(f, "rect %s %s %d %d %d %d %d\n", sh.layer.c_str(), net.c_str(), sh.r.x0, sh.r.y0, sh.r.x1, sh.r.y1, check_->conflicts(sh));
+        std::fclose(f);
+      }
     }
     std::string names;
     for (const auto &n : dirty) names += " " + n;

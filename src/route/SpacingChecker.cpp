@@ -32,9 +32,9 @@ Rect gapBetween(const Rect &a, const Rect &b) {
 }  // namespace
 
 bool SpacingChecker::sameNetClash(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const {
-  auto ru = rules_.find(a.layer);
-  if (ru == rules_.end() || a.layer == "Via1") return false;
-  const LayerRules &r = ru->second;
+  const int l = layerIndex(a.layer);
+  if (l < 0 || l == 2) return false;
+  const LayerRules &r = rules_[l];
   const int64_t d2 = distance2(a.r, b.r);
   if (d2 == 0) {
     const int ox = std::min(a.r.x1, b.r.x1) - std::max(a.r.x0, b.r.x0);
@@ -56,86 +56,123 @@ bool SpacingChecker::gapFilled(const Shape &a, const Shape &b, const std::vector
     open.swap(next);
   };
   const Rect gap = open.front();
-  for (const Entry *e : near(a.layer, gap)) fillWith(e->shape);
+  std::vector<const Entry *> close;
+  near(layerIndex(a.layer), gap, close);
+  for (const Entry *e : close) fillWith(e->shape);
   for (const Shape &f : pending) fillWith(f);
   return std::all_of(open.begin(), open.end(), [](const Rect &r) { return r.width() <= 0 || r.height() <= 0; });
 }
 
 SpacingChecker::SpacingChecker(const Template &t, int cellWidth, int cellHeight) : width_(cellWidth), height_(cellHeight) {
   // Half the spacing at the outline: two abutting cells then keep the full rule.
-  rules_["Metal1"] = {t.rule("M1_b"), t.rule("M1_e"), t.rule("M1_e_w"), t.rule("M1_b") / 2, t.rule("M1_a")};
-  rules_["Metal2"] = {t.rule("M2_b"), t.rule("M2_b"), 1 << 30, t.rule("M2_b") / 2, t.rule("M2_a")};
-  rules_["Via1"] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2, t.rule("V1_a")};
+  rules_[0] = {t.rule("M1_b"), t.rule("M1_e"), t.rule("M1_e_w"), t.rule("M1_b") / 2, t.rule("M1_a")};
+  rules_[1] = {t.rule("M2_b"), t.rule("M2_b"), 1 << 30, t.rule("M2_b") / 2, t.rule("M2_a")};
+  rules_[2] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2, t.rule("V1_a")};
 }
 
 namespace {
 constexpr int kBucket = 1000;  // nm of x per index bucket
 constexpr int kReach = 400;    // beyond any spacing rule the router checks
+constexpr int kBands = 6;      // bands of the cell height per index bucket
 }  // namespace
 
-std::vector<const SpacingChecker::Entry *> SpacingChecker::near(const std::string &layer, const Rect &r) const {
-  std::vector<const Entry *> out;
-  auto it = shapes_.find(layer);
-  if (it == shapes_.end()) return out;
-  const LayerStore &st = it->second;
+int SpacingChecker::layerIndex(const std::string &layer) {
+  if (layer.size() == 6 && layer.compare(0, 5, "Metal") == 0) return layer[5] == '1' ? 0 : layer[5] == '2' ? 1 : -1;
+  return layer == "Via1" ? 2 : -1;
+}
+
+int SpacingChecker::netId(const std::string &net) const {
+  if (net.empty()) return -1;
+  return netIds_.emplace(net, int(netIds_.size())).first->second;
+}
+
+void SpacingChecker::near(int layer, const Rect &r, std::vector<const Entry *> &out) const {
+  out.clear();
+  if (layer < 0) return;
+  const LayerStore &st = shapes_[layer];
   auto bucketOf = [](int x) { return x >= 0 ? x / kBucket : -((-x + kBucket - 1) / kBucket); };
+  auto bandOf = [&](int y) { return std::clamp(y * kBands / std::max(1, height_), 0, kBands - 1); };
   if (st.dirty) {
-    st.buckets.clear();
-    for (int i = 0; i < int(st.entries.size()); ++i)
-      for (int b = bucketOf(st.entries[i].shape.r.x0); b <= bucketOf(st.entries[i].shape.r.x1); ++b) st.buckets[b].push_back(i);
+    int lo = 0, hi = -1;
+    for (const Entry &e : st.entries) {
+      if (hi < lo) lo = bucketOf(e.shape.r.x0), hi = bucketOf(e.shape.r.x1);
+      lo = std::min(lo, bucketOf(e.shape.r.x0));
+      hi = std::max(hi, bucketOf(e.shape.r.x1));
+    }
+    st.first = lo;
+    st.buckets.assign(size_t(std::max(0, hi - lo + 1) * kBands), {});
+    for (int i = 0; i < int(st.entries.size()); ++i) {
+      const Rect &e = st.entries[i].shape.r;
+      for (int b = bucketOf(e.x0); b <= bucketOf(e.x1); ++b)
+        for (int y = bandOf(e.y0); y <= bandOf(e.y1); ++y) st.buckets[size_t((b - lo) * kBands + y)].push_back(i);
+    }
     st.dirty = false;
   }
-  std::vector<int> idx;
-  for (int b = bucketOf(r.x0 - kReach); b <= bucketOf(r.x1 + kReach); ++b) {
-    auto bt = st.buckets.find(b);
-    if (bt != st.buckets.end()) idx.insert(idx.end(), bt->second.begin(), bt->second.end());
+  // Only shapes within kReach of r matter to any rule checked here.
+  const Rect reach{r.x0 - kReach, r.y0 - kReach, r.x1 + kReach, r.y1 + kReach};
+  auto within = [&](const Rect &o) { return o.x1 >= reach.x0 && o.x0 <= reach.x1 && o.y1 >= reach.y0 && o.y0 <= reach.y1; };
+  const int b0 = std::max(bucketOf(reach.x0), st.first);
+  const int b1 = std::min(bucketOf(reach.x1), st.first + int(st.buckets.size()) / kBands - 1);
+  const int y0 = bandOf(reach.y0), y1 = bandOf(reach.y1);
+  if (b0 > b1) return;
+  thread_local std::vector<int> idx;
+  idx.clear();
+  for (int b = b0; b <= b1; ++b)
+    for (int y = y0; y <= y1; ++y)
+      for (int i : st.buckets[size_t((b - st.first) * kBands + y)])
+        if (within(st.entries[i].shape.r)) idx.push_back(i);
+  if (b0 != b1 || y0 != y1) {
+    std::sort(idx.begin(), idx.end());
+    idx.erase(std::unique(idx.begin(), idx.end()), idx.end());
   }
-  std::sort(idx.begin(), idx.end());
-  idx.erase(std::unique(idx.begin(), idx.end()), idx.end());
   for (int i : idx) out.push_back(&st.entries[i]);
-  return out;
 }
 
 std::vector<Shape> SpacingChecker::on(const std::string &layer) const {
   std::vector<Shape> out;
-  auto it = shapes_.find(layer);
-  if (it != shapes_.end())
-    for (const Entry &e : it->second.entries) out.push_back(e.shape);
+  const int l = layerIndex(layer);
+  if (l >= 0)
+    for (const Entry &e : shapes_[l].entries) out.push_back(e.shape);
   return out;
 }
 
 void SpacingChecker::removeSoft(const std::string &net) {
-  for (auto &[layer, st] : shapes_) {
+  const int id = netId(net);
+  for (auto &st : shapes_) {
     auto &v = st.entries;
-    v.erase(std::remove_if(v.begin(), v.end(), [&](const Entry &e) { return e.soft && e.shape.net == net; }), v.end());
-    st.dirty = true;
+    const size_t before = v.size();
+    v.erase(std::remove_if(v.begin(), v.end(), [&](const Entry &e) { return e.soft && e.net == id; }), v.end());
+    if (v.size() != before) st.dirty = true;
   }
 }
 
-bool SpacingChecker::tooClose(const Shape &a, const Shape &b) const {
-  const LayerRules &r = rules_.at(a.layer);
-  const bool wide = std::min(b.r.width(), b.r.height()) > r.wideWidth || std::min(a.r.width(), a.r.height()) > r.wideWidth;
+bool SpacingChecker::tooClose(int layer, const Rect &a, const Rect &b) const {
+  const LayerRules &r = rules_[layer];
+  const bool wide = std::min(b.width(), b.height()) > r.wideWidth || std::min(a.width(), a.height()) > r.wideWidth;
   const int64_t need = wide ? r.wideSpace : r.space;
-  if (a.layer == "Via1" && a.r == b.r) return false;  // the same via twice
-  return distance2(a.r, b.r) < need * need;
+  if (layer == 2 && a == b) return false;  // the same via twice
+  return distance2(a, b) < need * need;
 }
 
 bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending, std::vector<Shape> *fillers) const {
-  auto ru = rules_.find(s.layer);
-  if (ru == rules_.end()) return true;
-  const LayerRules &r = ru->second;
+  const int l = layerIndex(s.layer);
+  if (l < 0) return true;
+  const LayerRules &r = rules_[l];
   const Rect &a = s.r;
   if (a.x0 < r.edgeKeepout || a.x1 > width_ - r.edgeKeepout) return false;
-  if (s.layer == "Metal2" && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
-  for (const Entry *ep : near(s.layer, a)) {
+  if (l == 1 && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
+  const int id = netId(s.net);
+  std::vector<const Entry *> close;
+  near(l, a, close);
+  for (const Entry *ep : close) {
     const Entry &e = *ep;
     const Shape &o = e.shape;
-    if (o.net == s.net && !o.net.empty() && s.layer != "Via1") {
+    if (e.net == id && id >= 0 && l != 2) {
       if (sameNetClash(s, o, pending)) {
         if (!fillable(s, o)) return false;
         if (fillers) fillers->push_back({s.layer, s.net, gapBetween(s.r, o.r)});
       }
-    } else if ((!e.soft || (s.layer == "Via1" && o.net == s.net)) && tooClose(s, o)) {
+    } else if ((!e.soft || (l == 2 && e.net == id)) && tooClose(l, a, o.r)) {
       return false;
     }
   }
@@ -148,15 +185,21 @@ bool SpacingChecker::fillable(const Shape &a, const Shape &b) const {
 }
 
 bool SpacingChecker::fits(const Shape &fill) const {
-  for (const Entry *e : near(fill.layer, fill.r))
-    if (e->shape.net != fill.net && tooClose(fill, e->shape)) return false;  // fillers are not negotiated
+  const int l = layerIndex(fill.layer), id = netId(fill.net);
+  std::vector<const Entry *> close;
+  near(l, fill.r, close);
+  for (const Entry *e : close)
+    if (e->net != id && tooClose(l, fill.r, e->shape.r)) return false;  // fillers are not negotiated
   return true;
 }
 
 int SpacingChecker::conflicts(const Shape &s) const {
   int n = 0;
-  for (const Entry *e : near(s.layer, s.r))
-    if (e->soft && e->shape.net != s.net && tooClose(s, e->shape)) ++n;
+  const int l = layerIndex(s.layer), id = netId(s.net);
+  std::vector<const Entry *> close;
+  near(l, s.r, close);
+  for (const Entry *e : close)
+    if (e->soft && e->net != id && tooClose(l, s.r, e->shape.r)) ++n;
   return n;
 }
 

@@ -6,8 +6,9 @@
 // the soft shapes of other nets it would violate spacing with: the price the
 // negotiating router pays, and what must reach zero.
 #pragma once
-#include <map>
+#include <array>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 #include "geom/Rect.h"
@@ -31,8 +32,10 @@ class SpacingChecker {
   // A short straight gap between two shapes of one net that a filler can close.
   bool fillable(const Shape &a, const Shape &b) const;
   void commit(const Shape &s, bool soft) {
-    LayerStore &st = shapes_[s.layer];
-    st.entries.push_back({s, soft});
+    const int l = layerIndex(s.layer);
+    if (l < 0) return;
+    LayerStore &st = shapes_[l];
+    st.entries.push_back({s, soft, netId(s.net)});
     st.dirty = true;
   }
   void removeSoft(const std::string &net);
@@ -42,21 +45,28 @@ class SpacingChecker {
   struct Entry {
     Shape shape;
     bool soft;
+    int net;  // interned shape.net, -1 for none
   };
   struct LayerRules { int space, wideSpace, wideWidth, edgeKeepout, width; };
-  bool tooClose(const Shape &a, const Shape &b) const;
-  bool fits(const Shape &fill) const;  // spacing to other nets' hard shapes  // different nets (or any two vias)
+  // The router checks Metal1, Metal2 and Via1 only; other layers are always allowed.
+  static int layerIndex(const std::string &layer);
+  int netId(const std::string &net) const;
+  bool tooClose(int layer, const Rect &a, const Rect &b) const;
+  bool fits(const Shape &fill) const;  // spacing to other nets' hard shapes
   bool gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
-  std::map<std::string, LayerRules> rules_;
-  // Shapes of one layer with a coarse index by x, rebuilt after changes, so a
-  // query looks only at shapes near the one asked about.
+  std::array<LayerRules, 3> rules_;
+  // Shapes of one layer with a coarse index by x and by band of the height,
+  // rebuilt after changes, so a query looks only at shapes near the one asked about.
   struct LayerStore {
     std::vector<Entry> entries;
-    mutable std::map<int, std::vector<int>> buckets;
+    mutable std::vector<std::vector<int>> buckets;  // from bucket `first`
+    mutable int first = 0;
     mutable bool dirty = true;
   };
-  std::vector<const Entry *> near(const std::string &layer, const Rect &r) const;
-  std::map<std::string, LayerStore> shapes_;
+  // Entries of a layer within reach of r, in the order they were committed.
+  void near(int layer, const Rect &r, std::vector<const Entry *> &out) const;
+  std::array<LayerStore, 3> shapes_;
+  mutable std::unordered_map<std::string, int> netIds_;
   int width_, height_;
 };
 
