@@ -24,12 +24,13 @@ from spice import crossings, value_at  # noqa: E402
 
 SLEWS = [0.01e-9, 0.03e-9, 0.08e-9, 0.2e-9, 0.5e-9]       # 20-80 % input transition
 LOADS_X1 = [1e-15, 3e-15, 8e-15, 20e-15, 50e-15]          # scaled by the cell's drive
-CONSTRAINT_SLEWS = [0.01e-9, 0.08e-9, 0.5e-9]             # clock and data slews for setup/hold
+CONSTRAINT_SLEWS = [0.03e-9, 0.5e-9]                      # clock and data slews for setup/hold
 PERIOD = 2e-9                                              # clock period of the sequential benches
+DATA_AFTER = 0.2e-9                                        # data changes this long after a clock rise
 WINDOW = 0.9e-9                                            # energy window after a clock edge
 COMB_WINDOW = 1.9e-9                                       # ... after a combinational input edge (setf is slow)
 CONSTRAINT_PERIOD = 4e-9                                   # room for a slow data path (tmr_tspc_dff's D filter)
-SEEN_AFTER = 2                                             # clock rises a sampled input takes to reach the output
+SEEN_AFTER = {"dff": 0, "div23": 2}                        # clock rises a sampled input takes to reach the output
 RESOLUTION = 2e-12                                         # bisection resolution of constraints
 
 
@@ -118,14 +119,19 @@ def mean_current(t, i, t0, t1):
 
 # ------------------------------------------------------------ arc tables
 
-def _edge_figures(w, c, rel, out, rel_edges, load, slew, vsrc="i(vdut)", window=WINDOW):
+def _edge_figures(w, c, rel, out, rel_edges, load, slew, vsrc="i(vdut)", window=WINDOW, clocked=False):
     """For every output edge: (rising, delay, transition, internal energy, t_rel);
-    an edge counts when it comes within `window` of its input edge."""
+    an edge counts when it comes within `window` of its input edge and before
+    the next input edge (for a clock: the next edge of the same direction, as
+    a slow clock's other edge may come before the output has switched)."""
     t, v, i = w["time"], w[f"v({out})"], w[vsrc]
     leak_i = -mean_current(t, i, rel_edges[0][0] - 0.35e-9, rel_edges[0][0] - full_edge(slew))
     res = []
-    for (tr, bit), nxt in zip(rel_edges, rel_edges[1:] + [(t[-1] + 1, None)]):
-        end = min(nxt[0] - full_edge(slew) / 2, tr + window)
+    for k, (tr, bit) in enumerate(rel_edges):
+        if clocked and not bit:   # rising-edge cells: a clock fall changes no output
+            continue
+        later = [e for e in rel_edges[k + 1:] if not clocked or e[1] == bit] + [(t[-1] + 1, None)]
+        end = min(later[0][0] - full_edge(slew) / 2, tr + window)
         for rising in (True, False):
             x = edge_after(t, v, c.mid, rising, tr, end)
             if x is None:
@@ -175,8 +181,9 @@ def _arc_record(figs):
 
 def seq_stimulus(b, slew, mode_con=None):
     """Clock and data for a register/divider: 6 clock cycles of PERIOD from
-    0.5 ns. dff: D = 0,1,0,0,1,1 per cycle, changing mid-low phase, so Q rises
-    once, falls once and holds at least once per clock level."""
+    0.5 ns. dff: D = 0,1,0,0,1,1 for rises 0..5, each value applied DATA_AFTER
+    past the previous rise (past hold, with most of a period of setup), so Q
+    rises once, falls once and holds at least once per clock level."""
     s = b.spec
     clk = b.clock_edges(0.5e-9, 6)
     body = [f"VCLK clk 0 {b.ramp_points(clk, 0, slew)}"]
@@ -186,7 +193,7 @@ def seq_stimulus(b, slew, mode_con=None):
         ed, prev = [], 0
         for k, bit in enumerate(pattern):
             if bit != prev:
-                ed.append((0.5e-9 + k * PERIOD - PERIOD / 2, bit))
+                ed.append((0.5e-9 + (k - 1) * PERIOD + DATA_AFTER, bit))
             prev = bit
         body.append(f"VD dat 0 {b.ramp_points(ed, 0, 0.08e-9)}")
         nets[s.data] = "dat"
@@ -210,7 +217,8 @@ def seq_point(b, slew, load):
         probes = ["v(clk)", "v(out)", "i(vdut)", "i(vclk)"] + (["i(vd)"] if s.kind == "dff" else [])
         w = b.run(body, probes, tstop, tmax=5e-12)
         skip = 2 if s.kind != "dff" else 1          # power-up state settles
-        figs, leak = _edge_figures(w, b.c, "clk", "out", clk[2 * skip:], load, slew)
+        figs, leak = _edge_figures(w, b.c, "clk", "out", clk[2 * skip:], load, slew,
+                                   window=PERIOD - full_edge(slew), clocked=True)
         recs.append((w, figs, leak, clk[2 * skip:]))
     r = {}
     for rising in (True, False):
@@ -240,7 +248,7 @@ def seq_point(b, slew, load):
     r["clock_cap"] = max(abs(charge(t, w["i(vclk)"], tr - e, tr + e + 0.2e-9)) for tr, _ in clk) / b.c.vdd
     if "i(vd)" in w:
         r["data_cap"] = max(abs(charge(t, w["i(vd)"], tr - 0.1e-9, tr + 0.3e-9))
-                            for tr in (1.5e-9, 3.5e-9, 7.5e-9)) / b.c.vdd
+                            for tr in (0.5e-9 + DATA_AFTER, 2.5e-9 + DATA_AFTER, 6.5e-9 + DATA_AFTER)) / b.c.vdd
     return r
 
 
@@ -328,8 +336,8 @@ def constraint(b, kind, data_rising, clk_slew, data_slew):
     ref = {}
     for k in range(2, 6):
         tk = 0.5e-9 + k * CONSTRAINT_PERIOD
-        early = _constraint_run(b, [(tk - CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER)
-        late = _constraint_run(b, [(tk + CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER)
+        early = _constraint_run(b, [(tk - CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER[b.spec.kind])
+        late = _constraint_run(b, [(tk + CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER[b.spec.kind])
         if None in early or None in late:
             raise spice.SimError(f"{b.spec.name}: output not at a logic level in the constraint bench")
         if early != late:
@@ -340,7 +348,7 @@ def constraint(b, kind, data_rising, clk_slew, data_slew):
     tk = ref["tk"]
 
     def ok(offset):  # data edge at tk + offset
-        seq = _constraint_run(b, [(tk + offset, new)], start, clk_slew, data_slew, ref["k"] + SEEN_AFTER)
+        seq = _constraint_run(b, [(tk + offset, new)], start, clk_slew, data_slew, ref["k"] + SEEN_AFTER[b.spec.kind])
         return seq == (ref["early"] if kind == "setup" else ref["late"])
 
     if kind == "setup":   # pass at -P/2 (early), find the latest passing offset
@@ -374,9 +382,7 @@ def min_pulse_width(b, high):
         body = [f"VCLK clk 0 {b.ramp_points(edges, 0, 0.03e-9)}"]
         nets = {s.clock: "clk", s.outputs[0]: "out"}
         if s.kind == "dff":
-            # D changes in the middle of the long phase
-            ed = [(0.5e-9 + k * PERIOD + ((width + PERIOD) / 2 if high else (PERIOD - width) / 2), (k + 1) % 2)
-                  for k in range(0, n)]
+            ed = [(0.5e-9 + k * PERIOD + DATA_AFTER, (k + 1) % 2) for k in range(0, n)]
             body.append(f"VD dat 0 {b.ramp_points(ed, 0, 0.03e-9)}")
             nets[s.data] = "dat"
         elif s.kind == "div23":
@@ -387,8 +393,8 @@ def min_pulse_width(b, high):
         return _sampled_outputs(b, w, [0.5e-9 + k * PERIOD for k in range(n)])[2:]
 
     ref = seq(PERIOD / 2)
-    if None in ref:
-        raise spice.SimError(f"{s.name}: output not at a logic level in the pulse-width bench")
+    if None in ref or len(set(ref)) < 2:
+        raise spice.SimError(f"{s.name}: the pulse-width bench's reference run does not switch its output")
     good, bad = PERIOD / 2, 5e-12
     if seq(bad) == ref:
         return bad

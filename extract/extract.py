@@ -164,10 +164,10 @@ def run_magic(gds, cell, workdir, mode, labels=""):
     return open(out).read()
 
 
-def extract_cell(cell, build, outdir, mode):
+def extract_cell(cell, build, outdir, mode, cells_dir=None):
     gds = os.path.join(build, cell + ".gds")
     route_path = os.path.join(build, cell + ".route")
-    netlist = os.path.join(REPO, "cells", cell + ".net")
+    netlist = os.path.join(cells_dir or os.path.join(REPO, "cells"), cell + ".net")
     for f in (gds, route_path, netlist):
         if not os.path.exists(f):
             raise ExtractError(f"{f}: not found (run make first)")
@@ -206,6 +206,8 @@ def main():
     ap.add_argument("--out", default=None, help="default BUILD/ext")
     ap.add_argument("--mode", choices=["c", "rc", "lvs"], default="rc")
     ap.add_argument("--kit", action="append", default=[], help="kit cell to extract as a reference")
+    ap.add_argument("--cells-dir", default=None,
+                    help="schematics (pin order, device names) from this folder instead of cells/")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     a = ap.parse_args()
     if shutil.which("magic") is None:
@@ -215,7 +217,7 @@ def main():
     cells = a.cells or ([] if a.kit else library_cells())
     failed = 0
     with cf.ThreadPoolExecutor(a.jobs) as pool:
-        futs = [pool.submit(extract_cell, c, a.build, outdir, a.mode) for c in cells]
+        futs = [pool.submit(extract_cell, c, a.build, outdir, a.mode, a.cells_dir) for c in cells]
         futs += [pool.submit(extract_kit, c, outdir, a.mode) for c in a.kit]
         for f in cf.as_completed(futs):
             try:

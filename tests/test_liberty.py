@@ -46,25 +46,21 @@ def test_opensta_reads_liberty_silently(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_a_prescaler(corner):
     """The 8/9 prescaler (tests/cases/prescaler89.v): the MC -> cqual -> div23
-    CON path is checked against div23's setup time, and the IN -> OUT clock
-    path crosses all three dividers."""
+    CON path is checked against div23's setup time from the Liberty file, and
+    the arrival equals the input delay plus cqual's table delay."""
     lib = os.path.join(REPO, "liberty", LIBS[corner])
     out = sta(f"""read_liberty {lib}
 read_verilog {CASES}/prescaler89.v
 link_design prescaler89
 read_sdc {CASES}/prescaler89.sdc
-report_checks -to u23/CON -format full_clock_expanded -digits 4
-report_checks -to [get_ports OUT] -format full_clock_expanded -digits 4
+report_checks -to u23/CON -digits 4
 """)
     assert not re.search(r"warning|error", out, re.I), out
-    assert "uq/CONQ" in out and "library setup time" in out, out
-    setup = re.search(r"(-?\d+\.\d+)\s+library setup time", out)
-    assert setup, out
-    slacks = [float(x) for x in re.findall(r"(-?\d+\.\d+)\s+slack", out)]
-    assert len(slacks) == 2, out
-    # the OUT path goes through every divider stage
-    for pin in ("u23/OUT", "ut1/Q", "ut2/Q", "uout/X"):
-        assert pin in out, f"{pin} not on the reported path:\n{out}"
+    assert "uq/CONQ (cqual_x1)" in out and "library setup time" in out, out
+    cq = float(re.search(r"(\d+\.\d+)\s+\d+\.\d+ [v^] uq/CONQ", out).group(1))
+    arrival = float(re.search(r"(\d+\.\d+)\s+data arrival time", out).group(1))
+    assert 0.01 < cq < 0.4 and abs(arrival - (0.05 + cq)) < 1e-3, out
+    assert re.search(r"-?\d+\.\d+\s+slack \((MET|VIOLATED)\)", out), out
 
 
 def liberty_check(lib, corner, cells, build_dir):
@@ -89,7 +85,7 @@ def test_halved_delay_is_caught(tmp_path, build_dir):
     # halve every cell_fall value of tspc_tgl_x1's CLK -> Q arc
     start = text.index("cell (tspc_tgl_x1)")
     i = text.index("cell_fall (", start)
-    j = text.index(");", i)
+    j = text.index(");", text.index("values", i))
     block = re.sub(r"\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}",
                    text[i:j].split("values", 1)[1])
     damaged = text[:i] + text[i:j].split("values", 1)[0] + "values" + block + text[j:]

@@ -58,7 +58,7 @@ spins, which made parallel runs many times slower.
 | tables | 5 x 5: input transition 0.01, 0.03, 0.08, 0.2, 0.5 ns x load 1, 3, 8, 20, 50 fF times the cell's drive (x2, x4, x8) |
 | combinational arcs | every input to every output, side inputs set to the first assignment that makes the output follow the input |
 | register / divider arcs | CLK -> Q (IN -> OUT for div23, the worse of the two modes), `rising_edge` |
-| setup / hold | 3 x 3 (clock slew x data slew 0.01, 0.08, 0.5 ns). The data pin changes once near clock rise k; k is the first edge at which a change half a period early and half a period late give different output sequences (where the pin is sampled). Setup = the smallest lead that keeps the early sequence, hold = the smallest lag that keeps the late one, bisected to 2 ps. For div23 this is CON against IN. |
+| setup / hold | 2 x 2 (clock slew x data slew 0.03, 0.5 ns), with a 4 ns clock so that a slow data path (tmr_tspc_dff_x1's D filter) fits. The data pin changes once near clock rise k; k is the first edge at which a change half a period early and half a period late give different output sequences (where the pin is sampled). Setup = the smallest lead that keeps the early sequence, hold = the smallest lag that keeps the late one, bisected to 2 ps. For div23 this is CON against IN. |
 | min pulse width | narrowest clock high (low) phase that keeps the output sequence of a 50 % clock, bisected to 2 ps |
 | pin capacitance | charge drawn from the pin's source over an edge / VDD (mid point of the table) |
 | internal power | energy from the cell's own supply in a window after the causing edge, minus leakage over the window, minus C_load VDD^2 for a rising output (tools add 1/2 C V^2 per toggle). Clock pins carry the energy of clock edges that change no output. pJ. |

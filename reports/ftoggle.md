@@ -6,11 +6,11 @@ Extracted cells (Magic, RC, pre_layout=0). Clock: ideal source with 20 ps edges 
 
 | cell | mode | fmax typ (GHz) | fmax slow (GHz) | x kit typ | x kit slow | target | met |
 |---|---|---:|---:|---:|---:|---|---|
-| tspc_tgl_x1 | /2 | 5.09 | 3.18 | 1.63 | 1.67 | >= 2.0x | **no** |
+| tspc_tgl_x1 | /2 | 5.72 | 3.68 | 1.83 | 1.93 | >= 2.0x | **no** |
 | tmr_tspc_tgl_x1 | /2 | 3.21 | 1.94 | 1.03 | 1.02 | >= 1.5x | **no** |
 | div23_x1 | /2 (CON=0) | 4.02 | 2.49 | 1.29 | 1.31 | (>= 1.5x) | no |
 | div23_x1 | /3 (CON=1) | 3.51 | 2.18 | 1.12 | 1.15 | (>= 1.5x) | no |
 | div23_x1 | worst of both | 3.51 | 2.18 | 1.12 | 1.15 | >= 1.5x | **no** |
 | sg13g2_dfrbp_1 | /2 | 3.13 | 1.90 | 1.00 | 1.00 | reference | — |
 
-190 simulations, 282 s wall time on 8 cores.
+190 simulations, 255 s wall time on 8 cores.

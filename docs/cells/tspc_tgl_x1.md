@@ -16,15 +16,15 @@ CLK, Q, VDD, VSS
 
 | device | type | drain | gate | source | W | L |
 |---|---|---|---|---|---|---|
-| MP1 | sg13_lv_pmos | n1 | QB | VDD | 1.12u | 0.13u |
-| MP2 | sg13_lv_pmos | X | CLK | n1 | 1.12u | 0.13u |
-| MN1 | sg13_lv_nmos | X | QB | VSS | 0.74u | 0.13u |
+| MP1 | sg13_lv_pmos | n1 | QB | VDD | 1.19u | 0.13u |
+| MP2 | sg13_lv_pmos | X | CLK | n1 | 1.19u | 0.13u |
+| MN1 | sg13_lv_nmos | X | QB | VSS | 0.5u | 0.13u |
 | MP3 | sg13_lv_pmos | Y | CLK | VDD | 1.12u | 0.13u |
-| MN2 | sg13_lv_nmos | Y | X | n2 | 0.74u | 0.13u |
-| MN3 | sg13_lv_nmos | n2 | CLK | VSS | 0.74u | 0.13u |
-| MP4 | sg13_lv_pmos | QB | Y | VDD | 1.12u | 0.13u |
-| MN4 | sg13_lv_nmos | QB | CLK | n3 | 0.74u | 0.13u |
-| MN5 | sg13_lv_nmos | n3 | Y | VSS | 0.74u | 0.13u |
+| MN2 | sg13_lv_nmos | Y | X | n2 | 0.9u | 0.13u |
+| MN3 | sg13_lv_nmos | n2 | CLK | VSS | 0.9u | 0.13u |
+| MP4 | sg13_lv_pmos | QB | Y | VDD | 1.19u | 0.13u |
+| MN4 | sg13_lv_nmos | QB | CLK | n3 | 0.9u | 0.13u |
+| MN5 | sg13_lv_nmos | n3 | Y | VSS | 0.9u | 0.13u |
 | MP6 | sg13_lv_pmos | Q | QB | VDD | 1.12u | 0.13u |
 | MN6 | sg13_lv_nmos | Q | QB | VSS | 0.74u | 0.13u |
 
