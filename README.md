@@ -113,9 +113,16 @@ in maj3_x1 must fail LVS, storage copies squeezed below the separation must
 fail `birdiv spacing`); ngspice function of every cell at typ (truth tables,
 divide-by-2 and both modes of 2/3); no cell equal to a kit cell (XOR of
 Activ, GatPoly, Metal1); the placer's known optimum and separation; one-line
-errors on bad input that leave good output alone. `.ci/run` calls `make
-test`; on a fresh clone `make` and `make test` together took 4.5 minutes on
-8 cores.
+errors on bad input that leave good output alone; the committed Liberty files
+equal the regenerated ones, OpenSTA reads them silently and times the 8/9
+prescaler of tests/cases, one arc per cell re-simulates within 10 % (a halved
+delay is caught); the Verilog models' specify arcs equal the Liberty arcs and
+their sampled outputs equal the extracted netlists' at typ and slow; the CDL
+is current and matches in kit LVS; every committed fmax divides at 0.9x and
+fails at 1.1x. `.ci/run` calls `make test`. `make` now characterises the
+library (about 5.5 minutes per corner on 8 busy cores), so `make` plus `make
+test` is expected around 35-40 minutes on a fresh clone (not re-timed this
+session).
 
 ## Packages
 
