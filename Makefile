@@ -85,3 +85,10 @@ FTOGGLE_CELLS := tspc_tgl_x1 tmr_tspc_tgl_x1 div23_x1 inv_x1 inv_x4 \
 ftoggle: library
 	$(PYTHON) extract/extract.py $(FTOGGLE_CELLS) --kit sg13g2_dfrbp_1
 	$(PYTHON) char/ftoggle.py --all --corner typ,slow --out reports/ftoggle.md
+
+# Datasheets (docs/datasheets/, committed) from the committed Liberty files,
+# reports/ftoggle.json, reports/qcrit.json and fresh power runs; plots in
+# build/datasheets/. Run after `make views` and `make ftoggle`.
+.PHONY: datasheets
+datasheets:
+	$(PYTHON) char/datasheet.py --build $(BUILD)
