@@ -234,15 +234,15 @@ MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 
 .SUBCKT tspc_tgl_x1 CLK Q VDD VSS
 *.PININFO CLK:I Q:O VDD:B VSS:B
-MP1 n1 QB VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MP2 X CLK n1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN1 X QB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP1 n1 QB VDD VDD sg13_lv_pmos m=1 w=1.19u l=0.13u ng=1
+MP2 X CLK n1 VDD sg13_lv_pmos m=1 w=1.19u l=0.13u ng=1
+MN1 X QB VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
 MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN2 Y X n2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN3 n2 CLK VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN4 QB CLK n3 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN5 n3 Y VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2 Y X n2 VSS sg13_lv_nmos m=1 w=0.9u l=0.13u ng=1
+MN3 n2 CLK VSS VSS sg13_lv_nmos m=1 w=0.9u l=0.13u ng=1
+MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=1.19u l=0.13u ng=1
+MN4 QB CLK n3 VSS sg13_lv_nmos m=1 w=0.9u l=0.13u ng=1
+MN5 n3 Y VSS VSS sg13_lv_nmos m=1 w=0.9u l=0.13u ng=1
 MP6 Q QB VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS
