@@ -92,3 +92,11 @@ ftoggle: library
 .PHONY: datasheets
 datasheets:
 	$(PYTHON) char/datasheet.py --build $(BUILD)
+
+# Critical charge of every node and the TMR proof's hit-tolerant clock
+# (issue 5): reports/qcrit.md and reports/qcrit.json (committed), on the
+# Magic extractions at typ and slow. Hours on 8 cores; run after `make ftoggle`.
+.PHONY: qcrit
+qcrit: library
+	$(PYTHON) inject/inject.py --report --corner typ,slow
+	$(PYTHON) inject/inject.py --hit-rate tmr_tspc_tgl_x1,div23_tmr_x1 --corner typ,slow

@@ -3,7 +3,7 @@
 
     python3 inject/inject.py CELL --node all|NAME [--corner typ,slow]
                              [--resolution 0.1] [--jobs N] [--schematic] [--no-write]
-    python3 inject/inject.py --report | --voter-hits | --md [--corner typ,slow] [--jobs N]
+    python3 inject/inject.py --report | --voter-hits | --hit-rate CELLS | --md [--corner typ,slow] [--jobs N]
     (also as `birdiv inject ARGS`)
 
 Python 3.11 standard library only; every ngspice run goes through
@@ -808,6 +808,10 @@ def save_entry(cell: str, entry: dict, resolution: float) -> None:
     old = cells.setdefault(cell, {}).get(entry["level"], {})
     merged = dict(entry, corners=dict(old.get("corners", {}), **entry["corners"]))
     cells[cell][entry["level"]] = merged
+    _write_report(data)
+
+
+def _write_report(data: dict) -> None:
     os.makedirs(os.path.dirname(REPORT_JSON), exist_ok=True)
     with open(REPORT_JSON, "w") as f:
         json.dump(data, f, indent=1, sort_keys=True)
@@ -972,9 +976,8 @@ def write_md(data: dict) -> None:
     extra = data.get("kit_crosscheck")
     if extra:
         lines += ["## Cross-check against the kit reference", "", *extra, ""]
-    extra = data.get("rate_margin")
-    if extra:
-        lines += ["## Rate margin of the hardened toggle", "", *extra, ""]
+    if data.get("hit_rate"):
+        lines += ["## Hit-tolerant clock of the TMR cells", "", *hit_rate_md(data), ""]
     with open(REPORT_MD, "w") as f:
         f.write("\n".join(lines).rstrip() + "\n")
 
@@ -1069,44 +1072,65 @@ def kit_crosscheck(resolution: float = RESOLUTION, jobs: int = 8, log=print) -> 
     return lines
 
 
-def rate_margin(corners: list, fractions=(0.8, 0.9, 1.0), q: float = 100e-15, jobs: int = 8,
-                log=print) -> list:
-    """The proof strike (q on each copy-0 storage node of tmr_tspc_tgl_x1 at
-    every strike point) at fractions of the fmax of reports/ftoggle.json:
-    where the hardened toggle stops holding."""
-    cell = "tmr_tspc_tgl_x1"
+HIT_FRACTIONS = (0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5)   # of fmax, tried from the top
+
+
+def hit_rate(cell: str, corners: list, q: float = 100e-15, jobs: int = 8, log=print) -> dict:
+    """The hit-tolerant clock of a TMR cell: the highest fraction of its
+    fmax (HIT_FRACTIONS) at which a `q` strike on every storage node of every
+    copy, at every strike point of every mode, leaves the output sequence
+    as unstruck and the copies back in step. Below fmax a copy that is out
+    of step slows the voters (two agreeing inputs instead of three), so the
+    cell is rated for hits at this clock, not at RATED_FRACTION x fmax.
+    Returns {corner: {"fraction", "rate_hz", "fmax_hz", "source", "failed": [...]}}."""
     net = load(cell)
-    jobs_list = []
+    nodes = [n for c in sorted(net.copies) for n in storage_nodes(cell, c)]
+    out = {}
     for c in corners:
         f0, src = rated(cell, c)
-        if "ftoggle" not in src:
-            log(f"rate margin: no fmax for {cell} at {c} in reports/ftoggle.json")
-            continue
-        fmax = f0 / RATED_FRACTION
-        jobs_list += [(c, fr, fmax, n) for fr in fractions for n in storage_nodes(cell)]
-    out = {}
-    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(survive, cell, c, n, [q], None, None, False, False, fr * fmax): (c, fr, fmax, n)
-                for c, fr, fmax, n in jobs_list}
-        for f in cf.as_completed(futs):
-            out[futs[f]] = f.result()[0]
-            log(f"  [{len(out)}/{len(jobs_list)}] rate margin {futs[f][0]} {futs[f][1]} {futs[f][3]}: done")
-    lines = [f"{cell} ({net.level}): {q * 1e15:.0f} fC on each copy-0 storage node at every strike point, "
-             "clock at a fraction of the fmax in reports/ftoggle.json. 'holds': output edge sequence as "
-             "unstruck; the largest edge shift is in clock periods.", "",
-             "| corner | x fmax | clock | " + " | ".join(storage_nodes(cell)) + " |",
-             "|---|---|---|" + "---|" * len(storage_nodes(cell))]
-    for c in corners:
-        for fr in fractions:
-            keys = [k for k in out if k[0] == c and k[1] == fr]
-            if not keys:
+        fmax = f0 / RATED_FRACTION   # the RATED table too is RATED_FRACTION x a divide limit
+        failed = []
+        for fr in HIT_FRACTIONS:
+            todo = [(n, m) for n in nodes for m in SPECS[cell].modes]
+            with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+                rs = list(ex.map(lambda j: survive(cell, c, j[0], [q], j[1], rate=fr * fmax)[0], todo))
+            bad = [f"{r['node']}{' ' + r['mode'] if r['mode'] else ''}: "
+                   f"{r['kind'] or 'not back in step'}" for r in rs if r["upset"] or r["not_recovered"]]
+            log(f"  hit rate {cell} {c} {fr:g} x {fmax / 1e9:.3g} GHz: {len(bad)} of {len(rs)} fail")
+            if not bad:
+                out[c] = {"fraction": fr, "rate_hz": fr * fmax, "fmax_hz": fmax, "source": src,
+                          "level": net.level, "q_fC": _fc(q), "failed_above": failed}
+                break
+            failed.append({"fraction": fr, "failed": bad})
+        else:
+            raise InjectError(f"{cell} {c}: a {_fc(q)} fC hit upsets the output at every clock down to "
+                              f"{HIT_FRACTIONS[-1]:g} x fmax")
+    return out
+
+
+def proof_rate(cell: str, corner: str) -> float:
+    """The clock of the TMR proof: the committed hit-tolerant clock."""
+    e = load_report().get("hit_rate", {}).get(cell, {}).get(corner)
+    if not e or e.get("level") != load(cell).level:
+        raise InjectError(f"{REPORT_JSON}: no hit-tolerant clock for the {load(cell).level} {cell} at "
+                          f"{corner}: run `inject.py --hit-rate`")
+    return e["rate_hz"]
+
+
+def hit_rate_md(data: dict) -> list:
+    lines = ["Each TMR cell's clock for hits (the clock of the proof in tests/test_inject.py): the "
+             "highest fraction of fmax at which 100 fC on every storage node of every copy, at every "
+             "strike point, leaves the output sequence unchanged and the copies back in step. "
+             "'fails above': what broke at the next higher fraction.", "",
+             "| cell | level | corner | fmax | hit-tolerant clock | fails above |", "|---|---|---|---|---|---|"]
+    for cell, ce in sorted(data.get("hit_rate", {}).items()):
+        for c in ("typ", "slow"):
+            e = ce.get(c)
+            if not e:
                 continue
-            cells_ = []
-            for n in storage_nodes(cell):
-                r = out[next(k for k in keys if k[3] == n)]
-                cells_.append(f"{r['kind']} ({r['missing']} missing, {r['extra']} extra)" if r["upset"]
-                              else f"holds (shift {r['max_edge_shift_T']} T)")
-            lines.append(f"| {c} | {fr:g} | {fr * keys[0][2] / 1e9:.2f} GHz | " + " | ".join(cells_) + " |")
+            fa = "; ".join(f"{x['fraction']:g} x: {', '.join(x['failed'])}" for x in e["failed_above"]) or "-"
+            lines.append(f"| {cell} | {e['level']} | {c} | {e['fmax_hz'] / 1e9:.3g} GHz | "
+                         f"{e['rate_hz'] / 1e9:.3g} GHz ({e['fraction']:g} x) | {fa} |")
     return lines
 
 
@@ -1124,6 +1148,8 @@ def main(argv: list) -> int:
     ap.add_argument("--no-write", action="store_true", help="do not update reports/qcrit.{json,md}")
     ap.add_argument("--report", action="store_true",
                     help="all report cells (extracted and schematic) plus voter hits into reports/qcrit.*")
+    ap.add_argument("--hit-rate", metavar="CELLS",
+                    help="TMR cells (comma-separated): measure the hit-tolerant clock into reports/qcrit.*")
     ap.add_argument("--voter-hits", action="store_true",
                     help="only the voter/filter hits and the rate margin into reports/qcrit.*")
     ap.add_argument("--md", action="store_true", help="only rewrite reports/qcrit.md from reports/qcrit.json")
@@ -1142,6 +1168,18 @@ def main(argv: list) -> int:
             write_md(load_report())
             print(f"inject: wrote {os.path.relpath(REPORT_MD, REPO)}")
             return 0
+        if a.hit_rate:
+            cells = [c for c in a.hit_rate.split(",") if c]
+            for cell in cells:
+                if cell not in SPECS or not SPECS[cell].tmr:
+                    raise InjectError(f"--hit-rate: {cell} is not a TMR cell of the bench")
+            got = {cell: hit_rate(cell, corners, jobs=a.jobs) for cell in cells}
+            data = load_report()
+            for cell, e in got.items():
+                data.setdefault("hit_rate", {}).setdefault(cell, {}).update(e)
+            _write_report(data)
+            print(f"inject: hit-tolerant clocks written in {time.time() - t0:.0f} s")
+            return 0
         if a.report or a.voter_hits:
             if a.report:
                 for level in (False, True):
@@ -1152,12 +1190,8 @@ def main(argv: list) -> int:
                         save_entry(cell, e, res)
             data = load_report()
             data["voter_hits"] = voter_hits(corners, res, jobs=a.jobs)
-            data["rate_margin"] = rate_margin(corners, jobs=a.jobs)
             data["kit_crosscheck"] = kit_crosscheck(res, jobs=a.jobs)
-            with open(REPORT_JSON, "w") as f:
-                json.dump(data, f, indent=1, sort_keys=True)
-                f.write("\n")
-            write_md(data)
+            _write_report(data)
             print(f"inject: wrote {os.path.relpath(REPORT_MD, REPO)} and "
                   f"{os.path.relpath(REPORT_JSON, REPO)} in {time.time() - t0:.0f} s")
             return 0

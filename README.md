@@ -32,7 +32,8 @@ make test     # proves it: kit DRC and LVS of every cell and an abutment array, 
 it: z3-solver (its wheel ships `z3/include/z3++.h` and `z3/lib/libz3.so`, which
 the build links with an rpath, so `birdiv` runs without environment tweaks),
 pytest and pytest-xdist. Nothing else is installed by hand. `make bench`
-times place and route per cell into `reports/bench.md`.
+times place and route per cell into `reports/bench.md`; `make qcrit`
+re-measures reports/qcrit.md (hours: Qcrit of every node, hit-tolerant clocks).
 
 ## The flow
 
@@ -119,7 +120,11 @@ prescaler of tests/cases, one arc per cell re-simulates within 10 % (a halved
 delay is caught); the Verilog models' specify arcs equal the Liberty arcs and
 their sampled outputs equal the extracted netlists' at typ and slow; the CDL
 is current and matches in kit LVS; every committed fmax divides at 0.9x and
-fails at 1.1x. `.ci/run` calls `make test`. `make` now characterises the
+fails at 1.1x; the TMR proof of issue 5 (tests/test_inject.py: 100 fC and 2x
+the copy Qcrit on every storage node of every copy of tmr_tspc_tgl_x1, and of
+copy c0 of div23_tmr_x1 in both modes, at typ and slow, at the committed
+hit-tolerant clock, with the plain toggle and div23_x1 as controls that must
+slip). `.ci/run` calls `make test`. `make` now characterises the
 library (about 5.5 minutes per corner on 8 busy cores), so `make` plus `make
 test` is expected around 35-40 minutes on a fresh clone (not re-timed this
 session).

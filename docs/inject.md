@@ -133,11 +133,12 @@ VDD/2: a source from the node to VSS; below: from VDD to the node).
 
 ## The proof (tests/test_inject.py)
 
-- tmr_tspc_tgl_x1 (extraction) and div23_tmr_x1 (both modes; schematic while
-  it has no layout): every storage node of copy c0 (the copy's nets that
-  drive a gate: X0, Y0, QB0; XA0, YA0, QAb0, XB0, YB0, QB0), at typ and slow,
-  at the rated clock, is struck at 2 x its committed copy Qcrit and at
-  100 fC. One run per charge carries a strike at every strike point, each at
+- tmr_tspc_tgl_x1 (extraction): every storage node of every copy (the
+  copy's nets that drive a gate: Xk, Yk, QBk); div23_tmr_x1 (both modes;
+  schematic while it has no layout): every storage node of copy c0 (XA0,
+  YA0, QAb0, XB0, YB0, QB0). At typ and slow, at the cell's committed
+  hit-tolerant clock (below), each is struck at 100 fC and, where the
+  report has one, at 2 x its copy Qcrit. One run per charge carries a strike at every strike point, each at
   least `MINGAP` = 4 cycles after the one before, so every strike meets a cell
   whose copies are back in step (checked: the struck copy must be in step at
   the clock rise before each next strike, and at the end). Pass: the output
@@ -162,17 +163,25 @@ output, the Qcrit of the output after setf_x1, and what 100 fC at every
 strike point does (glitch/slip, copies disturbed). The section of
 reports/qcrit.md says, node by node, whether setf_x1 removes the transient.
 
-## Rate margin
+## Hit-tolerant clock
 
-At the fmax of reports/ftoggle.json itself (RATED_FRACTION = 1.0) and at
-0.9 x fmax, a 100 fC strike on one copy's QB0, X0 or Y0 changes
-tmr_tspc_tgl_x1's output at typ and slow (edges lost: at that rate the
-dynamic nodes no longer reach full swing within a half period, and the copy
-pulled over the rails by the strike is not back before the voters read it).
-At 0.8 x fmax every copy-0 storage node of both TMR cells survives 100 fC at
-every strike point. The proof therefore rates the hardened clock at
-0.8 x fmax; a datasheet that quotes ftoggle's fmax should quote the
-SEU-hard clock beside it.
+A TMR cell whose copy is out of step reads its voters through two agreeing
+inputs instead of three, so its voters are slower for the cycle that pulls
+the copy back. At 0.8 x fmax, 100 fC on copy c0 or c1 of the extracted
+tmr_tspc_tgl_x1 holds, but on copy c2 (Y2, X2, QB2) all three copies slip
+(typ and slow): copy c2's voter path runs through QB0 and QB1 in series,
+and QB1's wire is the longest in the cell (about 94 um of Metal2 and
+15 fF, 5 fF of it to CLK, after the router's detours), so in unstruck runs
+QB1 reaches only about 0.8 V high at this clock.
+
+`inject.py --hit-rate CELLS` therefore measures each TMR cell's
+hit-tolerant clock: from 0.8 x fmax down in steps of 0.05, the first
+fraction at which 100 fC on every storage node of every copy, at every
+strike point of every mode, leaves the output unchanged and the copies back
+in step. reports/qcrit.md lists it with what failed one step above; the
+proof runs at it, and a test re-runs the first failure one step above (so
+the figure is a limit). Qcrit tables stay at 0.8 x fmax for every cell, so
+that they compare with each other and with the kit.
 
 ## Limits
 
