@@ -31,6 +31,9 @@ import re
 import sys
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(REPO, "sim"))
+from textfile import save, spice_lines  # noqa: E402
+
 DEFAULT_OUT = os.path.join(REPO, "cdl", "birdiv.cdl")
 SUPPLIES = ("VDD", "VSS")
 _DEV = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
@@ -61,13 +64,7 @@ def _um(text: str, where: str) -> str:
 
 def parse(path: str, cell: str) -> dict:
     """{'pins', 'devices': [(name, d, g, s, b, model, w, l)], 'title'} of one schematic."""
-    lines = []
-    for raw in open(path):
-        raw = raw.rstrip("\n")
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = spice_lines(path)
     title, pins, devices, inside, seen = None, None, [], False, False
     for n, ln in enumerate(lines, 1):
         s = ln.strip()
@@ -144,10 +141,7 @@ def main(argv: list[str]) -> int:
         print(f"make_cdl: {a.out} {'is current' if same else 'differs from cells/*.net: run make cdl'}")
         return 0 if same else 1
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    tmp = a.out + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, a.out)
+    save(a.out, text)
     print(f"make_cdl: {a.out} ({len(cell_names(a.cells))} cells)")
     return 0
 

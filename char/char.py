@@ -28,6 +28,7 @@ import cells  # noqa: E402
 import liberty  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+from textfile import save  # noqa: E402
 from cellinfo import cell_size, library_cells  # noqa: E402
 
 MID = 2  # index of the (slew, load) point used for scalar figures
@@ -165,13 +166,6 @@ def write_outputs(corner, specs, results, build, out_dir):
     os.makedirs(os.path.join(build, "char"), exist_ok=True)
     save(os.path.join(build, "char", f"{corner.name}.json"), json.dumps(results, indent=1, sort_keys=True))
     return path
-
-
-def save(path, text):
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 def main():

@@ -29,9 +29,10 @@ import sys
 import tempfile
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(REPO, "verify"))
+sys.path[:0] = [os.path.join(REPO, "verify"), os.path.join(REPO, "sim")]
 from cellinfo import library_cells, subckt_pins  # noqa: E402
 from route import Route  # noqa: E402
+from textfile import save  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
@@ -190,13 +191,6 @@ def extract_kit(cell, outdir, mode):
     text, _ = rewrite(raw, cell, pins, None)
     save(os.path.join(outdir, cell + ".spice"), text)
     return cell, []
-
-
-def save(path, text):
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 def main():

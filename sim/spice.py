@@ -22,6 +22,8 @@ import shutil
 import subprocess
 import tempfile
 
+from textfile import spice_lines
+
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = "ihp-sg13g2"  # the kit these cells are for (the shell may export another PDK)
@@ -95,13 +97,7 @@ def read_subckt(path: str, name: str | None = None) -> tuple[str, list[str], str
     Extracted netlists (X calls with lower-case w=/l=) get pre_layout=0."""
     if not os.path.isfile(path):
         raise SimError(f"{path}: no such netlist")
-    lines: list[str] = []
-    for raw in open(path):
-        raw = raw.rstrip("\n")
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = spice_lines(path)
     found, out, inside = None, [], False
     for ln in lines:
         s = ln.strip()
