@@ -53,23 +53,23 @@ class Writer:
         self.w(1, f"default_operating_conditions : {name};")
         self.w(1, "voltage_map (VDD, " + num(c.vdd) + ");")
         self.w(1, "voltage_map (VSS, 0);")
-        self.w(1, "lu_table_template (delay_5x5) {")
-        self.w(2, "variable_1 : input_net_transition;")
-        self.w(2, "variable_2 : total_output_net_capacitance;")
-        self.w(2, f'index_1 ("{", ".join(num(s * 1e9) for s in self.slews)}");')
-        self.w(2, f'index_2 ("{", ".join(num(x * 1e12) for x in self.loads_x1)}");')
-        self.w(1, "}")
-        self.w(1, "power_lut_template (energy_5x5) {")
-        self.w(2, "variable_1 : input_transition_time;")
-        self.w(2, "variable_2 : total_output_net_capacitance;")
-        self.w(2, f'index_1 ("{", ".join(num(s * 1e9) for s in self.slews)}");')
-        self.w(2, f'index_2 ("{", ".join(num(x * 1e12) for x in self.loads_x1)}");')
-        self.w(1, "}")
-        self.w(1, "lu_table_template (constraint_2x2) {")
-        self.w(2, "variable_1 : related_pin_transition;")
-        self.w(2, "variable_2 : constrained_pin_transition;")
-        self.w(2, f'index_1 ("{", ".join(num(s * 1e9) for s in self.cslews)}");')
-        self.w(2, f'index_2 ("{", ".join(num(s * 1e9) for s in self.cslews)}");')
+        slews_ns = [s * 1e9 for s in self.slews]
+        loads_pf = [x * 1e12 for x in self.loads_x1]
+        cslews_ns = [s * 1e9 for s in self.cslews]
+        self.template("lu_table_template", "delay_5x5", "input_net_transition", slews_ns,
+                      "total_output_net_capacitance", loads_pf)
+        self.template("power_lut_template", "energy_5x5", "input_transition_time", slews_ns,
+                      "total_output_net_capacitance", loads_pf)
+        self.template("lu_table_template", "constraint_2x2", "related_pin_transition", cslews_ns,
+                      "constrained_pin_transition", cslews_ns)
+
+    def template(self, group, name, variable_1, index_1, variable_2, index_2):
+        """A library-level table template (indices already in library units)."""
+        self.w(1, f"{group} ({name}) {{")
+        self.w(2, f"variable_1 : {variable_1};")
+        self.w(2, f"variable_2 : {variable_2};")
+        self.w(2, f'index_1 ("{", ".join(num(v) for v in index_1)}");')
+        self.w(2, f'index_2 ("{", ".join(num(v) for v in index_2)}");')
         self.w(1, "}")
 
     def table(self, depth, group, template, rows, loads=None, scale=1e9):
