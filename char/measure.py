@@ -184,23 +184,32 @@ def seq_stimulus(b, slew, mode_con=None):
     0.5 ns. dff: D = 0,1,0,0,1,1 for rises 0..5, each value applied DATA_AFTER
     past the previous rise (past hold, with most of a period of setup), so Q
     rises once, falls once and holds at least once per clock level."""
-    s = b.spec
     clk = b.clock_edges(0.5e-9, 6)
-    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, slew)}"]
+    pattern = [0, 1, 0, 0, 1, 1]
+    ed, prev = [], 0
+    for k, bit in enumerate(pattern):
+        if bit != prev:
+            ed.append((0.5e-9 + (k - 1) * PERIOD + DATA_AFTER, bit))
+        prev = bit
+    body, nets = clock_and_data(b, clk, slew, ed, 0, 0.08e-9, mode_con)
+    return body, nets, clk
+
+
+def clock_and_data(b, clk, clk_slew, dff_edges, dff_start, dff_slew, con=1):
+    """Sources of a register/toggle/divider bench: VCLK on net clk through the
+    clock edges `clk`; a dff's D (net dat) through `dff_edges` from
+    `dff_start`; a divider's CON (net dat) held at `con`. Returns (body,
+    nets), nets mapping the cell's clock, data and output pins (out)."""
+    s = b.spec
+    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, clk_slew)}"]
     nets = {s.clock: "clk", s.outputs[0]: "out"}
     if s.kind == "dff":
-        pattern = [0, 1, 0, 0, 1, 1]
-        ed, prev = [], 0
-        for k, bit in enumerate(pattern):
-            if bit != prev:
-                ed.append((0.5e-9 + (k - 1) * PERIOD + DATA_AFTER, bit))
-            prev = bit
-        body.append(f"VD dat 0 {b.ramp_points(ed, 0, 0.08e-9)}")
+        body.append(f"VD dat 0 {b.ramp_points(dff_edges, dff_start, dff_slew)}")
         nets[s.data] = "dat"
     elif s.kind == "div23":
-        body.append(f"VD dat 0 {b.level(mode_con)}")
+        body.append(f"VD dat 0 {b.level(con)}")
         nets[s.data] = "dat"
-    return body, nets, clk
+    return body, nets
 
 
 def seq_point(b, slew, load):
@@ -256,17 +265,11 @@ def seq_leakage(b):
     """Leakage power (W) per (clock level, output level) of a sequential cell:
     a slow clock (20 ns period) and the mean supply current over the last
     8 ns of every phase, when every internal node has settled."""
-    s, slow = b.spec, 20e-9
+    slow = 20e-9
     clk = b.clock_edges(2e-9, 5, period=slow)
-    body = [f"VCLK clk 0 {b.ramp_points(clk, 0, 0.08e-9)}"]
-    nets = {s.clock: "clk", s.outputs[0]: "out"}
-    if s.kind == "dff":   # D = 1, 1, 0, 0, 1: Q both ways in both clock phases
-        ed = [(2e-9 + 1.5 * slow, 0), (2e-9 + 3.5 * slow, 1)]
-        body.append(f"VD dat 0 {b.ramp_points(ed, 1, 0.08e-9)}")
-        nets[s.data] = "dat"
-    elif s.kind == "div23":
-        body.append(f"VD dat 0 {b.level(1)}")
-        nets[s.data] = "dat"
+    # dff: D = 1, 1, 0, 0, 1: Q both ways in both clock phases
+    ed = [(2e-9 + 1.5 * slow, 0), (2e-9 + 3.5 * slow, 1)]
+    body, nets = clock_and_data(b, clk, 0.08e-9, ed, 1, 0.08e-9)
     body += [b.instance("XDUT", nets), "CL out 0 5e-15"]
     w = b.run(body, ["v(out)", "i(vdut)"], 2e-9 + 5 * slow, tmax=20e-12)
     t, v, i = w["time"], w["v(out)"], w["i(vdut)"]
@@ -379,15 +382,8 @@ def min_pulse_width(b, high):
         for k in range(n):
             tr = 0.5e-9 + k * PERIOD
             edges += [(tr, 1), (tr + (width if high else PERIOD - width), 0)]
-        body = [f"VCLK clk 0 {b.ramp_points(edges, 0, 0.03e-9)}"]
-        nets = {s.clock: "clk", s.outputs[0]: "out"}
-        if s.kind == "dff":
-            ed = [(0.5e-9 + k * PERIOD + DATA_AFTER, (k + 1) % 2) for k in range(0, n)]
-            body.append(f"VD dat 0 {b.ramp_points(ed, 0, 0.03e-9)}")
-            nets[s.data] = "dat"
-        elif s.kind == "div23":
-            body.append(f"VD dat 0 {b.level(1)}")
-            nets[s.data] = "dat"
+        ed = [(0.5e-9 + k * PERIOD + DATA_AFTER, (k + 1) % 2) for k in range(0, n)]
+        body, nets = clock_and_data(b, edges, 0.03e-9, ed, 0, 0.03e-9)
         body += [b.instance("XDUT", nets), "CL out 0 5e-15"]
         w = b.run(body, ["v(out)"], 0.5e-9 + n * PERIOD, tmax=5e-12)
         return _sampled_outputs(b, w, [0.5e-9 + k * PERIOD for k in range(n)])[2:]
