@@ -55,6 +55,8 @@ import time
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "sim"))
 sys.path.insert(0, os.path.join(REPO, "cdl"))
+sys.path.insert(0, os.path.join(REPO, "char"))
+import cells as char_cells  # noqa: E402
 import spice  # noqa: E402
 from make_cdl import directions, parse  # noqa: E402
 
@@ -69,15 +71,10 @@ SAMPLE_BEFORE = 0.4e-9
 DATA_AFTER = 0.15e-9 # a register's data changes this long after the clock rise
 TMAX = 20e-12        # ngspice step limit (edges are 50 ps)
 
-KIND = {
-    "inv_x1": "comb", "inv_x4": "comb", "buf_x2": "comb", "buf_x8": "comb",
-    "maj3_x1": "comb", "maj3_x2": "comb", "setf_x1": "comb", "cqual_x1": "comb",
-    "tiehi": "tie", "tielo": "tie",
-    "decap": "decap", "tap": "empty", "fill1": "empty", "fill2": "empty", "fill4": "empty",
-    "tspc_dff_x1": "dff", "tmr_tspc_dff_x1": "dff",
-    "tspc_tgl_x1": "toggle", "tmr_tspc_tgl_x1": "toggle",
-    "div23_x1": "div23", "div23_tmr_x1": "div23",
-}
+# The kind of every cell is char/cells.py's; its `phys` cells (no logic) are
+# split here into decap (the one with devices) and empty (tap, fill*).
+KIND = {s.name: ("decap" if s.name == "decap" else "empty") if s.kind == "phys" else s.kind
+        for s in char_cells.SPECS}
 COMB_SLOT = {"setf_x1": 2e-9}
 LOGIC_KINDS = ("comb", "tie", "dff", "toggle", "div23")
 
@@ -455,7 +452,7 @@ def check_empty(cell: str, corner: str, build=None) -> Result:
 def check(cell: str, corner: str, verilog: str = VERILOG, build=None, cells_dir=CELLS_DIR,
           keep=None) -> Result:
     if cell not in KIND:
-        return Result(cell, corner, False, [f"no equivalence kind for {cell} (verify/equiv.py KIND)"], {})
+        return Result(cell, corner, False, [f"no equivalence kind for {cell} (char/cells.py SPECS)"], {})
     t0 = time.time()
     try:
         ensure_extracted(cell, build)
