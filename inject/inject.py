@@ -891,6 +891,12 @@ def datasheet_section(cell: str, level: str | None = None) -> str:
             "From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in "
             "docs/inject.md)." + (f" Beside it, the kit's {KIT_CELL} as a toggle, same bench and level "
                                   f"({level}): weakest node " + "; ".join(kit) + "." if kit else ""), ""]
+    hit = data.get("hit_rate", {}).get(cell, {})
+    if hit:
+        head += ["Hit-tolerant clock (the clock of the TMR proof: 100 fC on any storage node of any copy "
+                 "leaves the output unchanged): " + "; ".join(
+                     f"{c} {hit[c]['rate_hz'] / 1e9:.3g} GHz ({hit[c]['fraction']:g} x fmax)"
+                     for c in ("typ", "slow") if c in hit) + ".", ""]
     return "\n".join(head + lines[2:])
 
 

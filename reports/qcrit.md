@@ -12,16 +12,23 @@ Same bench for every cell (docs/inject.md). Qcrit: any change of the output sequ
 |---|---|---|---|---|---|---|---|---|---|
 | tspc_tgl_x1 | extracted | X | 2.8 | 2.8 | X | 2.1 | 2.1 | - | - |
 | tspc_dff_x1 | extracted | X | 1.8 | 25.5 | X | 1.4 | 23.3 | - | - |
+| tmr_tspc_tgl_x1 | extracted | Y2 | 5.4 | 5.8 | Y2 | 5.6 | 6.0 | Y0 3.8 | Y0 3.2 |
+| div23_x1 | extracted | XB | 2.7 | 2.8 | XB | 2.2 | 2.2 | - | - |
+| sg13g2_dfrbp_1 | extracted | net6 | 4.4 | 4.4 | net6 | 3.5 | 3.5 | - | - |
 
 The kit's latches (net6/net4 master, net5/net2 slave, from the kit CDL) beside the reference figures of issue 5 (schematic level, typ, its own bench: master about 8.6 fC, slave about 12.6 fC; a 9-transistor TSPC's weakest nodes 1.9 to 3.4 fC):
 
 | level | corner | master Qcrit (node) | slave Qcrit (node) | tspc_tgl_x1 weakest |
 |---|---|---|---|---|
+| extracted | typ | 4.4 (net6) | 8.0 (net5) | X 2.8 |
+| extracted | slow | 3.5 (net6) | 6.4 (net5) | X 2.1 |
 
 ## TMR cells: copy nodes whose hit changes the output
 
 A copy node should only ever flip its own copy (copy Qcrit), never the output. Listed here: every copy node with a finite cell Qcrit (fC; lost/gained in brackets).
 
+- tmr_tspc_tgl_x1, extracted, typ: QB2 20.3 (22.0), T2n3 82.5 (97.8), X2 14.8 (15.4), Y2 5.4 (5.8)
+- tmr_tspc_tgl_x1, extracted, slow: QB2 20.1 (22.0), X2 12.5 (13.2), Y2 5.6 (6.0)
 
 ## Per node
 
@@ -45,10 +52,168 @@ Clock: typ 4.58 GHz, slow 2.94 GHz. Qcrit (any change of the output sequence) an
 
 | node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
 |---|---|---|---|---|---|---|---|
-| n3 | node | 20.1 | >200 | cycle 2 CLK high +10%, add, edges moved | 18.1 | >200 | cycle 2 CLK high +10%, add, edges moved |
-| QB | node | 3.9 | 136.2 | cycle 0 CLK low +10%, remove, pulse added | 3.2 | 4.5 | cycle 0 CLK low +10%, remove, pulse added |
-| Y | node | 3.9 | 35.4 | cycle 1 CLK low +90%, remove, edges moved | 3.0 | 88.4 | cycle 1 CLK low +90%, remove, edges moved |
 | Q | output | 11.5 | 11.5 | cycle 1 CLK high +10%, add, pulse added | 7.7 | 7.7 | cycle 1 CLK high +10%, add, pulse added |
-| n2 | node | 3.7 | 8.3 | cycle 3 CLK low +10%, add, pulse added | 3.0 | 15.7 | cycle 3 CLK low +10%, add, pulse added |
+| QB | node | 3.9 | 136.2 | cycle 0 CLK low +10%, remove, pulse added | 3.2 | 4.5 | cycle 0 CLK low +10%, remove, pulse added |
 | **X** | node | 1.8 | 25.5 | cycle 3 CLK low +90%, remove, pulse added | 1.4 | 23.3 | cycle 3 CLK low +90%, remove, pulse added |
+| Y | node | 3.9 | 35.4 | cycle 1 CLK low +90%, remove, edges moved | 3.0 | 88.4 | cycle 1 CLK low +90%, remove, edges moved |
 | n1 | node | 8.3 | 124.4 | cycle 3 CLK low +10%, remove, pulse added | 7.3 | >200 | cycle 3 CLK low +10%, remove, pulse added |
+| n2 | node | 3.7 | 8.3 | cycle 3 CLK low +10%, add, pulse added | 3.0 | 15.7 | cycle 3 CLK low +10%, add, pulse added |
+| n3 | node | 20.1 | >200 | cycle 2 CLK high +10%, add, edges moved | 18.1 | >200 | cycle 2 CLK high +10%, add, edges moved |
+
+### tmr_tspc_tgl_x1 (extracted)
+
+Clock: typ 2.57 GHz, slow 1.55 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node of the cell (output criterion); *italic*: the weakest copy node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow | copy Qcrit typ | copy Qcrit slow |
+|---|---|---|---|---|---|---|---|---|---|
+| Q | output (voter) | 12.0 | 12.0 | cycle 1 CLK low +10%, add, pulse added | 7.2 | 7.2 | cycle 0 CLK high +90%, remove, pulse added | >200 | >200 |
+| QB0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 11.4 | 10.4 |
+| QB1 | copy c1 (storage) | >200 | >200 | - | >200 | >200 | - | 8.5 | 8.9 |
+| QB2 | copy c2 (storage) | 20.3 | 22.0 | cycle 0 CLK high +90%, add, edges moved | 20.1 | 22.0 | cycle 0 CLK high +90%, add, edges moved | 8.3 | 7.4 |
+| Qm1 | output voter | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| Qm2 | output voter | 167.1 | 167.1 | cycle 1 CLK low +10%, add, pulse added | >200 | >200 | - | >200 | >200 |
+| Qp1 | output voter | 71.2 | 71.2 | cycle 0 CLK low +50%, remove, pulse added | 55.6 | 55.6 | cycle 0 CLK high +90%, remove, pulse added | >200 | >200 |
+| Qp2 | output voter | 78.8 | 78.8 | cycle 0 CLK high +90%, remove, pulse added | 50.7 | 50.7 | cycle 0 CLK high +90%, remove, pulse added | 135.6 | >200 |
+| T0n2 | copy c0 | >200 | >200 | - | >200 | >200 | - | 18.2 | 21.3 |
+| T0n3 | copy c0 | >200 | >200 | - | >200 | >200 | - | 44.1 | 24.9 |
+| T1n2 | copy c1 | >200 | >200 | - | >200 | >200 | - | 12.5 | 12.4 |
+| T1n3 | copy c1 | >200 | >200 | - | >200 | >200 | - | 62.6 | 18.3 |
+| T2n2 | copy c2 | >200 | >200 | - | >200 | >200 | - | 16.8 | 19.0 |
+| T2n3 | copy c2 | 82.5 | 97.8 | cycle 0 CLK high +10%, add, edges moved | >200 | >200 | - | 25.0 | 20.0 |
+| V0m1 | copy c0 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V0m2 | copy c0 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V0p1 | copy c0 | >200 | >200 | - | >200 | >200 | - | 11.2 | 10.8 |
+| V0p2 | copy c0 | >200 | >200 | - | >200 | >200 | - | 10.1 | 9.3 |
+| V0u | copy c0 | >200 | >200 | - | >200 | >200 | - | 14.7 | 18.7 |
+| V1m1 | copy c1 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V1m2 | copy c1 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V1p1 | copy c1 | >200 | >200 | - | >200 | >200 | - | 8.7 | 7.7 |
+| V1p2 | copy c1 | >200 | >200 | - | >200 | >200 | - | 8.0 | 6.7 |
+| V1u | copy c1 | >200 | >200 | - | >200 | >200 | - | 10.7 | 9.4 |
+| V2m1 | copy c2 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V2m2 | copy c2 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V2p1 | copy c2 | >200 | >200 | - | >200 | >200 | - | 10.5 | 9.2 |
+| V2p2 | copy c2 | >200 | >200 | - | >200 | >200 | - | 8.1 | 6.8 |
+| V2u | copy c2 | >200 | >200 | - | >200 | >200 | - | 12.6 | 10.4 |
+| X0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 6.2 | 5.4 |
+| X1 | copy c1 (storage) | >200 | >200 | - | >200 | >200 | - | 5.8 | 5.0 |
+| X2 | copy c2 (storage) | 14.8 | 15.4 | cycle 0 CLK high +10%, add, edges moved | 12.5 | 13.2 | cycle 0 CLK high +10%, add, edges moved | 6.3 | 5.4 |
+| Y0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | *3.8* | *3.2* |
+| Y1 | copy c1 (storage) | >200 | >200 | - | >200 | >200 | - | 4.3 | 3.3 |
+| **Y2** | copy c2 (storage) | 5.4 | 5.8 | cycle 1 CLK low +90%, remove, edges moved | 5.6 | 6.0 | cycle 0 CLK high +10%, remove, edges moved | 4.0 | 3.3 |
+
+### div23_x1 (extracted)
+
+Clock: typ 2.81 GHz, slow 1.74 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+| Am1 | node | 3.2 | 3.2 | con1 cycle 0 CLK low +90%, remove, slip | 2.4 | 2.4 | con1 cycle 0 CLK low +90%, remove, slip |
+| An1 | node | 15.0 | 15.0 | con1 cycle 0 CLK low +10%, remove, slip | 14.5 | 14.5 | con1 cycle 0 CLK low +50%, remove, slip |
+| An2 | node | 7.7 | 7.7 | con1 cycle 0 CLK low +10%, add, slip | 6.3 | 6.3 | con1 cycle 0 CLK low +10%, add, slip |
+| An3 | node | 38.3 | 38.3 | con0 cycle 0 CLK high +90%, remove, cycle lost | 22.1 | 22.1 | con1 cycle 1 CLK high +90%, remove, slip |
+| Bn2 | node | 7.2 | 7.4 | con0 cycle 0 CLK low +10%, add, edges moved | 6.1 | 6.3 | con0 cycle 0 CLK low +10%, add, edges moved |
+| Bn3 | node | 25.4 | 25.4 | con1 cycle 0 CLK high +10%, add, slip | 27.0 | 27.8 | con1 cycle 2 CLK high +90%, remove, pulse added |
+| Bp1 | node | 18.2 | 18.3 | con0 cycle 0 CLK low +10%, remove, edges moved | 18.8 | 19.1 | con0 cycle 0 CLK low +50%, remove, edges moved |
+| Bp2 | node | 8.9 | 8.9 | con0 cycle 0 CLK low +10%, remove, cycle lost | 8.2 | 8.3 | con0 cycle 0 CLK low +50%, remove, edges moved |
+| OUT | output | 18.5 | 18.5 | con0 cycle 0 CLK low +90%, remove, pulse added | 12.6 | 12.6 | con0 cycle 0 CLK low +90%, remove, pulse added |
+| QAb | node | 9.1 | 9.1 | con1 cycle 1 CLK low +10%, remove, slip | 7.8 | 7.8 | con1 cycle 1 CLK low +10%, remove, slip |
+| QBb | node | 6.4 | 6.4 | con1 cycle 0 CLK high +90%, add, slip | 5.1 | 5.1 | con1 cycle 0 CLK high +90%, add, slip |
+| XA | node | 2.9 | 2.9 | con1 cycle 0 CLK low +90%, remove, slip | 2.3 | 2.3 | con1 cycle 0 CLK low +90%, remove, slip |
+| **XB** | node | 2.7 | 2.8 | con0 cycle 0 CLK low +90%, remove, cycle lost | 2.2 | 2.2 | con0 cycle 0 CLK low +90%, remove, edges moved |
+| Y | node | 26.8 | 27.1 | con1 cycle 2 CLK high +10%, add, edges moved | 17.6 | 17.7 | con1 cycle 2 CLK high +10%, add, edges moved |
+| YA | node | 4.9 | 4.9 | con1 cycle 2 CLK low +90%, remove, slip | 4.0 | 4.0 | con1 cycle 2 CLK low +90%, remove, slip |
+| YB | node | 3.6 | 3.6 | con1 cycle 2 CLK low +90%, remove, slip | 2.9 | 2.9 | con1 cycle 2 CLK low +90%, remove, slip |
+
+### sg13g2_dfrbp_1 (extracted)
+
+Clock: typ 2.5 GHz, slow 1.52 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+| Db | input | 6.2 | 6.2 | cycle 1 CLK low +50%, remove, slip | 5.2 | 5.2 | cycle 1 CLK low +50%, remove, slip |
+| Q | output | 16.2 | 16.2 | cycle 1 CLK high +90%, remove, pulse added | 11.7 | 11.7 | cycle 1 CLK high +90%, remove, pulse added |
+| Q_N | output (fed back to D) | 23.4 | 23.4 | cycle 0 CLK low +10%, remove, slip | 17.0 | 17.0 | cycle 1 CLK low +50%, add, slip |
+| clkneg | clock | 22.9 | 22.9 | cycle 0 CLK low +50%, remove, slip | 18.3 | 18.3 | cycle 0 CLK low +50%, remove, slip |
+| clkpos | clock | 26.3 | 26.3 | cycle 1 CLK low +50%, add, slip | 18.6 | 18.6 | cycle 1 CLK low +50%, add, slip |
+| net1 | output | 22.0 | 22.0 | cycle 0 CLK high +90%, remove, pulse added | 15.4 | 15.4 | cycle 0 CLK high +90%, remove, pulse added |
+| net10 | node | 18.1 | 18.1 | cycle 0 CLK low +50%, add, slip | 16.5 | 16.5 | cycle 0 CLK low +50%, add, slip |
+| net11 | node | >200 | >200 | - | >200 | >200 | - |
+| net12 | node | >200 | >200 | - | >200 | >200 | - |
+| net2 | slave | 29.5 | 32.3 | cycle 1 CLK high +90%, add, pulse added | 70.9 | 85.7 | cycle 1 CLK high +90%, add, pulse added |
+| net3 | node | 70.5 | 70.5 | cycle 1 CLK low +10%, remove, pulse added | 88.5 | 88.5 | cycle 1 CLK low +10%, remove, pulse added |
+| net4 | master | 20.5 | 20.5 | cycle 1 CLK high +50%, remove, slip | 16.8 | 16.8 | cycle 1 CLK high +50%, remove, slip |
+| net5 | slave | 8.0 | 8.0 | cycle 1 CLK low +10%, remove, slip | 6.4 | 6.4 | cycle 1 CLK low +10%, remove, slip |
+| **net6** | master | 4.4 | 4.4 | cycle 1 CLK low +90%, remove, slip | 3.5 | 3.5 | cycle 1 CLK high +10%, add, slip |
+| net7 | node | 9.5 | 9.7 | cycle 1 CLK high +50%, add, edges moved | 6.9 | 7.0 | cycle 1 CLK high +50%, add, edges moved |
+| net8 | node | >200 | >200 | - | >200 | >200 | - |
+| net9 | node | 158.0 | 181.3 | cycle 1 CLK high +10%, add, edges moved | 107.4 | 111.5 | cycle 1 CLK high +10%, add, edges moved |
+
+## Hits on voter and filter nodes
+
+Output-side nodes of the TMR cells (not covered by the triplication) and setf_x1's own nodes when it filters the output, struck as in the tables above (every strike point of every mode). Qcrit: the charge that changes the output edge sequence, bare ('out') and through setf_x1 (extracted, 5 fF) on the output. '100 fC': one strike at every strike point (strikes several cycles apart): the kinds of change seen (slip: out of step to the end; cycle lost; pulse added: a glitch; edges moved) and the edge counts; copies: any copy's state disturbed.
+
+| cell | corner | node | class | Qcrit out | Qcrit after setf_x1 | 100 fC: out | 100 fC: after setf_x1 | copies disturbed |
+|---|---|---|---|---|---|---|---|---|
+| div23_tmr_x1 | slow | NB0 | voter (c0) | 25.1 | 18.9 | pulse added (27 extra, 7 missing edges) | pulse added (16 extra, 0 missing edges) | c0 |
+| div23_tmr_x1 | slow | OUT | output (voter) | 9.4 | 20.8 | pulse added (30 extra, 2 missing edges) | pulse added (20 extra, 0 missing edges) | none |
+| div23_tmr_x1 | slow | PB0 | voter (c0) | >200 | >200 | clean | clean | c0 |
+| div23_tmr_x1 | slow | W0m1 | voter (c0) | >200 | >200 | clean | clean | none |
+| div23_tmr_x1 | slow | W0m2 | voter (c0) | >200 | >200 | clean | clean | none |
+| div23_tmr_x1 | slow | W0p1 | voter (c0) | 125.0 | >200 | clean | clean | none |
+| div23_tmr_x1 | slow | W0p2 | voter (c0) | 131.6 | >200 | clean | clean | none |
+| div23_tmr_x1 | typ | NB0 | voter (c0) | 29.1 | 55.1 | pulse added (26 extra, 10 missing edges) | pulse added/slip (7 extra, 0 missing edges) | c0 |
+| div23_tmr_x1 | typ | OUT | output (voter) | 19.7 | 39.6 | pulse added (27 extra, 6 missing edges) | pulse added/slip (16 extra, 0 missing edges) | none |
+| div23_tmr_x1 | typ | PB0 | voter (c0) | >200 | >200 | clean | clean | c0 |
+| div23_tmr_x1 | typ | W0m1 | voter (c0) | >200 | >200 | clean | clean | none |
+| div23_tmr_x1 | typ | W0m2 | voter (c0) | >200 | >200 | clean | clean | none |
+| div23_tmr_x1 | typ | W0p1 | voter (c0) | 109.6 | >200 | clean | clean | none |
+| div23_tmr_x1 | typ | W0p2 | voter (c0) | 130.0 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | slow | Q | output (voter) | 6.3 | 23.2 | pulse added (6 extra, 4 missing edges) | pulse added (10 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | slow | Qm1 | output voter | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | slow | Qm2 | output voter | 67.3 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | slow | Qp1 | output voter | 74.7 | >200 | pulse added (4 extra, 0 missing edges) | clean | none |
+| tmr_tspc_tgl_x1 | slow | Qp2 | output voter | 75.4 | >200 | pulse added (5 extra, 0 missing edges) | clean | none |
+| tmr_tspc_tgl_x1 | slow | setf:Ad | filter (setf_x1) | >200 | 9.9 | clean | pulse added (10 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | slow | setf:c1 | filter (setf_x1) | 186.1 | 11.1 | clean | pulse added (6 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | slow | setf:c2 | filter (setf_x1) | 29.9 | 109.5 | clean | clean | none |
+| tmr_tspc_tgl_x1 | slow | setf:d1 | filter (setf_x1) | 98.0 | 12.2 | clean | pulse added (8 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | slow | setf:d2 | filter (setf_x1) | >200 | 9.4 | clean | pulse added (6 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | slow | setf:d3 | filter (setf_x1) | >200 | 15.5 | clean | pulse added (6 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | slow | setf:nY | filter (setf_x1) | >200 | 7.9 | clean | pulse added (24 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | typ | Q | output (voter) | 19.5 | 31.7 | edges moved (6 extra, 6 missing edges) | pulse added (8 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | typ | Qm1 | output voter | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | Qm2 | output voter | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | Qp1 | output voter | 80.4 | 180.2 | pulse added (6 extra, 0 missing edges) | clean | none |
+| tmr_tspc_tgl_x1 | typ | Qp2 | output voter | 100.2 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | setf:Ad | filter (setf_x1) | >200 | 15.1 | clean | pulse added (10 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | typ | setf:c1 | filter (setf_x1) | >200 | 14.9 | clean | pulse added (6 extra, 0 missing edges) | none |
+| tmr_tspc_tgl_x1 | typ | setf:c2 | filter (setf_x1) | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | setf:d1 | filter (setf_x1) | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | setf:d2 | filter (setf_x1) | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | setf:d3 | filter (setf_x1) | >200 | >200 | clean | clean | none |
+| tmr_tspc_tgl_x1 | typ | setf:nY | filter (setf_x1) | >200 | 12.5 | clean | pulse added (24 extra, 0 missing edges) | none |
+
+## Cross-check against the kit reference
+
+sg13g2_dfrbp_1 schematic, typ, same pulse: master (net6) and slave (net5) struck only at mid-phase, the conditions nearest to issue 5's reference (master about 8.6 fC, slave about 12.6 fC), beside the full set of strike points:
+
+| node | strike points | clock | Qcrit fC | where |
+|---|---|---|---|---|
+| net6 (master) | +50 % only | 2.5 GHz | 5.5 | cycle 0 CLK low +50% |
+| net6 (master) | +50 % only | 0.5 GHz | 9.4 | cycle 0 CLK high +50% |
+| net6 (master) | all points | 0.5 GHz | 7.0 | cycle 0 CLK high +10% |
+| net5 (slave) | +50 % only | 2.5 GHz | 9.1 | cycle 1 CLK high +50% |
+| net5 (slave) | +50 % only | 0.5 GHz | 13.6 | cycle 1 CLK low +50% |
+| net5 (slave) | all points | 0.5 GHz | 13.2 | cycle 1 CLK low +10% |
+
+## Hit-tolerant clock of the TMR cells
+
+Each TMR cell's clock for hits (the clock of the proof in tests/test_inject.py): the highest fraction of fmax at which 100 fC on every storage node of every copy, at every strike point, leaves the output sequence unchanged and the copies back in step. 'fails above': what broke at the next higher fraction.
+
+| cell | level | corner | fmax | hit-tolerant clock | fails above |
+|---|---|---|---|---|---|
+| div23_tmr_x1 | schematic | typ | 3.12 GHz | 2.5 GHz (0.8 x) | - |
+| div23_tmr_x1 | schematic | slow | 1.88 GHz | 1.5 GHz (0.8 x) | - |
+| tmr_tspc_tgl_x1 | extracted | typ | 3.21 GHz | 2.25 GHz (0.7 x) | 0.8 x: QB2: cycle lost, Y2: slip, X2: slip; 0.75 x: Y2: cycle lost, X2: cycle lost |
+| tmr_tspc_tgl_x1 | extracted | slow | 1.94 GHz | 1.45 GHz (0.75 x) | 0.8 x: QB2: cycle lost, Y2: cycle lost, X2: cycle lost |
