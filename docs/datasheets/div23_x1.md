@@ -26,5 +26,30 @@ Function: divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1
 | min pulse width low (ps) | 69.1 | 106 | — | — |
 | leakage, mean of states (nW) | 15.2 | 19 | 0.567 | 2.63 |
 
+## Critical charge
+
+From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in docs/inject.md). Beside it, the kit's sg13g2_dfrbp_1 as a toggle, same bench and level (extracted): weakest node typ 4.4 fC at net6 (master); slow 3.5 fC at net6 (master).
+
+Clock: typ 2.81 GHz, slow 1.74 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+| Am1 | node | 3.2 | 3.2 | con1 cycle 0 CLK low +90%, remove, slip | 2.4 | 2.4 | con1 cycle 0 CLK low +90%, remove, slip |
+| An1 | node | 15.0 | 15.0 | con1 cycle 0 CLK low +10%, remove, slip | 14.5 | 14.5 | con1 cycle 0 CLK low +50%, remove, slip |
+| An2 | node | 7.7 | 7.7 | con1 cycle 0 CLK low +10%, add, slip | 6.3 | 6.3 | con1 cycle 0 CLK low +10%, add, slip |
+| An3 | node | 38.3 | 38.3 | con0 cycle 0 CLK high +90%, remove, cycle lost | 22.1 | 22.1 | con1 cycle 1 CLK high +90%, remove, slip |
+| Bn2 | node | 7.2 | 7.4 | con0 cycle 0 CLK low +10%, add, edges moved | 6.1 | 6.3 | con0 cycle 0 CLK low +10%, add, edges moved |
+| Bn3 | node | 25.4 | 25.4 | con1 cycle 0 CLK high +10%, add, slip | 27.0 | 27.8 | con1 cycle 2 CLK high +90%, remove, pulse added |
+| Bp1 | node | 18.2 | 18.3 | con0 cycle 0 CLK low +10%, remove, edges moved | 18.8 | 19.1 | con0 cycle 0 CLK low +50%, remove, edges moved |
+| Bp2 | node | 8.9 | 8.9 | con0 cycle 0 CLK low +10%, remove, cycle lost | 8.2 | 8.3 | con0 cycle 0 CLK low +50%, remove, edges moved |
+| OUT | output | 18.5 | 18.5 | con0 cycle 0 CLK low +90%, remove, pulse added | 12.6 | 12.6 | con0 cycle 0 CLK low +90%, remove, pulse added |
+| QAb | node | 9.1 | 9.1 | con1 cycle 1 CLK low +10%, remove, slip | 7.8 | 7.8 | con1 cycle 1 CLK low +10%, remove, slip |
+| QBb | node | 6.4 | 6.4 | con1 cycle 0 CLK high +90%, add, slip | 5.1 | 5.1 | con1 cycle 0 CLK high +90%, add, slip |
+| XA | node | 2.9 | 2.9 | con1 cycle 0 CLK low +90%, remove, slip | 2.3 | 2.3 | con1 cycle 0 CLK low +90%, remove, slip |
+| **XB** | node | 2.7 | 2.8 | con0 cycle 0 CLK low +90%, remove, cycle lost | 2.2 | 2.2 | con0 cycle 0 CLK low +90%, remove, edges moved |
+| Y | node | 26.8 | 27.1 | con1 cycle 2 CLK high +10%, add, edges moved | 17.6 | 17.7 | con1 cycle 2 CLK high +10%, add, edges moved |
+| YA | node | 4.9 | 4.9 | con1 cycle 2 CLK low +90%, remove, slip | 4.0 | 4.0 | con1 cycle 2 CLK low +90%, remove, slip |
+| YB | node | 3.6 | 3.6 | con1 cycle 2 CLK low +90%, remove, slip | 2.9 | 2.9 | con1 cycle 2 CLK low +90%, remove, slip |
+
 Waveform (generated, not committed): [../../build/datasheets/div23_x1.svg](../../build/datasheets/div23_x1.svg)
 

@@ -23,5 +23,51 @@ Function: divide-by-2, Q toggles at every CLK rise
 
 Storage-copy spacing (`birdiv spacing tmr_tspc_tgl_x1`, measured in the GDS): 2.725 um between copies c0 and c2; rule 2.000 um: ok.
 
+## Critical charge
+
+From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in docs/inject.md). Beside it, the kit's sg13g2_dfrbp_1 as a toggle, same bench and level (extracted): weakest node typ 4.4 fC at net6 (master); slow 3.5 fC at net6 (master).
+
+Hit-tolerant clock (the clock of the TMR proof: 100 fC on any storage node of any copy leaves the output unchanged): typ 2.25 GHz (0.7 x fmax); slow 1.45 GHz (0.75 x fmax).
+
+Clock: typ 2.57 GHz, slow 1.55 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node of the cell (output criterion); *italic*: the weakest copy node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow | copy Qcrit typ | copy Qcrit slow |
+|---|---|---|---|---|---|---|---|---|---|
+| Q | output (voter) | 12.0 | 12.0 | cycle 1 CLK low +10%, add, pulse added | 7.2 | 7.2 | cycle 0 CLK high +90%, remove, pulse added | >200 | >200 |
+| QB0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 11.4 | 10.4 |
+| QB1 | copy c1 (storage) | >200 | >200 | - | >200 | >200 | - | 8.5 | 8.9 |
+| QB2 | copy c2 (storage) | 20.3 | 22.0 | cycle 0 CLK high +90%, add, edges moved | 20.1 | 22.0 | cycle 0 CLK high +90%, add, edges moved | 8.3 | 7.4 |
+| Qm1 | output voter | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| Qm2 | output voter | 167.1 | 167.1 | cycle 1 CLK low +10%, add, pulse added | >200 | >200 | - | >200 | >200 |
+| Qp1 | output voter | 71.2 | 71.2 | cycle 0 CLK low +50%, remove, pulse added | 55.6 | 55.6 | cycle 0 CLK high +90%, remove, pulse added | >200 | >200 |
+| Qp2 | output voter | 78.8 | 78.8 | cycle 0 CLK high +90%, remove, pulse added | 50.7 | 50.7 | cycle 0 CLK high +90%, remove, pulse added | 135.6 | >200 |
+| T0n2 | copy c0 | >200 | >200 | - | >200 | >200 | - | 18.2 | 21.3 |
+| T0n3 | copy c0 | >200 | >200 | - | >200 | >200 | - | 44.1 | 24.9 |
+| T1n2 | copy c1 | >200 | >200 | - | >200 | >200 | - | 12.5 | 12.4 |
+| T1n3 | copy c1 | >200 | >200 | - | >200 | >200 | - | 62.6 | 18.3 |
+| T2n2 | copy c2 | >200 | >200 | - | >200 | >200 | - | 16.8 | 19.0 |
+| T2n3 | copy c2 | 82.5 | 97.8 | cycle 0 CLK high +10%, add, edges moved | >200 | >200 | - | 25.0 | 20.0 |
+| V0m1 | copy c0 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V0m2 | copy c0 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V0p1 | copy c0 | >200 | >200 | - | >200 | >200 | - | 11.2 | 10.8 |
+| V0p2 | copy c0 | >200 | >200 | - | >200 | >200 | - | 10.1 | 9.3 |
+| V0u | copy c0 | >200 | >200 | - | >200 | >200 | - | 14.7 | 18.7 |
+| V1m1 | copy c1 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V1m2 | copy c1 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V1p1 | copy c1 | >200 | >200 | - | >200 | >200 | - | 8.7 | 7.7 |
+| V1p2 | copy c1 | >200 | >200 | - | >200 | >200 | - | 8.0 | 6.7 |
+| V1u | copy c1 | >200 | >200 | - | >200 | >200 | - | 10.7 | 9.4 |
+| V2m1 | copy c2 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V2m2 | copy c2 | >200 | >200 | - | >200 | >200 | - | >200 | >200 |
+| V2p1 | copy c2 | >200 | >200 | - | >200 | >200 | - | 10.5 | 9.2 |
+| V2p2 | copy c2 | >200 | >200 | - | >200 | >200 | - | 8.1 | 6.8 |
+| V2u | copy c2 | >200 | >200 | - | >200 | >200 | - | 12.6 | 10.4 |
+| X0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 6.2 | 5.4 |
+| X1 | copy c1 (storage) | >200 | >200 | - | >200 | >200 | - | 5.8 | 5.0 |
+| X2 | copy c2 (storage) | 14.8 | 15.4 | cycle 0 CLK high +10%, add, edges moved | 12.5 | 13.2 | cycle 0 CLK high +10%, add, edges moved | 6.3 | 5.4 |
+| Y0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | *3.8* | *3.2* |
+| Y1 | copy c1 (storage) | >200 | >200 | - | >200 | >200 | - | 4.3 | 3.3 |
+| **Y2** | copy c2 (storage) | 5.4 | 5.8 | cycle 1 CLK low +90%, remove, edges moved | 5.6 | 6.0 | cycle 0 CLK high +10%, remove, edges moved | 4.0 | 3.3 |
+
 Waveform (generated, not committed): [../../build/datasheets/tmr_tspc_tgl_x1.svg](../../build/datasheets/tmr_tspc_tgl_x1.svg)
 

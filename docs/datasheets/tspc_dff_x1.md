@@ -26,7 +26,7 @@ Function: rising-edge D register, Q = D at CLK rise
 
 ## Critical charge
 
-From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in docs/inject.md).
+From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in docs/inject.md). Beside it, the kit's sg13g2_dfrbp_1 as a toggle, same bench and level (extracted): weakest node typ 4.4 fC at net6 (master); slow 3.5 fC at net6 (master).
 
 Clock: typ 4.58 GHz, slow 2.94 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
 
