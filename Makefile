@@ -25,9 +25,13 @@ tool: $(VENV)/.stamp
 
 # Place at the narrowest width first; a cell the router cannot finish is
 # placed again with its blocks arranged the other way, then one slot wider
-# (spread), up to three times.
+# (spread), up to three times. A netlist that names its arrangement
+# (`* birdiv: blocks cross 2`, as div23_tmr_x1) is placed that way first.
 $(BUILD)/%.gds: cells/%.net tool
-	@for spread in 0 1 2 3; do for blocks in gather compact; do \
+	@if grep -q '^\* birdiv: blocks' $<; then \
+	  $(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD) && $(BIRDIV) route $(BUILD)/$*.place && exit 0; \
+	fi; \
+	for spread in 0 1 2 3; do for blocks in gather compact; do \
 	  $(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD) --spread $$spread --blocks $$blocks && \
 	  $(BIRDIV) route $(BUILD)/$*.place && exit 0; \
 	done; done; echo "birdiv: $* did not route at any spread" >&2; exit 1

@@ -33,7 +33,7 @@ using namespace birdiv;
 namespace {
 
 const char *kUsage =
-    "usage: birdiv place NETLIST --template NAME [-o DIR] [--effort N] [--spread SLOTS] [--max-slots N] [--blocks gather|compact]\n"
+    "usage: birdiv place NETLIST --template NAME [-o DIR] [--effort N] [--spread SLOTS] [--max-slots N] [--blocks gather|compact|cross]\n"
     "       birdiv route CELL.place [-o DIR]\n"
     "       birdiv write CELL.route [--template NAME] [-o DIR]\n"
     "       birdiv techlef --template NAME -o FILE\n"
@@ -107,11 +107,12 @@ int cmdPlace(const Args &a) {
   Netlist nl = Netlist::parse(a.positional[0]);
   PlaceOptions opt;
   opt.effort = unsigned(std::stoul(a.get("--effort", std::to_string(opt.effort))));
-  opt.spread = std::stoi(a.get("--spread", "0"));
+  opt.spread = std::stoi(a.get("--spread", std::to_string(nl.spread)));
   opt.maxSlots = std::stoi(a.get("--max-slots", "0"));
-  const std::string blocks = a.get("--blocks", "gather");
-  if (blocks != "gather" && blocks != "compact") throw Error("--blocks takes gather or compact, not '" + blocks + "'");
-  opt.gatherBlocks = blocks == "gather";
+  const std::string blocks = a.get("--blocks", nl.blocks.empty() ? "gather" : nl.blocks);
+  if (blocks != "gather" && blocks != "compact" && blocks != "cross")
+    throw Error("--blocks takes gather, compact or cross, not '" + blocks + "'");
+  opt.blocks = blocks;
   Placement pl = placeCell(nl, t, opt);
   pl.templatePath = t.path();
   pl.netlistPath = a.positional[0];

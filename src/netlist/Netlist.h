@@ -5,6 +5,9 @@
 //   * birdiv: group NAME DEV DEV ...    devices placed together as one block
 //   * birdiv: sites N                   least width in sites (fill, tap, decap)
 //   * birdiv: taps no                   no tap bands (fill cells, see tap policy)
+//   * birdiv: blocks cross [SPREAD]     how `birdiv place` sets blocks side by side when
+//                                       not told (gather, compact or cross), and its
+//                                       default --spread; the flow tries this first
 #pragma once
 #include <map>
 #include <string>
@@ -28,6 +31,8 @@ struct Netlist {
   std::vector<std::string> pins;  // in .subckt order
   std::vector<Device> devices;
   std::string clock;              // may be empty
+  std::string blocks;             // preferred block arrangement, "" for the default
+  int spread = 0;                 // with it, the default --spread
   int minSites = 0;
   bool taps = true;
   std::map<std::string, std::vector<std::string>> copies;  // storage copies

@@ -33,7 +33,7 @@ struct Placement {
   bool proven = false;      // the width is the narrowest possible
   bool spanProven = false;  // and the spans the shortest at that width
   int spread = 0;    // slots added beyond the optimum so that the cell routes
-  std::string blocks = "gather";  // how blocks were arranged (PlaceOptions::gatherBlocks)
+  std::string blocks = "gather";  // how blocks were arranged (PlaceOptions::blocks)
   double seconds = 0;
   int clockSpan = 0, wireSpan = 0;  // half-slot units, as minimised
   int wireSpanBound = 0;            // the solver's lower bound on wireSpan

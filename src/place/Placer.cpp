@@ -82,7 +82,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   pl.minSites = nl.minSites;
   pl.taps = nl.taps;
   pl.spread = opt.spread;
-  pl.blocks = opt.gatherBlocks ? "gather" : "compact";
+  pl.blocks = opt.blocks;
   pl.fingers = splitIntoFingers(nl, t);
   const std::string what = nl.file + ": placement of " + nl.cell;
   if (pl.fingers.empty()) {
@@ -108,10 +108,15 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
       RowProblem rp{&fs, {}, nl.clock, opt.effort, 0, 0};
       RowSolution s = solveRows(rp, t, what + " (block " + b.name + ")");
       std::set<std::string> nets;
-      for (const auto &f : fs)
+      std::vector<std::pair<std::string, int>> terminals;
+      for (const auto &f : fs) {
         for (const auto *n : {&f.gate, &f.drain, &f.source})
           if (!Netlist::isSupply(*n)) nets.insert(*n);
-      shapes.push_back({b.name, s.width, b.copy, nets});
+        for (const auto &[n, pos] : {std::make_pair(f.gate, 2 * f.slot + 1), std::make_pair(f.leftNet(), 2 * f.slot),
+                                     std::make_pair(f.rightNet(), 2 * f.slot + 2)})
+          if (!Netlist::isSupply(n)) terminals.push_back({n, pos});
+      }
+      shapes.push_back({b.name, s.width, b.copy, nets, terminals});
       placed.push_back(fs);
     }
     for (const auto &[copy, devs] : nl.copies) {  // a copy needs a column per finger of its fuller row
@@ -122,18 +127,24 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
     }
     for (const auto &f : pl.fingers) (f.type == MosType::N ? nN : nP)++;
     const int sep = separationSlots(t);
-    Arrangement a = arrangeBlocks(shapes, sep, opt.maxSlots, opt.gatherBlocks, what);
+    const bool cross = opt.blocks == "cross";  // spread goes between the blocks there, not at the end
+    Arrangement a = cross ? arrangeByCrossing(shapes, sep, opt.maxSlots, opt.spread, what)
+                                          : arrangeBlocks(shapes, sep, opt.maxSlots, opt.blocks == "gather", what);
     pl.fingers.clear();
     for (size_t b = 0; b < placed.size(); ++b)
       for (auto f : placed[b]) {
+        if (!a.mirrored.empty() && a.mirrored[b]) {  // drawn right to left: the diffusions swap sides
+          f.slot = shapes[b].width - 1 - f.slot;
+          f.flip = !f.flip;
+        }
         f.slot += a.offsets[b];
         pl.fingers.push_back(f);
       }
-    pl.slots = a.width + opt.spread;
+    pl.slots = a.width + (cross ? 0 : opt.spread);
     // A flat lower bound: every finger needs a column, and copies sit apart.
     const int nCopies = int(nl.copies.size());
     pl.widthBound = std::max({nN, nP, copyBound + std::max(0, nCopies - 1) * (sep - 1)});
-    pl.proven = pl.slots - opt.spread == pl.widthBound;  // the block split cost nothing
+    pl.proven = !cross && pl.slots - opt.spread == pl.widthBound;  // the block split cost nothing
   }
   measureSpans(pl);
   if (pl.spanProven) pl.wireSpanBound = pl.wireSpan;

@@ -17,7 +17,10 @@ struct PlaceOptions {
   unsigned effort = 150000000;
   int spread = 0;    // slots beyond the narrowest placement, for a cell too dense to route
   int maxSlots = 0;  // a cap on the width in slots (0: none beyond what any placement needs)
-  bool gatherBlocks = true;  // blocks that share nets side by side (BlockArranger)
+  // How blocks are set side by side (BlockArranger): "gather" (blocks that
+  // share nets together), "compact" (width only) or "cross" (fewest nets over
+  // any column, for cells too dense to route otherwise).
+  std::string blocks = "gather";
 };
 
 Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &opt);

@@ -60,7 +60,10 @@ class Router {
     for (const auto &s : cell_.shapes)
       if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s, false);
     std::set<std::string> dirty(order.begin(), order.end());
-    const int maxRounds = 80;
+    // A cell placed for least column crossing (--blocks cross) is one too
+    // dense for the other arrangements: its negotiation gets longer.
+    const bool dense = pl_.blocks == "cross";
+    const int maxRounds = dense ? 300 : 80;
     for (int round = 1; round <= maxRounds; ++round) {
       // A net with no legal way through (a filler or landing blocked by
       // another net's wire) stays open this round and is tried again next.
@@ -83,6 +86,10 @@ class Router {
           for (const auto &s : routes_[net].shapes) result_.wires.push_back(s);
         for (const auto &net : order)
           for (const auto &l : routes_[net].labels) result_.labels.push_back(l);
+        if (dense) {  // a gap filler as narrow as a diagonal overlap is a neck: widen it
+          widenNecks("Metal1", "M1_a");
+          widenNecks("Metal2", "M2_a");
+        }
         meetArea("Metal1", "M1_d");
         meetArea("Metal2", "M2_d");
         result_.attempts = round;
@@ -469,6 +476,60 @@ class Router {
       check_->commit({layer, net, grow}, false);
       result_.wires.push_back({layer, net, grow});
     }
+  }
+
+  // A wire narrower than the width rule across its short side that no other
+  // shape of its net covers to full width (a filler between two landings that
+  // overlap by less than the width) grows to the width where spacing allows.
+  void widenNecks(const std::string &layer, const std::string &widthRule) {
+    const int need = t_.rule(widthRule), grid = t_.rule("grid");
+    const std::vector<Shape> all = check_->on(layer);
+    for (const Shape &s : all) {
+      if (s.net.empty() || std::min(s.r.width(), s.r.height()) >= need) continue;
+      Rect w = s.r;
+      const bool narrowX = w.width() < need;
+      if (narrowX) {
+        const int add = need - w.width(), left = (add / 2 / grid) * grid;
+        w.x0 -= left;
+        w.x1 += add - left;
+      } else {
+        const int add = need - w.height(), low = (add / 2 / grid) * grid;
+        w.y0 -= low;
+        w.y1 += add - low;
+      }
+      // Lengthwise over the shapes it joins, so it meets each along a full side.
+      for (const Shape &o : all)
+        if (o.net == s.net && &o != &s && distance2(o.r, s.r) == 0) {
+          if (narrowX) { w.y0 = std::min(w.y0, o.r.y0); w.y1 = std::max(w.y1, o.r.y1); }
+          else { w.x0 = std::min(w.x0, o.r.x0); w.x1 = std::max(w.x1, o.r.x1); }
+        }
+      std::vector<Rect> open{w};  // what of the widened rectangle the net does not cover yet
+      for (const Shape &o : all) {
+        if (o.net != s.net || &o == &s) continue;
+        std::vector<Rect> next;
+        for (const Rect &r : open)
+          for (const Rect &piece : minus(r, o.r)) next.push_back(piece);
+        open.swap(next);
+      }
+      if (open.empty()) continue;
+      const Shape grown{layer, s.net, w};
+      // No room: most such wires are sound (a filler beside a wider landing, its
+      // union wide enough the other way); the kit DRC judges the rest.
+      if (!check_->allowed(grown) || check_->conflicts(grown) > 0) continue;
+      check_->commit(grown, false);
+      result_.wires.push_back(grown);
+    }
+  }
+
+  static std::vector<Rect> minus(const Rect &a, const Rect &b) {
+    if (b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0) return {a};
+    std::vector<Rect> out;
+    if (b.y0 > a.y0) out.push_back({a.x0, a.y0, a.x1, b.y0});
+    if (b.y1 < a.y1) out.push_back({a.x0, b.y1, a.x1, a.y1});
+    const int y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+    if (b.x0 > a.x0) out.push_back({a.x0, y0, b.x0, y1});
+    if (b.x1 < a.x1) out.push_back({b.x1, y0, a.x1, y1});
+    return out;
   }
 
   // Groups of same-net shapes that touch, by index.

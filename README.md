@@ -15,8 +15,9 @@ cell in `docs/cells/`):
   qualifier), div23_x1 (classical 2/3), and the triplicated tmr_tspc_dff_x1
   and tmr_tspc_tgl_x1;
 - div23_tmr_x1 has its schematic (cells/div23_tmr_x1.net, checked in
-  ngspice) but does not yet place and route inside the CI budget, so it is
-  not in LIBRARY.
+  ngspice). With `--blocks cross 2` it now places and routes (94 slots,
+  51.36 um, 182 rounds) and matches in kit LVS, but one Metal1 neck (M1.a)
+  is left in kit DRC, so it is not in LIBRARY yet.
 
 ## Set-up: two commands
 
@@ -76,7 +77,13 @@ same on every run. The router negotiates congestion (PathFinder style): nets
 are rerouted with rising prices on contested grid points until no two nets
 violate spacing. If a placement does not route, `make` places it again with
 its blocks arranged the other way (`--blocks compact`), then one column wider
-(`--spread`); reports/cells.md shows what each cell needed.
+(`--spread`); reports/cells.md shows what each cell needed. A cell too dense
+for both (div23_tmr_x1) names `--blocks cross` in its netlist (`* birdiv:
+blocks cross N`): a deterministic local search orders and mirrors the blocks
+(copies need not stay contiguous) for the fewest nets passing over any one
+column, then puts N empty columns between neighbouring blocks of one copy;
+its router gets 300 negotiation rounds instead of 80 and widens gap fillers
+narrower than the width rule where spacing allows.
 
 | folder | what |
 |---|---|
