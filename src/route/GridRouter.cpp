@@ -478,50 +478,78 @@ class Router {
     }
   }
 
-  // A wire narrower than the width rule across its short side that no other
-  // shape of its net covers to full width (a filler between two landings that
-  // overlap by less than the width) grows to the width where spacing allows.
+  // A filler closes the gap between two shapes of a net only as wide as they
+  // face each other; where they are offset (diagonal neighbours on the grid)
+  // that is less than the width rule: a neck. Such a filler is replaced by a
+  // full-width strip that runs the whole length of both shapes, at the first
+  // offset across them that the spacing checker allows against everything
+  // drawn (other nets' wires and landings, same-net notches, the outline).
+  // Fillers wide enough across (a short gap between aligned wires) are left alone.
   void widenNecks(const std::string &layer, const std::string &widthRule) {
     const int need = t_.rule(widthRule), grid = t_.rule("grid");
     const std::vector<Shape> all = check_->on(layer);
     for (const Shape &s : all) {
-      if (s.net.empty() || std::min(s.r.width(), s.r.height()) >= need) continue;
-      Rect w = s.r;
-      const bool narrowX = w.width() < need;
-      if (narrowX) {
-        const int add = need - w.width(), left = (add / 2 / grid) * grid;
-        w.x0 -= left;
-        w.x1 += add - left;
-      } else {
-        const int add = need - w.height(), low = (add / 2 / grid) * grid;
-        w.y0 -= low;
-        w.y1 += add - low;
-      }
-      // Lengthwise over the shapes it joins, so it meets each along a full side.
-      for (const Shape &o : all)
-        if (o.net == s.net && &o != &s && distance2(o.r, s.r) == 0) {
-          if (narrowX) { w.y0 = std::min(w.y0, o.r.y0); w.y1 = std::max(w.y1, o.r.y1); }
-          else { w.x0 = std::min(w.x0, o.r.x0); w.x1 = std::max(w.x1, o.r.x1); }
+      if (s.net.empty()) continue;
+      for (const Shape &a : all) {
+        if (a.net != s.net) continue;
+        for (const Shape &b : all) {
+          if (b.net != s.net) continue;
+          // s sits in the gap from a (below or left) to b (above or right).
+          const bool vertical = a.r.y1 == s.r.y0 && b.r.y0 == s.r.y1 && std::max(a.r.x0, b.r.x0) == s.r.x0 &&
+                                std::min(a.r.x1, b.r.x1) == s.r.x1;
+          const bool horizontal = a.r.x1 == s.r.x0 && b.r.x0 == s.r.x1 && std::max(a.r.y0, b.r.y0) == s.r.y0 &&
+                                  std::min(a.r.y1, b.r.y1) == s.r.y1;
+          if (!vertical && !horizontal) continue;
+          const int across = vertical ? s.r.width() : s.r.height();
+          if (across >= need) continue;
+          const int lo = vertical ? std::min(a.r.x0, b.r.x0) : std::min(a.r.y0, b.r.y0);
+          const int hi = vertical ? std::max(a.r.x1, b.r.x1) : std::max(a.r.y1, b.r.y1);
+          const int from = vertical ? s.r.x0 : s.r.y0, to = vertical ? s.r.x1 : s.r.y1;
+          // Sound already where other shapes of the net cover a full-width strip over the gap.
+          auto covered = [&](const Rect &r) {
+            std::vector<Rect> open{r};
+            for (const Shape &o : all) {
+              if (o.net != s.net) continue;
+              std::vector<Rect> next;
+              for (const Rect &q : open)
+                for (const Rect &piece : cut(q, o.r)) next.push_back(piece);
+              open.swap(next);
+            }
+            return open.empty();
+          };
+          bool done = false;
+          for (int c = lo; c + need <= hi && !done; c += grid)
+            done = covered(vertical ? Rect{c, s.r.y0, c + need, s.r.y1} : Rect{s.r.x0, c, s.r.x1, c + need});
+          // The strip holds the filler across; nearest the filler's middle first.
+          std::vector<int> starts;
+          for (int c = to - need; c <= from; c += grid)
+            if (c >= lo && c + need <= hi) starts.push_back(c);
+          std::stable_sort(starts.begin(), starts.end(), [&](int p, int q) {
+            return std::abs(2 * p + need - from - to) < std::abs(2 * q + need - from - to);
+          });
+          for (int c : starts) {
+            if (done) break;
+            Rect g = vertical ? Rect{c, std::min(a.r.y0, b.r.y0), c + need, std::max(a.r.y1, b.r.y1)}
+                              : Rect{std::min(a.r.x0, b.r.x0), c, std::max(a.r.x1, b.r.x1), c + need};
+            const Shape grown{layer, s.net, g};
+            if (!check_->allowed(grown) || check_->conflicts(grown) > 0) continue;
+            check_->commit(grown, false);
+            result_.wires.push_back(grown);
+            if (std::getenv("BIRDIV_TRACE"))
+              std::fprintf(stderr, "neck %s %s %d %d %d %d -> %d %d %d %d\n", layer.c_str(), s.net.c_str(), s.r.x0, s.r.y0, s.r.x1,
+                           s.r.y1, g.x0, g.y0, g.x1, g.y1);
+            done = true;
+            break;
+          }
+          if (!done)
+            std::fprintf(stderr, "%s: warning: no room to widen a %s neck of net %s to %s\n", pl_.cell.c_str(), layer.c_str(),
+                         s.net.c_str(), widthRule.c_str());
         }
-      std::vector<Rect> open{w};  // what of the widened rectangle the net does not cover yet
-      for (const Shape &o : all) {
-        if (o.net != s.net || &o == &s) continue;
-        std::vector<Rect> next;
-        for (const Rect &r : open)
-          for (const Rect &piece : minus(r, o.r)) next.push_back(piece);
-        open.swap(next);
       }
-      if (open.empty()) continue;
-      const Shape grown{layer, s.net, w};
-      // No room: most such wires are sound (a filler beside a wider landing, its
-      // union wide enough the other way); the kit DRC judges the rest.
-      if (!check_->allowed(grown) || check_->conflicts(grown) > 0) continue;
-      check_->commit(grown, false);
-      result_.wires.push_back(grown);
     }
   }
 
-  static std::vector<Rect> minus(const Rect &a, const Rect &b) {
+  static std::vector<Rect> cut(const Rect &a, const Rect &b) {  // a minus b
     if (b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0) return {a};
     std::vector<Rect> out;
     if (b.y0 > a.y0) out.push_back({a.x0, a.y0, a.x1, b.y0});
