@@ -60,7 +60,10 @@ class Router {
     for (const auto &s : cell_.shapes)
       if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s, false);
     std::set<std::string> dirty(order.begin(), order.end());
-    const int maxRounds = 80;
+    // A cell placed for least column crossing (--blocks cross) is one too
+    // dense for the other arrangements: its negotiation gets longer.
+    const bool dense = pl_.blocks == "cross";
+    const int maxRounds = dense ? 300 : 80;
     for (int round = 1; round <= maxRounds; ++round) {
       // A net with no legal way through (a filler or landing blocked by
       // another net's wire) stays open this round and is tried again next.
@@ -83,6 +86,10 @@ class Router {
           for (const auto &s : routes_[net].shapes) result_.wires.push_back(s);
         for (const auto &net : order)
           for (const auto &l : routes_[net].labels) result_.labels.push_back(l);
+        if (dense) {  // a gap filler as narrow as a diagonal overlap is a neck: widen it
+          widenNecks("Metal1", "M1_a");
+          widenNecks("Metal2", "M2_a");
+        }
         meetArea("Metal1", "M1_d");
         meetArea("Metal2", "M2_d");
         result_.attempts = round;
@@ -469,6 +476,88 @@ class Router {
       check_->commit({layer, net, grow}, false);
       result_.wires.push_back({layer, net, grow});
     }
+  }
+
+  // A filler closes the gap between two shapes of a net only as wide as they
+  // face each other; where they are offset (diagonal neighbours on the grid)
+  // that is less than the width rule: a neck. Such a filler is replaced by a
+  // full-width strip that runs the whole length of both shapes, at the first
+  // offset across them that the spacing checker allows against everything
+  // drawn (other nets' wires and landings, same-net notches, the outline).
+  // Fillers wide enough across (a short gap between aligned wires) are left alone.
+  void widenNecks(const std::string &layer, const std::string &widthRule) {
+    const int need = t_.rule(widthRule), grid = t_.rule("grid");
+    const std::vector<Shape> all = check_->on(layer);
+    for (const Shape &s : all) {
+      if (s.net.empty()) continue;
+      for (const Shape &a : all) {
+        if (a.net != s.net) continue;
+        for (const Shape &b : all) {
+          if (b.net != s.net) continue;
+          // s sits in the gap from a (below or left) to b (above or right).
+          const bool vertical = a.r.y1 == s.r.y0 && b.r.y0 == s.r.y1 && std::max(a.r.x0, b.r.x0) == s.r.x0 &&
+                                std::min(a.r.x1, b.r.x1) == s.r.x1;
+          const bool horizontal = a.r.x1 == s.r.x0 && b.r.x0 == s.r.x1 && std::max(a.r.y0, b.r.y0) == s.r.y0 &&
+                                  std::min(a.r.y1, b.r.y1) == s.r.y1;
+          if (!vertical && !horizontal) continue;
+          const int across = vertical ? s.r.width() : s.r.height();
+          if (across >= need) continue;
+          const int lo = vertical ? std::min(a.r.x0, b.r.x0) : std::min(a.r.y0, b.r.y0);
+          const int hi = vertical ? std::max(a.r.x1, b.r.x1) : std::max(a.r.y1, b.r.y1);
+          const int from = vertical ? s.r.x0 : s.r.y0, to = vertical ? s.r.x1 : s.r.y1;
+          // Sound already where other shapes of the net cover a full-width strip over the gap.
+          auto covered = [&](const Rect &r) {
+            std::vector<Rect> open{r};
+            for (const Shape &o : all) {
+              if (o.net != s.net) continue;
+              std::vector<Rect> next;
+              for (const Rect &q : open)
+                for (const Rect &piece : cut(q, o.r)) next.push_back(piece);
+              open.swap(next);
+            }
+            return open.empty();
+          };
+          bool done = false;
+          for (int c = lo; c + need <= hi && !done; c += grid)
+            done = covered(vertical ? Rect{c, s.r.y0, c + need, s.r.y1} : Rect{s.r.x0, c, s.r.x1, c + need});
+          // The strip holds the filler across; nearest the filler's middle first.
+          std::vector<int> starts;
+          for (int c = to - need; c <= from; c += grid)
+            if (c >= lo && c + need <= hi) starts.push_back(c);
+          std::stable_sort(starts.begin(), starts.end(), [&](int p, int q) {
+            return std::abs(2 * p + need - from - to) < std::abs(2 * q + need - from - to);
+          });
+          for (int c : starts) {
+            if (done) break;
+            Rect g = vertical ? Rect{c, std::min(a.r.y0, b.r.y0), c + need, std::max(a.r.y1, b.r.y1)}
+                              : Rect{std::min(a.r.x0, b.r.x0), c, std::max(a.r.x1, b.r.x1), c + need};
+            const Shape grown{layer, s.net, g};
+            if (!check_->allowed(grown) || check_->conflicts(grown) > 0) continue;
+            check_->commit(grown, false);
+            result_.wires.push_back(grown);
+            if (std::getenv("BIRDIV_TRACE"))
+              std::fprintf(stderr, "neck %s %s %d %d %d %d -> %d %d %d %d\n", layer.c_str(), s.net.c_str(), s.r.x0, s.r.y0, s.r.x1,
+                           s.r.y1, g.x0, g.y0, g.x1, g.y1);
+            done = true;
+            break;
+          }
+          if (!done)
+            std::fprintf(stderr, "%s: warning: no room to widen a %s neck of net %s to %s\n", pl_.cell.c_str(), layer.c_str(),
+                         s.net.c_str(), widthRule.c_str());
+        }
+      }
+    }
+  }
+
+  static std::vector<Rect> cut(const Rect &a, const Rect &b) {  // a minus b
+    if (b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0) return {a};
+    std::vector<Rect> out;
+    if (b.y0 > a.y0) out.push_back({a.x0, a.y0, a.x1, b.y0});
+    if (b.y1 < a.y1) out.push_back({a.x0, b.y1, a.x1, a.y1});
+    const int y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+    if (b.x0 > a.x0) out.push_back({a.x0, y0, b.x0, y1});
+    if (b.x1 < a.x1) out.push_back({b.x1, y0, a.x1, y1});
+    return out;
   }
 
   // Groups of same-net shapes that touch, by index.
