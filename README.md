@@ -15,9 +15,11 @@ cell in `docs/cells/`):
   qualifier), div23_x1 (classical 2/3), and the triplicated tmr_tspc_dff_x1
   and tmr_tspc_tgl_x1;
 - div23_tmr_x1 has its schematic (cells/div23_tmr_x1.net, checked in
-  ngspice). With `--blocks cross 2` it now places and routes (94 slots,
-  51.36 um, 182 rounds) and matches in kit LVS, but one Metal1 neck (M1.a)
-  is left in kit DRC, so it is not in LIBRARY yet.
+  ngspice) and a clean layout: `make build/div23_tmr_x1.gds` places it with
+  `--blocks cross 2` (94 slots, 51.36 um, 259 um2) and routes it in 171
+  rounds (about 2 min); kit DRC 0 errors, kit LVS match, copies 2.40 um
+  apart (rule 2.00). It is not in LIBRARY yet: its Liberty, fmax and
+  extracted TMR proof are still to be made.
 
 ## Set-up: two commands
 
