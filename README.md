@@ -133,10 +133,10 @@ fails at 1.1x; the TMR proof of issue 5 (tests/test_inject.py: 100 fC and 2x
 the copy Qcrit on every storage node of every copy of tmr_tspc_tgl_x1, and of
 copy c0 of div23_tmr_x1 in both modes, at typ and slow, at the committed
 hit-tolerant clock, with the plain toggle and div23_x1 as controls that must
-slip). `.ci/run` calls `make test`. `make` now characterises the
-library (about 5.5 minutes per corner on 8 busy cores), so `make` plus `make
-test` is expected around 35-40 minutes on a fresh clone (not re-timed this
-session).
+slip). `.ci/run` calls `make test`. `make` characterises the
+library (about 5 minutes per corner on 8 cores). On a fresh clone `.ci/run`
+(`make` then `make test`) took 21 min 12 s on 8 cores: 364 tests passed in
+5 min 50 s (measured 2026-12-16).
 
 ## Packages
 
