@@ -512,7 +512,7 @@ class Router {
               if (o.net != s.net) continue;
               std::vector<Rect> next;
               for (const Rect &q : open)
-                for (const Rect &piece : cut(q, o.r)) next.push_back(piece);
+                for (const Rect &piece : subtract(q, o.r)) next.push_back(piece);
               open.swap(next);
             }
             return open.empty();
@@ -547,17 +547,6 @@ class Router {
         }
       }
     }
-  }
-
-  static std::vector<Rect> cut(const Rect &a, const Rect &b) {  // a minus b
-    if (b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0) return {a};
-    std::vector<Rect> out;
-    if (b.y0 > a.y0) out.push_back({a.x0, a.y0, a.x1, b.y0});
-    if (b.y1 < a.y1) out.push_back({a.x0, b.y1, a.x1, a.y1});
-    const int y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
-    if (b.x0 > a.x0) out.push_back({a.x0, y0, b.x0, y1});
-    if (b.x1 < a.x1) out.push_back({b.x1, y0, a.x1, y1});
-    return out;
   }
 
   // Groups of same-net shapes that touch, by index.

@@ -6,18 +6,6 @@ namespace birdiv {
 
 namespace {
 
-// a minus b, as up to four rectangles of positive area.
-std::vector<Rect> subtract(const Rect &a, const Rect &b) {
-  if (b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0) return {a};
-  std::vector<Rect> out;
-  if (b.y0 > a.y0) out.push_back({a.x0, a.y0, a.x1, b.y0});
-  if (b.y1 < a.y1) out.push_back({a.x0, b.y1, a.x1, a.y1});
-  const int y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
-  if (b.x0 > a.x0) out.push_back({a.x0, y0, b.x0, y1});
-  if (b.x1 < a.x1) out.push_back({b.x1, y0, a.x1, y1});
-  return out;
-}
-
 // The region between two disjoint rectangles.
 Rect gapBetween(const Rect &a, const Rect &b) {
   auto span = [](int a0, int a1, int b0, int b1) {
