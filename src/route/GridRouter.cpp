@@ -527,19 +527,15 @@ class Router {
           std::stable_sort(starts.begin(), starts.end(), [&](int p, int q) {
             return std::abs(2 * p + need - from - to) < std::abs(2 * q + need - from - to);
           });
-          for (int c : starts) {
-            if (done) break;
+          for (size_t i = 0; i < starts.size() && !done; ++i) {
+            const int c = starts[i];
             Rect g = vertical ? Rect{c, std::min(a.r.y0, b.r.y0), c + need, std::max(a.r.y1, b.r.y1)}
                               : Rect{std::min(a.r.x0, b.r.x0), c, std::max(a.r.x1, b.r.x1), c + need};
             const Shape grown{layer, s.net, g};
             if (!check_->allowed(grown) || check_->conflicts(grown) > 0) continue;
             check_->commit(grown, false);
             result_.wires.push_back(grown);
-            if (std::getenv("BIRDIV_TRACE"))
-              std::fprintf(stderr, "neck %s %s %d %d %d %d -> %d %d %d %d\n", layer.c_str(), s.net.c_str(), s.r.x0, s.r.y0, s.r.x1,
-                           s.r.y1, g.x0, g.y0, g.x1, g.y1);
             done = true;
-            break;
           }
           if (!done)
             std::fprintf(stderr, "%s: warning: no room to widen a %s neck of net %s to %s\n", pl_.cell.c_str(), layer.c_str(),
