@@ -47,13 +47,16 @@ def test_opensta_reads_liberty_silently(corner):
 def test_opensta_times_a_prescaler(corner):
     """The 8/9 prescaler (tests/cases/prescaler89.v): the MC -> cqual -> div23
     CON path is checked against div23's setup time from the Liberty file, and
-    the arrival equals the input delay plus cqual's table delay."""
+    the arrival equals the input delay plus cqual's table delay. The divided
+    clocks are declared as generated clocks and OpenSTA returns with them."""
     lib = os.path.join(REPO, "liberty", LIBS[corner])
     out = sta(f"""read_liberty {lib}
 read_verilog {CASES}/prescaler89.v
 link_design prescaler89
 read_sdc {CASES}/prescaler89.sdc
-report_checks -to u23/CON -digits 4
+report_checks -from MC -to u23/CON -digits 4
+report_clock_properties
+report_checks -from ut2/Q -to u23/CON -digits 4
 """)
     assert not re.search(r"warning|error", out, re.I), out
     assert "uq/CONQ (cqual_x1)" in out and "library setup time" in out, out
@@ -61,6 +64,12 @@ report_checks -to u23/CON -digits 4
     arrival = float(re.search(r"(\d+\.\d+)\s+data arrival time", out).group(1))
     assert 0.01 < cq < 0.4 and abs(arrival - (0.05 + cq)) < 1e-3, out
     assert re.search(r"-?\d+\.\d+\s+slack \((MET|VIOLATED)\)", out), out
+    # The divided clocks are generated clocks (0.8, 1.6, 3.2 ns), and the
+    # qualifier's feedback from ut2 starts at fq2 with the chain's latency.
+    periods = dict(re.findall(r"^(f23|fq1|fq2)\s+(\d+\.\d+).*\(generated\)", out, re.M))
+    assert periods == {"f23": "0.80", "fq1": "1.60", "fq2": "3.20"}, out
+    latency = re.search(r"clock fq2 \(rise edge\)\s+(\d+\.\d+)\s+\d+\.\d+\s+clock source latency", out)
+    assert latency and 0.05 < float(latency.group(1)) < 2.0, out
 
 
 def liberty_check(lib, corner, cells, build_dir):
