@@ -80,10 +80,10 @@ def test_div23_swapped_pins_fails(tmp_path):
 
 
 def test_div23_without_con_fails(tmp_path):
-    """A div23 whose Reg A ignores CON (its CON NMOS shorted) must fail."""
+    """A div23 whose Reg A ignores CON (its CON NMOS, in Reg A's stage-2
+    evaluate stack, shorted) must fail."""
     d = _copy(tmp_path, "div23_x1", lambda s: s.replace(
-        "MNA1 XA CON Am1 VSS", "MNA1 XA VDD Am1 VSS").replace(
-        "MPA1 An1 CON VDD VDD", "MPA1 An1 VDD VDD VDD"))
+        "MNA9 An2 CON Am1 VSS", "MNA9 An2 VDD Am1 VSS"))
     r = _run("div23_x1", d)
     assert not r.ok
 
