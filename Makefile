@@ -82,9 +82,8 @@ equiv:
 # birdiv ftoggle (issue 4): the highest input rate at which each divider cell
 # still divides, on Magic extractions, against the kit's dfrbp_1 as a toggle.
 # Writes reports/ftoggle.md and reports/ftoggle.json (committed); plots in
-# build/ftoggle/. div23_tmr_x1 joins once its layout exists.
-FTOGGLE_CELLS := tspc_tgl_x1 tmr_tspc_tgl_x1 div23_x1 inv_x1 inv_x4 \
-                 $(if $(wildcard $(BUILD)/div23_tmr_x1.gds),div23_tmr_x1)
+# build/ftoggle/.
+FTOGGLE_CELLS := tspc_tgl_x1 tmr_tspc_tgl_x1 div23_x1 div23_tmr_x1 inv_x1 inv_x4
 .PHONY: ftoggle
 ftoggle: library
 	$(PYTHON) extract/extract.py $(FTOGGLE_CELLS) --kit sg13g2_dfrbp_1

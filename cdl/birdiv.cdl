@@ -254,30 +254,29 @@ MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 
 .SUBCKT div23_x1 IN CON OUT VDD VSS
 *.PININFO IN:I CON:I OUT:O VDD:B VSS:B
-MPA1 An1 CON VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MPA2 An1 QBb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MPA1 An1 QB VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MPA9 XA IN An1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNA1 XA CON Am1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNA9 Am1 QBb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNA1 XA QB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPA3 YA IN VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MNA2 YA XA An2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNA3 An2 IN VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MPA4 QAb YA VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNA4 QAb IN An3 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNA9 An2 CON Am1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNA3 Am1 IN VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPA4 QA YA VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MNA4 QA IN An3 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MNA5 An3 YA VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNAY Y QAb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MPAY Y QAb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MPB1 Bp1 QBb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MPB2 Bp2 Y Bp1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MPB9 XB IN Bp2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MNQ QB QBb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ QB QBb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MPB1 Bp1 QBb VDD VDD sg13_lv_pmos m=1 w=2u l=0.13u ng=1
+MPB2 Bp2 QA Bp1 VDD sg13_lv_pmos m=1 w=2u l=0.13u ng=1
+MPB9 XB IN Bp2 VDD sg13_lv_pmos m=1 w=2u l=0.13u ng=1
 MNB1 XB QBb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNB9 XB Y VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNB9 XB QA VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPB3 YB IN VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNB2 YB XB Bn2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNB3 Bn2 IN VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNB2 YB XB Bn2 VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
+MNB3 Bn2 IN VSS VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
 MPB4 QBb YB VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNB4 QBb IN Bn3 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNB5 Bn3 YB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNB4 QBb IN Bn3 VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
+MNB5 Bn3 YB VSS VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
 MNO OUT QBb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPO OUT QBb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS

@@ -4,8 +4,8 @@ schematics cells/*.net.
 
     python3 cdl/make_cdl.py [--cells DIR] [-o cdl/birdiv.cdl] [--check]
 
-Cells: those of cells/LIBRARY in its order, then every other cells/*.net
-(div23_tmr_x1, which has a schematic but no layout yet), by name.
+Cells: those of cells/LIBRARY in its order, then any other cells/*.net
+(a schematic not yet in the library), by name.
 
 Form (that of the kit's sg13g2_stdcell.cdl; nothing is copied from it):
   .SUBCKT <cell> <pins in schematic order>

@@ -133,9 +133,10 @@ def characterise(corner_name, cell_names, build, jobs):
         spec = cells.spec(cell)
         specs[cell] = (spec, netlist)
         todo += [(cell, key, fn, args) for key, fn, args in jobs_for(spec, netlist)]
-    # long jobs first, so the pool does not end on one long bisection
+    # long jobs first (by kind, then the largest netlist), so the pool does
+    # not end on one long bisection of a big cell
     cost = {"constraint": 0, "min_pulse_width": 1, "seq_leakage": 2, "seq_point": 3, "data_cap_div23": 4}
-    todo.sort(key=lambda j: cost.get(j[2], 5))
+    todo.sort(key=lambda j: (cost.get(j[2], 5), -os.path.getsize(specs[j[0]][1])))
     got = {c: {} for c in cell_names}
     t0 = time.time()
     print(f"char {corner_name}: {len(todo)} ngspice jobs for {len(cell_names)} cells on {jobs} cores", flush=True)

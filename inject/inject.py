@@ -81,7 +81,7 @@ KIT_SPICE = os.path.join(spice.PDK_ROOT, spice.PDK, "libs.ref", "sg13g2_stdcell"
 REPORT_CELLS = ["tspc_tgl_x1", "tspc_dff_x1", "tmr_tspc_tgl_x1", "div23_x1", "div23_tmr_x1", KIT_CELL]
 
 # Rated clock (Hz) per cell and corner where reports/ftoggle.json has no
-# fmax (div23_tmr_x1 has no layout yet; any cell before ftoggle has run):
+# fmax (any cell before ftoggle has run):
 # about RATED_FRACTION x the divide limit this bench finds on the netlist
 # used (see docs/inject.md). Every reference run is checked to divide.
 RATED = {
@@ -202,7 +202,6 @@ class Netlist:
     nodes: list           # nodes that can be struck (internal nets and the output)
     classes: dict         # node -> description
     copies: dict          # copy name -> nodes (TMR cells)
-    note: str = ""
     observers: tuple = ()  # per copy: its nodes that other copies read (its vote)
     at: dict = dataclasses.field(default_factory=dict)  # node -> netlist node struck/probed
 
@@ -270,13 +269,11 @@ def load(cell: str, schematic: bool = False) -> Netlist:
 
 def _load(cell: str, schematic: bool = False) -> Netlist:
     """The cell's netlist for the bench: Magic extraction (build/ext/) by
-    default, the hand-written schematic with --schematic. div23_tmr_x1 has no
-    layout yet: without build/ext/div23_tmr_x1.spice it runs on its schematic
-    (said in the note). The kit cell: extracted from the kit GDS, or its
-    schematic from the kit's spice netlist."""
+    default, the hand-written schematic with --schematic. The kit cell:
+    extracted from the kit GDS, or its schematic from the kit's spice
+    netlist."""
     if cell not in SPECS:
         raise InjectError(f"unknown cell '{cell}' (known: {', '.join(SPECS)})")
-    note = ""
     if cell == KIT_CELL:
         if schematic:
             path = KIT_SPICE
@@ -300,15 +297,12 @@ def _load(cell: str, schematic: bool = False) -> Netlist:
         nodes, at = _internal_nodes(text, pins, SPECS[cell])
         classes = {n: KIT_ROLES.get(n, "node") for n in nodes}
         classes["Q"], classes["Q_N"] = "output", "output (fed back to D)"
-        return Netlist(cell, level, path, [text], pins, nodes, classes, {}, note, (), at)
+        return Netlist(cell, level, path, [text], pins, nodes, classes, {}, (), at)
     ext = spice.extracted_path(cell, BUILD)
     if schematic:
         path, level = spice.schematic_path(cell), "schematic"
     elif os.path.isfile(ext):
         path, level = ext, "extracted"
-    elif cell == "div23_tmr_x1":
-        path, level = spice.schematic_path(cell), "schematic"
-        note = f"{os.path.relpath(ext, REPO)} does not exist (no layout yet): run on the schematic"
     else:
         raise InjectError(f"{ext}: no such netlist (run: python3 extract/extract.py {cell})")
     _, pins, text = spice.read_subckt(path)
@@ -316,7 +310,7 @@ def _load(cell: str, schematic: bool = False) -> Netlist:
     classes, copies, obs = _schematic_classes(cell, nodes)
     if SPECS[cell].tmr and (len(obs) != 3 or not all(obs)):
         raise InjectError(f"{cell}: cannot find three copies' voted nodes from `* birdiv: copy`")
-    return Netlist(cell, level, path, [text], pins, nodes, classes, copies, note, obs, at)
+    return Netlist(cell, level, path, [text], pins, nodes, classes, copies, obs, at)
 
 
 def _internal_nodes(text: str, pins: list, spec: CellSpec) -> list:
@@ -688,9 +682,7 @@ def run_cell(cell: str, corners: list, nodes: list | None, resolution: float, jo
     todo = nodes or net.nodes
     crits = ("upset", "slip", "copy_upset") if tmr else ("upset", "slip")
     entry = {"level": net.level, "netlist": os.path.relpath(net.path, REPO) if net.path.startswith(REPO)
-             else net.path, "note": net.note, "corners": {}}
-    if net.note:
-        log(f"{cell}: {net.note}")
+             else net.path, "corners": {}}
     for cname in corners:
         r_hz = (rate or {}).get(cname)
         benches = [Bench(net, cname, m, rate=r_hz) for m in SPECS[cell].modes]
@@ -833,7 +825,7 @@ def cell_table(cell: str, data: dict, level: str) -> list:
          [c for c in e["corners"] if c not in ("typ", "slow")]
     tmr = any("copy_qcrit_fC" in n for c in cs for n in e["corners"][c]["nodes"].values())
     rates = ", ".join(f"{c} {e['corners'][c]['rate_hz'] / 1e9:.3g} GHz" for c in cs)
-    lines = [f"### {cell} ({level}{'; ' + e['note'] if e.get('note') else ''})", "",
+    lines = [f"### {cell} ({level})", "",
              f"Clock: {rates}. Qcrit (any change of the output sequence) and lost/gained (a cycle "
              f"lost or gained: slip, cycle lost, pulse added) in fC; '>{QMAX * 1e15:.0f}': none at {QMAX * 1e15:.0f} fC. 'where': the strike "
              "point of the Qcrit, the polarity, the kind of upset. "

@@ -17,7 +17,7 @@ import sys
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, CELLS as LIBRARY
 
 import importlib.util  # noqa: E402
 
@@ -198,11 +198,11 @@ def test_equivalence(cell, corner):
         assert r.figures["samples_compared"] >= 20
 
 
-def test_extra_schematics_included_when_extracted():
-    """div23_tmr_x1 (schematic, no layout in LIBRARY yet) is compared once
-    build/ext/div23_tmr_x1.spice exists."""
-    ext = os.path.isfile(equiv.spice.extracted_path("div23_tmr_x1"))
-    assert ("div23_tmr_x1" in CELLS) == ext
+def test_every_library_cell_is_compared():
+    """Every cell of cells/LIBRARY has a kind and is compared on its
+    extraction (a schematic outside LIBRARY joins once it is extracted)."""
+    assert LIBRARY and set(LIBRARY) <= set(CELLS), sorted(set(LIBRARY) - set(CELLS))
+    assert all(c in equiv.KIND for c in LIBRARY), [c for c in LIBRARY if c not in equiv.KIND]
 
 
 # ---------------------------------------------------------------- damage

@@ -42,17 +42,10 @@ def _entry(cell, corner):
     return e
 
 
-def _has_table(cell):
-    """div23_tmr_x1 has no layout yet: it has no per-node Qcrit table (61
-    schematic nodes x 2 modes is hours of bisection); its proof runs at 100 fC."""
-    return not (cell == "div23_tmr_x1" and inject.load(cell).level == "schematic")
-
-
 def _charges(cell, corner, node):
     """100 fC and twice the node's committed copy Qcrit (the charge that flips
-    that copy); a node whose copy holds at QMAX, or a cell without a table,
-    gets 100 fC only."""
-    qc = _entry(cell, corner)["nodes"][node].get("copy_qcrit_fC") if _has_table(cell) else None
+    that copy); a node whose copy holds at QMAX gets 100 fC only."""
+    qc = _entry(cell, corner)["nodes"][node].get("copy_qcrit_fC")
     return [Q100] + ([2 * qc * 1e-15] if qc else [])
 
 
@@ -65,8 +58,8 @@ def _say(r):
 
 
 # Every storage node of every copy of the toggle (copy c2 was the weak one
-# at 0.8 x fmax, reports/qcrit.md); div23_tmr_x1, twice the modes and on
-# its schematic, keeps to copy c0 as issue 5 asks, to hold the CI budget.
+# at 0.8 x fmax, reports/qcrit.md); div23_tmr_x1, with twice the modes,
+# keeps to copy c0 as issue 5 asks, to hold the CI budget.
 PROOF = [("tmr_tspc_tgl_x1", m.name, c, n) for c in CORNERS
          for m in inject.SPECS["tmr_tspc_tgl_x1"].modes
          for cp in ("c0", "c1", "c2") for n in inject.storage_nodes("tmr_tspc_tgl_x1", cp)]
@@ -80,8 +73,6 @@ def test_tmr_survives_copy_hit(cell, mode, corner, node):
     every strike point, at the cell's committed hit-tolerant clock: the
     output edge sequence equals the unstruck run's, and the copy is back in
     step before the next strike."""
-    if not _has_table(cell):
-        print(f"div23_tmr_x1: {inject.load(cell).note}")
     m = next(x for x in inject.SPECS[cell].modes if x.name == mode)
     rs = inject.survive(cell, corner, node, _charges(cell, corner, node), m,
                         rate=inject.proof_rate(cell, corner))
@@ -162,7 +153,7 @@ def test_report_complete():
     """reports/qcrit.json holds every report cell at typ and slow, with a
     weakest node, the kit's toggle beside ours, and the voter/filter hits;
     reports/qcrit.md is what write_md makes of it."""
-    for cell in filter(_has_table, inject.REPORT_CELLS):
+    for cell in inject.REPORT_CELLS:
         for c in CORNERS:
             e = _entry(cell, c)
             assert e["nodes"], f"{cell} {c}: no nodes"
@@ -171,7 +162,7 @@ def test_report_complete():
     assert any("tmr_tspc_tgl_x1" in ln and "| Q |" in ln for ln in REPORT.get("voter_hits", [])), \
         "voter hits of tmr_tspc_tgl_x1 missing from reports/qcrit.json"
     md = open(inject.REPORT_MD).read()
-    for cell in filter(_has_table, inject.REPORT_CELLS):
+    for cell in inject.REPORT_CELLS:
         assert f"### {cell}" in md, f"{cell} missing from reports/qcrit.md"
     assert "**" in md, "weakest node not marked"
     for cell in ("tmr_tspc_tgl_x1", "div23_tmr_x1"):

@@ -119,7 +119,7 @@ def schematic_pins(cell: str, cells_dir: str = CELLS_DIR):
 
 def cells_to_check(cells_dir: str = CELLS_DIR, build: str | None = None) -> list[str]:
     """cells/LIBRARY, plus any other schematic whose extracted netlist exists
-    (div23_tmr_x1 once it has been laid out and extracted)."""
+    (a cell being brought up before it joins LIBRARY)."""
     lib = [n for n in (ln.split("#", 1)[0].strip() for ln in open(os.path.join(cells_dir, "LIBRARY"))) if n]
     extra = sorted(f[:-4] for f in os.listdir(cells_dir) if f.endswith(".net") and f[:-4] not in lib)
     return lib + [c for c in extra if os.path.isfile(spice.extracted_path(c, build))]

@@ -12,14 +12,8 @@ cell in `docs/cells/`):
   fill2, fill4, decap;
 - divider cells: tspc_dff_x1, tspc_tgl_x1 (TSPC register and toggle),
   maj3_x1/x2 (voters), setf_x1 (transient filter), cqual_x1 (8/9 control
-  qualifier), div23_x1 (classical 2/3), and the triplicated tmr_tspc_dff_x1
-  and tmr_tspc_tgl_x1;
-- div23_tmr_x1 has its schematic (cells/div23_tmr_x1.net, checked in
-  ngspice) and a clean layout: `make build/div23_tmr_x1.gds` places it with
-  `--blocks cross 2` (94 slots, 51.36 um, 259 um2) and routes it in 171
-  rounds (about 2 min); kit DRC 0 errors, kit LVS match, copies 2.40 um
-  apart (rule 2.00). It is not in LIBRARY yet: its Liberty, fmax and
-  extracted TMR proof are still to be made.
+  qualifier), div23_x1 (classical 2/3), and the triplicated tmr_tspc_dff_x1,
+  tmr_tspc_tgl_x1 and div23_tmr_x1.
 
 ## Set-up: two commands
 

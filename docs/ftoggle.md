@@ -14,7 +14,7 @@ which writes the committed table `reports/ftoggle.md` and the figures
 | cell | division | output |
 |---|---|---|
 | tspc_tgl_x1, tmr_tspc_tgl_x1 | 2 | Q |
-| div23_x1 (and div23_tmr_x1 once `build/ext/div23_tmr_x1.spice` exists) | mode 2: CON = 0, /2; mode 3: CON = 1, /3 | OUT |
+| div23_x1, div23_tmr_x1 | mode 2: CON = 0, /2; mode 3: CON = 1, /3 | OUT |
 | sg13g2_dfrbp_1 (kit, reference) | 2: Q_N wired to D, RESET_B high | Q |
 
 A 2/3 cell's fmax is the lower of its two modes; both are reported.

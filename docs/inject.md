@@ -59,9 +59,7 @@ VDD/2: a source from the node to VSS; below: from VDD to the node).
   output Q (the same wiring as char/ftoggle.py's kit reference).
 - Netlists: Magic extractions (`build/ext/<cell>.spice`, with wire R and C;
   devices `pre_layout=0`) by default, the hand-written schematics with
-  `--schematic`. div23_tmr_x1 has no layout yet, so without
-  `build/ext/div23_tmr_x1.spice` it runs on `cells/div23_tmr_x1.net`, and the
-  report says so. The kit cell's schematic is the kit's own spice netlist
+  `--schematic`. The kit cell's schematic is the kit's own spice netlist
   (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, with the model's
   default `pre_layout`, as our schematics); its extraction is
   `extract.py --kit sg13g2_dfrbp_1`, whose Magic node names (`a_298_337`...)
@@ -81,11 +79,9 @@ VDD/2: a source from the node to VSS; below: from VDD to the node).
 - Rate: the clock runs at the cell's rated clock, `RATED_FRACTION` = 0.8 times
   the fmax that char/ftoggle.py wrote to `reports/ftoggle.json` (the lowest of
   the 2/3 modes); tspc_dff_x1, which ftoggle does not measure, takes the
-  figure of its twin tspc_tgl_x1 (the same register). For a cell ftoggle does
-  not cover (div23_tmr_x1 until it has a layout) the `RATED` table in
-  inject.py holds a rate of about 0.8 x the divide limit this bench finds on
-  the netlist used (div23_tmr_x1 schematic: divides at 3.5 GHz typ and
-  2.0 GHz slow, so 2.5 and 1.5 GHz). Why 0.8 and not 1.0: at ftoggle's own fmax the cell only
+  figure of its twin tspc_tgl_x1 (the same register). Before ftoggle has
+  run, the `RATED` table in inject.py holds a rate of about 0.8 x the divide
+  limit this bench finds. Why 0.8 and not 1.0: at ftoggle's own fmax the cell only
   just divides, and the TMR toggle does not survive a copy hit there (see
   "Rate margin" below); 0.8 x fmax is still close to the limit, not a slow
   clock. Every unstruck run is checked to divide correctly (the right
@@ -134,8 +130,8 @@ VDD/2: a source from the node to VSS; below: from VDD to the node).
 ## The proof (tests/test_inject.py)
 
 - tmr_tspc_tgl_x1 (extraction): every storage node of every copy (the
-  copy's nets that drive a gate: Xk, Yk, QBk); div23_tmr_x1 (both modes;
-  schematic while it has no layout): every storage node of copy c0 (XA0,
+  copy's nets that drive a gate: Xk, Yk, QBk); div23_tmr_x1 (extraction,
+  both modes): every storage node of copy c0 (XA0,
   YA0, QAb0, XB0, YB0, QB0). At typ and slow, at the cell's committed
   hit-tolerant clock (below), each is struck at 100 fC and, where the
   report has one, at 2 x its copy Qcrit. One run per charge carries a strike at every strike point, each at

@@ -8,8 +8,7 @@ Liberty files (`char/`):
 | `verilog/birdiv.v` | behavioural Verilog of every cell, with `specify` blocks | hand-written |
 | `cdl/birdiv.cdl` | CDL netlist of every cell, for LVS of designs that use the cells | `cdl/make_cdl.py` from `cells/*.net` (`make cdl`) |
 
-Both cover every cell of `cells/LIBRARY` and `div23_tmr_x1` (its schematic
-exists; its layout is in progress).
+Both cover every cell of `cells/LIBRARY`.
 
 ## Verilog
 

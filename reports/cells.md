@@ -11,34 +11,39 @@ the block split or of an undecided width.
 
 | cell | sites | width um | area um2 | devices / fingers | slots | bound | place s | optimum proven | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | 3 | 1.44 | 7.26 | 2 / 2 | 1 (+0) | 1 | 0.02 | yes | 0 errors | match |
-| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 4 | 0.05 | yes | 0 errors | match |
-| buf_x2 | 5 | 2.40 | 12.10 | 4 / 6 | 3 (+0) | 3 | 0.03 | yes | 0 errors | match |
-| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 10 | 0.67 | yes | 0 errors | match |
+| inv_x1 | 3 | 1.44 | 7.26 | 2 / 2 | 1 (+0) | 1 | 0.03 | yes | 0 errors | match |
+| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 4 | 0.06 | yes | 0 errors | match |
+| buf_x2 | 5 | 2.40 | 12.10 | 4 / 6 | 3 (+0) | 3 | 0.05 | yes | 0 errors | match |
+| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 10 | 1.18 | yes | 0 errors | match |
 | tiehi | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | 0.02 | yes | 0 errors | match |
 | tielo | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | 0.02 | yes | 0 errors | match |
 | tap | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
 | fill1 | 1 | 0.48 | 2.42 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
 | fill2 | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
 | fill4 | 4 | 1.92 | 9.68 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
-| decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 6 | 0.09 | yes | 0 errors | match |
-| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 7 | 2.02 | yes | 0 errors | match |
-| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 8 | 2.89 | yes | 0 errors | match |
-| setf_x1 | 13 | 6.24 | 31.45 | 16 / 16 | 10 (+0) | 9 | 9.43 | no | 0 errors | match |
-| cqual_x1 | 9 | 4.32 | 21.77 | 8 / 11 | 7 (+0) | 7 | 0.35 | yes | 0 errors | match |
-| tspc_dff_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 0.88 | yes | 0 errors | match |
-| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 0.95 | yes | 0 errors | match |
-| div23_x1 | 21 | 10.08 | 50.80 | 26 / 26 | 17 (+0) | 14 | 2.41 | no | 0 errors | match |
-| tmr_tspc_dff_x1 | 43 | 20.64 | 104.03 | 53 / 53 | 37 (+0) | 28 | 18.20 | no | 0 errors | match |
-| tmr_tspc_tgl_x1 | 50 | 24.00 | 120.96 | 61 / 61 | 43 (+0, compact) | 37 | 40.18 | no | 0 errors | match |
+| decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 6 | 0.07 | yes | 0 errors | match |
+| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 7 | 3.62 | yes | 0 errors | match |
+| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 8 | 4.50 | yes | 0 errors | match |
+| setf_x1 | 13 | 6.24 | 31.45 | 16 / 16 | 10 (+0) | 9 | 13.07 | no | 0 errors | match |
+| cqual_x1 | 9 | 4.32 | 21.77 | 8 / 11 | 7 (+0) | 7 | 0.54 | yes | 0 errors | match |
+| tspc_dff_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 1.48 | yes | 0 errors | match |
+| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 0.87 | yes | 0 errors | match |
+| div23_x1 | 24 | 11.52 | 58.06 | 25 / 28 | 20 (+1, compact) | 14 | 10.13 | no | 0 errors | match |
+| tmr_tspc_dff_x1 | 43 | 20.64 | 104.03 | 53 / 53 | 37 (+0) | 28 | 27.97 | no | 0 errors | match |
+| tmr_tspc_tgl_x1 | 50 | 24.00 | 120.96 | 61 / 61 | 43 (+0, compact) | 37 | 53.99 | no | 0 errors | match |
+| div23_tmr_x1 | 107 | 51.36 | 258.85 | 104 / 104 | 94 (+2) | 65 | 10.15 | no | 0 errors | match |
 
 ## Beside the kit's register
 
-sg13g2_dfrbp_1 (wired as a toggle, the yardstick) is 52.6 um2.
+sg13g2_dfrbp_1 (wired as a toggle, the yardstick) is 52.6 um2. Floor: the placer's
+slot bound times the contacted gate pitch (0.54 um) times the row height, with no
+cell edge: no placement of the cell's netlist is smaller, so a target below it needs another circuit.
 
-| cell | area um2 | / dfrbp_1 | target |
-|---|---|---|---|
-| tspc_tgl_x1 | 21.77 | 0.41 | <= 0.5 (met) |
-| tmr_tspc_tgl_x1 | 120.96 | 2.30 | <= 1.5 (MISSED) |
-| tspc_dff_x1 | 21.77 | 0.41 | - |
-| tmr_tspc_dff_x1 | 104.03 | 1.98 | - |
+| cell | area um2 | / dfrbp_1 | floor um2 (/ dfrbp_1) | target |
+|---|---|---|---|---|
+| tspc_tgl_x1 | 21.77 | 0.41 | 19.1 (0.36) | <= 0.5 (met) |
+| tmr_tspc_tgl_x1 | 120.96 | 2.30 | 100.7 (1.91) | <= 1.5 (MISSED) |
+| tspc_dff_x1 | 21.77 | 0.41 | 19.1 (0.36) | - |
+| tmr_tspc_dff_x1 | 104.03 | 1.98 | 76.2 (1.45) | - |
+| div23_x1 | 58.06 | 1.10 | 38.1 (0.72) | - |
+| div23_tmr_x1 | 258.85 | 4.92 | 176.9 (3.36) | - |

@@ -8,9 +8,12 @@ Extracted cells (Magic, RC, pre_layout=0). Clock: ideal source with 20 ps edges 
 |---|---|---:|---:|---:|---:|---|---|
 | tspc_tgl_x1 | /2 | 5.72 | 3.68 | 1.83 | 1.93 | >= 2.0x | **no** |
 | tmr_tspc_tgl_x1 | /2 | 3.21 | 1.94 | 1.03 | 1.02 | >= 1.5x | **no** |
-| div23_x1 | /2 (CON=0) | 4.02 | 2.49 | 1.29 | 1.31 | (>= 1.5x) | no |
-| div23_x1 | /3 (CON=1) | 3.51 | 2.18 | 1.12 | 1.15 | (>= 1.5x) | no |
-| div23_x1 | worst of both | 3.51 | 2.18 | 1.12 | 1.15 | >= 1.5x | **no** |
+| div23_x1 | /2 (CON=0) | 4.78 | 2.99 | 1.53 | 1.57 | (>= 1.5x) | yes |
+| div23_x1 | /3 (CON=1) | 4.21 | 2.61 | 1.35 | 1.37 | (>= 1.5x) | no |
+| div23_x1 | worst of both | 4.21 | 2.61 | 1.35 | 1.37 | >= 1.5x | **no** |
+| div23_tmr_x1 | /2 (CON=0) | 2.26 | 1.35 | 0.72 | 0.71 |  |  |
+| div23_tmr_x1 | /3 (CON=1) | 1.99 | 1.21 | 0.64 | 0.64 |  |  |
+| div23_tmr_x1 | worst of both | 1.99 | 1.21 | 0.64 | 0.64 | none set | — |
 | sg13g2_dfrbp_1 | /2 | 3.13 | 1.90 | 1.00 | 1.00 | reference | — |
 
-190 simulations, 255 s wall time on 8 cores.
+266 simulations, 1840 s wall time on 8 cores.
