@@ -68,7 +68,7 @@ report_checks -from ut2/Q -to u23/CON -digits 4
     # qualifier's feedback from ut2 starts at fq2 with the chain's latency.
     periods = dict(re.findall(r"^(f23|fq1|fq2)\s+(\d+\.\d+).*\(generated\)", out, re.M))
     assert periods == {"f23": "0.80", "fq1": "1.60", "fq2": "3.20"}, out
-    latency = re.search(r"clock fq2 \(rise edge\)\s+(\d+\.\d+)\s+\d+\.\d+\s+clock source latency", out)
+    latency = re.search(r"clock fq2 \((?:rise|fall) edge\)\s+(\d+\.\d+)\s+\d+\.\d+\s+clock source latency", out)
     assert latency and 0.05 < float(latency.group(1)) < 2.0, out
 
 

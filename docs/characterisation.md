@@ -78,9 +78,9 @@ the register's own clock pin (`-source [get_pins ut1/CLK]`), this OpenSTA
 toggle with the kit's Liberty does the same, so it is the tool and not our
 files (upstream report: parallaxsw/OpenSTA issue 41). With the clocks declared,
 OpenSTA shows what the ripple chain costs: the qualifier's feedback from ut2
-starts 0.48 ns (typ) / 0.76 ns (slow) after the input edge, the chain's
+starts 0.51 ns (typ) / 0.80 ns (slow) after the input edge, the chain's
 clock-source latency, and a single-cycle check against the next input edge
-fails by 0.15 / 0.48 ns at 2.5 GHz. That check is stricter than the circuit
+fails by 0.01 / 0.26 ns at 2.5 GHz. That check is stricter than the circuit
 needs only if the 2/3 samples CON a cycle later, which depends on the
 qualifier's phase; we report it and do not add a multicycle exception the
 circuit has not been shown to allow.
