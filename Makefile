@@ -18,16 +18,23 @@ $(VENV)/.stamp: requirements.txt
 	touch $@
 
 Z3_DIR = $(shell $(VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.__file__))')
+TOOL_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h')
+GDS       := $(CELLS:%=$(BUILD)/%.gds)
+EXT_STAMP := $(BUILD)/ext/.stamp
+LIB_STAMP := $(BUILD)/liberty/.stamp
 
-tool: $(VENV)/.stamp
+# Each stage is a file target, so a second `make` redoes only what changed.
+tool: $(BIRDIV)
+$(BIRDIV): $(VENV)/.stamp $(TOOL_SOURCES)
 	cmake -S . -B $(BUILD)/tool -DZ3_DIR=$(Z3_DIR) > /dev/null
 	cmake --build $(BUILD)/tool -j $(JOBS)
+	touch $@
 
 # Place at the narrowest width first; a cell the router cannot finish is
 # placed again with its blocks arranged the other way, then one slot wider
 # (spread), up to three times. A netlist that names its arrangement
 # (`* birdiv: blocks cross 2`, as div23_tmr_x1) is placed that way first.
-$(BUILD)/%.gds: cells/%.net tool
+$(BUILD)/%.gds: cells/%.net $(BIRDIV) tech/$(TEMPLATE).tech
 	@if grep -q '^\* birdiv: blocks' $<; then \
 	  $(BIRDIV) place $< --template $(TEMPLATE) -o $(BUILD) && $(BIRDIV) route $(BUILD)/$*.place && exit 0; \
 	fi; \
@@ -36,14 +43,20 @@ $(BUILD)/%.gds: cells/%.net tool
 	  $(BIRDIV) route $(BUILD)/$*.place && exit 0; \
 	done; done; echo "birdiv: $* did not route at any spread" >&2; exit 1
 
-$(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech tool
+$(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech $(BIRDIV)
 	$(BIRDIV) techlef --template $(TEMPLATE) -o $@
 
 # Every cell is extracted with Magic and characterised in ngspice at every
 # corner of tech/sg13g2.corners into build/liberty/ (make views commits it).
-library: tool $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.gds)
+$(EXT_STAMP): $(GDS) extract/extract.py extract/extract.tcl
 	$(BIRDIV) extract $(CELLS) --kit sg13g2_dfrbp_1
+	touch $@
+
+$(LIB_STAMP): $(EXT_STAMP) $(wildcard char/*.py sim/*.py) tech/sg13g2.corners
 	$(BIRDIV) char --corner typ,slow --build $(BUILD)
+	touch $@
+
+library: $(BUILD)/$(TEMPLATE).tech.lef $(LIB_STAMP)
 	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
 	$(VENV)/bin/python verify/cell_docs.py
 

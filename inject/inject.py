@@ -79,6 +79,15 @@ KIT_CELL = "sg13g2_dfrbp_1"
 KIT_SPICE = os.path.join(spice.PDK_ROOT, spice.PDK, "libs.ref", "sg13g2_stdcell", "spice",
                          "sg13g2_stdcell.spice")
 REPORT_CELLS = ["tspc_tgl_x1", "tspc_dff_x1", "tmr_tspc_tgl_x1", "div23_x1", "div23_tmr_x1", KIT_CELL]
+# A report cell whose table covers fewer than all its nodes: div23_tmr_x1's
+# 61 extracted nodes in two modes are about 2 h of bisection per corner, so
+# its table holds the nodes the TMR proof strikes (copy c0's storage) and OUT.
+REPORT_SCOPE = {"div23_tmr_x1": lambda: storage_nodes("div23_tmr_x1") + ["OUT"]}
+
+
+def report_nodes(cell: str, schematic: bool = False) -> list | None:
+    """The nodes of the cell's report table (None: every node)."""
+    return REPORT_SCOPE[cell]() if cell in REPORT_SCOPE and not schematic else None
 
 # Rated clock (Hz) per cell and corner where reports/ftoggle.json has no
 # fmax (any cell before ftoggle has run):
@@ -683,6 +692,8 @@ def run_cell(cell: str, corners: list, nodes: list | None, resolution: float, jo
     crits = ("upset", "slip", "copy_upset") if tmr else ("upset", "slip")
     entry = {"level": net.level, "netlist": os.path.relpath(net.path, REPO) if net.path.startswith(REPO)
              else net.path, "corners": {}}
+    if len(todo) < len(net.nodes):   # a partial table says so in the report
+        entry["scope"] = f"{len(todo)} of {len(net.nodes)} nodes: {', '.join(todo)}"
     for cname in corners:
         r_hz = (rate or {}).get(cname)
         benches = [Bench(net, cname, m, rate=r_hz) for m in SPECS[cell].modes]
@@ -825,7 +836,7 @@ def cell_table(cell: str, data: dict, level: str) -> list:
          [c for c in e["corners"] if c not in ("typ", "slow")]
     tmr = any("copy_qcrit_fC" in n for c in cs for n in e["corners"][c]["nodes"].values())
     rates = ", ".join(f"{c} {e['corners'][c]['rate_hz'] / 1e9:.3g} GHz" for c in cs)
-    lines = [f"### {cell} ({level})", "",
+    lines = [f"### {cell} ({level}{'; ' + e['scope'] if e.get('scope') else ''})", "",
              f"Clock: {rates}. Qcrit (any change of the output sequence) and lost/gained (a cycle "
              f"lost or gained: slip, cycle lost, pulse added) in fC; '>{QMAX * 1e15:.0f}': none at {QMAX * 1e15:.0f} fC. 'where': the strike "
              "point of the Qcrit, the polarity, the kind of upset. "
@@ -1138,7 +1149,9 @@ def main(argv: list) -> int:
     ap = argparse.ArgumentParser(prog="birdiv inject",
                                  description="Critical charge per node by double-exponential current injection")
     ap.add_argument("cell", nargs="?")
-    ap.add_argument("--node", default="all", help="all, or a node name (comma-separated list)")
+    ap.add_argument("--node", default="report",
+                    help="report (the report's nodes, written to it), all, or node names (comma-separated; "
+                         "printed only)")
     ap.add_argument("--corner", default="typ,slow")
     ap.add_argument("--resolution", type=float, default=RESOLUTION * 1e15, help="fC (default 0.1)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -1184,7 +1197,7 @@ def main(argv: list) -> int:
                     for cell in REPORT_CELLS:
                         if level and load(cell).level == "schematic":
                             continue   # no extraction: its first pass already ran the schematic
-                        e = run_cell(cell, corners, None, res, a.jobs, level)
+                        e = run_cell(cell, corners, report_nodes(cell, level), res, a.jobs, level)
                         save_entry(cell, e, res)
             data = load_report()
             data["voter_hits"] = voter_hits(corners, res, jobs=a.jobs)
@@ -1195,11 +1208,13 @@ def main(argv: list) -> int:
             return 0
         if not a.cell:
             raise InjectError("name a cell (or --report)")
-        nodes = None if a.node == "all" else [n for n in a.node.split(",") if n]
+        write = a.node in ("report", "all") and not a.no_write
+        nodes = (report_nodes(a.cell, a.schematic) if a.node == "report" else
+                 None if a.node == "all" else [n for n in a.node.split(",") if n])
         e = run_cell(a.cell, corners, nodes, res, a.jobs, a.schematic)
         data = {"cells": {a.cell: {e["level"]: e}}}
         print("\n".join(cell_table(a.cell, data, e["level"])))
-        if nodes is None and not a.no_write:
+        if write:
             save_entry(a.cell, e, res)
             print(f"inject: {a.cell} written to {os.path.relpath(REPORT_JSON, REPO)} and "
                   f"{os.path.relpath(REPORT_MD, REPO)}")

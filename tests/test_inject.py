@@ -156,7 +156,8 @@ def test_report_complete():
     for cell in inject.REPORT_CELLS:
         for c in CORNERS:
             e = _entry(cell, c)
-            assert e["nodes"], f"{cell} {c}: no nodes"
+            want = inject.report_nodes(cell) or inject.load(cell).nodes
+            assert sorted(e["nodes"]) == sorted(want), f"{cell} {c}: table nodes differ from the report's scope"
             if not inject.SPECS[cell].tmr:
                 assert e["weakest"], f"{cell} {c}: no weakest node"
     assert any("tmr_tspc_tgl_x1" in ln and "| Q |" in ln for ln in REPORT.get("voter_hits", [])), \

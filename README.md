@@ -28,7 +28,8 @@ make test     # proves it: kit DRC and LVS of every cell and an abutment array, 
 `make` creates a project venv (`.venv`) and installs `requirements.txt` into
 it: z3-solver (its wheel ships `z3/include/z3++.h` and `z3/lib/libz3.so`, which
 the build links with an rpath, so `birdiv` runs without environment tweaks),
-pytest and pytest-xdist. Nothing else is installed by hand. `make bench`
+pytest and pytest-xdist. Nothing else is installed by hand. Every stage is a
+file target, so a second `make` redoes only what its inputs changed. `make bench`
 times place and route per cell into `reports/bench.md`; `make qcrit`
 re-measures reports/qcrit.md (hours: Qcrit of every node, hit-tolerant clocks).
 
@@ -46,7 +47,7 @@ birdiv spacing tmr_tspc_tgl_x1                              # storage-copy separ
 birdiv extract inv_x1 --kit sg13g2_dfrbp_1                  # Magic R+C extraction -> build/ext/*.spice
 birdiv char --corner typ,slow                               # ngspice -> build/liberty/birdiv_<corner>.lib
 birdiv ftoggle tspc_tgl_x1 --corner typ                     # highest input rate that still divides
-birdiv inject tspc_tgl_x1 --node all --corner typ           # critical charge of every node
+birdiv inject tspc_tgl_x1 --corner typ                      # critical charge of every node
 ```
 
 The ngspice and Magic stages (`extract`, `char`, `ftoggle`, `inject`) are

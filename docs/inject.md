@@ -7,7 +7,7 @@ ARGS` runs it. Figures: `reports/qcrit.md` and `reports/qcrit.json` (made by
 `make qcrit`); tests: `tests/test_inject.py`.
 
 ```
-python3 inject/inject.py CELL --node all|NAME[,NAME] [--corner typ,slow] [--resolution 0.1]
+python3 inject/inject.py CELL [--node report|all|NAME[,NAME]] [--corner typ,slow] [--resolution 0.1]
                          [--jobs N] [--schematic] [--no-write]
 python3 inject/inject.py --report        # all cells below + voter hits -> reports/qcrit.{md,json}
 python3 inject/inject.py --voter-hits    # only the voter/filter section
@@ -15,8 +15,13 @@ python3 inject/inject.py --md            # rewrite reports/qcrit.md from reports
 ```
 
 Cells: tspc_tgl_x1, tspc_dff_x1, tmr_tspc_tgl_x1, div23_x1, div23_tmr_x1 and
-the kit's sg13g2_dfrbp_1 wired as a toggle. `--node all` updates the cell's
-entry in the report (unless `--no-write`). An unknown cell, node or corner, a
+the kit's sg13g2_dfrbp_1 wired as a toggle. `--node report` (the default)
+runs the nodes of the cell's report table and `--node all` every node; both
+update the cell's entry in the report (unless `--no-write`); named nodes are
+printed only. The report table holds every node of every cell except
+div23_tmr_x1's extraction (`REPORT_SCOPE`): 61 nodes in two modes are about
+2 h of bisection per corner, so its table holds the nodes the proof strikes
+(copy c0's storage nodes) and OUT, and says so in its heading. An unknown cell, node or corner, a
 resolution that is not positive, or a missing netlist stops it with one line
 on stderr and exit status 2. Progress (one line per node, with elapsed time)
 goes to stdout; nodes run in parallel on `--jobs` ngspice processes.
