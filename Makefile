@@ -8,6 +8,8 @@ TEMPLATE  := tall12
 CELLS     := $(shell grep -v '^\s*\#' cells/LIBRARY | grep -v '^\s*$$')
 BIRDIV    := $(BUILD)/tool/birdiv
 JOBS      ?= $(shell nproc)
+# Stages run in parallel (cells place and route side by side); logs stay per target.
+MAKEFLAGS += -j$(JOBS) --output-sync=target
 
 .PHONY: all tool library views test bench clean
 all: library

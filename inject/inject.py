@@ -603,7 +603,7 @@ def load_filter() -> Netlist:
                 if n not in ("A", "VDD", "VSS") and n not in nodes:
                     nodes.append(n)
         _FILTER = Netlist("setf_x1", "extracted" if path == ext else "schematic", path, [text], pins,
-                          nodes, {n: "filter" for n in nodes}, {}, "", (), _hubs(nodes, _all_nodes(text)))
+                          nodes, {n: "filter" for n in nodes}, {}, (), _hubs(nodes, _all_nodes(text)))
     return _FILTER
 
 

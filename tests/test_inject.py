@@ -42,10 +42,18 @@ def _entry(cell, corner):
     return e
 
 
+# div23_tmr_x1's extracted strike runs are about six times the toggle's, so
+# its marginal strike (2 x copy Qcrit) is made at its weakest copy node only.
+MARGINAL_AT_WEAKEST_ONLY = {"div23_tmr_x1"}
+
+
 def _charges(cell, corner, node):
     """100 fC and twice the node's committed copy Qcrit (the charge that flips
     that copy); a node whose copy holds at QMAX gets 100 fC only."""
-    qc = _entry(cell, corner)["nodes"][node].get("copy_qcrit_fC")
+    e = _entry(cell, corner)
+    qc = e["nodes"][node].get("copy_qcrit_fC")
+    if cell in MARGINAL_AT_WEAKEST_ONLY and node != e.get("weakest_copy"):
+        qc = None
     return [Q100] + ([2 * qc * 1e-15] if qc else [])
 
 

@@ -139,7 +139,9 @@ VDD/2: a source from the node to VSS; below: from VDD to the node).
   both modes): every storage node of copy c0 (XA0,
   YA0, QAb0, XB0, YB0, QB0). At typ and slow, at the cell's committed
   hit-tolerant clock (below), each is struck at 100 fC and, where the
-  report has one, at 2 x its copy Qcrit. One run per charge carries a strike at every strike point, each at
+  report has one, at 2 x its copy Qcrit (div23_tmr_x1: at its weakest copy
+  node only, XB0 typ and YB0 slow, as its extracted runs are about six times
+  the toggle's). One run per charge carries a strike at every strike point, each at
   least `MINGAP` = 4 cycles after the one before, so every strike meets a cell
   whose copies are back in step (checked: the struck copy must be in step at
   the clock rise before each next strike, and at the end). Pass: the output
