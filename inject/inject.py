@@ -893,7 +893,8 @@ def datasheet_section(cell: str, level: str | None = None) -> str:
     head = ["## Critical charge", "",
             "From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in "
             "docs/inject.md)." + (f" Beside it, the kit's {KIT_CELL} as a toggle, same bench and level "
-                                  f"({level}): weakest node " + "; ".join(kit) + "." if kit else ""), ""]
+                                  f"({level}): weakest node " + "; ".join(kit) + "." if kit else "")
+            + (f" Nodes in the table: {have[level]['scope']}." if have.get(level, {}).get("scope") else ""), ""]
     hit = data.get("hit_rate", {}).get(cell, {})
     if hit:
         head += ["Hit-tolerant clock (the clock of the TMR proof: 100 fC on any storage node of any copy "

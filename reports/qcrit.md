@@ -13,7 +13,8 @@ Same bench for every cell (docs/inject.md). Qcrit: any change of the output sequ
 | tspc_tgl_x1 | extracted | X | 2.8 | 2.8 | X | 2.1 | 2.1 | - | - |
 | tspc_dff_x1 | extracted | X | 1.8 | 25.5 | X | 1.4 | 23.3 | - | - |
 | tmr_tspc_tgl_x1 | extracted | Y2 | 5.4 | 5.8 | Y2 | 5.6 | 6.0 | Y0 3.8 | Y0 3.2 |
-| div23_x1 | extracted | XB | 2.7 | 2.8 | XB | 2.2 | 2.2 | - | - |
+| div23_x1 | extracted | XA | 3.2 | 3.2 | XA | 2.6 | 2.6 | - | - |
+| div23_tmr_x1 | extracted | OUT | 17.8 | 17.8 | OUT | 12.9 | 12.9 | XB0 3.1 | YB0 3.0 |
 | sg13g2_dfrbp_1 | extracted | net6 | 4.4 | 4.4 | net6 | 3.5 | 3.5 | - | - |
 
 The kit's latches (net6/net4 master, net5/net2 slave, from the kit CDL) beside the reference figures of issue 5 (schematic level, typ, its own bench: master about 8.6 fC, slave about 12.6 fC; a 9-transistor TSPC's weakest nodes 1.9 to 3.4 fC):
@@ -29,6 +30,8 @@ A copy node should only ever flip its own copy (copy Qcrit), never the output. L
 
 - tmr_tspc_tgl_x1, extracted, typ: QB2 20.3 (22.0), T2n3 82.5 (97.8), X2 14.8 (15.4), Y2 5.4 (5.8)
 - tmr_tspc_tgl_x1, extracted, slow: QB2 20.1 (22.0), X2 12.5 (13.2), Y2 5.6 (6.0)
+- div23_tmr_x1, extracted, typ: none (every copy node holds at 200 fC)
+- div23_tmr_x1, extracted, slow: none (every copy node holds at 200 fC)
 
 ## Per node
 
@@ -104,26 +107,40 @@ Clock: typ 2.57 GHz, slow 1.55 GHz. Qcrit (any change of the output sequence) an
 
 ### div23_x1 (extracted)
 
-Clock: typ 2.81 GHz, slow 1.74 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
+Clock: typ 3.37 GHz, slow 2.09 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
 
 | node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
 |---|---|---|---|---|---|---|---|
-| Am1 | node | 3.2 | 3.2 | con1 cycle 0 CLK low +90%, remove, slip | 2.4 | 2.4 | con1 cycle 0 CLK low +90%, remove, slip |
-| An1 | node | 15.0 | 15.0 | con1 cycle 0 CLK low +10%, remove, slip | 14.5 | 14.5 | con1 cycle 0 CLK low +50%, remove, slip |
-| An2 | node | 7.7 | 7.7 | con1 cycle 0 CLK low +10%, add, slip | 6.3 | 6.3 | con1 cycle 0 CLK low +10%, add, slip |
-| An3 | node | 38.3 | 38.3 | con0 cycle 0 CLK high +90%, remove, cycle lost | 22.1 | 22.1 | con1 cycle 1 CLK high +90%, remove, slip |
-| Bn2 | node | 7.2 | 7.4 | con0 cycle 0 CLK low +10%, add, edges moved | 6.1 | 6.3 | con0 cycle 0 CLK low +10%, add, edges moved |
-| Bn3 | node | 25.4 | 25.4 | con1 cycle 0 CLK high +10%, add, slip | 27.0 | 27.8 | con1 cycle 2 CLK high +90%, remove, pulse added |
-| Bp1 | node | 18.2 | 18.3 | con0 cycle 0 CLK low +10%, remove, edges moved | 18.8 | 19.1 | con0 cycle 0 CLK low +50%, remove, edges moved |
-| Bp2 | node | 8.9 | 8.9 | con0 cycle 0 CLK low +10%, remove, cycle lost | 8.2 | 8.3 | con0 cycle 0 CLK low +50%, remove, edges moved |
-| OUT | output | 18.5 | 18.5 | con0 cycle 0 CLK low +90%, remove, pulse added | 12.6 | 12.6 | con0 cycle 0 CLK low +90%, remove, pulse added |
-| QAb | node | 9.1 | 9.1 | con1 cycle 1 CLK low +10%, remove, slip | 7.8 | 7.8 | con1 cycle 1 CLK low +10%, remove, slip |
-| QBb | node | 6.4 | 6.4 | con1 cycle 0 CLK high +90%, add, slip | 5.1 | 5.1 | con1 cycle 0 CLK high +90%, add, slip |
-| XA | node | 2.9 | 2.9 | con1 cycle 0 CLK low +90%, remove, slip | 2.3 | 2.3 | con1 cycle 0 CLK low +90%, remove, slip |
-| **XB** | node | 2.7 | 2.8 | con0 cycle 0 CLK low +90%, remove, cycle lost | 2.2 | 2.2 | con0 cycle 0 CLK low +90%, remove, edges moved |
-| Y | node | 26.8 | 27.1 | con1 cycle 2 CLK high +10%, add, edges moved | 17.6 | 17.7 | con1 cycle 2 CLK high +10%, add, edges moved |
-| YA | node | 4.9 | 4.9 | con1 cycle 2 CLK low +90%, remove, slip | 4.0 | 4.0 | con1 cycle 2 CLK low +90%, remove, slip |
-| YB | node | 3.6 | 3.6 | con1 cycle 2 CLK low +90%, remove, slip | 2.9 | 2.9 | con1 cycle 2 CLK low +90%, remove, slip |
+| Am1 | node | 16.0 | 16.0 | con1 cycle 0 CLK high +10%, add, slip | 13.7 | 13.7 | con1 cycle 0 CLK high +10%, add, slip |
+| An1 | node | 14.2 | 14.2 | con1 cycle 2 CLK low +10%, remove, slip | 15.4 | 15.4 | con1 cycle 2 CLK low +50%, remove, slip |
+| An2 | node | 6.2 | 6.2 | con0 cycle 1 CLK low +90%, remove, slip | 5.5 | 5.5 | con0 cycle 0 CLK high +10%, remove, slip |
+| An3 | node | 31.4 | 31.4 | con1 cycle 1 CLK high +10%, add, slip | 44.5 | 44.5 | con1 cycle 0 CLK low +90%, add, slip |
+| Bn2 | node | 8.4 | 8.5 | con1 cycle 1 CLK low +10%, add, slip | 7.2 | 7.2 | con1 cycle 1 CLK low +10%, add, slip |
+| Bn3 | node | 38.4 | 41.8 | con1 cycle 0 CLK high +10%, add, edges moved | 47.4 | 55.1 | con1 cycle 0 CLK high +10%, add, edges moved |
+| Bp1 | node | 35.2 | 35.2 | con0 cycle 0 CLK low +10%, remove, edges moved | 34.2 | 34.2 | con0 cycle 0 CLK low +50%, remove, edges moved |
+| Bp2 | node | 19.8 | 19.8 | con1 cycle 1 CLK low +10%, remove, slip | 17.7 | 17.7 | con1 cycle 1 CLK low +50%, remove, slip |
+| OUT | output | 19.4 | 19.4 | con0 cycle 0 CLK low +90%, remove, pulse added | 6.6 | 6.6 | con1 cycle 2 CLK low +10%, add, pulse added |
+| QA | node | 6.7 | 7.0 | con1 cycle 1 CLK high +90%, add, slip | 5.8 | 5.8 | con1 cycle 1 CLK high +90%, add, slip |
+| QB | node | 15.8 | 15.8 | con1 cycle 2 CLK low +10%, add, slip | 11.2 | 11.2 | con1 cycle 0 CLK high +10%, add, slip |
+| QBb | node | 9.4 | 9.4 | con1 cycle 2 CLK low +10%, remove, slip | 8.0 | 8.6 | con1 cycle 2 CLK low +10%, remove, slip |
+| **XA** | node | 3.2 | 3.2 | con1 cycle 2 CLK low +90%, remove, slip | 2.6 | 2.6 | con1 cycle 2 CLK low +90%, remove, slip |
+| XB | node | 4.2 | 4.2 | con1 cycle 1 CLK low +90%, remove, slip | 3.3 | 3.3 | con1 cycle 1 CLK low +90%, remove, slip |
+| YA | node | 3.7 | 3.7 | con1 cycle 0 CLK low +90%, remove, slip | 3.0 | 3.0 | con1 cycle 0 CLK low +90%, remove, slip |
+| YB | node | 4.5 | 4.6 | con1 cycle 2 CLK low +90%, remove, edges moved | 3.5 | 3.6 | con1 cycle 2 CLK low +90%, remove, edges moved |
+
+### div23_tmr_x1 (extracted; 7 of 61 nodes: XB0, QB0, YB0, XA0, YA0, QAb0, OUT)
+
+Clock: typ 1.59 GHz, slow 0.969 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node of the cell (output criterion); *italic*: the weakest copy node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow | copy Qcrit typ | copy Qcrit slow |
+|---|---|---|---|---|---|---|---|---|---|
+| **OUT** | output (voter) | 17.8 | 17.8 | con1 cycle 0 CLK low +10%, add, pulse added | 12.9 | 12.9 | con1 cycle 0 CLK low +10%, add, pulse added | >200 | >200 |
+| QAb0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 7.3 | 6.8 |
+| QB0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 16.0 | 15.0 |
+| XA0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 3.8 | 3.6 |
+| XB0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | *3.1* | 3.0 |
+| YA0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 4.8 | 4.2 |
+| YB0 | copy c0 (storage) | >200 | >200 | - | >200 | >200 | - | 3.6 | *3.0* |
 
 ### sg13g2_dfrbp_1 (extracted)
 
@@ -213,7 +230,7 @@ Each TMR cell's clock for hits (the clock of the proof in tests/test_inject.py):
 
 | cell | level | corner | fmax | hit-tolerant clock | fails above |
 |---|---|---|---|---|---|
-| div23_tmr_x1 | schematic | typ | 3.12 GHz | 2.5 GHz (0.8 x) | - |
-| div23_tmr_x1 | schematic | slow | 1.88 GHz | 1.5 GHz (0.8 x) | - |
+| div23_tmr_x1 | extracted | typ | 1.99 GHz | 1.59 GHz (0.8 x) | - |
+| div23_tmr_x1 | extracted | slow | 1.21 GHz | 0.969 GHz (0.8 x) | - |
 | tmr_tspc_tgl_x1 | extracted | typ | 3.21 GHz | 2.25 GHz (0.7 x) | 0.8 x: QB2: cycle lost, Y2: slip, X2: slip; 0.75 x: Y2: cycle lost, X2: cycle lost |
 | tmr_tspc_tgl_x1 | extracted | slow | 1.94 GHz | 1.45 GHz (0.75 x) | 0.8 x: QB2: cycle lost, Y2: cycle lost, X2: cycle lost |

@@ -6,50 +6,50 @@ Function: divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) |
 |---|---|---|---|
-| IN | input | 14.7 | 14.3 |
-| CON | input | 4.13 | 4.02 |
+| IN | input | 17.5 | 17 |
+| CON | input | 1.81 | 1.74 |
 | OUT | output | — | — |
 | VDD, VSS | supply | — | — |
 
 | figure | typ | slow | sg13g2_dfrbp_1 toggle typ | sg13g2_dfrbp_1 toggle slow |
 |---|---|---|---|---|
-| area (um2) | 50.8 | 50.8 | 52.62 | 52.62 |
-| fmax (GHz) | 3.51 | 2.18 | 3.13 | 1.9 |
-| fmax, divide by 2 (GHz) | 4.02 | 2.49 | — | — |
-| fmax, divide by 3 (GHz) | 3.51 | 2.18 | — | — |
-| power at 1 GHz input (uW) | 45.7 | 36.9 | 55.1 | 44.4 |
-| IN -> OUT cell_rise (ps) at 30 ps, 8 fF | 146 | 229 | 214 | 329 |
-| IN -> OUT cell_fall (ps) at 30 ps, 8 fF | 178 | 279 | 194 | 303 |
-| CON setup, worst of table (ps) | 271 | 394 | 606 | 838 |
-| CON hold, worst of table (ps) | 100 | 142 | 210 | 309 |
-| min pulse width high (ps) | 104 | 164 | — | — |
-| min pulse width low (ps) | 69.1 | 106 | — | — |
-| leakage, mean of states (nW) | 15.2 | 19 | 0.567 | 2.63 |
+| area (um2) | 58.06 | 58.06 | 52.62 | 52.62 |
+| fmax (GHz) | 4.21 | 2.61 | 3.13 | 1.9 |
+| fmax, divide by 2 (GHz) | 4.78 | 2.99 | — | — |
+| fmax, divide by 3 (GHz) | 4.21 | 2.61 | — | — |
+| power at 1 GHz input (uW) | 41.2 | 33.3 | 55.1 | 44.4 |
+| IN -> OUT cell_rise (ps) at 30 ps, 8 fF | 133 | 207 | 214 | 329 |
+| IN -> OUT cell_fall (ps) at 30 ps, 8 fF | 177 | 275 | 194 | 303 |
+| CON setup, worst of table (ps) | 47.5 | 24.6 | 606 | 838 |
+| CON hold, worst of table (ps) | 207 | 302 | 210 | 309 |
+| min pulse width high (ps) | 98.3 | 155 | — | — |
+| min pulse width low (ps) | 65.2 | 92.5 | — | — |
+| leakage, mean of states (nW) | 21.1 | 25 | 0.567 | 2.63 |
 
 ## Critical charge
 
 From reports/qcrit.json (`make qcrit`, inject/inject.py; bench, pulse and criterion in docs/inject.md). Beside it, the kit's sg13g2_dfrbp_1 as a toggle, same bench and level (extracted): weakest node typ 4.4 fC at net6 (master); slow 3.5 fC at net6 (master).
 
-Clock: typ 2.81 GHz, slow 1.74 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
+Clock: typ 3.37 GHz, slow 2.09 GHz. Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained: slip, cycle lost, pulse added) in fC; '>200': none at 200 fC. 'where': the strike point of the Qcrit, the polarity, the kind of upset. **Bold**: the weakest node.
 
 | node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
 |---|---|---|---|---|---|---|---|
-| Am1 | node | 3.2 | 3.2 | con1 cycle 0 CLK low +90%, remove, slip | 2.4 | 2.4 | con1 cycle 0 CLK low +90%, remove, slip |
-| An1 | node | 15.0 | 15.0 | con1 cycle 0 CLK low +10%, remove, slip | 14.5 | 14.5 | con1 cycle 0 CLK low +50%, remove, slip |
-| An2 | node | 7.7 | 7.7 | con1 cycle 0 CLK low +10%, add, slip | 6.3 | 6.3 | con1 cycle 0 CLK low +10%, add, slip |
-| An3 | node | 38.3 | 38.3 | con0 cycle 0 CLK high +90%, remove, cycle lost | 22.1 | 22.1 | con1 cycle 1 CLK high +90%, remove, slip |
-| Bn2 | node | 7.2 | 7.4 | con0 cycle 0 CLK low +10%, add, edges moved | 6.1 | 6.3 | con0 cycle 0 CLK low +10%, add, edges moved |
-| Bn3 | node | 25.4 | 25.4 | con1 cycle 0 CLK high +10%, add, slip | 27.0 | 27.8 | con1 cycle 2 CLK high +90%, remove, pulse added |
-| Bp1 | node | 18.2 | 18.3 | con0 cycle 0 CLK low +10%, remove, edges moved | 18.8 | 19.1 | con0 cycle 0 CLK low +50%, remove, edges moved |
-| Bp2 | node | 8.9 | 8.9 | con0 cycle 0 CLK low +10%, remove, cycle lost | 8.2 | 8.3 | con0 cycle 0 CLK low +50%, remove, edges moved |
-| OUT | output | 18.5 | 18.5 | con0 cycle 0 CLK low +90%, remove, pulse added | 12.6 | 12.6 | con0 cycle 0 CLK low +90%, remove, pulse added |
-| QAb | node | 9.1 | 9.1 | con1 cycle 1 CLK low +10%, remove, slip | 7.8 | 7.8 | con1 cycle 1 CLK low +10%, remove, slip |
-| QBb | node | 6.4 | 6.4 | con1 cycle 0 CLK high +90%, add, slip | 5.1 | 5.1 | con1 cycle 0 CLK high +90%, add, slip |
-| XA | node | 2.9 | 2.9 | con1 cycle 0 CLK low +90%, remove, slip | 2.3 | 2.3 | con1 cycle 0 CLK low +90%, remove, slip |
-| **XB** | node | 2.7 | 2.8 | con0 cycle 0 CLK low +90%, remove, cycle lost | 2.2 | 2.2 | con0 cycle 0 CLK low +90%, remove, edges moved |
-| Y | node | 26.8 | 27.1 | con1 cycle 2 CLK high +10%, add, edges moved | 17.6 | 17.7 | con1 cycle 2 CLK high +10%, add, edges moved |
-| YA | node | 4.9 | 4.9 | con1 cycle 2 CLK low +90%, remove, slip | 4.0 | 4.0 | con1 cycle 2 CLK low +90%, remove, slip |
-| YB | node | 3.6 | 3.6 | con1 cycle 2 CLK low +90%, remove, slip | 2.9 | 2.9 | con1 cycle 2 CLK low +90%, remove, slip |
+| Am1 | node | 16.0 | 16.0 | con1 cycle 0 CLK high +10%, add, slip | 13.7 | 13.7 | con1 cycle 0 CLK high +10%, add, slip |
+| An1 | node | 14.2 | 14.2 | con1 cycle 2 CLK low +10%, remove, slip | 15.4 | 15.4 | con1 cycle 2 CLK low +50%, remove, slip |
+| An2 | node | 6.2 | 6.2 | con0 cycle 1 CLK low +90%, remove, slip | 5.5 | 5.5 | con0 cycle 0 CLK high +10%, remove, slip |
+| An3 | node | 31.4 | 31.4 | con1 cycle 1 CLK high +10%, add, slip | 44.5 | 44.5 | con1 cycle 0 CLK low +90%, add, slip |
+| Bn2 | node | 8.4 | 8.5 | con1 cycle 1 CLK low +10%, add, slip | 7.2 | 7.2 | con1 cycle 1 CLK low +10%, add, slip |
+| Bn3 | node | 38.4 | 41.8 | con1 cycle 0 CLK high +10%, add, edges moved | 47.4 | 55.1 | con1 cycle 0 CLK high +10%, add, edges moved |
+| Bp1 | node | 35.2 | 35.2 | con0 cycle 0 CLK low +10%, remove, edges moved | 34.2 | 34.2 | con0 cycle 0 CLK low +50%, remove, edges moved |
+| Bp2 | node | 19.8 | 19.8 | con1 cycle 1 CLK low +10%, remove, slip | 17.7 | 17.7 | con1 cycle 1 CLK low +50%, remove, slip |
+| OUT | output | 19.4 | 19.4 | con0 cycle 0 CLK low +90%, remove, pulse added | 6.6 | 6.6 | con1 cycle 2 CLK low +10%, add, pulse added |
+| QA | node | 6.7 | 7.0 | con1 cycle 1 CLK high +90%, add, slip | 5.8 | 5.8 | con1 cycle 1 CLK high +90%, add, slip |
+| QB | node | 15.8 | 15.8 | con1 cycle 2 CLK low +10%, add, slip | 11.2 | 11.2 | con1 cycle 0 CLK high +10%, add, slip |
+| QBb | node | 9.4 | 9.4 | con1 cycle 2 CLK low +10%, remove, slip | 8.0 | 8.6 | con1 cycle 2 CLK low +10%, remove, slip |
+| **XA** | node | 3.2 | 3.2 | con1 cycle 2 CLK low +90%, remove, slip | 2.6 | 2.6 | con1 cycle 2 CLK low +90%, remove, slip |
+| XB | node | 4.2 | 4.2 | con1 cycle 1 CLK low +90%, remove, slip | 3.3 | 3.3 | con1 cycle 1 CLK low +90%, remove, slip |
+| YA | node | 3.7 | 3.7 | con1 cycle 0 CLK low +90%, remove, slip | 3.0 | 3.0 | con1 cycle 0 CLK low +90%, remove, slip |
+| YB | node | 4.5 | 4.6 | con1 cycle 2 CLK low +90%, remove, edges moved | 3.5 | 3.6 | con1 cycle 2 CLK low +90%, remove, edges moved |
 
 Waveform (generated, not committed): [../../build/datasheets/div23_x1.svg](../../build/datasheets/div23_x1.svg)
 
