@@ -8,8 +8,9 @@ TEMPLATE  := tall12
 CELLS     := $(shell grep -v '^\s*\#' cells/LIBRARY | grep -v '^\s*$$')
 BIRDIV    := $(BUILD)/tool/birdiv
 JOBS      ?= $(shell nproc)
-# Stages run in parallel (cells place and route side by side); logs stay per target.
-MAKEFLAGS += -j$(JOBS) --output-sync=target
+# Stages run in parallel (cells place and route side by side); output is
+# passed on line by line, so char and extract show their progress as they run.
+MAKEFLAGS += -j$(JOBS) --output-sync=line
 
 .PHONY: all tool library views test bench clean
 all: library

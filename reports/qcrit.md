@@ -172,20 +172,20 @@ Output-side nodes of the TMR cells (not covered by the triplication) and setf_x1
 
 | cell | corner | node | class | Qcrit out | Qcrit after setf_x1 | 100 fC: out | 100 fC: after setf_x1 | copies disturbed |
 |---|---|---|---|---|---|---|---|---|
-| div23_tmr_x1 | slow | NB0 | voter (c0) | 25.1 | 18.9 | pulse added (27 extra, 7 missing edges) | pulse added (16 extra, 0 missing edges) | c0 |
-| div23_tmr_x1 | slow | OUT | output (voter) | 9.4 | 20.8 | pulse added (30 extra, 2 missing edges) | pulse added (20 extra, 0 missing edges) | none |
-| div23_tmr_x1 | slow | PB0 | voter (c0) | >200 | >200 | clean | clean | c0 |
+| div23_tmr_x1 | slow | NB0 | voter (c0) | 26.4 | 13.0 | pulse added (28 extra, 4 missing edges) | cycle lost (3 extra, 41 missing edges) | c0 |
+| div23_tmr_x1 | slow | OUT | output (voter) | 9.6 | 9.2 | pulse added (33 extra, 0 missing edges) | cycle lost (4 extra, 30 missing edges) | none |
+| div23_tmr_x1 | slow | PB0 | voter (c0) | >200 | 108.1 | clean | clean | c0 |
 | div23_tmr_x1 | slow | W0m1 | voter (c0) | >200 | >200 | clean | clean | none |
 | div23_tmr_x1 | slow | W0m2 | voter (c0) | >200 | >200 | clean | clean | none |
-| div23_tmr_x1 | slow | W0p1 | voter (c0) | 125.0 | >200 | clean | clean | none |
-| div23_tmr_x1 | slow | W0p2 | voter (c0) | 131.6 | >200 | clean | clean | none |
-| div23_tmr_x1 | typ | NB0 | voter (c0) | 29.1 | 55.1 | pulse added (26 extra, 10 missing edges) | pulse added/slip (7 extra, 0 missing edges) | c0 |
-| div23_tmr_x1 | typ | OUT | output (voter) | 19.7 | 39.6 | pulse added (27 extra, 6 missing edges) | pulse added/slip (16 extra, 0 missing edges) | none |
-| div23_tmr_x1 | typ | PB0 | voter (c0) | >200 | >200 | clean | clean | c0 |
-| div23_tmr_x1 | typ | W0m1 | voter (c0) | >200 | >200 | clean | clean | none |
-| div23_tmr_x1 | typ | W0m2 | voter (c0) | >200 | >200 | clean | clean | none |
-| div23_tmr_x1 | typ | W0p1 | voter (c0) | 109.6 | >200 | clean | clean | none |
-| div23_tmr_x1 | typ | W0p2 | voter (c0) | 130.0 | >200 | clean | clean | none |
+| div23_tmr_x1 | slow | W0p1 | voter (c0) | 156.8 | 41.5 | clean | cycle lost (0 extra, 8 missing edges) | none |
+| div23_tmr_x1 | slow | W0p2 | voter (c0) | 149.8 | 42.1 | clean | cycle lost (0 extra, 8 missing edges) | none |
+| div23_tmr_x1 | typ | NB0 | voter (c0) | 31.9 | 1.5 | pulse added (27 extra, 7 missing edges) | cycle lost/pulse added (11 extra, 25 missing edges) | c0 |
+| div23_tmr_x1 | typ | OUT | output (voter) | 18.8 | 1.0 | pulse added (30 extra, 1 missing edges) | cycle lost/pulse added (12 extra, 20 missing edges) | none |
+| div23_tmr_x1 | typ | PB0 | voter (c0) | >200 | 28.0 | clean | cycle lost/pulse added (6 extra, 4 missing edges) | c0 |
+| div23_tmr_x1 | typ | W0m1 | voter (c0) | >200 | 18.3 | clean | pulse added (6 extra, 0 missing edges) | none |
+| div23_tmr_x1 | typ | W0m2 | voter (c0) | >200 | 8.3 | clean | pulse added (14 extra, 0 missing edges) | none |
+| div23_tmr_x1 | typ | W0p1 | voter (c0) | 129.3 | 2.2 | clean | cycle lost (0 extra, 24 missing edges) | none |
+| div23_tmr_x1 | typ | W0p2 | voter (c0) | 152.8 | 1.5 | clean | cycle lost/pulse added (2 extra, 24 missing edges) | none |
 | tmr_tspc_tgl_x1 | slow | Q | output (voter) | 6.3 | 23.2 | pulse added (6 extra, 4 missing edges) | pulse added (10 extra, 0 missing edges) | none |
 | tmr_tspc_tgl_x1 | slow | Qm1 | output voter | >200 | >200 | clean | clean | none |
 | tmr_tspc_tgl_x1 | slow | Qm2 | output voter | 67.3 | >200 | clean | clean | none |
