@@ -129,9 +129,12 @@ the copy Qcrit on every storage node of every copy of tmr_tspc_tgl_x1, and of
 copy c0 of div23_tmr_x1 in both modes, at typ and slow, at the committed
 hit-tolerant clock, with the plain toggle and div23_x1 as controls that must
 slip). `.ci/run` calls `make test`. `make` characterises the
-library (about 5 minutes per corner on 8 cores). On a fresh clone `.ci/run`
-(`make` then `make test`) took 21 min 12 s on 8 cores: 364 tests passed in
-5 min 50 s (measured 2026-12-16).
+library (about 10 to 15 minutes per corner on 8 cores; div23_tmr_x1's
+extraction is most of it). On a fresh clone `.ci/run` (`make` then the
+tests) took 57 min 36 s on 8 cores, with an 8-process fault-injection run
+sharing the machine for its first 37 minutes; 379 tests passed in 16 min
+26 s (measured 2026-12-16). That is close to the 60-minute budget: the next
+cell should come with a cheaper characterisation, not more time.
 
 ## Packages
 
