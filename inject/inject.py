@@ -502,6 +502,20 @@ class Bench:
             raise InjectError(f"{self.net.cell} {m.name or ''} at {self.c.name}, {self.rate / 1e9:.3g} GHz: "
                               f"the unstruck run does not work (Q samples {''.join(map(str, s))}); "
                               "the rated clock is too fast for this netlist")
+        if self.filt and not self.filter_follows(w):
+            raise InjectError(f"setf_x1 after {self.net.cell} {m.name or ''} at {self.c.name}, "
+                              f"{self.rate / 1e9:.3g} GHz: the unstruck filtered output does not follow Q "
+                              f"(samples Q {''.join(map(str, s))}, filtered "
+                              f"{''.join(map(str, self.samples(w, 'v(qf)')))}); "
+                              "the output's pulses are too narrow for the filter at this clock")
+
+    def filter_follows(self, w: dict) -> bool:
+        """setf_x1's output repeats Q's sample sequence, at most one pattern
+        later, with as many edges: the filter passes the unstruck output."""
+        s, f = self.samples(w, "v(q)"), self.samples(w, "v(qf)")
+        p = self.mode.pattern
+        same = any(f[d:] == s[:len(s) - d] for d in range(p + 1))
+        return same and len(self.edges(w, "v(qf)")) >= len(self.edges(w, "v(q)")) - 2
 
     def node_voltage(self, node: str, t: float) -> float:
         w = self.ref()
@@ -994,6 +1008,27 @@ def write_md(data: dict) -> None:
 
 # ---------------------------------------------------------------- voter hits
 
+FILTER_FRACTIONS = (1.0, 0.8, 0.64, 0.5, 0.4, 0.32, 0.25)   # of the rated clock, tried from the top
+
+
+def filter_rate(cell: str, corner: str) -> float:
+    """The clock of the setf_x1 column: the highest fraction of the rated
+    clock (FILTER_FRACTIONS) at which setf_x1 on the output passes the
+    unstruck output in every mode (Bench.filter_follows). Above it the
+    filter removes the output's own pulses, and a 'Qcrit after setf_x1'
+    would measure a broken reference."""
+    net, f0 = load(cell), rated(cell, corner)[0]
+    for fr in FILTER_FRACTIONS:
+        try:
+            for m in SPECS[cell].modes:
+                Bench(net, corner, m, filt=True, rate=fr * f0).ref()
+            return fr * f0
+        except InjectError:
+            continue
+    raise InjectError(f"setf_x1 does not pass {cell}'s output at {corner} down to "
+                      f"{FILTER_FRACTIONS[-1]:g} x its rated clock")
+
+
 def voter_hits(corners: list, resolution: float = RESOLUTION, q: float = 100e-15, jobs: int = 8,
                log=print) -> list:
     """Strike the output-side voters of the TMR cells (tmr_tspc_tgl_x1's
@@ -1009,12 +1044,19 @@ def voter_hits(corners: list, resolution: float = RESOLUTION, q: float = 100e-15
             vn += ["setf:" + n for n in load_filter().nodes if n != "Y"]
         jobs_list += [(cell, c, n) for c in corners for n in vn]
 
+    frates = {(cell, c): filter_rate(cell, c) for cell in ("tmr_tspc_tgl_x1", "div23_tmr_x1")
+              for c in corners}
+
     def one(cell, c, n):
-        net = load(cell)
-        benches = [Bench(net, c, m, filt=True) for m in SPECS[cell].modes]
-        qc = node_qcrit(benches, n, resolution, ("upset", "fupset"))
-        runs = [survive(cell, c, n, [q], m, None, False, True)[0] for m in SPECS[cell].modes]
-        return qc, runs
+        # bare output at the rated clock; through setf_x1 at the clock it passes (filter_rate)
+        net, fr, modes = load(cell), frates[(cell, c)], SPECS[cell].modes
+        qc = {} if n.startswith("setf:") else \
+            node_qcrit([Bench(net, c, m) for m in modes], n, resolution, ("upset",))
+        qc.update(fupset=node_qcrit([Bench(net, c, m, filt=True, rate=fr) for m in modes], n,
+                                    resolution, ("fupset",))["fupset"])
+        bare = [] if n.startswith("setf:") else [survive(cell, c, n, [q], m)[0] for m in modes]
+        filt = [survive(cell, c, n, [q], m, filt=True, rate=fr)[0]["filtered"] for m in modes]
+        return qc, bare, filt
     out = {}
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(one, *j): j for j in jobs_list}
@@ -1023,14 +1065,17 @@ def voter_hits(corners: list, resolution: float = RESOLUTION, q: float = 100e-15
             log(f"  [{len(out)}/{len(jobs_list)}] voter/filter hit {' '.join(futs[f])}: done")
     lines = [f"Output-side nodes of the TMR cells (not covered by the triplication) and setf_x1's own "
              "nodes when it filters the output, struck as in the tables above (every strike point of "
-             f"every mode). Qcrit: the charge that changes the output edge sequence, bare ('out') and "
-             f"through setf_x1 (extracted, 5 fF) on the output. '{q * 1e15:.0f} fC': one strike at every "
+             f"every mode). Qcrit: the charge that changes the output edge sequence, bare ('out', at the "
+             "rated clock) and through setf_x1 (extracted, 5 fF) on the output, at the 'setf clock': the "
+             "highest fraction of the rated clock at which setf_x1 passes the unstruck output (above it "
+             "the filter removes the output's own pulses). '-': not applicable (a strike inside the "
+             f"filter does not reach the bare output). '{q * 1e15:.0f} fC': one strike at every "
              "strike point (strikes several cycles apart): the kinds of change seen (slip: out of step "
              "to the end; cycle lost; pulse added: a glitch; edges moved) and the edge counts; copies: "
              "any copy's state disturbed.", "",
-             f"| cell | corner | node | class | Qcrit out | Qcrit after setf_x1 | {q * 1e15:.0f} fC: out | "
-             f"{q * 1e15:.0f} fC: after setf_x1 | copies disturbed |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"| cell | corner | node | class | Qcrit out | setf clock | Qcrit after setf_x1 | "
+             f"{q * 1e15:.0f} fC: out | {q * 1e15:.0f} fC: after setf_x1 | copies disturbed |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
 
     def say(js):
         bad = [j for j in js if j["upset"]]
@@ -1041,12 +1086,15 @@ def voter_hits(corners: list, resolution: float = RESOLUTION, q: float = 100e-15
                f"{sum(j['missing'] for j in bad)} missing edges)"
     for key in sorted(out):
         cell, c, n = key
-        qc, runs = out[key]
+        qc, bare, filt = out[key]
         cls = "filter (setf_x1)" if n.startswith("setf:") else load(cell).classes.get(n, "")
-        cp = sorted({k for r in runs for k, v in r["copy_bad_cycles"].items() if v})
-        lines.append(f"| {cell} | {c} | {n} | {cls} | {_q(_fc(qc['upset']['q']) if qc['upset'] else None)} | "
-                     f"{_q(_fc(qc['fupset']['q']) if qc['fupset'] else None)} | {say(runs)} | "
-                     f"{say([r['filtered'] for r in runs])} | {', '.join(cp) or 'none'} |")
+        cp = sorted({k for r in bare for k, v in r["copy_bad_cycles"].items() if v})
+        fr, f0 = frates[(cell, c)], rated(cell, c)[0]
+        q_out = _q(_fc(qc["upset"]["q"]) if qc["upset"] else None) if "upset" in qc else "-"
+        lines.append(f"| {cell} | {c} | {n} | {cls} | {q_out} | {fr / 1e9:.3g} GHz ({fr / f0:g} x) | "
+                     f"{_q(_fc(qc['fupset']['q']) if qc['fupset'] else None)} | "
+                     f"{say(bare) if bare else '-'} | {say(filt)} | "
+                     f"{', '.join(cp) if cp else ('none' if bare else '-')} |")
     return lines
 
 

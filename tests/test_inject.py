@@ -184,12 +184,27 @@ def test_voter_hit_reported():
     """A strike on tmr_tspc_tgl_x1's output node Q (its output voter): a
     transient on Q is expected and printed, with what setf_x1 on Q makes of
     it; the copies are not disturbed (the output voter feeds none of them)."""
-    r = inject.survive("tmr_tspc_tgl_x1", "typ", "Q", [Q100], filt=True)[0]
+    r = inject.survive("tmr_tspc_tgl_x1", "typ", "Q", [Q100], filt=True,
+                       rate=inject.filter_rate("tmr_tspc_tgl_x1", "typ"))[0]
     f = r["filtered"]
     print(_say(r))
     print(f"  after setf_x1: {'CHANGED ' + f['kind'] if f['upset'] else 'same'} "
           f"(missing {f['missing']}, extra {f['extra']})")
     assert not r["copy_upset"], "a hit on the output voter reached a copy"
+
+
+def test_filter_reference_checked():
+    """The setf_x1 column is judged only where the filter passes the
+    unstruck output. At tmr_tspc_tgl_x1's rated clock (typ) Q's half periods
+    (about 0.39 ns) are close to setf_x1's filtered width, and the filter
+    holds its output still: that bench is refused, not measured. The clock
+    filter_rate picks is one where the filtered output follows Q."""
+    net = inject.load("tmr_tspc_tgl_x1")
+    with pytest.raises(inject.InjectError, match="does not follow Q"):
+        inject.Bench(net, "typ", inject.TOGGLE[0], filt=True).ref()
+    fr = inject.filter_rate("tmr_tspc_tgl_x1", "typ")
+    b = inject.Bench(net, "typ", inject.TOGGLE[0], filt=True, rate=fr)
+    assert fr < inject.rated("tmr_tspc_tgl_x1", "typ")[0] and b.filter_follows(b.ref())
 
 
 def _cli(*args, env=None):

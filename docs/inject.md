@@ -166,6 +166,17 @@ output, the Qcrit of the output after setf_x1, and what 100 fC at every
 strike point does (glitch/slip, copies disturbed). The section of
 reports/qcrit.md says, node by node, whether setf_x1 removes the transient.
 
+The bare output is struck at the rated clock. The filtered output is struck
+at the 'setf clock': the highest of 1, 0.8, 0.64, 0.5, ... x the rated clock
+at which setf_x1 passes the *unstruck* output (its samples repeat Q's, with
+as many edges; `Bench.filter_follows`). Every filtered bench checks this of
+its reference run and refuses to measure otherwise. Until session 5 the
+column was measured at the rated clock, where setf_x1 removes the output's
+own pulses: after tmr_tspc_tgl_x1 (Q half periods about 0.39 ns typ,
+0.65 ns slow) the filtered output never moved, and after div23_tmr_x1 in
+/3 at typ it swallowed the 0.61 ns low pulse. The 1-2 fC "Qcrit after
+setf_x1" figures of that report measured a broken reference, not the filter.
+
 ## Hit-tolerant clock
 
 A TMR cell whose copy is out of step reads its voters through two agreeing
