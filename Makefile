@@ -55,7 +55,11 @@ $(EXT_STAMP): $(GDS) extract/extract.py extract/extract.tcl
 	$(BIRDIV) extract $(CELLS) --kit sg13g2_dfrbp_1
 	touch $@
 
-$(LIB_STAMP): $(EXT_STAMP) $(wildcard char/*.py sim/*.py) tech/sg13g2.corners
+# The Liberty depends on the characterisation's own modules only, so a
+# datasheet or ftoggle edit does not re-characterise the library.
+CHAR_SOURCES := char/char.py char/cells.py char/liberty.py char/measure.py sim/spice.py \
+                sim/textfile.py verify/cellinfo.py
+$(LIB_STAMP): $(EXT_STAMP) $(CHAR_SOURCES) tech/sg13g2.corners
 	$(BIRDIV) char --corner typ,slow --build $(BUILD)
 	touch $@
 
