@@ -154,11 +154,11 @@ def plot(cell, spec, build):
 
 
 def setf_width(cell, corner):
-    """Widest pulse the filter removes (ps), extracted, from sim/bench.py."""
+    """Widest high and low pulse the filter removes (ps), extracted, from sim/bench.py."""
     p = subprocess.run([sys.executable, os.path.join(REPO, "sim", "bench.py"), "--extracted", "--corner", corner, cell],
                        capture_output=True, text=True)
-    m = re.search(r"filtered_width_ps=([\d.]+)", p.stdout)
-    return float(m.group(1)) if m else None
+    got = {k: re.search(rf"filtered_width_{k}_ps=([\d.]+)", p.stdout) for k in ("high", "low")}
+    return {k: float(m.group(1)) if m else None for k, m in got.items()}
 
 
 def power_figures(cell, build):
@@ -223,7 +223,8 @@ def datasheet(cell, ours, kit, figures, build):
             row(f"min pulse width {hl} (ps)", [fmt(attr(ours[c], cell, f"min_pulse_width_{hl}", spec.clock), 1e3)
                                                 for c in corners])
     if figures.get("setf"):
-        row("widest pulse removed (ps; 20 ps edges, either polarity)", [fmt(figures["setf"][c], 1, 4) for c in corners])
+        for k in ("high", "low"):
+            row(f"widest {k} pulse removed (ps; 20 ps edges)", [fmt(figures["setf"][c][k], 1, 4) for c in corners])
     row("leakage, mean of states (nW)", [fmt(attr(ours[c], cell, "cell_leakage_power"), 1e-3) for c in corners],
         [fmt(attr(kit[c], KIT, "cell_leakage_power"), 1e-3) for c in corners])
     L += rows + [""]

@@ -224,8 +224,10 @@ def check_setf(cell="setf_x1", cells_dir=None, keep=None, short=40e-12, resoluti
     2. A `short` (40 ps at 50 %, 20 ps edges) pulse, positive and negative,
        must not reach Y: Y stays within 10 % of its rail (i.e. neither crosses
        the threshold nor glitches noticeably).
-    3. Filtered width: the widest pulse (either polarity) for which Y does
-       not cross VDD/2, bisected to `resolution`."""
+    3. Filtered width, per polarity: the widest high (low) pulse for which
+       Y does not cross VDD/2, bisected to `resolution`. filtered_width_ps is
+       the narrower of the two (pulses up to it are removed whatever their
+       polarity), passed_width_ps the width above which both pass."""
     msgs, ok, figs = [], True, {}
     r = check_comb(cell, lambda a: a, cells_dir, slot=2e-9, keep=keep)
     if not r.ok:
@@ -241,30 +243,33 @@ def check_setf(cell="setf_x1", cells_dir=None, keep=None, short=40e-12, resoluti
         msgs.append(f"{short * 1e12:.0f} ps pulse reaches Y: Y rose to {ymax:.3f} V (idle 0) / "
                     f"fell to {ymin:.3f} V (idle {VDD})")
 
-    def passes(wd):  # True when the pulse of width wd appears at Y (either polarity)
+    def passes(wd, high):  # True when a high (or low) pulse of width wd appears at Y
         a, b = _setf_run(wd, cell, cells_dir, edge)
-        return a > MID or b < MID
+        return a > MID if high else b < MID
 
-    lo, hi = edge, 2e-9  # lo: filtered (or degenerate), hi: must pass
-    if passes(lo):
-        ok = False
-        msgs.append(f"even a {lo * 1e12:.0f} ps pulse reaches Y")
-        figs["filtered_width_ps"] = 0.0
-    elif not passes(hi):
-        ok = False
-        msgs.append(f"a {hi * 1e9:.0f} ns pulse does not reach Y")
-        figs["filtered_width_ps"] = float("inf")
-    else:
-        while hi - lo > resolution:
-            mid = 0.5 * (lo + hi)
-            if passes(mid):
-                hi = mid
-            else:
-                lo = mid
-        figs["filtered_width_ps"] = round(lo * 1e12, 1)
-        figs["passed_width_ps"] = round(hi * 1e12, 1)
-        if not lo > 0:
+    for high, name in ((True, "high"), (False, "low")):
+        lo, hi = edge, 2e-9  # lo: filtered (or degenerate), hi: must pass
+        if passes(lo, high):
             ok = False
+            msgs.append(f"even a {lo * 1e12:.0f} ps {name} pulse reaches Y")
+            lo = 0.0
+        elif not passes(hi, high):
+            ok = False
+            msgs.append(f"a {hi * 1e9:.0f} ns {name} pulse does not reach Y")
+            lo = float("inf")
+        else:
+            while hi - lo > resolution:
+                mid = 0.5 * (lo + hi)
+                if passes(mid, high):
+                    hi = mid
+                else:
+                    lo = mid
+        figs[f"filtered_width_{name}_ps"] = round(lo * 1e12, 1)
+    # the guaranteed width (either polarity removed up to it) and the width
+    # above which both polarities pass
+    figs["filtered_width_ps"] = min(figs["filtered_width_high_ps"], figs["filtered_width_low_ps"])
+    figs["passed_width_ps"] = round(max(figs["filtered_width_high_ps"], figs["filtered_width_low_ps"])
+                                    + resolution * 1e12, 1)
     return Result(cell, ok, msgs, figs)
 
 

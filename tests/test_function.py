@@ -37,10 +37,13 @@ def test_function(cell):
     assert os.path.isfile(path), f"{path} missing"
     r = _run(cell, CELLS_DIR)
     assert r.ok, r.report()
-    if cell == "setf_x1":  # the widest pulse removed, bisected to 5 ps
-        w = r.figures.get("filtered_width_ps", 0)
-        print(f"setf_x1 filtered width at typ: {w} ps")
-        assert 40 <= w < 2000
+    if cell == "setf_x1":  # the widest pulse removed, bisected to 5 ps, per polarity
+        hi, lo = r.figures["filtered_width_high_ps"], r.figures["filtered_width_low_ps"]
+        print(f"setf_x1 filtered width at typ: high {hi} ps, low {lo} ps")
+        assert 40 <= min(hi, lo) and max(hi, lo) < 2000
+        # a filter on a divider output must pass both polarities alike: the
+        # wider must not exceed the narrower by more than a quarter
+        assert max(hi, lo) <= 1.25 * min(hi, lo), "setf_x1 filters one polarity much wider than the other"
 
 
 @pytest.mark.parametrize("cell", sorted(bench.PINS))
