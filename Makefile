@@ -63,7 +63,15 @@ $(LIB_STAMP): $(EXT_STAMP) $(CHAR_SOURCES) tech/sg13g2.corners
 	$(BIRDIV) char --corner typ,slow --build $(BUILD)
 	touch $@
 
-library: $(BUILD)/$(TEMPLATE).tech.lef $(LIB_STAMP)
+# The demonstrator block (block/README.md): every row cell placed and routed
+# by OpenROAD from the library's LEFs and the committed typ Liberty, merged
+# with the cell layouts; tests/test_block.py signs it off.
+BLOCK_GDS := $(BUILD)/block/demo89.gds
+$(BLOCK_GDS): $(GDS) $(BUILD)/$(TEMPLATE).tech.lef liberty/birdiv_typ_1p20V_25C.lib \
+              $(wildcard block/*.v block/*.tcl block/*.py)
+	$(PYTHON) block/run.py --no-checks --threads $(JOBS)
+
+library: $(BUILD)/$(TEMPLATE).tech.lef $(LIB_STAMP) $(BLOCK_GDS)
 	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
 	$(VENV)/bin/python verify/cell_docs.py
 

@@ -184,7 +184,8 @@ MPC1 c1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MPC2 nY Ad c1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MNC1 nY Ad c2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MNC2 c2 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNK nY Y VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNK nY Y kn VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNK2 kn Y VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MPK nY Y VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MNO Y nY VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPO Y nY VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1

@@ -15,6 +15,7 @@ MACRO buf_x2
     PORT
       LAYER Metal2 ;
         RECT 1.100 1.950 1.300 2.670 ;
+        RECT 1.100 2.165 1.300 2.455 ;
     END
   END A
   PIN VDD
@@ -41,6 +42,15 @@ MACRO buf_x2
     PORT
       LAYER Metal2 ;
         RECT 2.060 1.325 2.260 2.045 ;
+        RECT 1.640 1.370 2.110 1.570 ;
+        RECT 1.910 1.370 2.110 1.990 ;
+        RECT 1.910 1.790 2.110 2.410 ;
+        RECT 1.910 2.210 2.110 2.830 ;
+        RECT 1.910 2.585 2.110 2.875 ;
+        RECT 1.910 1.370 2.260 1.570 ;
+        RECT 1.370 1.370 1.780 1.570 ;
+        RECT 1.580 1.370 1.840 1.570 ;
+        RECT 1.370 1.325 1.570 1.615 ;
     END
   END X
   OBS
@@ -100,16 +110,6 @@ MACRO buf_x2
       RECT 0.290 2.630 0.490 3.250 ;
       RECT 0.290 3.050 0.490 3.670 ;
       RECT 0.290 3.425 0.490 3.715 ;
-      RECT 1.100 2.165 1.300 2.455 ;
-      RECT 1.370 1.325 1.570 1.615 ;
-      RECT 1.370 1.370 1.780 1.570 ;
-      RECT 1.580 1.370 1.840 1.570 ;
-      RECT 1.640 1.370 2.110 1.570 ;
-      RECT 1.910 1.370 2.110 1.990 ;
-      RECT 1.910 1.790 2.110 2.410 ;
-      RECT 1.910 2.210 2.110 2.830 ;
-      RECT 1.910 2.585 2.110 2.875 ;
-      RECT 1.910 1.370 2.260 1.570 ;
   END
 END buf_x2
 

@@ -15,6 +15,7 @@ MACRO buf_x8
     PORT
       LAYER Metal2 ;
         RECT 0.140 1.950 0.340 2.670 ;
+        RECT 0.140 2.165 0.340 2.455 ;
     END
   END A
   PIN VDD
@@ -41,6 +42,22 @@ MACRO buf_x8
     PORT
       LAYER Metal2 ;
         RECT 2.060 1.745 2.260 2.465 ;
+        RECT 1.940 1.370 2.140 1.990 ;
+        RECT 1.940 1.790 2.140 2.410 ;
+        RECT 1.940 2.210 2.140 2.830 ;
+        RECT 1.940 2.630 2.140 3.250 ;
+        RECT 1.940 3.050 2.140 3.670 ;
+        RECT 1.940 3.005 2.140 3.295 ;
+        RECT 1.940 1.370 2.260 1.570 ;
+        RECT 2.060 1.370 2.410 1.570 ;
+        RECT 2.210 1.370 2.680 1.570 ;
+        RECT 2.480 1.370 2.740 1.570 ;
+        RECT 2.540 1.370 2.950 1.570 ;
+        RECT 2.750 1.370 3.220 1.570 ;
+        RECT 1.940 1.790 2.260 1.990 ;
+        RECT 2.060 1.570 2.260 1.745 ;
+        RECT 2.210 1.570 2.260 1.745 ;
+        RECT 1.940 1.325 2.140 1.615 ;
     END
   END X
   OBS
@@ -189,21 +206,7 @@ MACRO buf_x8
       RECT 0.860 2.630 1.060 3.250 ;
       RECT 0.860 3.050 1.060 3.670 ;
       RECT 0.860 3.425 1.060 3.715 ;
-      RECT 0.140 2.165 0.340 2.455 ;
-      RECT 1.940 1.325 2.140 1.615 ;
-      RECT 1.940 1.370 2.140 1.990 ;
-      RECT 1.940 1.790 2.140 2.410 ;
-      RECT 1.940 2.210 2.140 2.830 ;
-      RECT 1.940 2.630 2.140 3.250 ;
-      RECT 1.940 3.050 2.140 3.670 ;
       RECT 1.940 3.425 2.140 3.715 ;
-      RECT 1.940 3.005 2.140 3.295 ;
-      RECT 1.940 1.370 2.260 1.570 ;
-      RECT 2.060 1.370 2.410 1.570 ;
-      RECT 2.210 1.370 2.680 1.570 ;
-      RECT 2.480 1.370 2.740 1.570 ;
-      RECT 2.540 1.370 2.950 1.570 ;
-      RECT 2.750 1.370 3.220 1.570 ;
       RECT 3.020 1.325 3.220 1.615 ;
       RECT 3.020 1.370 3.490 1.570 ;
       RECT 3.290 1.370 3.700 1.570 ;
@@ -219,10 +222,6 @@ MACRO buf_x8
       RECT 4.910 1.370 5.140 1.570 ;
       RECT 4.940 1.370 5.380 1.570 ;
       RECT 5.180 1.325 5.380 1.615 ;
-      RECT 1.940 1.790 2.260 1.990 ;
-      RECT 2.060 1.570 2.260 1.745 ;
-      RECT 2.060 1.570 2.260 1.745 ;
-      RECT 2.210 1.570 2.260 1.745 ;
   END
 END buf_x8
 

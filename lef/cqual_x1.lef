@@ -15,6 +15,7 @@ MACRO cqual_x1
     PORT
       LAYER Metal2 ;
         RECT 3.500 1.950 3.700 2.670 ;
+        RECT 3.500 2.165 3.700 2.455 ;
     END
   END A
   PIN B
@@ -23,6 +24,7 @@ MACRO cqual_x1
     PORT
       LAYER Metal2 ;
         RECT 3.020 1.530 3.220 2.250 ;
+        RECT 3.020 1.745 3.220 2.035 ;
     END
   END B
   PIN CON
@@ -31,6 +33,7 @@ MACRO cqual_x1
     PORT
       LAYER Metal2 ;
         RECT 0.620 1.950 0.820 2.670 ;
+        RECT 0.620 2.165 0.820 2.455 ;
     END
   END CON
   PIN CONQ
@@ -39,6 +42,18 @@ MACRO cqual_x1
     PORT
       LAYER Metal2 ;
         RECT 1.100 3.425 1.300 4.145 ;
+        RECT 1.250 3.050 1.450 3.670 ;
+        RECT 1.250 3.470 1.450 4.090 ;
+        RECT 1.250 3.890 1.450 4.510 ;
+        RECT 1.250 4.310 1.720 4.510 ;
+        RECT 1.520 4.310 1.780 4.510 ;
+        RECT 1.580 4.310 1.990 4.510 ;
+        RECT 1.790 4.310 2.260 4.510 ;
+        RECT 1.100 3.470 1.450 3.670 ;
+        RECT 1.100 3.250 1.300 3.425 ;
+        RECT 1.100 2.630 1.300 3.250 ;
+        RECT 1.100 3.050 1.450 3.250 ;
+        RECT 1.100 2.210 1.300 2.830 ;
     END
   END CONQ
   PIN VDD
@@ -203,9 +218,6 @@ MACRO cqual_x1
       RECT 2.870 2.630 3.070 3.250 ;
       RECT 2.870 3.050 3.070 3.670 ;
       RECT 2.870 3.425 3.070 3.715 ;
-      RECT 3.500 2.165 3.700 2.455 ;
-      RECT 3.020 1.745 3.220 2.035 ;
-      RECT 0.620 2.165 0.820 2.455 ;
       RECT 1.250 1.325 1.450 1.615 ;
       RECT 1.250 1.370 1.720 1.570 ;
       RECT 1.520 1.370 1.780 1.570 ;
@@ -216,23 +228,10 @@ MACRO cqual_x1
       RECT 1.100 1.370 1.450 1.570 ;
       RECT 1.100 1.370 1.300 1.990 ;
       RECT 1.100 1.790 1.300 2.410 ;
-      RECT 1.100 2.210 1.300 2.830 ;
-      RECT 1.100 2.630 1.300 3.250 ;
-      RECT 1.100 3.050 1.450 3.250 ;
-      RECT 1.250 3.050 1.450 3.670 ;
-      RECT 1.250 3.470 1.450 4.090 ;
-      RECT 1.250 3.890 1.450 4.510 ;
-      RECT 1.250 4.310 1.720 4.510 ;
-      RECT 1.520 4.310 1.780 4.510 ;
-      RECT 1.580 4.310 1.990 4.510 ;
-      RECT 1.790 4.310 2.260 4.510 ;
       RECT 2.060 4.310 2.530 4.510 ;
       RECT 2.330 3.890 2.530 4.510 ;
       RECT 2.330 3.470 2.530 4.090 ;
       RECT 2.330 3.425 2.530 3.715 ;
-      RECT 1.100 3.470 1.450 3.670 ;
-      RECT 1.100 3.250 1.300 3.425 ;
-      RECT 1.100 3.250 1.300 3.425 ;
   END
 END cqual_x1
 

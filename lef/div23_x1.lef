@@ -15,6 +15,7 @@ MACRO div23_x1
     PORT
       LAYER Metal2 ;
         RECT 10.220 1.950 10.420 2.670 ;
+        RECT 10.220 2.165 10.420 2.455 ;
     END
   END CON
   PIN IN
@@ -23,6 +24,10 @@ MACRO div23_x1
     PORT
       LAYER Metal2 ;
         RECT 6.860 1.110 7.060 1.830 ;
+        RECT 6.860 1.790 7.060 2.410 ;
+        RECT 6.860 1.745 7.060 2.035 ;
+        RECT 6.860 1.370 7.060 1.990 ;
+        RECT 6.860 2.210 7.060 2.830 ;
     END
   END IN
   PIN OUT
@@ -31,6 +36,12 @@ MACRO div23_x1
     PORT
       LAYER Metal2 ;
         RECT 3.020 0.690 3.220 1.410 ;
+        RECT 2.960 0.905 3.160 1.195 ;
+        RECT 2.690 0.950 3.160 1.150 ;
+        RECT 2.540 0.950 2.890 1.150 ;
+        RECT 2.420 0.950 2.740 1.150 ;
+        RECT 2.150 0.950 2.620 1.150 ;
+        RECT 2.960 0.950 3.220 1.150 ;
     END
   END OUT
   PIN VDD
@@ -500,17 +511,7 @@ MACRO div23_x1
       RECT 1.880 2.630 2.080 3.250 ;
       RECT 1.880 3.050 2.080 3.670 ;
       RECT 1.880 3.425 2.080 3.715 ;
-      RECT 10.220 2.165 10.420 2.455 ;
       RECT 6.860 2.585 7.060 2.875 ;
-      RECT 6.860 2.210 7.060 2.830 ;
-      RECT 6.860 1.790 7.060 2.410 ;
-      RECT 6.860 1.745 7.060 2.035 ;
-      RECT 6.860 1.370 7.060 1.990 ;
-      RECT 2.960 0.905 3.160 1.195 ;
-      RECT 2.690 0.950 3.160 1.150 ;
-      RECT 2.540 0.950 2.890 1.150 ;
-      RECT 2.420 0.950 2.740 1.150 ;
-      RECT 2.150 0.950 2.620 1.150 ;
       RECT 2.060 0.950 2.350 1.150 ;
       RECT 1.880 0.950 2.260 1.150 ;
       RECT 1.610 0.950 2.080 1.150 ;
@@ -523,7 +524,6 @@ MACRO div23_x1
       RECT 1.340 2.630 1.540 3.250 ;
       RECT 1.340 3.050 1.540 3.670 ;
       RECT 1.340 3.425 1.540 3.715 ;
-      RECT 2.960 0.950 3.220 1.150 ;
   END
 END div23_x1
 

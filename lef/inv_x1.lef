@@ -15,6 +15,7 @@ MACRO inv_x1
     PORT
       LAYER Metal2 ;
         RECT 0.620 1.530 0.820 2.250 ;
+        RECT 0.620 1.745 0.820 2.035 ;
     END
   END A
   PIN VDD
@@ -41,6 +42,10 @@ MACRO inv_x1
     PORT
       LAYER Metal2 ;
         RECT 0.140 0.690 0.340 1.410 ;
+        RECT 0.140 1.325 0.340 1.615 ;
+        RECT 0.140 1.370 0.340 1.990 ;
+        RECT 0.140 1.790 0.340 2.410 ;
+        RECT 0.140 0.950 0.340 1.570 ;
     END
   END Y
   OBS
@@ -66,15 +71,10 @@ MACRO inv_x1
       RECT 0.145 1.375 0.335 1.565 ;
       RECT 0.145 3.475 0.335 3.665 ;
     LAYER Metal2 ;
-      RECT 0.620 1.745 0.820 2.035 ;
-      RECT 0.140 1.325 0.340 1.615 ;
-      RECT 0.140 1.370 0.340 1.990 ;
-      RECT 0.140 1.790 0.340 2.410 ;
       RECT 0.140 2.210 0.340 2.830 ;
       RECT 0.140 2.630 0.340 3.250 ;
       RECT 0.140 3.050 0.340 3.670 ;
       RECT 0.140 3.425 0.340 3.715 ;
-      RECT 0.140 0.950 0.340 1.570 ;
   END
 END inv_x1
 

@@ -15,6 +15,7 @@ MACRO inv_x4
     PORT
       LAYER Metal2 ;
         RECT 0.620 1.530 0.820 2.250 ;
+        RECT 0.620 1.745 0.820 2.035 ;
     END
   END A
   PIN VDD
@@ -41,6 +42,12 @@ MACRO inv_x4
     PORT
       LAYER Metal2 ;
         RECT 0.620 0.475 0.820 1.195 ;
+        RECT 0.800 0.905 1.000 1.195 ;
+        RECT 0.800 0.950 1.270 1.150 ;
+        RECT 1.070 0.950 1.300 1.150 ;
+        RECT 1.100 0.950 1.540 1.150 ;
+        RECT 1.340 0.950 1.780 1.150 ;
+        RECT 0.620 0.950 1.000 1.150 ;
     END
   END Y
   OBS
@@ -105,12 +112,6 @@ MACRO inv_x4
       RECT 1.885 3.475 2.075 3.665 ;
       RECT 1.885 3.055 2.075 3.245 ;
     LAYER Metal2 ;
-      RECT 0.620 1.745 0.820 2.035 ;
-      RECT 0.800 0.905 1.000 1.195 ;
-      RECT 0.800 0.950 1.270 1.150 ;
-      RECT 1.070 0.950 1.300 1.150 ;
-      RECT 1.100 0.950 1.540 1.150 ;
-      RECT 1.340 0.950 1.780 1.150 ;
       RECT 1.580 0.950 1.810 1.150 ;
       RECT 1.610 0.950 2.080 1.150 ;
       RECT 1.880 0.905 2.080 1.195 ;
@@ -122,7 +123,6 @@ MACRO inv_x4
       RECT 1.880 3.050 2.080 3.670 ;
       RECT 1.880 3.425 2.080 3.715 ;
       RECT 1.880 3.005 2.080 3.295 ;
-      RECT 0.620 0.950 1.000 1.150 ;
   END
 END inv_x4
 

@@ -15,6 +15,14 @@ MACRO maj3_x1
     PORT
       LAYER Metal2 ;
         RECT 1.100 3.005 1.300 3.725 ;
+        RECT 1.100 2.630 1.300 3.250 ;
+        RECT 1.100 2.210 1.300 2.830 ;
+        RECT 1.100 2.630 1.450 2.830 ;
+        RECT 1.250 2.630 1.720 2.830 ;
+        RECT 1.520 2.630 1.780 2.830 ;
+        RECT 1.580 2.630 1.990 2.830 ;
+        RECT 1.790 2.630 2.260 2.830 ;
+        RECT 1.100 1.790 1.300 2.410 ;
     END
   END A
   PIN B
@@ -23,6 +31,7 @@ MACRO maj3_x1
     PORT
       LAYER Metal2 ;
         RECT 2.540 1.950 2.740 2.670 ;
+        RECT 2.540 2.165 2.740 2.455 ;
     END
   END B
   PIN C
@@ -31,6 +40,7 @@ MACRO maj3_x1
     PORT
       LAYER Metal2 ;
         RECT 1.580 1.530 1.780 2.250 ;
+        RECT 1.580 1.745 1.780 2.035 ;
     END
   END C
   PIN VDD
@@ -57,6 +67,12 @@ MACRO maj3_x1
     PORT
       LAYER Metal2 ;
         RECT 3.500 1.325 3.700 2.045 ;
+        RECT 3.410 1.325 3.610 1.615 ;
+        RECT 3.410 1.370 3.610 1.990 ;
+        RECT 3.410 1.790 3.610 2.410 ;
+        RECT 3.410 2.210 3.610 2.830 ;
+        RECT 3.410 2.630 3.610 3.250 ;
+        RECT 3.410 1.370 3.700 1.570 ;
     END
   END Y
   OBS
@@ -186,27 +202,11 @@ MACRO maj3_x1
       RECT 3.950 1.745 4.150 2.035 ;
       RECT 0.980 1.745 1.180 2.035 ;
       RECT 0.980 1.790 1.300 1.990 ;
-      RECT 1.100 1.790 1.300 2.410 ;
-      RECT 1.100 2.210 1.300 2.830 ;
-      RECT 1.100 2.630 1.450 2.830 ;
-      RECT 1.250 2.630 1.720 2.830 ;
-      RECT 1.520 2.630 1.780 2.830 ;
-      RECT 1.580 2.630 1.990 2.830 ;
-      RECT 1.790 2.630 2.260 2.830 ;
       RECT 2.060 2.210 2.260 2.830 ;
       RECT 2.060 1.790 2.260 2.410 ;
       RECT 2.060 1.745 2.260 2.035 ;
-      RECT 1.100 2.630 1.300 3.250 ;
-      RECT 2.540 2.165 2.740 2.455 ;
-      RECT 1.580 1.745 1.780 2.035 ;
-      RECT 3.410 1.325 3.610 1.615 ;
-      RECT 3.410 1.370 3.610 1.990 ;
-      RECT 3.410 1.790 3.610 2.410 ;
-      RECT 3.410 2.210 3.610 2.830 ;
-      RECT 3.410 2.630 3.610 3.250 ;
       RECT 3.410 3.050 3.610 3.670 ;
       RECT 3.410 3.425 3.610 3.715 ;
-      RECT 3.410 1.370 3.700 1.570 ;
   END
 END maj3_x1
 

@@ -15,6 +15,14 @@ MACRO maj3_x2
     PORT
       LAYER Metal2 ;
         RECT 0.140 0.270 0.340 0.990 ;
+        RECT 0.140 0.950 0.340 1.570 ;
+        RECT 0.140 0.950 0.580 1.150 ;
+        RECT 0.380 0.950 0.820 1.150 ;
+        RECT 0.620 0.950 0.850 1.150 ;
+        RECT 0.650 0.950 1.120 1.150 ;
+        RECT 0.920 0.950 1.300 1.150 ;
+        RECT 0.140 0.530 0.340 1.150 ;
+        RECT 0.140 1.370 0.340 1.990 ;
     END
   END A
   PIN B
@@ -23,6 +31,12 @@ MACRO maj3_x2
     PORT
       LAYER Metal2 ;
         RECT 1.100 1.950 1.300 2.670 ;
+        RECT 1.190 2.165 1.390 2.455 ;
+        RECT 1.190 2.210 1.660 2.410 ;
+        RECT 1.460 2.210 1.780 2.410 ;
+        RECT 1.580 2.210 1.930 2.410 ;
+        RECT 1.730 2.210 2.200 2.410 ;
+        RECT 1.100 2.210 1.390 2.410 ;
     END
   END B
   PIN C
@@ -31,6 +45,7 @@ MACRO maj3_x2
     PORT
       LAYER Metal2 ;
         RECT 3.020 2.370 3.220 3.090 ;
+        RECT 3.020 2.585 3.220 2.875 ;
     END
   END C
   PIN VDD
@@ -57,6 +72,12 @@ MACRO maj3_x2
     PORT
       LAYER Metal2 ;
         RECT 3.980 1.325 4.180 2.045 ;
+        RECT 4.160 1.325 4.360 1.615 ;
+        RECT 4.160 1.370 4.360 1.990 ;
+        RECT 4.160 1.790 4.360 2.410 ;
+        RECT 4.160 2.210 4.360 2.830 ;
+        RECT 4.160 2.630 4.360 3.250 ;
+        RECT 3.980 1.370 4.360 1.570 ;
     END
   END Y
   OBS
@@ -203,13 +224,6 @@ MACRO maj3_x2
       RECT 3.500 2.165 3.700 2.455 ;
       RECT 0.140 2.165 0.340 2.455 ;
       RECT 0.140 1.790 0.340 2.410 ;
-      RECT 0.140 1.370 0.340 1.990 ;
-      RECT 0.140 0.950 0.340 1.570 ;
-      RECT 0.140 0.950 0.580 1.150 ;
-      RECT 0.380 0.950 0.820 1.150 ;
-      RECT 0.620 0.950 0.850 1.150 ;
-      RECT 0.650 0.950 1.120 1.150 ;
-      RECT 0.920 0.950 1.300 1.150 ;
       RECT 1.100 0.950 1.390 1.150 ;
       RECT 1.190 0.950 1.660 1.150 ;
       RECT 1.460 0.950 1.780 1.150 ;
@@ -222,25 +236,11 @@ MACRO maj3_x2
       RECT 2.540 0.530 2.740 1.150 ;
       RECT 2.540 0.950 2.740 1.570 ;
       RECT 2.540 1.325 2.740 1.615 ;
-      RECT 0.140 0.530 0.340 1.150 ;
-      RECT 1.190 2.165 1.390 2.455 ;
-      RECT 1.190 2.210 1.660 2.410 ;
-      RECT 1.460 2.210 1.780 2.410 ;
-      RECT 1.580 2.210 1.930 2.410 ;
-      RECT 1.730 2.210 2.200 2.410 ;
       RECT 2.000 2.210 2.260 2.410 ;
       RECT 2.060 2.210 2.470 2.410 ;
       RECT 2.270 2.165 2.470 2.455 ;
-      RECT 1.100 2.210 1.390 2.410 ;
-      RECT 3.020 2.585 3.220 2.875 ;
-      RECT 4.160 1.325 4.360 1.615 ;
-      RECT 4.160 1.370 4.360 1.990 ;
-      RECT 4.160 1.790 4.360 2.410 ;
-      RECT 4.160 2.210 4.360 2.830 ;
-      RECT 4.160 2.630 4.360 3.250 ;
       RECT 4.160 3.050 4.360 3.670 ;
       RECT 4.160 3.425 4.360 3.715 ;
-      RECT 3.980 1.370 4.360 1.570 ;
   END
 END maj3_x2
 

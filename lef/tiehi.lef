@@ -15,6 +15,7 @@ MACRO tiehi
     PORT
       LAYER Metal2 ;
         RECT 0.620 3.210 0.820 3.930 ;
+        RECT 0.620 3.425 0.820 3.715 ;
     END
   END H
   PIN VDD
@@ -59,8 +60,6 @@ MACRO tiehi
       RECT 0.340 0.550 0.500 1.130 ;
     LAYER Via1 ;
       RECT 0.625 3.475 0.815 3.665 ;
-    LAYER Metal2 ;
-      RECT 0.620 3.425 0.820 3.715 ;
   END
 END tiehi
 

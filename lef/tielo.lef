@@ -15,6 +15,7 @@ MACRO tielo
     PORT
       LAYER Metal2 ;
         RECT 1.100 1.530 1.300 2.250 ;
+        RECT 1.100 1.745 1.300 2.035 ;
     END
   END L
   PIN VDD
@@ -60,8 +61,6 @@ MACRO tielo
       RECT 0.340 0.550 0.500 1.130 ;
     LAYER Via1 ;
       RECT 1.105 1.795 1.295 1.985 ;
-    LAYER Metal2 ;
-      RECT 1.100 1.745 1.300 2.035 ;
   END
 END tielo
 

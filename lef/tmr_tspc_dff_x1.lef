@@ -15,6 +15,13 @@ MACRO tmr_tspc_dff_x1
     PORT
       LAYER Metal2 ;
         RECT 3.980 2.155 4.180 2.875 ;
+        RECT 4.010 2.585 4.210 2.875 ;
+        RECT 4.010 2.630 4.210 3.250 ;
+        RECT 4.010 3.050 4.210 3.670 ;
+        RECT 4.010 3.470 4.480 3.670 ;
+        RECT 4.280 3.470 4.660 3.670 ;
+        RECT 4.460 3.470 4.660 4.090 ;
+        RECT 3.980 2.630 4.210 2.830 ;
     END
   END CLK
   PIN D
@@ -23,6 +30,7 @@ MACRO tmr_tspc_dff_x1
     PORT
       LAYER Metal2 ;
         RECT 13.100 1.530 13.300 2.250 ;
+        RECT 13.100 1.745 13.300 2.035 ;
     END
   END D
   PIN Q
@@ -31,6 +39,14 @@ MACRO tmr_tspc_dff_x1
     PORT
       LAYER Metal2 ;
         RECT 5.900 2.370 6.100 3.090 ;
+        RECT 5.630 3.050 6.100 3.250 ;
+        RECT 5.900 3.005 6.100 3.295 ;
+        RECT 5.900 2.630 6.100 3.250 ;
+        RECT 5.420 3.050 5.830 3.250 ;
+        RECT 5.420 2.630 5.620 3.250 ;
+        RECT 5.420 2.210 5.620 2.830 ;
+        RECT 5.090 2.210 5.560 2.410 ;
+        RECT 5.360 2.210 5.620 2.410 ;
     END
   END Q
   PIN VDD
@@ -1025,12 +1041,6 @@ MACRO tmr_tspc_dff_x1
       RECT 12.110 2.630 12.310 3.250 ;
       RECT 12.110 3.050 12.310 3.670 ;
       RECT 12.110 3.425 12.310 3.715 ;
-      RECT 4.010 2.585 4.210 2.875 ;
-      RECT 4.010 2.630 4.210 3.250 ;
-      RECT 4.010 3.050 4.210 3.670 ;
-      RECT 4.010 3.470 4.480 3.670 ;
-      RECT 4.280 3.470 4.660 3.670 ;
-      RECT 4.460 3.470 4.660 4.090 ;
       RECT 4.460 3.890 4.750 4.090 ;
       RECT 4.550 3.890 5.020 4.090 ;
       RECT 4.820 3.890 5.140 4.090 ;
@@ -1073,19 +1083,9 @@ MACRO tmr_tspc_dff_x1
       RECT 10.490 1.790 10.690 2.410 ;
       RECT 10.490 1.745 10.690 2.035 ;
       RECT 10.490 2.585 10.690 2.875 ;
-      RECT 3.980 2.630 4.210 2.830 ;
-      RECT 13.100 1.745 13.300 2.035 ;
       RECT 5.090 1.325 5.290 1.615 ;
       RECT 5.090 1.370 5.290 1.990 ;
       RECT 5.090 1.790 5.290 2.410 ;
-      RECT 5.090 2.210 5.560 2.410 ;
-      RECT 5.360 2.210 5.620 2.410 ;
-      RECT 5.420 2.210 5.620 2.830 ;
-      RECT 5.420 2.630 5.620 3.250 ;
-      RECT 5.420 3.050 5.830 3.250 ;
-      RECT 5.630 3.050 6.100 3.250 ;
-      RECT 5.900 3.005 6.100 3.295 ;
-      RECT 5.900 2.630 6.100 3.250 ;
   END
 END tmr_tspc_dff_x1
 

@@ -15,6 +15,12 @@ MACRO tmr_tspc_tgl_x1
     PORT
       LAYER Metal2 ;
         RECT 3.500 2.165 3.700 2.885 ;
+        RECT 3.530 2.165 3.730 2.455 ;
+        RECT 3.530 2.210 3.730 2.830 ;
+        RECT 3.530 2.630 3.730 3.250 ;
+        RECT 3.530 3.050 3.730 3.670 ;
+        RECT 3.530 3.470 3.730 4.090 ;
+        RECT 3.500 2.210 3.730 2.410 ;
     END
   END CLK
   PIN Q
@@ -23,6 +29,10 @@ MACRO tmr_tspc_tgl_x1
     PORT
       LAYER Metal2 ;
         RECT 15.980 0.690 16.180 1.410 ;
+        RECT 15.980 1.325 16.180 1.615 ;
+        RECT 15.980 1.370 16.180 1.990 ;
+        RECT 15.980 1.790 16.180 2.410 ;
+        RECT 15.980 0.950 16.180 1.570 ;
     END
   END Q
   PIN VDD
@@ -1165,11 +1175,6 @@ MACRO tmr_tspc_tgl_x1
       RECT 13.250 2.630 13.450 3.250 ;
       RECT 13.250 3.050 13.450 3.670 ;
       RECT 13.250 3.425 13.450 3.715 ;
-      RECT 3.530 2.165 3.730 2.455 ;
-      RECT 3.530 2.210 3.730 2.830 ;
-      RECT 3.530 2.630 3.730 3.250 ;
-      RECT 3.530 3.050 3.730 3.670 ;
-      RECT 3.530 3.470 3.730 4.090 ;
       RECT 3.530 3.890 3.730 4.510 ;
       RECT 3.530 4.310 4.000 4.510 ;
       RECT 3.800 4.310 4.180 4.510 ;
@@ -1291,17 +1296,12 @@ MACRO tmr_tspc_tgl_x1
       RECT 22.090 1.370 22.220 1.615 ;
       RECT 22.220 1.790 22.420 2.410 ;
       RECT 22.220 2.165 22.420 2.455 ;
-      RECT 3.500 2.210 3.730 2.410 ;
-      RECT 15.980 1.325 16.180 1.615 ;
-      RECT 15.980 1.370 16.180 1.990 ;
-      RECT 15.980 1.790 16.180 2.410 ;
       RECT 15.980 2.210 16.180 2.830 ;
       RECT 15.980 2.630 16.180 3.250 ;
       RECT 15.980 3.050 16.180 3.670 ;
       RECT 15.980 3.470 16.420 3.670 ;
       RECT 16.220 3.470 16.660 3.670 ;
       RECT 16.460 3.425 16.660 3.715 ;
-      RECT 15.980 0.950 16.180 1.570 ;
   END
 END tmr_tspc_tgl_x1
 

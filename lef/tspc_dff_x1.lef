@@ -15,6 +15,7 @@ MACRO tspc_dff_x1
     PORT
       LAYER Metal2 ;
         RECT 0.620 2.370 0.820 3.090 ;
+        RECT 0.620 2.585 0.820 2.875 ;
     END
   END CLK
   PIN D
@@ -23,6 +24,7 @@ MACRO tspc_dff_x1
     PORT
       LAYER Metal2 ;
         RECT 0.140 1.950 0.340 2.670 ;
+        RECT 0.140 2.165 0.340 2.455 ;
     END
   END D
   PIN Q
@@ -31,6 +33,12 @@ MACRO tspc_dff_x1
     PORT
       LAYER Metal2 ;
         RECT 3.980 1.325 4.180 2.045 ;
+        RECT 3.950 1.325 4.150 1.615 ;
+        RECT 3.950 1.370 4.150 1.990 ;
+        RECT 3.950 1.790 4.150 2.410 ;
+        RECT 3.950 2.210 4.150 2.830 ;
+        RECT 3.950 2.630 4.150 3.250 ;
+        RECT 3.950 1.370 4.180 1.570 ;
     END
   END Q
   PIN VDD
@@ -169,16 +177,8 @@ MACRO tspc_dff_x1
       RECT 1.790 3.470 2.260 3.670 ;
       RECT 2.060 3.470 2.530 3.670 ;
       RECT 2.330 3.425 2.530 3.715 ;
-      RECT 0.620 2.585 0.820 2.875 ;
-      RECT 0.140 2.165 0.340 2.455 ;
-      RECT 3.950 1.325 4.150 1.615 ;
-      RECT 3.950 1.370 4.150 1.990 ;
-      RECT 3.950 1.790 4.150 2.410 ;
-      RECT 3.950 2.210 4.150 2.830 ;
-      RECT 3.950 2.630 4.150 3.250 ;
       RECT 3.950 3.050 4.150 3.670 ;
       RECT 3.950 3.425 4.150 3.715 ;
-      RECT 3.950 1.370 4.180 1.570 ;
   END
 END tspc_dff_x1
 

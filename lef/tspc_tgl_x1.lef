@@ -15,6 +15,12 @@ MACRO tspc_tgl_x1
     PORT
       LAYER Metal2 ;
         RECT 3.020 2.165 3.220 2.885 ;
+        RECT 3.140 2.630 3.340 3.250 ;
+        RECT 3.140 2.210 3.340 2.830 ;
+        RECT 3.140 2.165 3.340 2.455 ;
+        RECT 3.020 2.210 3.340 2.410 ;
+        RECT 3.140 3.050 3.340 3.670 ;
+        RECT 3.140 3.470 3.340 4.090 ;
     END
   END CLK
   PIN Q
@@ -23,6 +29,10 @@ MACRO tspc_tgl_x1
     PORT
       LAYER Metal2 ;
         RECT 0.140 0.690 0.340 1.410 ;
+        RECT 0.140 1.325 0.340 1.615 ;
+        RECT 0.140 1.370 0.340 1.990 ;
+        RECT 0.140 1.790 0.340 2.410 ;
+        RECT 0.140 0.950 0.340 1.570 ;
     END
   END Q
   PIN VDD
@@ -180,20 +190,10 @@ MACRO tspc_tgl_x1
       RECT 2.870 4.310 3.220 4.510 ;
       RECT 3.020 4.310 3.340 4.510 ;
       RECT 3.140 3.890 3.340 4.510 ;
-      RECT 3.140 3.470 3.340 4.090 ;
-      RECT 3.140 3.050 3.340 3.670 ;
-      RECT 3.140 2.630 3.340 3.250 ;
-      RECT 3.140 2.210 3.340 2.830 ;
-      RECT 3.140 2.165 3.340 2.455 ;
-      RECT 3.020 2.210 3.340 2.410 ;
-      RECT 0.140 1.325 0.340 1.615 ;
-      RECT 0.140 1.370 0.340 1.990 ;
-      RECT 0.140 1.790 0.340 2.410 ;
       RECT 0.140 2.210 0.340 2.830 ;
       RECT 0.140 2.630 0.340 3.250 ;
       RECT 0.140 3.050 0.340 3.670 ;
       RECT 0.140 3.425 0.340 3.715 ;
-      RECT 0.140 0.950 0.340 1.570 ;
   END
 END tspc_tgl_x1
 

@@ -40,3 +40,24 @@ def test_lef_pin_moved_off_its_shape_is_caught(verify, cell_file, tmp_path):
     bad.write_text(text[:m.start()] + moved + text[m.end():])
     p = verify("lef_vs_gds.py", bad, cell_file("inv_x1", "route"))
     assert p.returncode == 1 and "0 differences" not in p.out, p.out
+
+
+@pytest.mark.lef
+@pytest.mark.damage
+def test_lef_pin_wiring_left_in_obs_is_caught(verify, cell_file, tmp_path):
+    """tspc_tgl_x1's CLK PORT cut back to its pin shape, its joined Metal2
+    wiring moved to OBS (the LEF as src/lef wrote it before the block of
+    block/: TritonRoute found no access point on such a pin)."""
+    text = open(cell_file("tspc_tgl_x1", "lef")).read()
+    m = re.search(r"(  PIN CLK\n.*?LAYER Metal2 ;\n\s+RECT [^\n]+\n)((?:\s+RECT [^\n]+\n)+)(\s+END\n)", text, re.S)
+    assert m, "tspc_tgl_x1.lef: CLK has no joined Metal2 wiring in its PORT"
+    wiring = [ln.strip() for ln in m.group(2).splitlines()]
+    cut = text[:m.start()] + m.group(1) + m.group(3) + text[m.end():]
+    head, obs = cut.split("\n  OBS\n", 1)
+    assert "\n    LAYER Metal2 ;\n" in "\n" + obs, "tspc_tgl_x1.lef: no Metal2 OBS"
+    obs = obs.replace("    LAYER Metal2 ;\n", "    LAYER Metal2 ;\n" + "".join(f"      {w}\n" for w in wiring), 1)
+    cut = head + "\n  OBS\n" + obs
+    bad = tmp_path / "tspc_tgl_x1.lef"
+    bad.write_text(cut)
+    p = verify("lef_vs_gds.py", bad, cell_file("tspc_tgl_x1", "route"))
+    assert p.returncode == 1 and "OBS RECT on the pin shape" in p.out, p.out

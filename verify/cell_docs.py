@@ -30,7 +30,9 @@ BEHAVIOUR = {
     "setf_x1": ("Y = A after A has been stable for the delay-chain delay. Pulses on A narrower than "
                 "the filtered width (stated at typ and slow in docs/datasheets/setf_x1.md) never reach Y.",
                 "Delay inverters at the narrowest contacted width (0.30 um) to make the delay long in little area; "
-                "C-element 0.74/1.12; keeper 0.30/0.30 so that the C-element always wins."),
+                "C-element 0.74/1.12; keeper 0.30/0.30 so that the C-element always wins, its pull-down two 0.30 um NMOS in series so that "
+                "the PMOS-stack side of the C-element overpowers it as easily as the NMOS side overpowers its PMOS: "
+                "high and low pulses are filtered alike."),
     "cqual_x1": ("| CON A B | CONQ |\n|---|---|\n| 1 0 0 | 1 |\n| any other | 0 |",
                  "Three PMOS in series at 1.68 um (two fingers each) against single NMOS 0.74."),
     "tspc_dff_x1": ("Q(n+1) = D at each CLK rise. Internal X, Y, QB are dynamic nodes: the cell needs a running clock "

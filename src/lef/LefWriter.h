@@ -1,5 +1,6 @@
-// LEF views: the cell MACRO (pins with their real shapes, OBS for every
-// other metal) and the technology LEF for our SITE.
+// LEF views: the cell MACRO (pins with their real shapes and the signal
+// pins' own Metal2 wiring on them, OBS for every other metal) and the
+// technology LEF for our SITE.
 #pragma once
 #include <map>
 #include <string>

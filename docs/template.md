@@ -86,6 +86,15 @@ Signal pins are Metal2 on a Metal2 track, at least 0.72 um long (M2.d /
 M2.a), labelled on Metal2 text (10/25) and drawn on Metal2 pin (10/2). VDD
 and VSS are the Metal1 rails (8/2, text 8/25).
 
+In the LEF a signal pin's PORT is its pin shape plus the Metal2 wiring of
+its own net that joins it (touching, directly or through one another) within
+`lef_port_window` = 0.60 um of it; everything else is OBS. Written as OBS,
+that wiring lies on the pin as a foreign blockage and TritonRoute finds no
+access point (DRT-0073, seen on div23_tmr_x1/IN in the block of `block/`).
+0.60 um clears a Via2 landing and its Metal2 spacing on every side of the
+pin; the whole net's wiring as PORT (hundreds of rectangles in the TMR
+cells) made TritonRoute's pin access search run for over ten minutes.
+
 ## TMR separation
 
 `tmr_separation` = 2.0 um is the least Activ-edge-to-Activ-edge distance

@@ -28,11 +28,12 @@ A, Y, VDD, VSS
 | MPC2 | sg13_lv_pmos | nY | Ad | c1 | 1.12u | 0.13u |
 | MNC1 | sg13_lv_nmos | nY | Ad | c2 | 0.74u | 0.13u |
 | MNC2 | sg13_lv_nmos | c2 | A | VSS | 0.74u | 0.13u |
-| MNK | sg13_lv_nmos | nY | Y | VSS | 0.3u | 0.13u |
+| MNK | sg13_lv_nmos | nY | Y | kn | 0.3u | 0.13u |
+| MNK2 | sg13_lv_nmos | kn | Y | VSS | 0.3u | 0.13u |
 | MPK | sg13_lv_pmos | nY | Y | VDD | 0.3u | 0.13u |
 | MNO | sg13_lv_nmos | Y | nY | VSS | 0.74u | 0.13u |
 | MPO | sg13_lv_pmos | Y | nY | VDD | 1.12u | 0.13u |
 
 ## Sizes
 
-Delay inverters at the narrowest contacted width (0.30 um) to make the delay long in little area; C-element 0.74/1.12; keeper 0.30/0.30 so that the C-element always wins.
+Delay inverters at the narrowest contacted width (0.30 um) to make the delay long in little area; C-element 0.74/1.12; keeper 0.30/0.30 so that the C-element always wins, its pull-down two 0.30 um NMOS in series so that the PMOS-stack side of the C-element overpowers it as easily as the NMOS side overpowers its PMOS: high and low pulses are filtered alike.

@@ -1,0 +1,21 @@
+# block/: the library routes in a real block
+
+`demo89` instantiates every row cell of `cells/LIBRARY`: the 8/9 prescaler of
+`tests/cases/prescaler89.v` plain and triplicated, plus an output stage that
+uses the remaining cells (see the header of `demo89.v`). OpenROAD places and
+routes it; the merged GDS passes the kit's DRC and LVS.
+
+```
+python3 block/run.py            # all steps below, 2 threads; about 2 minutes
+```
+
+| file | step |
+|---|---|
+| `demo89.v` | the block, structural Verilog of our cells (supplies added by pnr.tcl) |
+| `pnr.tcl` | `openroad -exit -no_init block/pnr.tcl`: two rows (R0, MX: shared VDD rail) on tall12site, tracks from `tech/tall12.tech`, supply margins left and right (Metal1 rails continued, Metal2 VSS strap with Via1 on both VSS rails, pins VDD on Metal1 and VSS on Metal2), tap at every row end, pins on Metal4 at the bottom edge, global and detailed placement, fillers, signals routed on Metal3..Metal5 (Via2 onto the Metal2 pins). Writes `build/block/demo89.{def,v,odb}` |
+| `merge.py` | `$PYTHON_EXE block/merge.py`: KLayout reads the DEF with the kit's own LEF/DEF layer map (`libs.tech/klayout/tech/sg13g2.map`) and the real cell GDS (`build/<cell>.gds`); the DEF pins become pin shapes and port texts (Metal4 50/25, Metal1 8/25, Metal2 10/25). The cells' own texts are left out (the flat kit LVS would merge them into the block's net names, `A,IN` for port `IN`, and its strict port check would fail) |
+| `schematic.py` | `build/block/demo89.cdl` from the routed Verilog and a private `cdl/make_cdl.py -o build/block/birdiv.cdl` of `cells/*.net` |
+| `run.py` | the flow above, then `verify/lvs.py` (default options) and `verify/drc.py` (`--no_density`, extra rules on) |
+
+Outputs only under `build/block/`. Signals stay off Metal1/Metal2 (the cells
+use both); the supply never drops vias into the cell area.
