@@ -20,6 +20,8 @@ import sys
 import klayout.db as kdb
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(REPO, "verify"))
+import tech  # noqa: E402  (layer numbers from tech/tall12.tech)
 
 
 def fail(msg):
@@ -74,7 +76,7 @@ def main():
     if top is None:
         fail(f"{defpath}: no design {a.top}")
     # Every placed master must have come in with its real layout (devices).
-    activ = ly.find_layer(1, 0)
+    activ = ly.find_layer(*tech.load().layer("Activ"))
     used = {ly.cell(ci).name for ci in top.each_child_cell()}
     if not used & set(cells):
         fail(f"{defpath}: no library cell placed")

@@ -53,12 +53,13 @@ foreach line [split [read $f] "\n"] {
 close $f
 # All inputs are checked before anything is read.
 foreach p [list "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef" "$build/tall12.tech.lef" \
-               "$repo/liberty/birdiv_typ_1p20V_25C.lib" "$repo/block/$top.v"] { need $p }
+               "$repo/liberty/birdiv_typ_1p20V_25C.lib" "$repo/block/prescaler89.v" "$repo/block/$top.v"] { need $p }
 read_lef [need "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"]
 read_lef [need "$build/tall12.tech.lef"]
 # The library's own cell LEFs, as a user reads them.
 foreach c $cells { read_lef [need "$build/$c.lef"] }
 read_liberty [need "$repo/liberty/birdiv_typ_1p20V_25C.lib"]
+read_verilog [need "$repo/block/prescaler89.v"]
 read_verilog [need "$repo/block/$top.v"]
 link_design $top
 set_thread_count $threads

@@ -28,7 +28,7 @@ def block(build_dir):
 def test_block_uses_every_row_cell(block):
     """Every library cell is an instance of the routed block (taps and
     fillers come from OpenROAD's endcap and filler placement)."""
-    masters = set(re.findall(r"^\s*(\w+)\s+[\\\w]+\s*\(", open(block["v"]).read(), re.M)) - {"module"}
+    masters = set(re.findall(r"^\s*(\w+)\s+\S+\s*\(", open(block["v"]).read(), re.M)) - {"module"}
     missing = sorted(set(CELLS) - masters)
     assert not missing, f"cells not in the routed block: {missing}"
 

@@ -16,6 +16,7 @@ import spice  # noqa: E402
 CORNERS = list(spice.corners())
 LIBS = {c: f"birdiv_{spice.corner(c).suffix}.lib" for c in CORNERS}
 CASES = os.path.join(REPO, "tests", "cases")
+BLOCK = os.path.join(REPO, "block")
 
 
 def sta(script):
@@ -45,13 +46,13 @@ def test_opensta_reads_liberty_silently(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_a_prescaler(corner):
-    """The 8/9 prescaler (tests/cases/prescaler89.v): the MC -> cqual -> div23
+    """The 8/9 prescaler (block/prescaler89.v): the MC -> cqual -> div23
     CON path is checked against div23's setup time from the Liberty file, and
     the arrival equals the input delay plus cqual's table delay. The divided
     clocks are declared as generated clocks and OpenSTA returns with them."""
     lib = os.path.join(REPO, "liberty", LIBS[corner])
     out = sta(f"""read_liberty {lib}
-read_verilog {CASES}/prescaler89.v
+read_verilog {BLOCK}/prescaler89.v
 link_design prescaler89
 read_sdc {CASES}/prescaler89.sdc
 report_checks -from MC -to u23/CON -digits 4

@@ -1,6 +1,6 @@
-// 8/9 dual-modulus prescaler (Perrott pp. 31-33) from Birdiv cells, for the
-// OpenSTA test: a 2/3 front end, two divide-by-2 stages and the control
-// qualifier that lets the 2/3 divide by 3 once per output cycle when MC = 1.
+// 8/9 dual-modulus prescaler (Perrott pp. 31-33) from Birdiv cells, timed by
+// OpenSTA (tests/test_liberty.py) and routed inside the block demo89: a 2/3
+// front end, two divide-by-2 stages and the control qualifier that lets the 2/3 divide by 3 once per output cycle when MC = 1.
 module prescaler89 (IN, MC, OUT);
   input IN, MC;
   output OUT;

@@ -68,7 +68,7 @@ The delays are checked against fresh simulations by
 `verify/liberty_check.py` (one arc per cell at a point between the table
 indices, bilinear interpolation as STA reads it, 10 %); a Liberty file with a
 delay halved fails it (tests/test_liberty.py). OpenSTA reads both files
-without a warning and times the 8/9 prescaler of `tests/cases/prescaler89.v`.
+without a warning and times the 8/9 prescaler of `block/prescaler89.v`.
 
 The prescaler's SDC (`tests/cases/prescaler89.sdc`) declares the divided
 clocks as generated clocks (f23, fq1, fq2: 0.8, 1.6 and 3.2 ns at a 2.5 GHz

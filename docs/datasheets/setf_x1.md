@@ -6,15 +6,16 @@ Function: Y = A
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) |
 |---|---|---|---|
-| A | input | 4.39 | 4.29 |
+| A | input | 4.28 | 4.21 |
 | Y | output | — | — |
 | VDD, VSS | supply | — | — |
 
 | figure | typ | slow | sg13g2_dfrbp_1 toggle typ | sg13g2_dfrbp_1 toggle slow |
 |---|---|---|---|---|
-| area (um2) | 31.45 | 31.45 | 52.62 | 52.62 |
-| A -> Y cell_rise (ps) at 30 ps, 8 fF | 396 | 646 | — | — |
-| A -> Y cell_fall (ps) at 30 ps, 8 fF | 659 | 925 | — | — |
-| widest pulse removed (ps; 20 ps edges, either polarity) | 341 | 561.4 | — | — |
-| leakage, mean of states (nW) | 0.173 | 0.81 | 0.567 | 2.63 |
+| area (um2) | 33.87 | 33.87 | 52.62 | 52.62 |
+| A -> Y cell_rise (ps) at 30 ps, 8 fF | 396 | 648 | — | — |
+| A -> Y cell_fall (ps) at 30 ps, 8 fF | 435 | 695 | — | — |
+| widest high pulse removed (ps; 20 ps edges) | 341 | 561.4 | — | — |
+| widest low pulse removed (ps; 20 ps edges) | 371.9 | 596.2 | — | — |
+| leakage, mean of states (nW) | 0.174 | 0.797 | 0.567 | 2.63 |
 
