@@ -4,13 +4,17 @@ merges the cell layouts into build/block/demo89.gds (block/run.py
 --no-checks). Here: the kit's DRC finds zero errors on it, the kit's LVS
 (default options) matches it against a schematic built from the routed
 netlist and the hand-written cell netlists, and that LVS fails when two pins
-of one instance are swapped in the schematic."""
+of one instance are swapped in the schematic. Its prescaler divides by 8 or
+9 as MC says, in Icarus on the Verilog models.
+"""
 import os
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, REPO
 
 TOP = "demo89"
 
@@ -63,3 +67,20 @@ def test_block_lvs_catches_swapped_pins(block, verify, run_dir, tmp_path):
     bad.write_text(text[:m.start()] + f"{m.group(1)} {m.group(3)} {m.group(2)} {m.group(4)}" + text[m.end():])
     p = verify("lvs.py", block["gds"], bad, TOP, run_dir)
     assert p.returncode == 1 and f"LVS {TOP}: mismatch" in p.out, p.out
+
+
+@pytest.mark.parametrize("mc,n", [(0, 8), (1, 9)])
+def test_prescaler_divides_by_8_or_9(mc, n, tmp_path):
+    """block/prescaler89.v on verilog/birdiv.v (-DBIRDIV_INIT), IN at 1 GHz
+    (tests/cases/prescaler89_tb.v): every OUT period spans n IN cycles."""
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog not on PATH")
+    exe = tmp_path / "tb"
+    files = [os.path.join(REPO, *f) for f in (("verilog", "birdiv.v"), ("block", "prescaler89.v"),
+                                              ("tests", "cases", "prescaler89_tb.v"))]
+    c = subprocess.run(["iverilog", "-g2012", "-DBIRDIV_INIT", "-P", f"prescaler89_tb.MC={mc}", "-o", str(exe),
+                        *files], capture_output=True, text=True)
+    assert c.returncode == 0, c.stdout + c.stderr
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=60).stdout
+    periods = [int(v) for v in re.findall(r"^period (\d+)$", out, re.M)]
+    assert len(periods) >= 30 and set(periods) == {n}, f"MC={mc}: OUT periods in IN cycles {sorted(set(periods))}"

@@ -115,7 +115,8 @@ shape for shape, to the `.route`; LEF read by OpenROAD with no warning, its
 pins equal to the GDS pin shapes plus their own joined Metal2 wiring, and no
 OBS on a pin (a pin moved off its shape or its wiring left in OBS is caught);
 the block `demo89`, placed and routed by OpenROAD from those LEFs, with zero
-kit DRC errors, kit LVS matching (and failing with two pins swapped); damaged copies (the only contact of a node
+kit DRC errors, kit LVS matching (and failing with two pins swapped), and its
+8/9 prescaler dividing by 8 with MC = 0 and by 9 with MC = 1 in Icarus; damaged copies (the only contact of a node
 removed must fail LVS, a Metal1 gap cut below M1.b must fail DRC, CON and IN
 swapped on div23_x1 must fail LVS and simulation, the voter's inner node cut
 in maj3_x1 must fail LVS, storage copies squeezed below the separation must
