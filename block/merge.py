@@ -21,6 +21,7 @@ import klayout.db as kdb
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "verify"))
+import cellinfo  # noqa: E402  (library_cells)
 import tech  # noqa: E402  (layer numbers from tech/tall12.tech)
 
 
@@ -33,11 +34,6 @@ def need(path):
     if not os.path.isfile(path):
         fail(f"{path} not found")
     return path
-
-
-def library_cells():
-    lib = need(os.path.join(REPO, "cells", "LIBRARY"))
-    return [l.strip() for l in open(lib) if l.strip() and not l.startswith("#")]
 
 
 def main():
@@ -53,7 +49,8 @@ def main():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     kit = os.path.join(pdk, "ihp-sg13g2")
     mapfile = need(os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.map"))
-    cells = library_cells()
+    need(os.path.join(REPO, "cells", "LIBRARY"))
+    cells = cellinfo.library_cells()
     lefs = [need(os.path.join(kit, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")),
             need(os.path.join(a.build, "tall12.tech.lef"))]
     lefs += [need(os.path.join(a.build, c + ".lef")) for c in cells]

@@ -20,22 +20,13 @@ import subprocess
 import sys
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(REPO, "verify"))
+import cellinfo  # noqa: E402  (subckt_pins)
 
 
 def fail(msg):
     print(f"schematic: {msg}")
     sys.exit(2)
-
-
-def subckt_pins(cdl_text):
-    """{cell: [pins]} from .SUBCKT lines (continuation lines '+' joined)."""
-    text = re.sub(r"\n\+", " ", cdl_text)
-    out = {}
-    for line in text.splitlines():
-        w = line.split()
-        if w and w[0].lower() == ".subckt":
-            out[w[1]] = w[2:]
-    return out
 
 
 def name(s):
@@ -98,7 +89,6 @@ def main():
     if r.returncode != 0 or not os.path.isfile(lib_cdl):
         fail(f"cdl/make_cdl.py -o {lib_cdl} failed: {(r.stdout + r.stderr).strip()[:200]}")
     lib_text = open(lib_cdl).read()
-    pins = subckt_pins(lib_text)
 
     ports, insts = read_verilog(vpath, a.top)
     for p in ("VDD", "VSS"):
@@ -106,15 +96,16 @@ def main():
             fail(f"{vpath}: module {a.top} has no {p} port (write_verilog -include_pwr_gnd)")
     lines = []
     for inst, cell, conns in insts:
-        if cell not in pins:
+        cell_pins = cellinfo.subckt_pins(lib_cdl, cell)
+        if cell_pins is None:
             fail(f"{vpath}: instance {inst} of {cell}: no .subckt {cell} in {lib_cdl}")
-        extra = set(conns) - set(pins[cell])
+        extra = set(conns) - set(cell_pins)
         if extra:
             fail(f"{vpath}: instance {inst}: {cell} has no pin {sorted(extra)[0]}")
-        missing = [p for p in pins[cell] if p not in conns]
+        missing = [p for p in cell_pins if p not in conns]
         if missing:
             fail(f"{vpath}: instance {inst} ({cell}) pin {missing[0]} is unconnected")
-        lines.append(f"X{inst} {' '.join(conns[p] for p in pins[cell])} {cell}")
+        lines.append(f"X{inst} {' '.join(conns[p] for p in cell_pins)} {cell}")
     with open(out, "w") as f:
         f.write(f"* {a.top}: LVS reference from {os.path.relpath(vpath, REPO)} and "
                 f"cells/*.net (block/schematic.py)\n")
