@@ -8,11 +8,12 @@ TEMPLATE  := tall12
 CELLS     := $(shell grep -v '^\s*\#' cells/LIBRARY | grep -v '^\s*$$')
 BIRDIV    := $(BUILD)/tool/birdiv
 JOBS      ?= $(shell nproc)
-# Stages run in parallel (cells place and route side by side); output is
-# passed on line by line, so char and extract show their progress as they run.
-MAKEFLAGS += -j$(JOBS) --output-sync=line
+# Stages run in parallel (cells place and route side by side). Output is not
+# synchronised: with --output-sync make holds a command's output until that
+# command ends, and characterisation would print nothing for many minutes.
+MAKEFLAGS += -j$(JOBS)
 
-.PHONY: all tool library views test bench clean
+.PHONY: all tool library views test bench clean unmet release
 all: library
 
 $(VENV)/.stamp: requirements.txt
@@ -82,8 +83,21 @@ views: library
 	cp $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.lef) lef/
 	cp $(BUILD)/liberty/*.lib liberty/
 
+# The list of what is not met (spec/, verify/unmet.py) is printed before the
+# tests, so that pytest's own summary stays the last thing CI prints. The list
+# does not fail the run; a failing test does.
 test: library
+	@$(PYTHON) verify/unmet.py
 	$(VENV)/bin/python -m pytest -n $(JOBS) tests
+
+# One line per target or brief item that the committed measurements do not
+# meet (UNMET ...), then the count.
+unmet:
+	@$(PYTHON) verify/unmet.py
+
+# A release archive in build/release/, refused while the list holds a row.
+release: library
+	$(PYTHON) verify/release.py --build $(BUILD)
 
 bench: library
 	$(VENV)/bin/python verify/bench.py --birdiv $(BIRDIV) --build $(BUILD)

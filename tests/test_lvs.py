@@ -71,8 +71,7 @@ ly.write(dst)
 @pytest.mark.lvs
 @pytest.mark.damage
 def test_rails_check_catches_bridge(verify, python_exe, cell_file, tmp_path):
-    if not PLAIN_CELLS:
-        pytest.skip("no device-less cell in the library")
+    assert PLAIN_CELLS, "no device-less cell in the library: the rails check has nothing to bite on"
     cell = "tap" if "tap" in PLAIN_CELLS else PLAIN_CELLS[0]
     bad = tmp_path / f"{cell}_bridge.gds"
     t = tech.load()

@@ -1,0 +1,187 @@
+"""The one list of what is not met (issue 12): verify/unmet.py evaluates
+spec/targets.toml and spec/brief.toml against the committed measurements.
+Here: it prints the list in its stated form; a row goes or stays only by the
+measurement (a figure one step either side of its limit, on a copy of the
+reports); the brief's items marked "not built" are exactly the ones whose
+evidence is missing; a bad spec is a one-line error; release refuses while
+the list holds a row; and no test anywhere skips instead of asserting."""
+import glob
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import REPO
+
+import figures  # noqa: E402
+import spec  # noqa: E402
+import unmet  # noqa: E402
+
+UNMET = os.path.join(REPO, "verify", "unmet.py")
+
+
+def run_unmet(*args):
+    return subprocess.run([sys.executable, UNMET, *args], capture_output=True, text=True, cwd=REPO)
+
+
+def test_list_form():
+    """Every line is a row `UNMET <id> <subject>: <why>`, then the count."""
+    p = run_unmet()
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert lines[-1] == f"unmet: {len(lines) - 1}", lines[-1]
+    ids = {t["id"] for t in spec.targets()[1]} | {i["id"] for i in spec.brief()[1]}
+    for ln in lines[:-1]:
+        m = re.match(r"UNMET (\S+) (.+?): (.+)$", ln)
+        assert m and m.group(1) in ids, ln
+
+
+def test_spec_names_real_cells_and_corners():
+    """A target of a cell that is not in the library (and not a planned item
+    of the brief) would be a row nobody can meet or a typo nobody sees."""
+    kit, targets = spec.targets()
+    planned = {n for i in spec.brief()[1] if i["kind"] == "cell" for n in i["name"]}
+    known = set(figures.repo_cells(REPO)) | planned
+    corners = set(unmet.spice.corners())
+    for t in targets:
+        for c in t.get("cells", []):
+            assert c.split(":")[0] in known, f"{t['id']}: {c}"
+        for c in t.get("corners", []):
+            assert c in corners, f"{t['id']}: corner {c}"
+
+
+def test_brief_markers_follow_the_evidence():
+    """An item marked "not built" has rows; an item that says where it is
+    built has none. The marker cannot remove a row: evidence does."""
+    for item, rows in unmet.brief_rows():
+        if item["where"] == "not built":
+            assert rows, f"{item['id']} is marked not built but its evidence is complete: say where it is"
+        else:
+            assert not rows, f"{item['id']} says {item['where']} but: " + "; ".join(r.why for r in rows)
+
+
+@pytest.mark.parametrize("side,limit,inside,outside", [
+    (">=", 2.0, 2.0, 1.99), (">", 1.0, 1.01, 1.0), ("<=", 0.5, 0.5, 0.51), ("<", 60.0, 59.9, 60.0)])
+def test_comparison_one_step_each_side(side, limit, inside, outside):
+    assert unmet.holds(inside, side, limit)
+    assert not unmet.holds(outside, side, limit)
+
+
+# ---------------------------------------------------------------- a copy of the measurements
+
+@pytest.fixture
+def repo_copy(tmp_path):
+    """A checkout whose reports/ and lef/ are copies (to edit), the rest links."""
+    for name in os.listdir(REPO):
+        if name.startswith(".") or name in ("build",):
+            continue
+        src = os.path.join(REPO, name)
+        if name in ("reports", "lef", "liberty"):
+            shutil.copytree(src, tmp_path / name)
+        else:
+            os.symlink(src, tmp_path / name)
+    return tmp_path
+
+
+def _rows(repo, target_id):
+    return [r for r in unmet.target_rows(str(repo)) if r.id == target_id]
+
+
+def _set_fmax(repo, cell, mode, corner, hz):
+    p = repo / "reports" / "ftoggle.json"
+    d = json.loads(p.read_text())
+    for r in d["results"]:
+        if r["cell"] == cell and str(r["mode"]) == mode and r["corner"] == corner:
+            r["fmax_hz"] = hz
+    p.write_text(json.dumps(d))
+
+
+def test_fmax_row_goes_by_measurement(repo_copy):
+    """tspc_tgl_x1 at exactly 2.0 x the kit toggle meets its target; 1 %
+    below, it does not. Only the figure is edited, never the spec."""
+    fig = figures.Figures(str(repo_copy))
+    kit = fig.fmax("sg13g2_dfrbp_1", "2", "typ")
+    _set_fmax(repo_copy, "tspc_tgl_x1", "2", "typ", 2.0 * kit)
+    assert not [r for r in _rows(repo_copy, "fmax.tspc_tgl_x1") if r.subject.endswith(" typ")]
+    _set_fmax(repo_copy, "tspc_tgl_x1", "2", "typ", 1.99 * kit)
+    assert [r for r in _rows(repo_copy, "fmax.tspc_tgl_x1") if r.subject.endswith(" typ")]
+
+
+def test_area_row_goes_by_measurement(repo_copy):
+    """The area comes from the committed LEF: a tmr_tspc_tgl_x1 of 1.5 x the
+    kit flop's area meets its target, one site wider does not."""
+    fig = figures.Figures(str(repo_copy))
+    kit = fig.kit_area(spec.targets()[0])
+    lef = repo_copy / "lef" / "tmr_tspc_tgl_x1.lef"
+    h = 5.04
+    site = 0.48
+    w = int(1.5 * kit / h / site) * site          # the widest whole-site cell within 1.5 x
+    for width, unmet_ in ((w, False), (w + site, True)):
+        lef.write_text(re.sub(r"SIZE \S+ BY", f"SIZE {width:.3f} BY", lef.read_text()))
+        assert bool(_rows(repo_copy, "area.tmr_tspc_tgl_x1")) == unmet_, width
+
+
+def test_missing_measurement_is_a_row(repo_copy):
+    """A figure nobody measured is a row, never a pass."""
+    os.remove(repo_copy / "reports" / "ftoggle.json")
+    rows = _rows(repo_copy, "fmax.tspc_tgl_x1")
+    assert rows and all("not measured" in r.why for r in rows)
+
+
+def test_strike_row_needs_every_copy_node(repo_copy):
+    """A TMR cell holds only on positive evidence: remove one copy node from
+    an otherwise passing table and the row comes back."""
+    p = repo_copy / "reports" / "qcrit.json"
+    d = json.loads(p.read_text())
+    cell = "tmr_tspc_tgl_x1"
+    nodes = figures.copy_nodes(os.path.join(REPO, "cells", cell + ".net"))
+    for c in ("typ", "slow"):
+        t = d["cells"][cell]["extracted"]["corners"][c]
+        t["rate_hz"] = d["hit_rate"][cell][c]["rate_hz"]
+        t["nodes"] = {n: {"qcrit_fC": None} for n in nodes}
+    p.write_text(json.dumps(d))
+    assert not [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
+    del d["cells"][cell]["extracted"]["corners"]["typ"]["nodes"][sorted(nodes)[0]]
+    p.write_text(json.dumps(d))
+    rows = [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
+    assert len(rows) == 1 and f"of {len(nodes)} copy nodes" in rows[0].why, rows
+
+
+# ---------------------------------------------------------------- bad input, release
+
+def test_bad_spec_is_one_line_error(tmp_path):
+    d = tmp_path / "spec"
+    shutil.copytree(os.path.join(REPO, "spec"), d)
+    text = (d / "targets.toml").read_text().replace('side = ">="', 'side = "=>"', 1)
+    (d / "targets.toml").write_text(text)
+    p = run_unmet("--spec", str(d))
+    assert p.returncode == 2 and p.stdout == "", p.stdout
+    err = p.stderr.strip()
+    assert len(err.splitlines()) == 1 and "targets.toml" in err and "side '=>'" in err, err
+    (d / "targets.toml").write_text(text.replace('side = "=>"', 'side = ">=', 1))
+    p = run_unmet("--spec", str(d))
+    assert p.returncode == 2 and re.search(r"targets\.toml: .*line \d+", p.stderr), p.stderr
+
+
+def test_release_refuses_while_the_list_holds_rows(tmp_path):
+    rows = unmet.rows()
+    assert rows, "the list is empty: this test must then check that release cuts an archive"
+    p = subprocess.run([sys.executable, os.path.join(REPO, "verify", "release.py"), "--out", str(tmp_path)],
+                       capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 1 and "release: refused" in p.stderr, p.stdout + p.stderr
+    assert p.stdout.splitlines()[-1] == f"unmet: {len(rows)}"
+    assert os.listdir(tmp_path) == []
+
+
+def test_no_test_skips():
+    """A test runs and asserts, or its subject is a row of the list."""
+    words = ["pytest." + w for w in ("skip", "xfail", "importorskip")] + ["mark.skip", "mark.xfail"]
+    found = []
+    for path in glob.glob(os.path.join(REPO, "tests", "*.py")):
+        text = open(path).read()
+        found += [f"{os.path.basename(path)}: {w}" for w in words if w in text and path != __file__]
+    assert not found, found

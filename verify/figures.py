@@ -1,0 +1,161 @@
+"""Readers of the committed measurements that the list of what is not met
+(verify/unmet.py) compares with spec/: the reports' JSON files, the LEF
+sizes, the Liberty pin capacitances and the cell netlists' nodes. Each
+reader returns None where nothing has been measured, so that a missing
+figure is a row of the list and never a pass."""
+import json
+import os
+import re
+
+import cellinfo
+
+
+class Figures:
+    """The measurements of one checkout (repo), read once each."""
+
+    def __init__(self, repo, pdk_root=None):
+        self.repo = repo
+        self.pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+        self._json = {}
+
+    def path(self, *parts):
+        return os.path.join(self.repo, *parts)
+
+    def report(self, name):
+        """reports/<name>.json, or None when it was never made."""
+        if name not in self._json:
+            p = self.path("reports", name + ".json")
+            self._json[name] = json.load(open(p)) if os.path.isfile(p) else None
+        return self._json[name]
+
+    # ------------------------------------------------------------ speed
+    def fmax(self, cell, mode, corner):
+        """fmax in Hz of `cell` dividing in `mode` ("2" or "3") at `corner`
+        (reports/ftoggle.json, char/ftoggle.py), or None."""
+        for r in (self.report("ftoggle") or {}).get("results", []):
+            if r["cell"] == cell and str(r["mode"]) == mode and r["corner"] == corner:
+                return r.get("fmax_hz")
+        return None
+
+    def rated_clock(self, cell, corner):
+        """The rated clock of a TMR cell, Hz: its hit-tolerant clock
+        (reports/qcrit.json hit_rate, inject/inject.py --hit-rate), or None."""
+        e = (self.report("qcrit") or {}).get("hit_rate", {}).get(cell, {}).get(corner)
+        return e.get("rate_hz") if e else None
+
+    def fmin(self, cell, corner):
+        e = (self.report("fmin") or {}).get("cells", {}).get(cell, {}).get(corner)
+        return e.get("fmin_hz") if e else None
+
+    # ------------------------------------------------------------ area, power, pins
+    def lef_area(self, lef, macro):
+        """Area in um2 of MACRO `macro` in a LEF file (its SIZE), or None."""
+        if not os.path.isfile(lef):
+            return None
+        inside = False
+        for line in open(lef):
+            w = line.split()
+            if w[:2] == ["MACRO", macro]:
+                inside = True
+            elif inside and w[:1] == ["SIZE"]:
+                return float(w[1]) * float(w[3])
+            elif inside and w[:2] == ["END", macro]:
+                return None
+        return None
+
+    def cell_area(self, cell):
+        return self.lef_area(self.path("lef", cell + ".lef"), cell)
+
+    def kit_area(self, kit):
+        return self.lef_area(os.path.join(self.pdk_root, "ihp-sg13g2", kit["lef"]), kit["toggle"])
+
+    def power(self, cell, corner):
+        """Power at the datasheet rate with the clock pin's charge, W
+        (reports/power.json, char/datasheet.py), or None."""
+        e = (self.report("power") or {}).get("cells", {}).get(cell, {}).get(corner)
+        return e.get("total_w") if e else None
+
+    def liberty(self, suffix):
+        p = self.path("liberty", f"birdiv_{suffix}.lib")
+        return open(p).read() if os.path.isfile(p) else None
+
+    def pin_cap_ff(self, suffix, cell, pin):
+        """capacitance of `pin` of `cell` in liberty/birdiv_<suffix>.lib, fF, or None."""
+        text = self.liberty(suffix)
+        if text is None:
+            return None
+        unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text)
+        scale = float(unit.group(1)) * {"ff": 1.0, "pf": 1e3}[unit.group(2).lower()]
+        body = liberty_cell(text, cell)
+        if body is None:
+            return None
+        m = re.search(r"\bpin\s*\(\s*" + re.escape(pin) + r"\s*\)\s*\{[^}]*?\bcapacitance\s*:\s*([\d.eE+-]+)", body)
+        return float(m.group(1)) * scale if m else None
+
+    # ------------------------------------------------------------ radiation
+    def qcrit_table(self, cell, corner):
+        """The committed Qcrit table of `cell` at `corner` (extracted), or None."""
+        e = (self.report("qcrit") or {}).get("cells", {}).get(cell, {}).get("extracted", {})
+        return e.get("corners", {}).get(corner)
+
+    # ------------------------------------------------------------ CI
+    def ci(self):
+        return self.report("ci")
+
+
+def liberty_cell(text, cell):
+    """The text of `cell (name) { ... }` in a Liberty file, braces balanced, or None."""
+    m = re.search(r"\bcell\s*\(\s*" + re.escape(cell) + r"\s*\)\s*\{", text)
+    if not m:
+        return None
+    depth, i = 1, m.end()
+    while depth and i < len(text):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return text[m.end():i - 1]
+
+
+def netlist_nodes(path):
+    """(pins, {net: set of device names}, nets on a drain or source) of a
+    hand-written cell netlist (M/X lines: drain gate source bulk)."""
+    text = open(path).read().replace("\n+", " ")
+    pins, nets, diffusion = [], {}, set()
+    for line in text.splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            pins = [p for p in w[2:] if "=" not in p]
+        elif w[0][0] in "MmXx":
+            for n in w[1:5]:
+                nets.setdefault(n, set()).add(w[0])
+            diffusion.update((w[1], w[3]))
+    return pins, nets, diffusion
+
+
+def input_pins(pins, diffusion):
+    """Pins that reach only gates: the cell's inputs (a driver holds them)."""
+    return {p for p in pins if p not in ("VDD", "VSS") and p not in diffusion}
+
+
+def cell_nodes(path):
+    """Every node a strike can hit: each net but the supplies and the input
+    pins, outputs included (inject/inject.py strikes the same set)."""
+    pins, nets, diffusion = netlist_nodes(path)
+    return set(nets) - {"VDD", "VSS"} - input_pins(pins, diffusion)
+
+
+def copy_nodes(path):
+    """The nodes of a TMR cell's storage copies (`* birdiv: copy NAME DEV...`):
+    nets that a copy's device touches, but the supplies and the pins."""
+    pins, nets, _ = netlist_nodes(path)
+    devices = set()
+    for line in open(path):
+        w = line.split()
+        if w[:3] == ["*", "birdiv:", "copy"]:
+            devices.update(w[4:])
+    return {n for n, devs in nets.items() if devs & devices and n not in ("VDD", "VSS") and n not in pins}
+
+
+def repo_cells(repo):
+    return cellinfo.library_cells(os.path.join(repo, "cells"))

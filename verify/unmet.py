@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""The one list of what is not met (issue 12): every target of
+spec/targets.toml and every item of spec/brief.toml, evaluated against the
+committed measurements and files of a checkout.
+
+usage: unmet.py [--repo DIR] [--spec DIR]
+
+Prints one line per unmet row, each beginning `UNMET `, then `unmet: N`.
+A row goes only when a measurement meets its limit (or the item's evidence
+is complete); a figure that nothing has measured is a row. Exit 0 whatever
+the list holds (the list informs, the tests fail); exit 2 on a bad spec."""
+import argparse
+import dataclasses
+import os
+import re
+import sys
+
+import figures
+import spec
+
+REPO = spec.REPO
+sys.path.insert(0, os.path.join(REPO, "sim"))
+import spice  # noqa: E402  (tech/sg13g2.corners has one reader, sim/spice.py)
+
+
+@dataclasses.dataclass
+class Row:
+    id: str
+    subject: str
+    why: str
+
+    def line(self):
+        return f"UNMET {self.id} {self.subject}: {self.why}"
+
+
+def holds(value, side, limit):
+    """value compared with limit on the target's side."""
+    return {">=": value >= limit, ">": value > limit, "<=": value <= limit, "<": value < limit}[side]
+
+
+def modes(t):
+    return ["2", "3"] if t.get("mode") == "both" else [t["mode"]]
+
+
+def ghz(hz):
+    return f"{hz / 1e9:.2f} GHz"
+
+
+# ---------------------------------------------------------------- targets
+# Each evaluator yields (subject, why) for every unmet row of one target.
+
+def _fmax_ratio(t, fig, kit):
+    for cell in t["cells"]:
+        for mode in modes(t):
+            for c in t["corners"]:
+                subject = f"{cell} /{mode} {c}"
+                f, k = fig.fmax(cell, mode, c), fig.fmax(kit["toggle"], "2", c)
+                if f is None or k is None:
+                    yield subject, f"fmax not measured ({'cell' if f is None else 'kit toggle'}: reports/ftoggle.json)"
+                elif not holds(f / k, t["side"], t["limit"]):
+                    yield subject, f"{f / k:.2f} x kit ({ghz(f)} vs {ghz(k)}), target {t['side']} {t['limit']}"
+
+
+def _rated_ratio(t, fig, kit):
+    for cell in t["cells"]:
+        for c in t["corners"]:
+            r, k = fig.rated_clock(cell, c), fig.fmax(kit["toggle"], "2", c)
+            if r is None or k is None:
+                yield f"{cell} {c}", "rated clock not measured (reports/qcrit.json hit_rate)" if r is None \
+                    else "kit toggle fmax not measured (reports/ftoggle.json)"
+            elif not holds(r / k, t["side"], t["limit"]):
+                yield f"{cell} {c}", f"rated clock {r / k:.2f} x kit ({ghz(r)} vs {ghz(k)}), target {t['side']} {t['limit']}"
+
+
+def _rated_reported(t, fig, kit):
+    for cell in t["cells"]:
+        for c in t["corners"]:
+            if fig.rated_clock(cell, c) is None:
+                yield f"{cell} {c}", "no rated clock measured (reports/qcrit.json hit_rate)"
+
+
+def _area_ratio(t, fig, kit):
+    k = fig.kit_area(kit)
+    for cell in t["cells"]:
+        a = fig.cell_area(cell)
+        if a is None or k is None:
+            yield cell, f"area not measured ({'lef/' + cell + '.lef' if a is None else 'kit LEF'})"
+        elif not holds(a / k, t["side"], t["limit"]):
+            yield cell, f"{a / k:.2f} x {kit['toggle']} ({a:.2f} vs {k:.2f} um2), target {t['side']} {t['limit']}"
+
+
+def _power_ratio(t, fig, kit):
+    for cell in t["cells"]:
+        for c in t["corners"]:
+            p, k = fig.power(cell, c), fig.power(kit["toggle"], c)
+            if p is None or k is None:
+                yield f"{cell} {c}", "power with the clock pin not measured (reports/power.json)"
+            elif not holds(p / k, t["side"], t["limit"]):
+                yield f"{cell} {c}", (f"{p / k:.2f} x kit toggle ({p * 1e6:.1f} vs {k * 1e6:.1f} uW, clock pin "
+                                      f"included), target {t['side']} {t['limit']}")
+
+
+def _pin_cap(t, fig, kit):
+    corners = spice.corners(os.path.join(fig.repo, "tech", "sg13g2.corners"))
+    for cp in t["cells"]:
+        cell, pin = cp.split(":")
+        for c in t["corners"]:
+            v = fig.pin_cap_ff(corners[c].suffix, cell, pin) if c in corners else None
+            if v is None:
+                yield f"{cell}:{pin} {c}", "no capacitance in the Liberty"
+            elif not holds(v, t["side"], t["limit"]):
+                yield f"{cell}:{pin} {c}", f"{v:.1f} fF, target {t['side']} {t['limit']} fF"
+
+
+def _weakest(table):
+    """(node, Qcrit fC or None for 'above the bisection range') of a table."""
+    node = table.get("weakest")
+    return node, table["nodes"][node]["qcrit_fC"] if node else None
+
+
+def _qcrit_ratio(t, fig, kit):
+    for cell in t["cells"]:
+        for c in t["corners"]:
+            ours, theirs = fig.qcrit_table(cell, c), fig.qcrit_table(kit["toggle"], c)
+            if ours is None or theirs is None:
+                yield f"{cell} {c}", "no Qcrit table (reports/qcrit.json)"
+                continue
+            (n, q), (kn, kq) = _weakest(ours), _weakest(theirs)
+            if q is None or kq is None:
+                continue    # our weakest node holds the whole range: at least the kit's
+            if not holds(q / kq, t["side"], t["limit"]):
+                yield f"{cell} {c}", (f"weakest {n} {q:.1f} fC = {q / kq:.2f} x the kit's {kn} {kq:.1f} fC, "
+                                      f"target {t['side']} {t['limit']}")
+
+
+def _strike_hold(t, fig, kit):
+    """Met only on positive evidence: a table at the rated clock that covers
+    every copy node, none of which changes the output below charge_fC."""
+    q = t["charge_fC"]
+    for cell in t["cells"]:
+        nodes = figures.copy_nodes(fig.path("cells", cell + ".net"))
+        for c in t["corners"]:
+            rated, table = fig.rated_clock(cell, c), fig.qcrit_table(cell, c)
+            if rated is None:
+                yield f"{cell} {c}", "no rated clock to strike at (reports/qcrit.json hit_rate)"
+                continue
+            if table is None:
+                yield f"{cell} {c}", "no Qcrit table (reports/qcrit.json)"
+                continue
+            why = []
+            have = nodes & set(table["nodes"])
+            if have != nodes:
+                why.append(f"struck {len(have)} of {len(nodes)} copy nodes")
+            weak = sorted((v["qcrit_fC"], n) for n, v in table["nodes"].items()
+                          if n in nodes and v["qcrit_fC"] is not None and v["qcrit_fC"] < q)
+            if weak:
+                why.append(f"{len(weak)} change the output below {q:g} fC (weakest {weak[0][1]} "
+                           f"{weak[0][0]:.1f} fC at {ghz(table['rate_hz'])})")
+            if abs(table["rate_hz"] - rated) > 1e-3 * rated:
+                why.append(f"table at {ghz(table['rate_hz'])}, not at the rated {ghz(rated)}")
+            if why:
+                yield f"{cell} {c}", "; ".join(why)
+
+
+def _qcrit_complete(t, fig, kit):
+    for cell in t["cells"]:
+        nodes = figures.cell_nodes(fig.path("cells", cell + ".net"))
+        for c in t["corners"]:
+            table = fig.qcrit_table(cell, c)
+            if table is None:
+                yield f"{cell} {c}", f"no Qcrit table (0 of {len(nodes)} nodes)"
+                continue
+            missing = sorted(nodes - set(table["nodes"]))
+            if missing:
+                yield f"{cell} {c}", f"table covers {len(nodes) - len(missing)} of {len(nodes)} nodes"
+
+
+def _fmin_stated(t, fig, kit):
+    for cell in t["cells"]:
+        for c in t["corners"]:
+            if fig.fmin(cell, c) is None:
+                yield f"{cell} {c}", "fmin not measured (reports/fmin.json)"
+
+
+def _ci_wall(t, fig, kit):
+    ci = fig.ci()
+    if ci is None:
+        yield ".ci/run", "not measured on a fresh clone (reports/ci.json)"
+    elif ci.get("cores") != t["cores"]:
+        yield ".ci/run", f"measured on {ci.get('cores')} cores, the target is for {t['cores']}"
+    elif not holds(ci["wall_s"] / 60, t["side"], t["limit"]):
+        yield ".ci/run", f"{ci['wall_s'] / 60:.1f} min wall, target {t['side']} {t['limit']} min"
+
+
+EVALUATORS = {
+    "fmax_ratio": _fmax_ratio, "rated_ratio": _rated_ratio, "rated_reported": _rated_reported,
+    "area_ratio": _area_ratio, "power_ratio": _power_ratio, "pin_cap": _pin_cap,
+    "qcrit_ratio": _qcrit_ratio, "strike_hold": _strike_hold, "qcrit_complete": _qcrit_complete,
+    "fmin_stated": _fmin_stated, "ci_wall": _ci_wall,
+}
+assert set(EVALUATORS) == set(spec.FIGURES), "every figure of verify/spec.py has one evaluator"
+
+
+# ---------------------------------------------------------------- brief items
+# Each evidence function yields the reasons an item is not (fully) built.
+
+def _view_missing(fig, views, view, cell):
+    """Why `cell` lacks `view`, or None when it has it."""
+    if view == "source":
+        p = fig.path(views[view].format(cell=cell))
+        return None if os.path.isfile(p) else f"no {os.path.relpath(p, fig.repo)}"
+    if view in ("lef", "datasheet"):
+        p = fig.path(views[view].format(cell=cell))
+        return None if os.path.isfile(p) else f"no {os.path.relpath(p, fig.repo)}"
+    if view == "cdl":
+        p = fig.path(views[view])
+        ok = os.path.isfile(p) and re.search(r"^\.subckt\s+" + re.escape(cell) + r"\b", open(p).read(), re.M | re.I)
+        return None if ok else f"{views[view]} has no .SUBCKT {cell}"
+    if view == "verilog":
+        p = fig.path(views[view])
+        text = open(p).read() if os.path.isfile(p) else ""
+        m = re.search(r"^module\s+" + re.escape(cell) + r"\b(.*?)^endmodule", text, re.M | re.S)
+        if not m:
+            return f"{views[view]} has no module {cell}"
+        arcs = any("timing" in (figures.liberty_cell(fig.liberty(c.suffix) or "", cell) or "")
+                   for c in _corners(fig).values())
+        return f"module {cell} has arcs in the Liberty but no specify block" if arcs and "specify" not in m.group(1) else None
+    if view == "liberty":
+        lacking = [c.name for c in _corners(fig).values()
+                   if figures.liberty_cell(fig.liberty(c.suffix) or "", cell) is None]
+        return f"not in the Liberty at {', '.join(lacking)}" if lacking else None
+    raise spec.SpecError(f"unknown view {view}")
+
+
+def _corners(fig):
+    return spice.corners(os.path.join(fig.repo, "tech", "sg13g2.corners"))
+
+
+def _cell(item, fig, views, library):
+    for cell in item["name"]:
+        if cell not in library:
+            yield cell, "not in cells/LIBRARY"
+            continue
+        why = [w for w in (_view_missing(fig, views, v, cell) for v in views) if w]
+        if why:
+            yield cell, "; ".join(why)
+
+
+def _corner(item, fig, views, library):
+    c = _corners(fig).get(item["name"])
+    if c is None:
+        yield item["name"], "not in tech/sg13g2.corners"
+        return
+    if (c.section, c.vdd, c.temp) != (item["section"], item["vdd"], item["temp"]):
+        yield item["name"], (f"tech/sg13g2.corners has {c.section} {c.vdd} V {c.temp} C, the brief "
+                             f"{item['section']} {item['vdd']} V {item['temp']} C")
+    text = fig.liberty(c.suffix)
+    if text is None:
+        yield item["name"], f"no liberty/birdiv_{c.suffix}.lib"
+    else:
+        lacking = [x for x in library if figures.liberty_cell(text, x) is None]
+        if lacking:
+            yield item["name"], f"liberty/birdiv_{c.suffix}.lib lacks {' '.join(lacking)}"
+
+
+def _view(item, fig, views, library):
+    lacking = [(x, _view_missing(fig, views, item["view"], x)) for x in library]
+    lacking = [(x, w) for x, w in lacking if w]
+    if lacking:
+        yield item["view"], f"{len(lacking)} cells: " + "; ".join(f"{x}: {w}" for x, w in lacking[:4])
+
+
+def _usage(item, fig, views, library):
+    cells = (fig.report("cells") or {}).get("cells")
+    if cells is None:
+        yield "library", "not measured (reports/cells.json)"
+        return
+    for x in library:
+        e = cells.get(x)
+        if e is None:
+            yield x, "not in reports/cells.json"
+        elif not e.get("brief_usage"):
+            yield x, (f"needed more than the brief's two commands (spread {e.get('spread')}, "
+                      f"blocks {e.get('blocks')})")
+
+
+def _check(item, fig, views, library):
+    for t in item["tests"]:
+        path, func = t.split("::")
+        p = fig.path(path)
+        if not os.path.isfile(p) or not re.search(r"^def " + re.escape(func) + r"\(", open(p).read(), re.M):
+            yield t, "no such test"
+
+
+def _report(item, fig, views, library):
+    if not os.path.isfile(fig.path(item["path"])):
+        yield item["path"], "not made"
+
+
+EVIDENCE = {"cell": _cell, "corner": _corner, "view": _view, "usage": _usage, "check": _check, "report": _report}
+assert set(EVIDENCE) == set(spec.KINDS), "every kind of verify/spec.py has one evidence check"
+
+
+# ---------------------------------------------------------------- the list
+
+def target_rows(repo=REPO, spec_dir=spec.SPEC):
+    kit, targets = spec.targets(spec_dir)
+    fig = figures.Figures(repo)
+    return [Row(t["id"], s, w) for t in targets for s, w in EVALUATORS[t["figure"]](t, fig, kit)]
+
+
+def brief_rows(repo=REPO, spec_dir=spec.SPEC):
+    """[(item, [Row])] for every item of the brief."""
+    views, items = spec.brief(spec_dir)
+    fig = figures.Figures(repo)
+    library = figures.repo_cells(repo)
+    return [(i, [Row(i["id"], s, w) for s, w in EVIDENCE[i["kind"]](i, fig, views, library)]) for i in items]
+
+
+def rows(repo=REPO, spec_dir=spec.SPEC):
+    return target_rows(repo, spec_dir) + [r for _, rs in brief_rows(repo, spec_dir) for r in rs]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--repo", default=REPO, help="the checkout whose measurements are read")
+    ap.add_argument("--spec", default=None, help="the spec folder (default: <repo>/spec)")
+    a = ap.parse_args()
+    try:
+        rs = rows(a.repo, a.spec or os.path.join(a.repo, "spec"))
+    except (spec.SpecError, spice.SimError) as e:
+        print(f"unmet: {e}", file=sys.stderr)
+        return 2
+    for r in rs:
+        print(r.line())
+    print(f"unmet: {len(rs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
