@@ -31,7 +31,10 @@ sg13g2_dfrbp_1 (the kit's flip-flop wired as a toggle: Q_N to D, RESET_B
 high, output Q) as the reference.
 
 Exit status: 0 measured, 1 the cell does not divide even at the lowest
-sweep frequency, 2 bad input (unknown cell or corner, missing netlist).
+sweep frequency, 2 bad input (unknown cell or corner, missing netlist),
+3 the simulator failed (ngspice error or no output) at some frequency: the
+run stops there, because a crashed simulation says nothing about whether
+the cell divides (it is never counted as a failing frequency).
 """
 from __future__ import annotations
 
@@ -46,7 +49,8 @@ import threading
 import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(REPO, "sim"))
+sys.path[:0] = [os.path.join(REPO, "sim"), os.path.join(REPO, "verify")]
+import spec  # noqa: E402
 import spice  # noqa: E402
 from spice import SimError  # noqa: E402
 
@@ -73,8 +77,9 @@ CELLS = {
     KIT_REF: dict(pins=["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"], clk="CLK", out="Q",
                   modes=(2,)),
 }
-# Issue 4 targets: fmax at least this many times the kit toggle's, at every corner.
-TARGETS = {"tspc_tgl_x1": 2.0, "tmr_tspc_tgl_x1": 1.5, "div23_x1": 1.5}
+# fmax at least this many times the kit toggle's, at every corner: the
+# fmax_ratio targets of spec/targets.toml (the one place targets live).
+TARGETS = {c: t["limit"] for t in spec.targets()[1] if t["figure"] == "fmax_ratio" for c in t["cells"]}
 ORDER = ["tspc_tgl_x1", "tmr_tspc_tgl_x1", "div23_x1", "div23_tmr_x1", KIT_REF]
 
 _print_lock = threading.Lock()
@@ -87,6 +92,20 @@ def say(msg: str) -> None:
 
 class UsageError(Exception):
     pass
+
+
+class SimFailed(SimError):
+    """ngspice failed (error, non-zero exit, missing output) for one bench at
+    one frequency. It stops the search: counted as "does not divide" it
+    would silently lower fmax (and the report) whenever the simulator, the
+    kit or the machine misbehaves. str() is one line naming the cell, mode,
+    corner and frequency; `detail` keeps spice.SimError's text (the tail of
+    the ngspice log)."""
+
+    def __init__(self, b: "Bench", freq: float, err: SimError):
+        self.bench, self.freq, self.detail = b, freq, str(err)
+        first = (self.detail.splitlines() or ["no message"])[0].rstrip(":")
+        super().__init__(f"{b.label}: simulation failed at {freq / 1e9:.4f} GHz ({freq:.6g} Hz): {first}")
 
 
 # ---------------------------------------------------------------- one simulation
@@ -229,7 +248,10 @@ def simulate(b: Bench, freq: float, keep: str | None = None, wave: bool = False)
     """Run the bench at one input frequency and judge it."""
     T = 1.0 / freq
     text, tstop = deck(b, freq)
-    w = spice.run_deck(text, keep)
+    try:
+        w = spice.run_deck(text, keep)
+    except SimError as e:
+        raise SimFailed(b, freq, e) from e
     t0 = T / 2 + (SETTLE + 0.5) * T   # source rises at (k + 1/2)T; judge from mid-cycle
     t1 = t0 + JUDGED * T
     v = judge(w["time"], w["v(clk)"], w["v(out)"], T, b.n, b.corner, t0, min(t1, tstop))
@@ -281,12 +303,11 @@ def find_fmax(b: Bench, pool: cf.Executor, width: int, resolution: float = RESOL
     t_start = time.time()
 
     def run(freqs):
+        # A SimFailed from simulate() propagates: a point is a verdict only
+        # when ngspice ran to the end.
         futs = {f: pool.submit(simulate, b, f) for f in freqs}
         for f, fu in futs.items():
-            try:
-                s.points[f] = fu.result()
-            except SimError as e:
-                s.points[f] = Verdict(f, False, f"simulation failed: {str(e).splitlines()[0]}")
+            s.points[f] = fu.result()
         s.sims += len(freqs)
 
     grid = [GRID_HZ[0]] + _geom(GRID_HZ[0], GRID_HZ[1], GRID_POINTS - 2) + [GRID_HZ[1]]
@@ -335,6 +356,14 @@ def run_searches(benches: list[Bench], jobs: int) -> list[Search]:
     width = max(3, min(jobs, width))
     with cf.ThreadPoolExecutor(jobs) as sims, cf.ThreadPoolExecutor(len(benches)) as outer:
         futs = [outer.submit(find_fmax, b, sims, width) for b in benches]
+        cf.wait(futs, return_when=cf.FIRST_EXCEPTION)
+        for f in futs:
+            if f.done() and f.exception() is not None:
+                # stop the other searches now instead of after their last
+                # point: queued simulations are dropped (their searches then
+                # end on CancelledError / RuntimeError, which nobody reads)
+                sims.shutdown(wait=False, cancel_futures=True)
+                raise f.exception()
         return [f.result() for f in futs]
 
 
@@ -545,20 +574,34 @@ def main(argv: list[str]) -> int:
         return 2
     say(f"ftoggle: {len(benches)} search(es) on {a.jobs} parallel ngspice runs, resolution "
         f"{RESOLUTION:.0%}, sweep {GRID_HZ[0] / 1e9:g}-{GRID_HZ[1] / 1e9:g} GHz")
-    searches = run_searches(benches, a.jobs)
-    elapsed = time.time() - t_start
     plot = a.plot or os.path.join(REPO, "build", "ftoggle", ("all" if a.all else a.cell) + ".svg")
-    write_svg(searches, plot)
-    def wave(s):   # a waveform at fmax for each search (one more run each)
-        try:
+    try:
+        searches = run_searches(benches, a.jobs)
+        elapsed = time.time() - t_start
+        write_svg(searches, plot)
+
+        def wave(s):   # a waveform at fmax for each search (one more run each)
             v = simulate(s.bench, s.fmax, wave=True)
-        except SimError:
-            return
-        write_wave_svg(s.bench.label, v, os.path.join(
-            os.path.dirname(plot), f"wave_{s.bench.cell}_{s.bench.n}_{s.bench.corner.name}.svg"),
-            s.bench.corner.vdd)
-    with cf.ThreadPoolExecutor(a.jobs) as pool:
-        list(pool.map(wave, [s for s in searches if s.fmax]))
+            write_wave_svg(s.bench.label, v, os.path.join(
+                os.path.dirname(plot), f"wave_{s.bench.cell}_{s.bench.n}_{s.bench.corner.name}.svg"),
+                s.bench.corner.vdd)
+        with cf.ThreadPoolExecutor(a.jobs) as pool:
+            list(pool.map(wave, [s for s in searches if s.fmax]))
+    except SimFailed as e:
+        # One line on stderr (no report is written: its figures would be
+        # wrong); the ngspice log tail goes to a file that line names.
+        b = e.bench
+        log = os.path.join(os.path.dirname(os.path.abspath(plot)),
+                           f"simfail_{b.cell}_{b.n}_{b.corner.name}_{round(e.freq)}.log")
+        try:
+            os.makedirs(os.path.dirname(log), exist_ok=True)
+            with open(log, "w") as f:
+                f.write(e.detail + "\n")
+            where = f" (ngspice log tail: {log})"
+        except OSError as w:
+            where = f" (could not write the ngspice log tail to {log}: {w})"
+        print(f"ftoggle: {e}{where}", file=sys.stderr, flush=True)
+        return 3
     if a.all:
         md = a.out or os.path.join(REPO, "reports", "ftoggle.md")
         js = a.figures or os.path.splitext(md)[0] + ".json"

@@ -156,8 +156,10 @@ def rewrite(raw, cell, pins, schematic):
 
 def run_magic(gds, cell, workdir, mode, labels=""):
     env = dict(os.environ, EXT_GDS=gds, EXT_CELL=cell, EXT_OUT=workdir, EXT_MODE=mode, EXT_LABELS=labels)
+    # No time limit: div23_tmr_x1's RC extraction on a loaded machine is slow,
+    # not wrong; only Magic's exit status and its output decide.
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, TCL], cwd=workdir, env=env,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     out = os.path.join(workdir, cell + ".spice")
     if p.returncode != 0 or not os.path.exists(out):
         tail = (p.stdout + p.stderr).strip().splitlines()[-1:] or ["no output"]
@@ -218,7 +220,7 @@ def main():
                 cell, unnamed = f.result()
                 note = f" (unnamed nodes: {' '.join(unnamed)})" if unnamed else ""
                 print(f"extract: {cell} -> {outdir}/{cell}.spice{note}", flush=True)
-            except (ExtractError, OSError, subprocess.TimeoutExpired) as e:
+            except (ExtractError, OSError) as e:
                 print(f"extract: {e}", file=sys.stderr)
                 failed += 1
     sys.exit(1 if failed else 0)

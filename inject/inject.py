@@ -580,9 +580,12 @@ class Bench:
 
 def _cached_run(deck: str) -> dict:
     """run_deck for an unstruck reference, through a file cache in
-    build/inject/ keyed by the deck text (netlist, corner, clock, probes),
-    so parallel test workers and re-runs simulate each reference once."""
-    key = hashlib.sha256(deck.encode()).hexdigest()[:32]
+    build/inject/, so parallel test workers and re-runs simulate each
+    reference once. The key is the deck text (netlist, corner, clock,
+    probes) and spice.engine_fingerprint() (ngspice version, the kit's
+    .spiceinit, OSDI and model files): a new simulator or kit release must
+    not be handed waveforms the old one computed."""
+    key = hashlib.sha256((spice.engine_fingerprint() + "\0" + deck).encode()).hexdigest()[:32]
     path = os.path.join(CACHE, key + ".json")
     try:
         with open(path) as f:

@@ -11,6 +11,9 @@ Python 3.11 standard library only.
   * run_deck() runs `ngspice -b` in a fresh temporary directory with the
     kit's .spiceinit (it loads the OSDI models) and returns the `wrdata`
     columns; run_measures() returns `.meas` results instead.
+  * engine_fingerprint() names everything outside a deck that changes what a
+    run returns (ngspice version, .spiceinit, OSDI and model files), for
+    caches of simulation results (inject/inject.py).
 """
 from __future__ import annotations
 
@@ -19,8 +22,10 @@ import dataclasses
 import os
 import re
 import shutil
+import hashlib
 import subprocess
 import tempfile
+import threading
 
 from textfile import spice_lines
 
@@ -29,6 +34,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = "ihp-sg13g2"  # the kit these cells are for (the shell may export another PDK)
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 CORNERS_FILE = os.path.join(REPO, "tech", "sg13g2.corners")
+MODEL_LIB = "cornerMOSlv.lib"  # the one model library every deck loads (header())
 
 
 class SimError(RuntimeError):
@@ -151,7 +157,7 @@ def clock(period: float, delay: float, vdd: float, edge: float) -> str:
 # ---------------------------------------------------------------- running
 
 def header(c: Corner, subckts: list[str]) -> list[str]:
-    return ["* birdiv bench", f".lib cornerMOSlv.lib {c.section}", *subckts,
+    return ["* birdiv bench", f".lib {MODEL_LIB} {c.section}", *subckts,
             f"VDD vdd 0 {c.vdd}", f".temp {c.temp}",
             ".options num_threads=1"]  # ngspice is built with OpenMP; a second thread only spins
 
@@ -175,8 +181,10 @@ def _ngspice(deck: str, keep: str | None, files: tuple[str, ...]) -> tuple[str, 
         with open(os.path.join(d, "deck.cir"), "w") as f:
             f.write(deck)
         env = dict(os.environ, PDK=PDK, PDK_ROOT=PDK_ROOT)
+        # No time limit: a result never depends on how busy the machine is
+        # (a slow run is still a run; a crash is a SimError below).
         p = subprocess.run([NGSPICE, "-b", "deck.cir"], cwd=d, env=env,
-                           capture_output=True, text=True, timeout=1800)
+                           capture_output=True, text=True)
         log = p.stdout + p.stderr
         if keep:
             os.makedirs(keep, exist_ok=True)
@@ -214,6 +222,92 @@ def run_lines(deck: str, keep: str | None = None) -> list[str]:
     """The lines a deck's .control block wrote to `results.txt` (with echo ... >> results.txt)."""
     _, got = _ngspice(deck, keep, ("results.txt",))
     return got["results.txt"].splitlines()
+
+
+# ---------------------------------------------------------------- engine fingerprint
+
+def _kit_dir(*parts: str) -> str:
+    return os.path.join(PDK_ROOT, PDK, "libs.tech", "ngspice", *parts)
+
+
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?(\s+\S+)?", re.I)
+
+
+def _model_files(first: str) -> list[str]:
+    """`first` and every file it loads through .include/.inc/.lib FILE SECTION,
+    transitively (every section's files: a superset of what one corner loads).
+    Names resolve like ngspice's sourcepath: beside the including file, then
+    in the kit's models folder."""
+    seen: list[str] = []
+    todo = [first]
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.append(path)
+        for ln in open(path, errors="replace"):
+            m = _INCLUDE.match(ln)
+            # `.lib NAME` alone opens a section; only `.lib FILE SECTION` loads a file
+            if not m or (ln.lstrip()[:4].lower() == ".lib" and not m.group(2)):
+                continue
+            name = m.group(1)
+            for cand in (os.path.join(os.path.dirname(path), name), _kit_dir("models", name)):
+                if os.path.isfile(cand):
+                    todo.append(os.path.normpath(cand))
+                    break
+            else:
+                raise SimError(f"{path}: loads {name}, which is not in {os.path.dirname(path)} "
+                               f"or {_kit_dir('models')}")
+    return sorted(seen)
+
+
+def _osdi_files(spiceinit: str) -> list[str]:
+    """The OSDI model binaries the kit's .spiceinit loads ($PDK_ROOT, $PDK
+    expanded as ngspice sees them: _ngspice() sets both)."""
+    out = []
+    for ln in open(spiceinit, errors="replace"):
+        w = ln.split(None, 1)
+        if len(w) == 2 and w[0].lower() == "osdi":
+            path = w[1].strip().strip("'\"").replace("$PDK_ROOT", PDK_ROOT).replace("$PDK", PDK)
+            if not os.path.isfile(path):
+                raise SimError(f"{spiceinit}: loads {path}, which does not exist")
+            out.append(path)
+    return out
+
+
+_FINGERPRINT: str | None = None
+_FINGERPRINT_LOCK = threading.Lock()
+
+
+def engine_fingerprint() -> str:
+    """A hex digest of everything outside a deck's text that changes what
+    run_deck() returns for it: the `ngspice -v` banner, the kit's .spiceinit,
+    the OSDI binaries it loads, and MODEL_LIB with every model file it
+    includes. A cache of simulation results keyed by deck text alone would
+    hand back figures from another simulator or kit release; keyed by
+    (fingerprint, deck) it cannot. Computed once per process (one `ngspice
+    -v` and a read of the model files), then reused."""
+    global _FINGERPRINT
+    with _FINGERPRINT_LOCK:
+        if _FINGERPRINT is None:
+            h = hashlib.sha256()
+            try:
+                p = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True,
+                                   stdin=subprocess.DEVNULL)
+            except OSError as e:
+                raise SimError(f"{NGSPICE} -v: {e}") from e
+            if p.returncode != 0 or "ngspice" not in p.stdout.lower():
+                raise SimError(f"{NGSPICE} -v failed (rc {p.returncode}): {(p.stdout + p.stderr)[-500:]}")
+            h.update(b"ngspice -v\0" + p.stdout.encode() + b"\0")
+            spiceinit = _kit_dir(".spiceinit")
+            if not os.path.isfile(spiceinit):
+                raise SimError(f"{spiceinit}: no such file (PDK_ROOT={PDK_ROOT})")
+            for path in [spiceinit] + _osdi_files(spiceinit) + _model_files(_kit_dir("models", MODEL_LIB)):
+                h.update(os.path.relpath(path, PDK_ROOT).encode() + b"\0")
+                with open(path, "rb") as f:
+                    h.update(hashlib.sha256(f.read()).digest())
+            _FINGERPRINT = h.hexdigest()
+        return _FINGERPRINT
 
 
 # ---------------------------------------------------------------- waveforms

@@ -172,10 +172,30 @@ int cmdSpacing(const Args &a) {
   const std::string gds = build + "/" + cell + ".gds";
   if (!std::filesystem::exists(gds)) throw Error(gds + ": no layout (run birdiv route first)");
   const std::string netlist = a.get("--netlist", std::string(BIRDIV_SOURCE_DIR) + "/cells/" + cell + ".net");
+  // Each call runs KLayout's LVS in a folder of its own, <build>/spacing/<cell>.XXXXXX
+  // (mkdtemp): a folder shared by concurrent calls on one cell (pytest-xdist
+  // workers, two shells) lets one call read another's half-written LVS database.
+  const std::string parent = build + "/spacing";
+  std::filesystem::create_directories(parent);
+  std::string pattern = parent + "/" + cell + ".XXXXXX";
+  std::vector<char> buf(pattern.begin(), pattern.end());
+  buf.push_back('\0');
+  if (!mkdtemp(buf.data())) throw Error(pattern + ": cannot create the run folder: " + std::strerror(errno));
+  const std::string rundir = buf.data();
   const std::string cmd = "'" + python + "' '" BIRDIV_SOURCE_DIR "/verify/spacing.py' '" + gds + "' '" + netlist + "' '" + cell +
-                          "' '" + build + "/spacing_" + cell + "'";
+                          "' '" + rundir + "'";
   const int rc = std::system(cmd.c_str());
-  return WIFEXITED(rc) ? WEXITSTATUS(rc) : 2;
+  const int status = WIFEXITED(rc) ? WEXITSTATUS(rc) : 2;
+  // A met rule leaves nothing worth reading, and one folder per call would pile
+  // up; a failed or undecided run keeps its LVS files and says where (stderr,
+  // so the result lines on stdout stay as they are).
+  if (status == 0) {
+    std::error_code ec;
+    std::filesystem::remove_all(rundir, ec);
+  } else {
+    std::fprintf(stderr, "birdiv spacing: run folder kept: %s\n", rundir.c_str());
+  }
+  return status;
 }
 
 int cmdTechLef(const Args &a) {

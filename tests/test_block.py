@@ -81,6 +81,6 @@ def test_prescaler_divides_by_8_or_9(mc, n, tmp_path):
     c = subprocess.run(["iverilog", "-g2012", "-DBIRDIV_INIT", "-P", f"prescaler89_tb.MC={mc}", "-o", str(exe),
                         *files], capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=60).stdout
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
     periods = [int(v) for v in re.findall(r"^period (\d+)$", out, re.M)]
     assert len(periods) >= 30 and set(periods) == {n}, f"MC={mc}: OUT periods in IN cycles {sorted(set(periods))}"

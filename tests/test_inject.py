@@ -99,8 +99,8 @@ def test_hit_rate_is_the_limit(corner):
     measurement found a failing hit: re-run the first failing node there
     and see it fail, so the committed clock is a limit, not a guess."""
     e = REPORT["hit_rate"]["tmr_tspc_tgl_x1"][corner]
-    if not e["failed_above"]:
-        pytest.skip(f"holds at the top fraction {e['fraction']}")
+    assert e["failed_above"], (f"no failing hit above {e['fraction']} x fmax is recorded: the committed "
+                               f"hit-tolerant clock is not shown to be a limit")
     above = e["failed_above"][-1]
     node = above["failed"][0].split(":")[0].split()[0]
     r = inject.survive("tmr_tspc_tgl_x1", corner, node, [Q100], rate=above["fraction"] * e["fmax_hz"])[0]
@@ -209,7 +209,7 @@ def test_filter_reference_checked():
 
 def _cli(*args, env=None):
     p = subprocess.run([sys.executable, os.path.join(REPO, "inject", "inject.py"), *args],
-                       capture_output=True, text=True, env=env, timeout=120)
+                       capture_output=True, text=True, env=env)
     return p.returncode, p.stderr.strip().splitlines()
 
 

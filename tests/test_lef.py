@@ -14,7 +14,7 @@ from conftest import CELLS, VERIFY
 def test_lef_reads_clean(cell, openroad, cell_file, build_dir):
     env = dict(os.environ, BIRDIV_LEF=cell_file(cell, "lef"), BIRDIV_BUILD=build_dir)
     p = subprocess.run([openroad, "-exit", "-no_init", os.path.join(VERIFY, "lef_check.tcl")],
-                       env=env, capture_output=True, text=True, timeout=120)
+                       env=env, capture_output=True, text=True)
     out = p.stdout + p.stderr
     # read_lef only warns on unknown layers/sites: any warning is a failure.
     assert not re.search(r"\[(WARNING|ERROR)", out), out

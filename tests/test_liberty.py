@@ -20,7 +20,9 @@ BLOCK = os.path.join(REPO, "block")
 
 
 def sta(script):
-    p = subprocess.run(["sta", "-no_splash", "-exit"], input=script, capture_output=True, text=True, timeout=300)
+    # -no_init: a user's ~/.sta must not change what OpenSTA reports (CI runs
+    # with an empty HOME). No time limit: the outcome is the report, not its speed.
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=script, capture_output=True, text=True)
     return p.stdout + p.stderr
 
 
@@ -76,7 +78,7 @@ report_checks -from ut2/Q -to u23/CON -digits 4
 def liberty_check(lib, corner, cells, build_dir):
     return subprocess.run([sys.executable, os.path.join(REPO, "verify", "liberty_check.py"), lib,
                            "--corner", corner, "--cells", ",".join(cells), "--build", build_dir],
-                          capture_output=True, text=True, timeout=1200)
+                          capture_output=True, text=True)
 
 
 TIMED = [c for c in CELLS if c not in ("tiehi", "tielo", "tap", "fill1", "fill2", "fill4", "decap")]

@@ -305,8 +305,9 @@ def run_verilog(cell: str, st: Stimulus, deposit, verilog: str = VERILOG, keep=N
                             os.path.join(d, "sim.vvp"), tb, verilog], capture_output=True, text=True)
         if p.returncode != 0 or (p.stdout + p.stderr).strip():
             raise EquivError(f"iverilog: {(p.stdout + p.stderr).strip()[:2000]}")
-        p = subprocess.run([VVP, "-n", os.path.join(d, "sim.vvp")], capture_output=True, text=True,
-                           timeout=300)
+        # No time limit: the testbench ends with $finish; a verdict never
+        # depends on how busy the machine is.
+        p = subprocess.run([VVP, "-n", os.path.join(d, "sim.vvp")], capture_output=True, text=True)
         if p.returncode != 0:
             raise EquivError(f"vvp: {(p.stdout + p.stderr).strip()[:2000]}")
     got = {o: [None] * len(st.samples) for o in st.outputs}

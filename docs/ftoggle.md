@@ -85,8 +85,13 @@ two corners about 10 searches.
   and output at fmax.
 
 Exit status: 0 measured, 1 a cell does not divide even at 0.5 GHz, 2 bad input
-(unknown cell, corner or mode, missing extracted netlist), with one line on
-stderr.
+(unknown cell, corner or mode, missing extracted netlist), 3 the simulator
+failed at some frequency (the run stops and writes no report: a crashed
+simulation says nothing about whether the cell divides, so it is never counted
+as a failing frequency; the ngspice log tail goes to
+`build/ftoggle/simfail_<cell>_<N>_<corner>_<Hz>.log`), with one line on
+stderr. The targets in the report's last columns are the `fmax_ratio` entries
+of `spec/targets.toml`.
 
 ## Tests (tests/test_ftoggle.py)
 

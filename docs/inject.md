@@ -102,7 +102,10 @@ VDD/2: a source from the node to VSS; below: from VDD to the node).
   cycle is the 4th (rounded up to the pattern); the run continues at least
   five cycles after the strike.
 - Time step: at most 10 ps (5 ps gave the same Qcrit within 1 %). The
-  unstruck runs are cached in `build/inject/`, keyed by their deck text.
+  unstruck runs are cached in `build/inject/`, keyed by their deck text and
+  the simulator's fingerprint (`sim/spice.py` engine_fingerprint: the ngspice
+  version, the kit's .spiceinit, OSDI and model files), so a new ngspice or
+  kit release never reuses an old waveform.
 
 ## What counts as an upset
 
