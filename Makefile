@@ -69,7 +69,7 @@ $(LIB_STAMP): $(EXT_STAMP) $(CHAR_SOURCES) tech/sg13g2.corners
 # with the cell layouts; tests/test_block.py signs it off.
 BLOCK_GDS := $(BUILD)/block/demo89.gds
 $(BLOCK_GDS): $(GDS) $(BUILD)/$(TEMPLATE).tech.lef liberty/birdiv_typ_1p20V_25C.lib \
-              $(wildcard block/*.v block/*.tcl block/*.py)
+              $(wildcard block/*.v block/*.tcl block/*.py block/*.sdc)
 	$(PYTHON) block/run.py --no-checks --threads $(JOBS)
 
 library: $(BUILD)/$(TEMPLATE).tech.lef $(LIB_STAMP) $(BLOCK_GDS)

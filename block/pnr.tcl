@@ -4,9 +4,11 @@
 # env (all optional): BIRDIV_BUILD (default <repo>/build), BIRDIV_BLOCK_OUT
 #   (default $BIRDIV_BUILD/block), PDK_ROOT (default /opt/pdk),
 #   BIRDIV_THREADS (default 2), BIRDIV_UTIL (row utilisation, default 0.65).
-# reads: the library LEFs BUILD/<cell>.lef and the typ Liberty.
+# reads: the library LEFs BUILD/<cell>.lef, the typ Liberty and, once the
+#   layout is written, the block's constraints block/demo89.sdc.
 # writes: OUT/demo89.def, OUT/demo89.v (routed, with VDD/VSS), OUT/demo89.odb,
-#   OUT/droute.drc (TritonRoute's own violations, empty when clean).
+#   OUT/droute.drc (TritonRoute's own violations, empty when clean),
+#   OUT/demo89.timing.rpt (OpenSTA against demo89.sdc, no wire RC).
 # Floorplan: two rows, row 0 R0 and row 1 MX, so they share the VDD rail.
 # A margin left and right of the rows holds the supply: the Metal1 rails run
 # on into it (special wires), a vertical Metal2 strap with Via1 landings joins
@@ -53,7 +55,8 @@ foreach line [split [read $f] "\n"] {
 close $f
 # All inputs are checked before anything is read.
 foreach p [list "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef" "$build/tall12.tech.lef" \
-               "$repo/liberty/birdiv_typ_1p20V_25C.lib" "$repo/block/prescaler89.v" "$repo/block/$top.v"] { need $p }
+               "$repo/liberty/birdiv_typ_1p20V_25C.lib" "$repo/block/prescaler89.v" "$repo/block/$top.v" \
+               "$repo/block/$top.sdc"] { need $p }
 read_lef [need "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"]
 read_lef [need "$build/tall12.tech.lef"]
 # The library's own cell LEFs, as a user reads them.
@@ -197,6 +200,23 @@ if {[file exists "$out/droute.drc"]} {
 write_def "$out/$top.def"
 write_verilog -include_pwr_gnd "$out/$top.v"
 write_db "$out/$top.odb"
+
+# ---- timing against the block's constraints ---------------------------------
+# The SDC is read only now, after the layout is written. Nothing above is
+# timing-driven, but read before placement it makes OpenROAD mark the 14 nets
+# of the clock network USE CLOCK and the router then routes them differently
+# (a run with the SDC read after link_design gave another route of the same
+# placement; 2026-12-16). Read here, it cannot change the layout.
+# No wire RC is estimated (spec/flow.toml [block] rc = "none"): the figures
+# are the typ Liberty's cell delays into pin loads only, so they are optimistic.
+read_sdc [need "$repo/block/$top.sdc"]
+set rpt "$out/$top.timing.rpt"
+report_clock_properties > $rpt
+report_checks -path_delay min_max -format full_clock_expanded -digits 4 >> $rpt
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4 >> $rpt
+puts [format "pnr %s: timing (typ Liberty, no wire RC, %s): worst setup slack %.4f ns, worst hold slack %.4f ns, limit violations: max_transition %d, max_capacitance %d, max_fanout %d" \
+    $top $rpt [sta::worst_slack -max] [sta::worst_slack -min] \
+    [sta::max_slew_violation_count] [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]]
 
 set nins [llength [$block getInsts]]
 set sum 0

@@ -30,7 +30,7 @@ class Writer:
         c = self.c
         name = f"{LIBRARY}_{c.suffix}"
         self.w(0, f"library ({name}) {{")
-        for k, v in [("comment", '"Birdiv radiation-tolerant dividers, characterised from Magic extraction (C only), ngspice"'),
+        for k, v in [("comment", '"Birdiv radiation-tolerant dividers, characterised from Magic extraction (R and C), ngspice"'),
                      ("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
                      ("current_unit", '"1uA"'), ("leakage_power_unit", '"1pW"'),
                      ("pulling_resistance_unit", '"1kohm"')]:

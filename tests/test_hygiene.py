@@ -8,8 +8,7 @@ concurrent `birdiv spacing` calls do not share a run folder.
   * spice.engine_fingerprint() changes with the ngspice version, the kit's
     .spiceinit, an OSDI binary and any model file the corner library
     includes; inject's reference cache is keyed by it;
-  * no subprocess time limit in the sources (a hang guard must raise an
-    error calling it a hang) and no `sta` without -no_init;
+  * no subprocess time limit in the sources and no `sta` without -no_init;
   * two `birdiv spacing` calls on one cell run in two folders.
 The ftoggle and cache tests need no ngspice run (the simulation call is
 replaced); the spacing test runs the kit's LVS four times."""
@@ -215,28 +214,14 @@ def _sources(exts):
                     yield p
 
 
-def _hang_guard(lines, i):
-    """Whether the time limit on lines[i] is a hang guard: within the next
-    lines TimeoutExpired is caught and the handler raises or fails with a
-    message that calls it a hang (never a figure or a verdict)."""
-    after = lines[i:i + 4]
-    k = next((j for j, ln in enumerate(after) if "except" in ln and "TimeoutExpired" in ln), None)
-    if k is None:
-        return False
-    handler = " ".join(lines[i + k + 1:i + k + 3])
-    return bool(re.search(r"\b(raise|pytest\.fail|sys\.exit)\b", handler)
-                and re.search(r"\bhang|\bhung\b", handler, re.I))
-
-
 def test_no_time_limit_decides_a_result():
     """Limits are counts (z3 rlimit, router rounds, bisection steps), never
-    seconds: no subprocess timeout in the Python or Tcl sources, unless it
-    is a hang guard whose error says so."""
+    seconds: no subprocess timeout and no alarm in the Python or Tcl sources."""
     bad = []
     for p in _sources((".py", ".tcl")):
         lines = open(p, errors="replace").read().splitlines()
         for i, ln in enumerate(lines):
-            if re.search(r"\btimeout\s*=|signal\.alarm", ln) and not _hang_guard(lines, i):
+            if re.search(r"\btimeout\s*=|signal\.alarm", ln):
                 bad.append(f"{os.path.relpath(p, REPO)}:{i + 1}: {ln.strip()}")
     assert not bad, "\n".join(bad)
 

@@ -12,3 +12,6 @@ create_generated_clock -name fq2 -source [get_pins ut1/Q] -divide_by 2 [get_pins
 set_propagated_clock [all_clocks]
 set_input_delay 0.05 -clock fin [get_ports MC]
 set_input_transition 0.03 [get_ports {IN MC}]
+# 5 fF on the output, as the cells' function and power benches load theirs
+# (sim/bench.py CLOAD, char/power.py LOAD); spec/flow.toml [sdc].
+set_load 0.005 [all_outputs]
