@@ -6,13 +6,21 @@ wired as a toggle:
   * area, pins, pin capacitance, delays, setup/hold, pulse widths and leakage
     from the committed Liberty files (liberty/) and the kit's Liberty;
   * fmax from reports/ftoggle.json (char/ftoggle.py);
-  * power at the stated input rate (char/power.py, simulated here);
+  * power at the stated input rate (char/power.py, simulated here): the
+    cell's own supply, and that plus the clock driver's power into the
+    clock pin; the figures are also written to reports/power.json (below);
   * critical charge from reports/qcrit.json (inject/inject.py);
   * storage-copy spacing of TMR cells from `birdiv spacing`.
 A waveform plot (SVG) of each clocked cell is written to build/datasheets/
 and linked, not committed.
 
-    python3 char/datasheet.py [CELL ...] [--build build]
+    python3 char/datasheet.py [CELL ...] [--build build] [--jobs N]
+
+reports/power.json (committed; verify/ compares it with the targets) holds, per
+clocked library cell and the kit toggle and per corner of
+tech/sg13g2.corners, supply_w, clock_pin_w, total_w and rate_hz, each power
+rounded to POWER_DIGITS significant digits so that a rerun does not churn
+the file. Named cells (CELL ...) replace only their own entries.
 """
 from __future__ import annotations
 
@@ -37,8 +45,13 @@ KIT = power.KIT_TOGGLE
 KIT_LIB = os.path.join(spice.PDK_ROOT, spice.PDK, "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib")
 OUT_DIR = os.path.join(REPO, "docs", "datasheets")
 FTOGGLE = os.path.join(REPO, "reports", "ftoggle.json")
+POWER_JSON = os.path.join(REPO, "reports", "power.json")
+POWER_DIGITS = 3        # significant digits of every power in POWER_JSON
 POINT = (0.03, 0.008)   # stated table point: input transition (ns), load (pF)
 CLOCKED = ("dff", "toggle", "div23")
+# output period (input cycles) of the operation the power bench means: the
+# register fed back through an inverter toggles, div23 has CON = 1
+POWER_PERIOD = {"dff": 2, "toggle": 2, "div23": 3}
 
 
 def libs():
@@ -161,8 +174,50 @@ def setf_width(cell, corner):
     return {k: float(m.group(1)) if m else None for k, m in got.items()}
 
 
-def power_figures(cell, build):
-    return {cn: power.power(cell, cn, build=build) for cn in spice.corners()}
+def rounded(x, digits=POWER_DIGITS):
+    """x to `digits` significant digits, so that a rerun writes the same text."""
+    return float(f"{x:.{digits}g}")
+
+
+def write_power_json(pw, names, path=POWER_JSON):
+    """reports/power.json from {cell: {corner: power.Power}}; entries of cells
+    not measured in this run are kept (a run for named cells), entries of
+    cells that left the library are dropped. Order: library order, the kit
+    last, corners in file order, keys in a fixed order."""
+    corners = spice.corners()
+    old = json.load(open(path)).get("results", []) if os.path.isfile(path) else []
+    keep = [c for c in names if cells.spec(c).kind in CLOCKED] + [KIT]
+    entries = {(r["cell"], r["corner"]): r for r in old if r["cell"] in keep and r["corner"] in corners}
+    for cell, per in pw.items():
+        if cell not in keep:      # a named cell outside the library: datasheet only
+            continue
+        for cn, p in per.items():
+            entries[(cell, cn)] = {"cell": cell, "corner": cn, "clock_pin": p.clock_pin,
+                                   "rate_hz": int(p.rate_hz), "supply_w": rounded(p.supply_w),
+                                   "clock_pin_w": rounded(p.clock_pin_w), "total_w": rounded(p.total_w),
+                                   "output_period_cycles": p.output_period_cycles, "bench": p.bench}
+    order = {c: k for k, c in enumerate(keep)}
+    corder = {c: k for k, c in enumerate(corners)}
+    data = {
+        "generated_by": "char/datasheet.py (make datasheets); each figure measured by char/power.py",
+        "resolution": f"every *_w value in W rounded to {POWER_DIGITS} significant digits; total_w is "
+                      "supply_w + clock_pin_w before rounding, rounded the same way",
+        "kit_reference": f"{KIT} as a toggle (Q_N to D, RESET_B high)",
+        "bench": {"description": power.BENCH,
+                  "supply_w": "VDD x mean current of the cell's own supply",
+                  "clock_pin_w": "VDD x rate x charge the clock source puts into the clock pin over the "
+                                 "rising edge and high half of each cycle (a CMOS clock driver draws it "
+                                 "from its supply; char/power.py explains why)",
+                  "total_w": "supply_w + clock_pin_w",
+                  "output_period_cycles": "measured output period over the window, in input cycles "
+                                          "(2: the toggle, 3: div23 with CON = 1; null: the output did not rise "
+                                          "twice); any other value means the figures are not that operation's"},
+        "corners": {n: {"section": k.section, "vdd": k.vdd, "temp": k.temp} for n, k in corners.items()},
+        "results": sorted(entries.values(), key=lambda r: (order[r["cell"]], corder[r["corner"]])),
+    }
+    with open(path, "w") as f:
+        json.dump(data, f, indent=1)
+        f.write("\n")
 
 
 def datasheet(cell, ours, kit, figures, build):
@@ -204,8 +259,10 @@ def datasheet(cell, ours, kit, figures, build):
             for mode in (2, 3):
                 row(f"fmax, divide by {mode} (GHz)", [fmt(fm.get(c, (None, {}))[1].get(mode), 1e-9) for c in corners])
         pw = figures["power"]
-        row(f"power at {power.RATE / 1e9:g} GHz input (uW)", [fmt(pw[cell][c], 1e6) for c in corners],
-            [fmt(pw[KIT][c], 1e6) for c in corners])
+        for what, key in (("cell supply", "supply_w"), ("incl. clock pin", "total_w")):
+            row(f"power at {power.RATE / 1e9:g} GHz input, {what} (uW)",
+                [fmt(getattr(pw[cell][c], key), 1e6) for c in corners],
+                [fmt(getattr(pw[KIT][c], key), 1e6) for c in corners])
     out, rel = spec.outputs[0] if spec.outputs else None, None
     for a in (cells.comb_arcs(spec) if spec.kind == "comb" else [(spec.clock, out)] if spec.kind in CLOCKED else []):
         rel, o = a[0], a[1]
@@ -228,6 +285,17 @@ def datasheet(cell, ours, kit, figures, build):
     row("leakage, mean of states (nW)", [fmt(attr(ours[c], cell, "cell_leakage_power"), 1e-3) for c in corners],
         [fmt(attr(kit[c], KIT, "cell_leakage_power"), 1e-3) for c in corners])
     L += rows + [""]
+    if spec.kind in CLOCKED:
+        L += [f"Power (char/power.py, also in reports/power.json): an ideal clock with {power.SLEW * 1e12:.0f} ps "
+              f"edges into {spec.clock}, {power.LOAD * 1e15:.0f} fF on {spec.outputs[0]}, the kit toggle on the "
+              f"same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver "
+              f"draws from its supply to charge {spec.clock} every cycle (VDD x f x the pin's charge)."
+              + "".join(f" On this bench the {who} output period at {c} is {per} input cycles, not {want}: "
+                        f"that column is not the power of the intended operation."
+                        for who, name, want in (("cell's", cell, POWER_PERIOD[spec.kind]), ("kit toggle's", KIT, 2))
+                        for c in corners
+                        for per in [pw[name][c].output_period_cycles]
+                        if per is None or abs(per - want) > 0.05), ""]
     if figures.get("spacing"):
         d, a, b, rule, verdict = figures["spacing"]
         L += [f"Storage-copy spacing (`birdiv spacing {cell}`, measured in the GDS): {d} um between copies "
@@ -249,21 +317,27 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
+    # at most this many simulations at once (one ngspice thread each); fewer
+    # leaves cores to a build running beside it
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args()
+    if a.jobs < 1:
+        ap.error("--jobs must be >= 1")
     names = a.cells or library_cells()
     ours, kit = libs()
     figures = {c: {} for c in names}
     pw = {}
-    with cf.ThreadPoolExecutor(os.cpu_count()) as pool:
+    with cf.ThreadPoolExecutor(a.jobs) as pool:
         clocked = [c for c in names if cells.spec(c).kind in CLOCKED]
-        fut_p = {c: pool.submit(power_figures, c, a.build) for c in clocked + [KIT]}
+        fut_p = {(c, cn): pool.submit(power.power, c, cn, build=a.build)
+                 for c in clocked + [KIT] for cn in spice.corners()}
         fut_s = {c: pool.submit(spacing, c, a.build) for c in names if c.startswith("tmr_") or "_tmr" in c}
         fut_w = {c: pool.submit(plot, c, cells.spec(c), a.build) for c in clocked}
         fut_f = {c: {k: pool.submit(setf_width, c, k) for k in spice.corners()} for c in names if c.startswith("setf")}
         for c, fs in fut_f.items():
             figures[c]["setf"] = {k: f.result() for k, f in fs.items()}
-        for c, f in fut_p.items():
-            pw[c] = f.result()
+        for (c, cn), f in fut_p.items():
+            pw.setdefault(c, {})[cn] = f.result()
         for c, f in fut_s.items():
             figures[c]["spacing"] = f.result()
         for c, f in fut_w.items():
@@ -274,6 +348,8 @@ def main():
         with open(os.path.join(OUT_DIR, f"{c}.md"), "w") as f:
             f.write(datasheet(c, ours, kit, figures[c], a.build) + "\n")
         print(f"datasheet: docs/datasheets/{c}.md")
+    write_power_json(pw, library_cells())
+    print(f"power: {os.path.relpath(POWER_JSON, REPO)}")
 
 
 if __name__ == "__main__":

@@ -72,8 +72,10 @@ class Figures:
     def power(self, cell, corner):
         """Power at the datasheet rate with the clock pin's charge, W
         (reports/power.json, char/datasheet.py), or None."""
-        e = (self.report("power") or {}).get("cells", {}).get(cell, {}).get(corner)
-        return e.get("total_w") if e else None
+        for r in (self.report("power") or {}).get("results", []):
+            if r["cell"] == cell and r["corner"] == corner:
+                return r.get("total_w")
+        return None
 
     def liberty(self, suffix):
         p = self.path("liberty", f"birdiv_{suffix}.lib")

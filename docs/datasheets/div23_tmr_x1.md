@@ -17,7 +17,8 @@ Function: divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1
 | fmax (GHz) | 1.99 | 1.21 | 3.13 | 1.9 |
 | fmax, divide by 2 (GHz) | 2.26 | 1.35 | — | — |
 | fmax, divide by 3 (GHz) | 1.99 | 1.21 | — | — |
-| power at 1 GHz input (uW) | 198 | 156 | 55.1 | 44.4 |
+| power at 1 GHz input, cell supply (uW) | 198 | 156 | 55.1 | 44.4 |
+| power at 1 GHz input, incl. clock pin (uW) | 287 | 227 | 59.7 | 48 |
 | IN -> OUT cell_rise (ps) at 30 ps, 8 fF | 349 | 552 | 214 | 329 |
 | IN -> OUT cell_fall (ps) at 30 ps, 8 fF | 347 | 556 | 194 | 303 |
 | CON setup, worst of table (ps) | 206 | 320 | 606 | 838 |
@@ -25,6 +26,8 @@ Function: divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1
 | min pulse width high (ps) | 92.5 | 211 | — | — |
 | min pulse width low (ps) | 53.6 | 78.9 | — | — |
 | leakage, mean of states (nW) | 57.6 | 70.3 | 0.567 | 2.63 |
+
+Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edges into IN, 5 fF on OUT, the kit toggle on the same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver draws from its supply to charge IN every cycle (VDD x f x the pin's charge).
 
 Storage-copy spacing (`birdiv spacing div23_tmr_x1`, measured in the GDS): 2.400 um between copies c0 and c2; rule 2.000 um: ok.
 

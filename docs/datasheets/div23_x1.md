@@ -17,7 +17,8 @@ Function: divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1
 | fmax (GHz) | 4.21 | 2.61 | 3.13 | 1.9 |
 | fmax, divide by 2 (GHz) | 4.78 | 2.99 | — | — |
 | fmax, divide by 3 (GHz) | 4.21 | 2.61 | — | — |
-| power at 1 GHz input (uW) | 41.2 | 33.3 | 55.1 | 44.4 |
+| power at 1 GHz input, cell supply (uW) | 41.2 | 33.3 | 55.1 | 44.4 |
+| power at 1 GHz input, incl. clock pin (uW) | 64.6 | 51.8 | 59.7 | 48 |
 | IN -> OUT cell_rise (ps) at 30 ps, 8 fF | 133 | 207 | 214 | 329 |
 | IN -> OUT cell_fall (ps) at 30 ps, 8 fF | 177 | 275 | 194 | 303 |
 | CON setup, worst of table (ps) | 47.5 | 24.6 | 606 | 838 |
@@ -25,6 +26,8 @@ Function: divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1
 | min pulse width high (ps) | 98.3 | 155 | — | — |
 | min pulse width low (ps) | 65.2 | 92.5 | — | — |
 | leakage, mean of states (nW) | 21.1 | 25 | 0.567 | 2.63 |
+
+Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edges into IN, 5 fF on OUT, the kit toggle on the same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver draws from its supply to charge IN every cycle (VDD x f x the pin's charge).
 
 ## Critical charge
 

@@ -15,7 +15,8 @@ Function: rising-edge D register, Q = D at CLK rise
 |---|---|---|---|---|
 | area (um2) | 104 | 104 | 52.62 | 52.62 |
 | fmax (GHz) | — | — | 3.13 | 1.9 |
-| power at 1 GHz input (uW) | 137 | 65.6 | 55.1 | 44.4 |
+| power at 1 GHz input, cell supply (uW) | 137 | 65.6 | 55.1 | 44.4 |
+| power at 1 GHz input, incl. clock pin (uW) | 177 | 98 | 59.7 | 48 |
 | CLK -> Q cell_rise (ps) at 30 ps, 8 fF | 147 | 231 | 214 | 329 |
 | CLK -> Q cell_fall (ps) at 30 ps, 8 fF | 185 | 293 | 194 | 303 |
 | D setup, worst of table (ps) | 1.16e+03 | 1.61e+03 | 606 | 838 |
@@ -23,6 +24,8 @@ Function: rising-edge D register, Q = D at CLK rise
 | min pulse width high (ps) | 102 | 164 | — | — |
 | min pulse width low (ps) | 53.6 | 75 | — | — |
 | leakage, mean of states (nW) | 21.8 | 27.9 | 0.567 | 2.63 |
+
+Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edges into CLK, 5 fF on Q, the kit toggle on the same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver draws from its supply to charge CLK every cycle (VDD x f x the pin's charge). On this bench the cell's output period at slow is 4.0 input cycles, not 2: that column is not the power of the intended operation.
 
 Storage-copy spacing (`birdiv spacing tmr_tspc_dff_x1`, measured in the GDS): 3.711 um between copies c0 and c2; rule 2.000 um: ok.
 

@@ -14,12 +14,15 @@ Function: divide-by-2, Q toggles at every CLK rise
 |---|---|---|---|---|
 | area (um2) | 121 | 121 | 52.62 | 52.62 |
 | fmax (GHz) | 3.21 | 1.94 | 3.13 | 1.9 |
-| power at 1 GHz input (uW) | 117 | 90.2 | 55.1 | 44.4 |
+| power at 1 GHz input, cell supply (uW) | 117 | 90.2 | 55.1 | 44.4 |
+| power at 1 GHz input, incl. clock pin (uW) | 168 | 130 | 59.7 | 48 |
 | CLK -> Q cell_rise (ps) at 30 ps, 8 fF | 235 | 374 | 214 | 329 |
 | CLK -> Q cell_fall (ps) at 30 ps, 8 fF | 231 | 368 | 194 | 303 |
 | min pulse width high (ps) | 126 | 211 | — | — |
 | min pulse width low (ps) | 49.7 | 67.2 | — | — |
 | leakage, mean of states (nW) | 66.5 | 70.4 | 0.567 | 2.63 |
+
+Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edges into CLK, 5 fF on Q, the kit toggle on the same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver draws from its supply to charge CLK every cycle (VDD x f x the pin's charge).
 
 Storage-copy spacing (`birdiv spacing tmr_tspc_tgl_x1`, measured in the GDS): 2.725 um between copies c0 and c2; rule 2.000 um: ok.
 

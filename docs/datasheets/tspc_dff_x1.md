@@ -15,7 +15,8 @@ Function: rising-edge D register, Q = D at CLK rise
 |---|---|---|---|---|
 | area (um2) | 21.77 | 21.77 | 52.62 | 52.62 |
 | fmax (GHz) | — | — | 3.13 | 1.9 |
-| power at 1 GHz input (uW) | 21.2 | 17.3 | 55.1 | 44.4 |
+| power at 1 GHz input, cell supply (uW) | 21.2 | 17.3 | 55.1 | 44.4 |
+| power at 1 GHz input, incl. clock pin (uW) | 30.3 | 24.5 | 59.7 | 48 |
 | CLK -> Q cell_rise (ps) at 30 ps, 8 fF | 94 | 145 | 214 | 329 |
 | CLK -> Q cell_fall (ps) at 30 ps, 8 fF | 133 | 208 | 194 | 303 |
 | D setup, worst of table (ps) | 148 | 253 | 606 | 838 |
@@ -23,6 +24,8 @@ Function: rising-edge D register, Q = D at CLK rise
 | min pulse width high (ps) | 75 | 112 | — | — |
 | min pulse width low (ps) | 53.6 | 80.8 | — | — |
 | leakage, mean of states (nW) | 4.57 | 5.42 | 0.567 | 2.63 |
+
+Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edges into CLK, 5 fF on Q, the kit toggle on the same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver draws from its supply to charge CLK every cycle (VDD x f x the pin's charge).
 
 ## Critical charge
 

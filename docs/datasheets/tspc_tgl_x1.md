@@ -14,12 +14,15 @@ Function: divide-by-2, Q toggles at every CLK rise
 |---|---|---|---|---|
 | area (um2) | 21.77 | 21.77 | 52.62 | 52.62 |
 | fmax (GHz) | 5.72 | 3.68 | 3.13 | 1.9 |
-| power at 1 GHz input (uW) | 23.6 | 19.2 | 55.1 | 44.4 |
+| power at 1 GHz input, cell supply (uW) | 23.6 | 19.2 | 55.1 | 44.4 |
+| power at 1 GHz input, incl. clock pin (uW) | 35.3 | 28.4 | 59.7 | 48 |
 | CLK -> Q cell_rise (ps) at 30 ps, 8 fF | 96.9 | 148 | 214 | 329 |
 | CLK -> Q cell_fall (ps) at 30 ps, 8 fF | 130 | 202 | 194 | 303 |
 | min pulse width high (ps) | 71.1 | 106 | — | — |
 | min pulse width low (ps) | 43.9 | 61.4 | — | — |
 | leakage, mean of states (nW) | 6.5 | 8.16 | 0.567 | 2.63 |
+
+Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edges into CLK, 5 fF on Q, the kit toggle on the same bench. 'cell supply' is the cell's own VDD; 'incl. clock pin' adds what the clock driver draws from its supply to charge CLK every cycle (VDD x f x the pin's charge).
 
 ## Critical charge
 
