@@ -107,6 +107,17 @@ def first_changed_line(a: str, b: str) -> int:
     return min(len(a.splitlines()), len(b.splitlines())) + 1
 
 
+def edited_copy(rel, old, new, tmp_path):
+    """(text of the repository file rel, a copy in tmp_path with `old`
+    replaced by `new`, the line of the edit)."""
+    text = open(os.path.join(REPO, rel)).read()
+    assert text.count(old) == 1, f"{rel}: {old!r} is not there exactly once"
+    copy = tmp_path / os.path.basename(rel)
+    changed = text.replace(old, new)
+    copy.write_text(changed)
+    return text, copy, first_changed_line(text, changed)
+
+
 def same_difference(d, want) -> bool:
     return (d.file, d.line, d.what) == (want.file, want.line, want.what) \
         and flow_spec.same(d.spec, want.spec) and flow_spec.same(d.found, want.found)
@@ -173,15 +184,11 @@ BAD = [
 
 @pytest.mark.parametrize("rel,old,new,message", BAD, ids=[f"{b[0].split('/')[-1]}:{b[3]}" for b in BAD])
 def test_an_unparsable_line_is_a_one_line_error(rel, old, new, message, tmp_path):
-    text = open(os.path.join(REPO, rel)).read()
-    assert text.count(old) == 1, f"{rel}: {old!r} is not there exactly once"
-    copy = tmp_path / os.path.basename(rel)
-    changed = text.replace(old, new)
-    copy.write_text(changed)
+    _, copy, line = edited_copy(rel, old, new, tmp_path)
     with pytest.raises(flow_spec.FlowSpecError) as e:
         flow_spec.compare(files={rel: str(copy)})
     msg = str(e.value)
-    assert "\n" not in msg and msg.startswith(f"{copy}:{first_changed_line(text, changed)}: ") and message in msg, msg
+    assert "\n" not in msg and msg.startswith(f"{copy}:{line}: ") and message in msg, msg
 
 
 def test_a_missing_file_is_a_one_line_error(tmp_path):
@@ -308,13 +315,8 @@ EXTRACTION = [
 
 @pytest.mark.parametrize("rel,old,new,expected", EXTRACTION, ids=[e[0] for e in EXTRACTION])
 def test_a_changed_extraction_is_reported(rel, old, new, expected, tmp_path):
-    text = open(os.path.join(REPO, rel)).read()
-    assert text.count(old) == 1, f"{rel}: {old!r} is not there exactly once"
-    copy = tmp_path / os.path.basename(rel)
-    changed = text.replace(old, new)
-    copy.write_text(changed)
+    _, copy, line = edited_copy(rel, old, new, tmp_path)
     before = {str(d) for d in flow_spec.compare()}
     new_diffs = [d for d in flow_spec.compare(files={rel: str(copy)}) if str(d) not in before]
-    line = first_changed_line(text, changed)
     assert [(d.file, d.line, d.what, d.spec, d.found) for d in new_diffs] == \
         [(str(copy), line, *e) for e in expected], "\n".join(map(str, new_diffs))

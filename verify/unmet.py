@@ -49,55 +49,58 @@ def ghz(hz):
 # ---------------------------------------------------------------- targets
 # Each evaluator yields (subject, why) for every unmet row of one target.
 
-def _fmax_ratio(t, fig, kit):
+def _cells_corners(t):
     for cell in t["cells"]:
-        for mode in modes(t):
-            for c in t["corners"]:
-                subject = f"{cell} /{mode} {c}"
-                f, k = fig.fmax(cell, mode, c), fig.fmax(kit["toggle"], "2", c)
-                if f is None or k is None:
-                    yield subject, f"fmax not measured ({'cell' if f is None else 'kit toggle'}: reports/ftoggle.json)"
-                elif not holds(f / k, t["side"], t["limit"]):
-                    yield subject, f"{f / k:.2f} x kit ({ghz(f)} vs {ghz(k)}), target {t['side']} {t['limit']}"
+        for c in t["corners"]:
+            yield cell, c
+
+
+def _ratio(t, ours, ref, missing, show):
+    """Why ours / ref misses the target (None when it holds); `missing`
+    when either was never measured; show(ours, ref) states both figures."""
+    if ours is None or ref is None:
+        return missing
+    if holds(ours / ref, t["side"], t["limit"]):
+        return None
+    return f"{ours / ref:.2f} x {show(ours, ref)}, target {t['side']} {t['limit']}"
+
+
+def _rows(pairs):
+    return ((subject, why) for subject, why in pairs if why)
+
+
+def _fmax_ratio(t, fig, kit):
+    return _rows((f"{cell} /{mode} {c}",
+                  _ratio(t, fig.fmax(cell, mode, c), fig.fmax(kit["toggle"], "2", c),
+                         "fmax not measured (reports/ftoggle.json)", lambda a, b: f"kit ({ghz(a)} vs {ghz(b)})"))
+                 for cell, c in _cells_corners(t) for mode in modes(t))
 
 
 def _rated_ratio(t, fig, kit):
-    for cell in t["cells"]:
-        for c in t["corners"]:
-            r, k = fig.rated_clock(cell, c), fig.fmax(kit["toggle"], "2", c)
-            if r is None or k is None:
-                yield f"{cell} {c}", "rated clock not measured (reports/qcrit.json hit_rate)" if r is None \
-                    else "kit toggle fmax not measured (reports/ftoggle.json)"
-            elif not holds(r / k, t["side"], t["limit"]):
-                yield f"{cell} {c}", f"rated clock {r / k:.2f} x kit ({ghz(r)} vs {ghz(k)}), target {t['side']} {t['limit']}"
+    return _rows((f"{cell} {c}",
+                  _ratio(t, fig.rated_clock(cell, c), fig.fmax(kit["toggle"], "2", c),
+                         "rated clock or kit fmax not measured (reports/qcrit.json hit_rate, reports/ftoggle.json)",
+                         lambda a, b: f"kit, rated clock {ghz(a)} vs kit fmax {ghz(b)}"))
+                 for cell, c in _cells_corners(t))
 
 
 def _rated_reported(t, fig, kit):
-    for cell in t["cells"]:
-        for c in t["corners"]:
-            if fig.rated_clock(cell, c) is None:
-                yield f"{cell} {c}", "no rated clock measured (reports/qcrit.json hit_rate)"
+    return _rows((f"{cell} {c}", None if fig.rated_clock(cell, c) is not None
+                  else "no rated clock measured (reports/qcrit.json hit_rate)") for cell, c in _cells_corners(t))
 
 
 def _area_ratio(t, fig, kit):
-    k = fig.kit_area(kit)
-    for cell in t["cells"]:
-        a = fig.cell_area(cell)
-        if a is None or k is None:
-            yield cell, f"area not measured ({'lef/' + cell + '.lef' if a is None else 'kit LEF'})"
-        elif not holds(a / k, t["side"], t["limit"]):
-            yield cell, f"{a / k:.2f} x {kit['toggle']} ({a:.2f} vs {k:.2f} um2), target {t['side']} {t['limit']}"
+    return _rows((cell, _ratio(t, fig.cell_area(cell), fig.kit_area(kit), f"area not measured (lef/{cell}.lef, kit LEF)",
+                               lambda a, b: f"{kit['toggle']} ({a:.2f} vs {b:.2f} um2)"))
+                 for cell in t["cells"])
 
 
 def _power_ratio(t, fig, kit):
-    for cell in t["cells"]:
-        for c in t["corners"]:
-            p, k = fig.power(cell, c), fig.power(kit["toggle"], c)
-            if p is None or k is None:
-                yield f"{cell} {c}", "power with the clock pin not measured (reports/power.json)"
-            elif not holds(p / k, t["side"], t["limit"]):
-                yield f"{cell} {c}", (f"{p / k:.2f} x kit toggle ({p * 1e6:.1f} vs {k * 1e6:.1f} uW, clock pin "
-                                      f"included), target {t['side']} {t['limit']}")
+    return _rows((f"{cell} {c}",
+                  _ratio(t, fig.power(cell, c), fig.power(kit["toggle"], c),
+                         "power with the clock pin not measured (reports/power.json)",
+                         lambda a, b: f"kit toggle ({a * 1e6:.1f} vs {b * 1e6:.1f} uW, clock pin included)"))
+                 for cell, c in _cells_corners(t))
 
 
 def _pin_cap(t, fig, kit):
@@ -176,10 +179,8 @@ def _qcrit_complete(t, fig, kit):
 
 
 def _fmin_stated(t, fig, kit):
-    for cell in t["cells"]:
-        for c in t["corners"]:
-            if fig.fmin(cell, c) is None:
-                yield f"{cell} {c}", "fmin not measured (reports/fmin.json)"
+    return _rows((f"{cell} {c}", None if fig.fmin(cell, c) is not None else "fmin not measured (reports/fmin.json)")
+                 for cell, c in _cells_corners(t))
 
 
 def _ci_wall(t, fig, kit):
