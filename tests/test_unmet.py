@@ -67,8 +67,8 @@ def test_brief_markers_follow_the_evidence():
 @pytest.mark.parametrize("side,limit,inside,outside", [
     (">=", 2.0, 2.0, 1.99), (">", 1.0, 1.01, 1.0), ("<=", 0.5, 0.5, 0.51), ("<", 60.0, 59.9, 60.0)])
 def test_comparison_one_step_each_side(side, limit, inside, outside):
-    assert unmet.holds(inside, side, limit)
-    assert not unmet.holds(outside, side, limit)
+    assert spec.holds(inside, side, limit)
+    assert not spec.holds(outside, side, limit)
 
 
 # ---------------------------------------------------------------- a copy of the measurements

@@ -47,3 +47,42 @@ def subckt_pins(path, name):
 def library_cells(cells_dir=os.path.join(REPO, "cells")):
     names = [ln.split("#", 1)[0].strip() for ln in open(os.path.join(cells_dir, "LIBRARY"))]
     return [n for n in names if n]
+
+
+def netlist_blocks(netlist):
+    """(mode, spread) the netlist names with `* birdiv: blocks MODE [N]`, or
+    (None, 0) when it names none. `birdiv place` given neither --blocks nor
+    --spread takes these, else gather and 0 (src/main.cpp cmdPlace,
+    src/netlist Netlist::parse)."""
+    mode, spread = None, 0
+    for ln in open(netlist):
+        w = ln.split()
+        if w[:2] == ["*", "birdiv:"]:
+            w = w[2:]
+        elif w[:1] == ["*birdiv:"]:
+            w = w[1:]
+        else:
+            continue
+        if w and w[0] == "blocks" and len(w) in (2, 3):
+            mode, spread = w[1], int(w[2]) if len(w) == 3 else 0
+    return mode, spread
+
+
+def kit_lef():
+    """The kit's standard-cell LEF ($PDK_ROOT, default /opt/pdk)."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                        "lef", "sg13g2_stdcell.lef")
+
+
+def lef_macro_size(lef, macro):
+    """(width, height) in um, as written, from `SIZE W BY H ;` of MACRO macro in a LEF file."""
+    inside = False
+    for ln in open(lef):
+        w = ln.split()
+        if w[:1] == ["MACRO"]:
+            inside = len(w) > 1 and w[1] == macro
+        elif inside and w[:1] == ["SIZE"] and len(w) >= 4 and w[2] == "BY":
+            return w[1], w[3]
+        elif inside and w[:1] == ["END"] and w[1:2] == [macro]:
+            break
+    raise ValueError(f"{lef}: no SIZE for MACRO {macro}")

@@ -1,8 +1,12 @@
 """Writes reports/cells.md: per cell its size, devices, placement figures
-and its kit DRC and LVS verdicts (run here, in parallel).
-usage: cells_report.py --build DIR --out FILE"""
+and its kit DRC and LVS verdicts (run here, in parallel), and beside it
+reports/cells.json with the same figures for scripts (verify/unmet.py).
+Both are committed, so they hold nothing that changes from run to run: the
+z3 solve time is in reports/bench.md (verify/bench.py, `make bench`).
+usage: cells_report.py --build DIR --out FILE [--json FILE] [--jobs N]"""
 import argparse
 import concurrent.futures
+import json
 import os
 import subprocess
 import sys
@@ -10,11 +14,15 @@ import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cellinfo  # noqa: E402
+import spec  # noqa: E402
 import tech  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
 HERE = os.path.dirname(os.path.abspath(__file__))
-DFRBP_AREA = 52.6  # um2, sg13g2_dfrbp_1 from the kit's LEF (issue 3)
+KIT_CELL = "sg13g2_dfrbp_1"  # the yardstick register (issue 3); its size is read from the kit's LEF
+# The brief's usage, word for word: no option beyond these two commands.
+BRIEF_COMMANDS = ["birdiv place cells/X.net --template tall12 -o build/", "birdiv route build/X.place"]
+BRIEF_TEMPLATE = "tall12"
 
 
 def run(script, *args):
@@ -35,28 +43,86 @@ def signoff(build, cell, work):
     return drc, lvs
 
 
+def place_options(pl, netlist):
+    """The options of `birdiv place` beyond the brief's command that the .place
+    records, as argv words ([] when there are none).
+
+    The brief's command (BRIEF_COMMANDS) gives `birdiv place` no --blocks and no
+    --spread, so it places with what the netlist itself names (`* birdiv:
+    blocks MODE [N]`, as div23_tmr_x1 names `cross 2`), else blocks gather and
+    spread 0 (src/main.cpp cmdPlace). A .place whose blocks and spread records
+    differ from that, or whose template is not tall12, needed an option the
+    brief does not give: the Makefile's retries (`--spread N`, `--blocks
+    gather|compact`) show here. A .place without a blocks or spread record
+    (written before the tool recorded them) cannot show how it was placed, so
+    it counts as needing an option: brief_usage is only claimed when the file
+    proves it. --effort and --max-slots leave no record in the .place; the
+    Makefile passes neither."""
+    named_mode, named_spread = cellinfo.netlist_blocks(netlist)
+    opts = []
+    template = os.path.splitext(os.path.basename(pl.get("template", "")))[0]
+    if template != BRIEF_TEMPLATE:
+        opts += ["--template", template or "?"]
+    if "spread" not in pl or int(pl["spread"]) != named_spread:
+        opts += ["--spread", pl.get("spread", "?")]
+    if pl.get("blocks") != (named_mode or "gather"):
+        opts += ["--blocks", pl.get("blocks", "?")]
+    return opts
+
+
+def write_atomically(path, text):
+    """A reader (or a second run) never sees half a report."""
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--build", required=True)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--json", help="the figures for scripts (default: --out with .json)")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count(), help="DRC/LVS runs at a time (default: all cores)")
     a = ap.parse_args()
+    json_out = a.json or os.path.splitext(a.out)[0] + ".json"
     t = tech.load()
     site = t.tpl["site_width"]
+    # sg13g2_dfrbp_1's area from SIZE in the kit's LEF (13.92 BY 3.78 um in
+    # the kit this was written with), not a typed constant; kept in nm so the
+    # product is exact.
+    kit_w, kit_h = cellinfo.lef_macro_size(cellinfo.kit_lef(), KIT_CELL)
+    kit_w_nm, kit_h_nm = round(float(kit_w) * 1000), round(float(kit_h) * 1000)
+    kit_area = kit_w_nm * kit_h_nm / 1e6
     cells = cellinfo.library_cells()
-    with tempfile.TemporaryDirectory() as work, concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
+    with tempfile.TemporaryDirectory() as work, concurrent.futures.ThreadPoolExecutor(max(1, a.jobs)) as pool:
         verdicts = dict(zip(cells, pool.map(lambda c: signoff(a.build, c, work), cells)))
-    rows, areas, floors = [], {}, {}
+    rows, areas, floors, figures = [], {}, {}, {}
     for c in cells:
         pl = cellinfo.read_place(os.path.join(a.build, c + ".place"))
         w, h = cellinfo.cell_size(os.path.join(a.build, c + ".route"))
-        devs = cellinfo.device_count(os.path.join(cellinfo.REPO, "cells", c + ".net"))
+        net = os.path.join(cellinfo.REPO, "cells", c + ".net")
+        devs = cellinfo.device_count(net)
         drc, lvs = verdicts[c]
         rows.append(f"| {c} | {round(w / 1000 / site)} | {w / 1000:.2f} | {w * h / 1e6:.2f} | {devs} / {pl['fingers']} "
                     f"| {pl['slots']} (+{pl.get('spread', '0')}{', compact' if pl.get('blocks') == 'compact' else ''}) | {pl.get('width_bound', '-')} "
-                    f"| {float(pl['solve_seconds']):.2f} | {pl['proven']} | {drc} | {lvs} |")
+                    f"| {pl['proven']} | {drc} | {lvs} |")
         areas[c] = w * h / 1e6
         if str(pl.get('width_bound', '')).isdigit():
             floors[c] = int(pl['width_bound']) * t.tpl["gate_pitch"] * h / 1000
+        named_mode, _ = cellinfo.netlist_blocks(net)
+        opts = place_options(pl, net)
+        # Floats rounded to 6 decimals (whole nm and nm2 in um): the same
+        # layout always gives the same text, with no float noise.
+        figures[c] = {
+            "sites": round(w / 1000 / site), "width_um": round(w / 1000, 6), "height_um": round(h / 1000, 6),
+            "area_um2": round(w * h / 1e6, 6), "devices": devs, "fingers": pl["fingers"], "slots": int(pl["slots"]),
+            "spread": int(pl["spread"]) if "spread" in pl else None, "blocks": pl.get("blocks"),
+            "netlist_blocks": named_mode, "place_options": opts, "brief_usage": not opts,
+            "width_bound": int(pl["width_bound"]) if str(pl.get("width_bound", "")).isdigit() else None,
+            "proven": pl["proven"] == "yes", "drc": drc, "lvs": lvs,
+            "clean": drc == "0 errors" and lvs in ("match", "no devices; rails apart"),
+            "floor_um2": None}
     text = ["# Cells", "",
             "Generated by `make library` (verify/cells_report.py); do not edit. DRC is the kit's run_drc.py",
             "--no_density with its extra rules; LVS is the kit's run_lvs.py against the hand-written netlist",
@@ -65,26 +131,45 @@ def main():
             "the blocks had to be arranged for width alone to route (README). Bound is the",
             "placer's lower bound on slots (every narrower width shown impossible, or for blocked cells a",
             "flat bound: a column per finger and the copies' separation); the gap to it is the price of",
-            "the block split or of an undecided width.", "",
-            "| cell | sites | width um | area um2 | devices / fingers | slots | bound | place s | optimum proven | DRC | LVS |",
-            "|---|---|---|---|---|---|---|---|---|---|---|", *rows, "",
+            "the block split or of an undecided width. The placer's solve times are in reports/bench.md",
+            "(`make bench`); the same figures for scripts are in reports/cells.json.", "",
+            "| cell | sites | width um | area um2 | devices / fingers | slots | bound | optimum proven | DRC | LVS |",
+            "|---|---|---|---|---|---|---|---|---|---|", *rows, "",
             "## Beside the kit's register", "",
-            f"sg13g2_dfrbp_1 (wired as a toggle, the yardstick) is {DFRBP_AREA} um2. Floor: the placer's",
-            f"slot bound times the contacted gate pitch ({t.tpl['gate_pitch']} um) times the row height, with no",
-            "cell edge: no placement of the cell's netlist is smaller, so a target below it needs another circuit.", "",
+            f"{KIT_CELL} (wired as a toggle, the yardstick) is {kit_area:.1f} um2 (SIZE {kit_w} BY {kit_h} in the kit's",
+            "LEF). Floor: the placer's slot bound times the contacted gate pitch "
+            f"({t.tpl['gate_pitch']} um) times the row",
+            "height, with no cell edge: no placement of the cell's netlist is smaller, so a target below it",
+            "needs another circuit.", "",
             "| cell | area um2 | / dfrbp_1 | floor um2 (/ dfrbp_1) | target |", "|---|---|---|---|---|"]
-    for c, target in (("tspc_tgl_x1", 0.5), ("tmr_tspc_tgl_x1", 1.5), ("tspc_dff_x1", None), ("tmr_tspc_dff_x1", None),
-                      ("div23_x1", None), ("div23_tmr_x1", None)):
+    # area targets: the area_ratio entries of spec/targets.toml (the one place targets live)
+    targets = {c: t for t in spec.targets()[1] if t["figure"] == "area_ratio" for c in t["cells"]}
+    for c in ("tspc_tgl_x1", "tmr_tspc_tgl_x1", "tspc_dff_x1", "tmr_tspc_dff_x1", "div23_x1", "div23_tmr_x1"):
+        target = targets.get(c)
         if c in areas:
-            ratio = areas[c] / DFRBP_AREA
-            verdict = "-" if target is None else f"<= {target} ({'met' if ratio <= target else 'MISSED'})"
-            floor = f"{floors[c]:.1f} ({floors[c] / DFRBP_AREA:.2f})" if c in floors else "-"
+            ratio = areas[c] / kit_area
+            verdict = "-" if target is None else \
+                f"{target['side']} {target['limit']} ({'met' if spec.holds(ratio, target['side'], target['limit']) else 'MISSED'})"
+            floor = f"{floors[c]:.1f} ({floors[c] / kit_area:.2f})" if c in floors else "-"
             text.append(f"| {c} | {areas[c]:.2f} | {ratio:.2f} | {floor} | {verdict} |")
+            if c in floors:  # the JSON gives a floor where this table does
+                figures[c]["floor_um2"] = round(floors[c], 6)
     text.append("")
-    with open(a.out, "w") as f:
-        f.write("\n".join(text))
-    bad = [c for c in cells if verdicts[c][0] != "0 errors" or verdicts[c][1] not in ("match", "no devices; rails apart")]
-    print(f"wrote {a.out}: {len(cells)} cells, {len(bad)} not clean {bad if bad else ''}")
+    write_atomically(a.out, "\n".join(text))
+    report = {
+        "generated_by": "verify/cells_report.py (make library); do not edit",
+        "brief_commands": BRIEF_COMMANDS,
+        "brief_usage_rule": "true when the .place records no placement option beyond brief_commands: spread and "
+                            "blocks as the netlist names them (* birdiv: blocks MODE [N]), else 0 and gather, "
+                            "and template tall12; place_options lists the options it needed. --effort and "
+                            "--max-slots leave no record in a .place (the Makefile passes neither).",
+        "kit_reference": {"cell": KIT_CELL, "width_um": float(kit_w), "height_um": float(kit_h),
+                          "area_um2": round(kit_area, 6),
+                          "source": "SIZE in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"},
+        "cells": figures}
+    write_atomically(json_out, json.dumps(report, indent=1, sort_keys=True) + "\n")
+    bad = [c for c in cells if not figures[c]["clean"]]
+    print(f"wrote {a.out} and {json_out}: {len(cells)} cells, {len(bad)} not clean {bad if bad else ''}")
     return 1 if bad else 0
 
 

@@ -36,6 +36,11 @@ KINDS = {
 }
 
 
+def holds(value, side, limit):
+    """Whether a measured value is on a target's side of its limit."""
+    return {">=": value >= limit, ">": value > limit, "<=": value <= limit, "<": value < limit}[side]
+
+
 class SpecError(ValueError):
     """A spec file is missing, unreadable or an entry lacks a field."""
 

@@ -33,11 +33,6 @@ class Row:
         return f"UNMET {self.id} {self.subject}: {self.why}"
 
 
-def holds(value, side, limit):
-    """value compared with limit on the target's side."""
-    return {">=": value >= limit, ">": value > limit, "<=": value <= limit, "<": value < limit}[side]
-
-
 def modes(t):
     return ["2", "3"] if t.get("mode") == "both" else [t["mode"]]
 
@@ -60,7 +55,7 @@ def _ratio(t, ours, ref, missing, show):
     when either was never measured; show(ours, ref) states both figures."""
     if ours is None or ref is None:
         return missing
-    if holds(ours / ref, t["side"], t["limit"]):
+    if spec.holds(ours / ref, t["side"], t["limit"]):
         return None
     return f"{ours / ref:.2f} x {show(ours, ref)}, target {t['side']} {t['limit']}"
 
@@ -111,7 +106,7 @@ def _pin_cap(t, fig, kit):
             v = fig.pin_cap_ff(corners[c].suffix, cell, pin) if c in corners else None
             if v is None:
                 yield f"{cell}:{pin} {c}", "no capacitance in the Liberty"
-            elif not holds(v, t["side"], t["limit"]):
+            elif not spec.holds(v, t["side"], t["limit"]):
                 yield f"{cell}:{pin} {c}", f"{v:.1f} fF, target {t['side']} {t['limit']} fF"
 
 
@@ -131,7 +126,7 @@ def _qcrit_ratio(t, fig, kit):
             (n, q), (kn, kq) = _weakest(ours), _weakest(theirs)
             if q is None or kq is None:
                 continue    # our weakest node holds the whole range: at least the kit's
-            if not holds(q / kq, t["side"], t["limit"]):
+            if not spec.holds(q / kq, t["side"], t["limit"]):
                 yield f"{cell} {c}", (f"weakest {n} {q:.1f} fC = {q / kq:.2f} x the kit's {kn} {kq:.1f} fC, "
                                       f"target {t['side']} {t['limit']}")
 
@@ -189,7 +184,7 @@ def _ci_wall(t, fig, kit):
         yield ".ci/run", "not measured on a fresh clone (reports/ci.json)"
     elif ci.get("cores") != t["cores"]:
         yield ".ci/run", f"measured on {ci.get('cores')} cores, the target is for {t['cores']}"
-    elif not holds(ci["wall_s"] / 60, t["side"], t["limit"]):
+    elif not spec.holds(ci["wall_s"] / 60, t["side"], t["limit"]):
         yield ".ci/run", f"{ci['wall_s'] / 60:.1f} min wall, target {t['side']} {t['limit']} min"
 
 

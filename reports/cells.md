@@ -7,37 +7,39 @@ added beyond the placer's optimum because the narrowest placement did not route,
 the blocks had to be arranged for width alone to route (README). Bound is the
 placer's lower bound on slots (every narrower width shown impossible, or for blocked cells a
 flat bound: a column per finger and the copies' separation); the gap to it is the price of
-the block split or of an undecided width.
+the block split or of an undecided width. The placer's solve times are in reports/bench.md
+(`make bench`); the same figures for scripts are in reports/cells.json.
 
-| cell | sites | width um | area um2 | devices / fingers | slots | bound | place s | optimum proven | DRC | LVS |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | 3 | 1.44 | 7.26 | 2 / 2 | 1 (+0) | 1 | 0.02 | yes | 0 errors | match |
-| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 4 | 0.06 | yes | 0 errors | match |
-| buf_x2 | 5 | 2.40 | 12.10 | 4 / 6 | 3 (+0) | 3 | 0.04 | yes | 0 errors | match |
-| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 10 | 0.76 | yes | 0 errors | match |
-| tiehi | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | 0.02 | yes | 0 errors | match |
-| tielo | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | 0.02 | yes | 0 errors | match |
-| tap | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
-| fill1 | 1 | 0.48 | 2.42 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
-| fill2 | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
-| fill4 | 4 | 1.92 | 9.68 | 0 / 0 | 0 (+0) | 0 | 0.00 | yes | 0 errors | no devices; rails apart |
-| decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 6 | 0.10 | yes | 0 errors | match |
-| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 7 | 2.87 | yes | 0 errors | match |
-| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 8 | 4.20 | yes | 0 errors | match |
-| setf_x1 | 14 | 6.72 | 33.87 | 17 / 17 | 11 (+0) | 9 | 21.21 | no | 0 errors | match |
-| cqual_x1 | 9 | 4.32 | 21.77 | 8 / 11 | 7 (+0) | 7 | 0.39 | yes | 0 errors | match |
-| tspc_dff_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 1.03 | yes | 0 errors | match |
-| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | 1.11 | yes | 0 errors | match |
-| div23_x1 | 24 | 11.52 | 58.06 | 25 / 28 | 20 (+1, compact) | 14 | 7.67 | no | 0 errors | match |
-| tmr_tspc_dff_x1 | 43 | 20.64 | 104.03 | 53 / 53 | 37 (+0) | 28 | 26.40 | no | 0 errors | match |
-| tmr_tspc_tgl_x1 | 50 | 24.00 | 120.96 | 61 / 61 | 43 (+0, compact) | 37 | 46.49 | no | 0 errors | match |
-| div23_tmr_x1 | 107 | 51.36 | 258.85 | 104 / 104 | 94 (+2) | 65 | 15.40 | no | 0 errors | match |
+| cell | sites | width um | area um2 | devices / fingers | slots | bound | optimum proven | DRC | LVS |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_x1 | 3 | 1.44 | 7.26 | 2 / 2 | 1 (+0) | 1 | yes | 0 errors | match |
+| inv_x4 | 6 | 2.88 | 14.52 | 2 / 8 | 4 (+0) | 4 | yes | 0 errors | match |
+| buf_x2 | 5 | 2.40 | 12.10 | 4 / 6 | 3 (+0) | 3 | yes | 0 errors | match |
+| buf_x8 | 13 | 6.24 | 31.45 | 4 / 20 | 10 (+0) | 10 | yes | 0 errors | match |
+| tiehi | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | yes | 0 errors | match |
+| tielo | 4 | 1.92 | 9.68 | 2 / 2 | 2 (+0) | 2 | yes | 0 errors | match |
+| tap | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | yes | 0 errors | no devices; rails apart |
+| fill1 | 1 | 0.48 | 2.42 | 0 / 0 | 0 (+0) | 0 | yes | 0 errors | no devices; rails apart |
+| fill2 | 2 | 0.96 | 4.84 | 0 / 0 | 0 (+0) | 0 | yes | 0 errors | no devices; rails apart |
+| fill4 | 4 | 1.92 | 9.68 | 0 / 0 | 0 (+0) | 0 | yes | 0 errors | no devices; rails apart |
+| decap | 8 | 3.84 | 19.35 | 4 / 6 | 6 (+0) | 6 | yes | 0 errors | match |
+| maj3_x1 | 9 | 4.32 | 21.77 | 12 / 12 | 7 (+0) | 7 | yes | 0 errors | match |
+| maj3_x2 | 11 | 5.28 | 26.61 | 12 / 14 | 8 (+0) | 8 | yes | 0 errors | match |
+| setf_x1 | 14 | 6.72 | 33.87 | 17 / 17 | 11 (+0) | 9 | no | 0 errors | match |
+| cqual_x1 | 9 | 4.32 | 21.77 | 8 / 11 | 7 (+0) | 7 | yes | 0 errors | match |
+| tspc_dff_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | yes | 0 errors | match |
+| tspc_tgl_x1 | 9 | 4.32 | 21.77 | 11 / 11 | 7 (+0) | 7 | yes | 0 errors | match |
+| div23_x1 | 24 | 11.52 | 58.06 | 25 / 28 | 20 (+1, compact) | 14 | no | 0 errors | match |
+| tmr_tspc_dff_x1 | 43 | 20.64 | 104.03 | 53 / 53 | 37 (+0) | 28 | no | 0 errors | match |
+| tmr_tspc_tgl_x1 | 50 | 24.00 | 120.96 | 61 / 61 | 43 (+0, compact) | 37 | no | 0 errors | match |
+| div23_tmr_x1 | 107 | 51.36 | 258.85 | 104 / 104 | 94 (+2) | 65 | no | 0 errors | match |
 
 ## Beside the kit's register
 
-sg13g2_dfrbp_1 (wired as a toggle, the yardstick) is 52.6 um2. Floor: the placer's
-slot bound times the contacted gate pitch (0.54 um) times the row height, with no
-cell edge: no placement of the cell's netlist is smaller, so a target below it needs another circuit.
+sg13g2_dfrbp_1 (wired as a toggle, the yardstick) is 52.6 um2 (SIZE 13.92 BY 3.78 in the kit's
+LEF). Floor: the placer's slot bound times the contacted gate pitch (0.54 um) times the row
+height, with no cell edge: no placement of the cell's netlist is smaller, so a target below it
+needs another circuit.
 
 | cell | area um2 | / dfrbp_1 | floor um2 (/ dfrbp_1) | target |
 |---|---|---|---|---|
