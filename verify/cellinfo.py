@@ -68,12 +68,6 @@ def netlist_blocks(netlist):
     return mode, spread
 
 
-def kit_lef():
-    """The kit's standard-cell LEF ($PDK_ROOT, default /opt/pdk)."""
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                        "lef", "sg13g2_stdcell.lef")
-
-
 def lef_macro_size(lef, macro):
     """(width, height) in um, as written, from `SIZE W BY H ;` of MACRO macro in a LEF file."""
     inside = False

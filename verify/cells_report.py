@@ -19,7 +19,8 @@ import tech  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
 HERE = os.path.dirname(os.path.abspath(__file__))
-KIT_CELL = "sg13g2_dfrbp_1"  # the yardstick register (issue 3); its size is read from the kit's LEF
+KIT = spec.targets()[0]      # the yardstick register ([kit] of spec/targets.toml); its size from the kit's LEF
+KIT_CELL = KIT["toggle"]
 # The brief's usage, word for word: no option beyond these two commands.
 BRIEF_COMMANDS = ["birdiv place cells/X.net --template tall12 -o build/", "birdiv route build/X.place"]
 BRIEF_TEMPLATE = "tall12"
@@ -91,7 +92,7 @@ def main():
     # sg13g2_dfrbp_1's area from SIZE in the kit's LEF (13.92 BY 3.78 um in
     # the kit this was written with), not a typed constant; kept in nm so the
     # product is exact.
-    kit_w, kit_h = cellinfo.lef_macro_size(cellinfo.kit_lef(), KIT_CELL)
+    kit_w, kit_h = cellinfo.lef_macro_size(spec.kit_lef(KIT), KIT_CELL)
     kit_w_nm, kit_h_nm = round(float(kit_w) * 1000), round(float(kit_h) * 1000)
     kit_area = kit_w_nm * kit_h_nm / 1e6
     cells = cellinfo.library_cells()
@@ -165,7 +166,7 @@ def main():
                             "--max-slots leave no record in a .place (the Makefile passes neither).",
         "kit_reference": {"cell": KIT_CELL, "width_um": float(kit_w), "height_um": float(kit_h),
                           "area_um2": round(kit_area, 6),
-                          "source": "SIZE in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"},
+                          "source": f"SIZE in $PDK_ROOT/ihp-sg13g2/{KIT['lef']}"},
         "cells": figures}
     write_atomically(json_out, json.dumps(report, indent=1, sort_keys=True) + "\n")
     bad = [c for c in cells if not figures[c]["clean"]]

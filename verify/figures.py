@@ -8,14 +8,14 @@ import os
 import re
 
 import cellinfo
+import spec
 
 
 class Figures:
     """The measurements of one checkout (repo), read once each."""
 
-    def __init__(self, repo, pdk_root=None):
+    def __init__(self, repo):
         self.repo = repo
-        self.pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
         self._json = {}
 
     def path(self, *parts):
@@ -50,24 +50,17 @@ class Figures:
     # ------------------------------------------------------------ area, power, pins
     def lef_area(self, lef, macro):
         """Area in um2 of MACRO `macro` in a LEF file (its SIZE), or None."""
-        if not os.path.isfile(lef):
+        try:
+            w, h = cellinfo.lef_macro_size(lef, macro)
+        except (OSError, ValueError):
             return None
-        inside = False
-        for line in open(lef):
-            w = line.split()
-            if w[:2] == ["MACRO", macro]:
-                inside = True
-            elif inside and w[:1] == ["SIZE"]:
-                return float(w[1]) * float(w[3])
-            elif inside and w[:2] == ["END", macro]:
-                return None
-        return None
+        return float(w) * float(h)
 
     def cell_area(self, cell):
         return self.lef_area(self.path("lef", cell + ".lef"), cell)
 
     def kit_area(self, kit):
-        return self.lef_area(os.path.join(self.pdk_root, "ihp-sg13g2", kit["lef"]), kit["toggle"])
+        return self.lef_area(spec.kit_lef(kit), kit["toggle"])
 
     def power(self, cell, corner):
         """Power at the datasheet rate with the clock pin's charge, W

@@ -36,6 +36,11 @@ KINDS = {
 }
 
 
+def kit_lef(kit):
+    """The kit LEF that sizes the yardstick ([kit] lef, under $PDK_ROOT/ihp-sg13g2)."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", kit["lef"])
+
+
 def holds(value, side, limit):
     """Whether a measured value is on a target's side of its limit."""
     return {">=": value >= limit, ">": value > limit, "<=": value <= limit, "<": value < limit}[side]
