@@ -154,19 +154,29 @@ fails at 1.1x; the TMR proof of issue 5 (tests/test_inject.py: 100 fC and 2x
 the copy Qcrit on every storage node of every copy of tmr_tspc_tgl_x1, and of
 copy c0 of div23_tmr_x1 in both modes, at typ and slow, at the committed
 hit-tolerant clock, with the plain toggle and div23_x1 as controls that must
-slip). `.ci/run` installs the Debian packages the flow calls when they are missing
+slip); the spec/ checks (tests/test_unmet.py: the list's form, a row goes
+or stays only by the measurement one step either side of its limit, the
+brief's "not built" markers follow the evidence, release refuses while the
+list holds a row; tests/test_flow_spec.py: the SDCs, pnr.tcl, the Liberty
+limits and the corners equal spec/flow.toml, and a one-step change to a copy
+of any of them is reported); the clock-pin power term re-derived from the
+Liberty pin capacitance (tests/test_power.py); hygiene (tests/test_hygiene.py:
+a simulator crash stops ftoggle instead of lowering fmax, the inject cache
+follows the simulator and models, `birdiv spacing` calls do not share a
+folder, no time limit, `sta -no_init`); and a clean checkout after `make`
+and the tests (tests/test_checkout.py). `.ci/run` installs the Debian packages the flow calls when they are missing
 (cmake, g++, make, git), runs `make test` (which prints the list of what is
 not met before the tests) and writes its wall and CPU time to
 `build/ci.json`; a fresh-clone run's copy is committed as `reports/ci.json`,
 which the list's CI-time target reads. No test skips: a test runs and
 asserts, or its subject is a row of the list. No pass/fail limit is a
 number of seconds. `make` characterises the
-library (about 10 to 15 minutes per corner on 8 cores; div23_tmr_x1's
-extraction is most of it). On a fresh clone `.ci/run` (`make` then the
-tests) took 57 min 36 s on 8 cores, with an 8-process fault-injection run
-sharing the machine for its first 37 minutes; 379 tests passed in 16 min
-26 s (measured 2026-12-16). That is close to the 60-minute budget: the next
-cell should come with a cheaper characterisation, not more time.
+library (about 6 minutes at typ and 9 at slow on 8 cores, 621 ngspice jobs
+each; div23_tmr_x1 is most of it), printing a progress line as it goes. On a
+fresh clone with an empty HOME, `.ci/run` took 21 min 25 s wall and 135
+CPU-minutes on an otherwise idle 8-core machine, of which 482 tests took
+7 min 55 s (reports/ci.json, 2026-12-16). On a 2-core machine expect about
+70 minutes: issue 15 makes characterisation cheaper.
 
 ## Packages
 
