@@ -39,6 +39,7 @@ import cells  # noqa: E402
 import liberty_check as lc  # noqa: E402
 import power  # noqa: E402
 import spice  # noqa: E402
+from textfile import save  # noqa: E402  (atomic: an earlier good file is only replaced by a whole one)
 from cellinfo import library_cells  # noqa: E402
 
 KIT = power.KIT_TOGGLE
@@ -215,9 +216,7 @@ def write_power_json(pw, names, path=POWER_JSON):
         "corners": {n: {"section": k.section, "vdd": k.vdd, "temp": k.temp} for n, k in corners.items()},
         "results": sorted(entries.values(), key=lambda r: (order[r["cell"]], corder[r["corner"]])),
     }
-    with open(path, "w") as f:
-        json.dump(data, f, indent=1)
-        f.write("\n")
+    save(path, json.dumps(data, indent=1) + "\n")
 
 
 def datasheet(cell, ours, kit, figures, build):

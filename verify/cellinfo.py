@@ -49,6 +49,16 @@ def library_cells(cells_dir=os.path.join(REPO, "cells")):
     return [n for n in names if n]
 
 
+def copies_of(netlist):
+    """{copy name: set of device names} from a TMR cell's `* birdiv: copy NAME DEV...` lines."""
+    out = {}
+    for ln in open(netlist):
+        w = ln.split()
+        if len(w) >= 4 and w[:3] == ["*", "birdiv:", "copy"]:
+            out[w[3]] = set(w[4:])
+    return out
+
+
 def netlist_blocks(netlist):
     """(mode, spread) the netlist names with `* birdiv: blocks MODE [N]`, or
     (None, 0) when it names none. `birdiv place` given neither --blocks nor

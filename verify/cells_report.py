@@ -12,14 +12,18 @@ import subprocess
 import sys
 import tempfile
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.join(os.path.dirname(HERE), "sim")]
 import cellinfo  # noqa: E402
 import spec  # noqa: E402
 import tech  # noqa: E402
 
+from textfile import save  # noqa: E402  (atomic: a reader never sees half a report)
+
 PY = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
-HERE = os.path.dirname(os.path.abspath(__file__))
-KIT = spec.targets()[0]      # the yardstick register ([kit] of spec/targets.toml); its size from the kit's LEF
+# The yardstick register ([kit] of spec/targets.toml; its size from the kit's
+# LEF) and the area targets, from the one place targets live.
+KIT, TARGETS = spec.targets()
 KIT_CELL = KIT["toggle"]
 # The brief's usage, word for word: no option beyond these two commands.
 BRIEF_COMMANDS = ["birdiv place cells/X.net --template tall12 -o build/", "birdiv route build/X.place"]
@@ -44,7 +48,7 @@ def signoff(build, cell, work):
     return drc, lvs
 
 
-def place_options(pl, netlist):
+def place_options(pl, named_mode, named_spread):
     """The options of `birdiv place` beyond the brief's command that the .place
     records, as argv words ([] when there are none).
 
@@ -58,8 +62,8 @@ def place_options(pl, netlist):
     (written before the tool recorded them) cannot show how it was placed, so
     it counts as needing an option: brief_usage is only claimed when the file
     proves it. --effort and --max-slots leave no record in the .place; the
-    Makefile passes neither."""
-    named_mode, named_spread = cellinfo.netlist_blocks(netlist)
+    Makefile passes neither. named_mode, named_spread: what the netlist names
+    (cellinfo.netlist_blocks)."""
     opts = []
     template = os.path.splitext(os.path.basename(pl.get("template", "")))[0]
     if template != BRIEF_TEMPLATE:
@@ -69,14 +73,6 @@ def place_options(pl, netlist):
     if pl.get("blocks") != (named_mode or "gather"):
         opts += ["--blocks", pl.get("blocks", "?")]
     return opts
-
-
-def write_atomically(path, text):
-    """A reader (or a second run) never sees half a report."""
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 def main():
@@ -111,8 +107,8 @@ def main():
         areas[c] = w * h / 1e6
         if str(pl.get('width_bound', '')).isdigit():
             floors[c] = int(pl['width_bound']) * t.tpl["gate_pitch"] * h / 1000
-        named_mode, _ = cellinfo.netlist_blocks(net)
-        opts = place_options(pl, net)
+        named_mode, named_spread = cellinfo.netlist_blocks(net)
+        opts = place_options(pl, named_mode, named_spread)
         # Floats rounded to 6 decimals (whole nm and nm2 in um): the same
         # layout always gives the same text, with no float noise.
         figures[c] = {
@@ -143,8 +139,7 @@ def main():
             "height, with no cell edge: no placement of the cell's netlist is smaller, so a target below it",
             "needs another circuit.", "",
             "| cell | area um2 | / dfrbp_1 | floor um2 (/ dfrbp_1) | target |", "|---|---|---|---|---|"]
-    # area targets: the area_ratio entries of spec/targets.toml (the one place targets live)
-    targets = {c: t for t in spec.targets()[1] if t["figure"] == "area_ratio" for c in t["cells"]}
+    targets = {c: t for t in TARGETS if t["figure"] == "area_ratio" for c in t["cells"]}
     for c in ("tspc_tgl_x1", "tmr_tspc_tgl_x1", "tspc_dff_x1", "tmr_tspc_dff_x1", "div23_x1", "div23_tmr_x1"):
         target = targets.get(c)
         if c in areas:
@@ -156,7 +151,7 @@ def main():
             if c in floors:  # the JSON gives a floor where this table does
                 figures[c]["floor_um2"] = round(floors[c], 6)
     text.append("")
-    write_atomically(a.out, "\n".join(text))
+    save(a.out, "\n".join(text))
     report = {
         "generated_by": "verify/cells_report.py (make library); do not edit",
         "brief_commands": BRIEF_COMMANDS,
@@ -168,7 +163,7 @@ def main():
                           "area_um2": round(kit_area, 6),
                           "source": f"SIZE in $PDK_ROOT/ihp-sg13g2/{KIT['lef']}"},
         "cells": figures}
-    write_atomically(json_out, json.dumps(report, indent=1, sort_keys=True) + "\n")
+    save(json_out, json.dumps(report, indent=1, sort_keys=True) + "\n")
     bad = [c for c in cells if not figures[c]["clean"]]
     print(f"wrote {a.out} and {json_out}: {len(cells)} cells, {len(bad)} not clean {bad if bad else ''}")
     return 1 if bad else 0

@@ -5,9 +5,9 @@ reader returns None where nothing has been measured, so that a missing
 figure is a row of the list and never a pass."""
 import json
 import os
-import re
 
 import cellinfo
+import liberty_check
 import spec
 
 
@@ -17,9 +17,18 @@ class Figures:
     def __init__(self, repo):
         self.repo = repo
         self._json = {}
+        self._text = {}
 
     def path(self, *parts):
         return os.path.join(self.repo, *parts)
+
+    def text(self, rel):
+        """The text of the checkout's file `rel`, or None when it is absent;
+        each file is read once (the Liberty files are read for every cell)."""
+        if rel not in self._text:
+            p = self.path(rel)
+            self._text[rel] = open(p).read() if os.path.isfile(p) else None
+        return self._text[rel]
 
     def report(self, name):
         """reports/<name>.json, or None when it was never made."""
@@ -71,21 +80,28 @@ class Figures:
         return None
 
     def liberty(self, suffix):
-        p = self.path("liberty", f"birdiv_{suffix}.lib")
-        return open(p).read() if os.path.isfile(p) else None
+        """The library group of liberty/birdiv_<suffix>.lib, parsed once by the
+        project's Liberty reader (verify/liberty_check.py), or None."""
+        key = "liberty " + suffix
+        if key not in self._json:
+            text = self.text(f"liberty/birdiv_{suffix}.lib")
+            self._json[key] = liberty_check.parse(text).children[0] if text is not None else None
+        return self._json[key]
+
+    def liberty_cell(self, suffix, cell):
+        """The `cell (name)` group at one corner, or None."""
+        lib = self.liberty(suffix)
+        found = lib.find("cell", cell) if lib else []
+        return found[0] if found else None
 
     def pin_cap_ff(self, suffix, cell, pin):
         """capacitance of `pin` of `cell` in liberty/birdiv_<suffix>.lib, fF, or None."""
-        text = self.liberty(suffix)
-        if text is None:
+        group = self.liberty_cell(suffix, cell)
+        pins = group.find("pin", pin) if group else []
+        if not pins or "capacitance" not in pins[0].attrs:
             return None
-        unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text)
-        scale = float(unit.group(1)) * {"ff": 1.0, "pf": 1e3}[unit.group(2).lower()]
-        body = liberty_cell(text, cell)
-        if body is None:
-            return None
-        m = re.search(r"\bpin\s*\(\s*" + re.escape(pin) + r"\s*\)\s*\{[^}]*?\bcapacitance\s*:\s*([\d.eE+-]+)", body)
-        return float(m.group(1)) * scale if m else None
+        value, unit = self.liberty(suffix).attrs["capacitive_load_unit"][0]
+        return float(pins[0].attrs["capacitance"]) * float(value) * {"ff": 1.0, "pf": 1e3}[unit.lower()]
 
     # ------------------------------------------------------------ radiation
     def qcrit_table(self, cell, corner):
@@ -96,18 +112,6 @@ class Figures:
     # ------------------------------------------------------------ CI
     def ci(self):
         return self.report("ci")
-
-
-def liberty_cell(text, cell):
-    """The text of `cell (name) { ... }` in a Liberty file, braces balanced, or None."""
-    m = re.search(r"\bcell\s*\(\s*" + re.escape(cell) + r"\s*\)\s*\{", text)
-    if not m:
-        return None
-    depth, i = 1, m.end()
-    while depth and i < len(text):
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        i += 1
-    return text[m.end():i - 1]
 
 
 def netlist_nodes(path):
@@ -144,11 +148,7 @@ def copy_nodes(path):
     """The nodes of a TMR cell's storage copies (`* birdiv: copy NAME DEV...`):
     nets that a copy's device touches, but the supplies and the pins."""
     pins, nets, _ = netlist_nodes(path)
-    devices = set()
-    for line in open(path):
-        w = line.split()
-        if w[:3] == ["*", "birdiv:", "copy"]:
-            devices.update(w[4:])
+    devices = set().union(*cellinfo.copies_of(path).values())
     return {n for n, devs in nets.items() if devs & devices and n not in ("VDD", "VSS") and n not in pins}
 
 

@@ -13,19 +13,11 @@ import sys
 
 import klayout.db as kdb
 
+import cellinfo
 import connectivity
 import tech
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-
-
-def copies_of(netlist):
-    out = {}
-    for ln in open(netlist):
-        w = ln.split()
-        if len(w) >= 4 and w[:3] == ["*", "birdiv:", "copy"]:
-            out[w[3]] = set(w[4:])
-    return out
 
 
 def device_positions(lvsdb):
@@ -61,7 +53,7 @@ def main():
     gds, netlist, cell, rundir = sys.argv[1:]
     t = tech.load()
     rule = t.tpl["tmr_separation"]
-    copies = copies_of(netlist)
+    copies = cellinfo.copies_of(netlist)
     if len(copies) < 2:
         print(f"spacing {cell}: no storage copies named in {netlist}")
         return 2

@@ -99,7 +99,7 @@ def _power_ratio(t, fig, kit):
 
 
 def _pin_cap(t, fig, kit):
-    corners = spice.corners(os.path.join(fig.repo, "tech", "sg13g2.corners"))
+    corners = _corners(fig)
     for cp in t["cells"]:
         cell, pin = cp.split(":")
         for c in t["corners"]:
@@ -168,9 +168,9 @@ def _qcrit_complete(t, fig, kit):
             if table is None:
                 yield f"{cell} {c}", f"no Qcrit table (0 of {len(nodes)} nodes)"
                 continue
-            missing = sorted(nodes - set(table["nodes"]))
-            if missing:
-                yield f"{cell} {c}", f"table covers {len(nodes) - len(missing)} of {len(nodes)} nodes"
+            have = nodes & set(table["nodes"])
+            if have != nodes:
+                yield f"{cell} {c}", f"table covers {len(have)} of {len(nodes)} nodes"
 
 
 def _fmin_stated(t, fig, kit):
@@ -202,34 +202,27 @@ assert set(EVALUATORS) == set(spec.FIGURES), "every figure of verify/spec.py has
 
 def _view_missing(fig, views, view, cell):
     """Why `cell` lacks `view`, or None when it has it."""
-    if view == "source":
-        p = fig.path(views[view].format(cell=cell))
-        return None if os.path.isfile(p) else f"no {os.path.relpath(p, fig.repo)}"
-    if view in ("lef", "datasheet"):
-        p = fig.path(views[view].format(cell=cell))
-        return None if os.path.isfile(p) else f"no {os.path.relpath(p, fig.repo)}"
+    if view in ("source", "lef", "datasheet"):      # one file per cell
+        rel = views[view].format(cell=cell)
+        return None if fig.text(rel) is not None else f"no {rel}"
     if view == "cdl":
-        p = fig.path(views[view])
-        ok = os.path.isfile(p) and re.search(r"^\.subckt\s+" + re.escape(cell) + r"\b", open(p).read(), re.M | re.I)
+        ok = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\b", fig.text(views[view]) or "", re.M | re.I)
         return None if ok else f"{views[view]} has no .SUBCKT {cell}"
     if view == "verilog":
-        p = fig.path(views[view])
-        text = open(p).read() if os.path.isfile(p) else ""
-        m = re.search(r"^module\s+" + re.escape(cell) + r"\b(.*?)^endmodule", text, re.M | re.S)
+        m = re.search(r"^module\s+" + re.escape(cell) + r"\b(.*?)^endmodule", fig.text(views[view]) or "", re.M | re.S)
         if not m:
             return f"{views[view]} has no module {cell}"
-        arcs = any("timing" in (figures.liberty_cell(fig.liberty(c.suffix) or "", cell) or "")
-                   for c in _corners(fig).values())
+        arcs = any(p.find("timing") for c in _corners(fig).values()
+                   for p in getattr(fig.liberty_cell(c.suffix, cell), "children", []))
         return f"module {cell} has arcs in the Liberty but no specify block" if arcs and "specify" not in m.group(1) else None
     if view == "liberty":
-        lacking = [c.name for c in _corners(fig).values()
-                   if figures.liberty_cell(fig.liberty(c.suffix) or "", cell) is None]
+        lacking = [c.name for c in _corners(fig).values() if fig.liberty_cell(c.suffix, cell) is None]
         return f"not in the Liberty at {', '.join(lacking)}" if lacking else None
     raise spec.SpecError(f"unknown view {view}")
 
 
 def _corners(fig):
-    return spice.corners(os.path.join(fig.repo, "tech", "sg13g2.corners"))
+    return spice.corners(fig.path("tech", "sg13g2.corners"))
 
 
 def _cell(item, fig, views, library):
@@ -250,11 +243,10 @@ def _corner(item, fig, views, library):
     if (c.section, c.vdd, c.temp) != (item["section"], item["vdd"], item["temp"]):
         yield item["name"], (f"tech/sg13g2.corners has {c.section} {c.vdd} V {c.temp} C, the brief "
                              f"{item['section']} {item['vdd']} V {item['temp']} C")
-    text = fig.liberty(c.suffix)
-    if text is None:
+    if fig.liberty(c.suffix) is None:
         yield item["name"], f"no liberty/birdiv_{c.suffix}.lib"
     else:
-        lacking = [x for x in library if figures.liberty_cell(text, x) is None]
+        lacking = [x for x in library if fig.liberty_cell(c.suffix, x) is None]
         if lacking:
             yield item["name"], f"liberty/birdiv_{c.suffix}.lib lacks {' '.join(lacking)}"
 
@@ -283,8 +275,7 @@ def _usage(item, fig, views, library):
 def _check(item, fig, views, library):
     for t in item["tests"]:
         path, func = t.split("::")
-        p = fig.path(path)
-        if not os.path.isfile(p) or not re.search(r"^def " + re.escape(func) + r"\(", open(p).read(), re.M):
+        if not re.search(r"^def " + re.escape(func) + r"\(", fig.text(path) or "", re.M):
             yield t, "no such test"
 
 
