@@ -53,7 +53,7 @@ $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech $(BIRDIV)
 # Every cell is extracted with Magic and characterised in ngspice at every
 # corner of tech/sg13g2.corners into build/liberty/ (make views commits it).
 $(EXT_STAMP): $(GDS) extract/extract.py extract/extract.tcl
-	$(BIRDIV) extract $(CELLS) --kit sg13g2_dfrbp_1
+	$(BIRDIV) extract $(CELLS) --kit sg13g2_dfrbp_1 --kit sg13g2_inv_1
 	touch $@
 
 # The Liberty depends on the characterisation's own modules only, so a
@@ -121,14 +121,16 @@ verilog:
 equiv:
 	$(PYTHON) verify/equiv.py -j $(JOBS)
 
-# birdiv ftoggle (issue 4): the highest input rate at which each divider cell
-# still divides, on Magic extractions, against the kit's dfrbp_1 as a toggle.
+# birdiv ftoggle (issue 4, issue 13): the highest input rate at which each
+# divider cell (and each register with D toggling) still divides, on Magic
+# extractions, on the standard bench of spec/bench.toml (two kit sg13g2_inv_1
+# into the clock pin, 5 fF load), against the kit's dfrbp_1 as a toggle.
 # Writes reports/ftoggle.md and reports/ftoggle.json (committed); plots in
 # build/ftoggle/.
-FTOGGLE_CELLS := tspc_tgl_x1 tmr_tspc_tgl_x1 div23_x1 div23_tmr_x1 inv_x1 inv_x4
+FTOGGLE_CELLS := tspc_tgl_x1 tmr_tspc_tgl_x1 div23_x1 div23_tmr_x1 tspc_dff_x1 tmr_tspc_dff_x1
 .PHONY: ftoggle
 ftoggle: library
-	$(PYTHON) extract/extract.py $(FTOGGLE_CELLS) --kit sg13g2_dfrbp_1
+	$(PYTHON) extract/extract.py $(FTOGGLE_CELLS) --kit sg13g2_dfrbp_1 --kit sg13g2_inv_1
 	$(PYTHON) char/ftoggle.py --all --corner typ,slow --out reports/ftoggle.md
 
 # Datasheets (docs/datasheets/, committed) from the committed Liberty files,
@@ -138,10 +140,11 @@ ftoggle: library
 datasheets:
 	$(PYTHON) char/datasheet.py --build $(BUILD)
 
-# Critical charge of every node and the TMR proof's hit-tolerant clock
-# (issue 5): reports/qcrit.md and reports/qcrit.json (committed), on the
-# Magic extractions at typ and slow. Hours on 8 cores; run after `make ftoggle`.
+# The strike protocol and critical charge (issue 13, docs/inject.md, numbers in
+# spec/bench.toml): each TMR cell's rated clock (stepping down from its
+# standard-bench fmax until every strike on every copy node passes), then every
+# register's Qcrit table beside the kit toggle's: reports/qcrit.md and
+# reports/qcrit.json (committed). Hours on 8 cores; run after `make ftoggle`.
 .PHONY: qcrit
 qcrit: library
 	$(PYTHON) inject/inject.py --report --corner typ,slow
-	$(PYTHON) inject/inject.py --hit-rate tmr_tspc_tgl_x1,div23_tmr_x1 --corner typ,slow

@@ -2,7 +2,7 @@
 cache hands back only what the same simulator and kit computed, and
 concurrent `birdiv spacing` calls do not share a run folder.
 
-  * a simulator failure inside the ftoggle sweep stops the run with a line
+  * a simulator failure inside the ftoggle scan stops the run with a line
     naming cell, corner and frequency; it never becomes a failing point
     (which would report a lower fmax);
   * spice.engine_fingerprint() changes with the ngspice version, the kit's
@@ -25,7 +25,8 @@ from conftest import REPO
 
 sys.path[:0] = [os.path.join(REPO, "char"), os.path.join(REPO, "inject")]
 import ftoggle  # noqa: E402
-import inject  # noqa: E402
+import inject  # noqa: E402,F401  (puts sim/, verify/ and char/ on the path)
+import strike_bench  # noqa: E402
 import spice  # noqa: E402
 
 CELL = "tspc_tgl_x1"
@@ -52,7 +53,8 @@ def _ideal_divider(deck):
     T = 1.0 / _freq_of(deck)
     vdd = spice.corner("typ").vdd
     steps = 40
-    n = int((ftoggle.SETTLE + ftoggle.JUDGED + 2) * steps)
+    fm = ftoggle.fmax_settings()
+    n = int((fm["settle_cycles"] + fm["judged_cycles"] + 2) * steps)
     t = [k * T / steps for k in range(n)]
     clk = [vdd if ((x - T / 2) % T) < T / 2 else 0.0 for x in t]
     out = [vdd if ((x - T / 2) % (2 * T)) < T else 0.0 for x in t]
@@ -60,8 +62,9 @@ def _ideal_divider(deck):
 
 
 def _grid():
-    lo, hi = ftoggle.GRID_HZ
-    return [lo] + ftoggle._geom(lo, hi, ftoggle.GRID_POINTS - 2) + [hi]
+    """The scan's first coarse lattice points."""
+    lat = ftoggle.lattice()
+    return [lat.hz(k * lat.coarse) for k in range(8)]
 
 
 def _crash_at(bad_freq):
@@ -73,18 +76,20 @@ def _crash_at(bad_freq):
 
 
 def test_ftoggle_control_divides_to_the_top(monkeypatch):
-    """Control: with the fake simulator answering every point, the sweep
-    divides up to the top of its range, so any lower fmax below could
+    """Control: with the fake simulator answering every point, the scan
+    divides up to the top of its lattice, so any lower fmax below could
     only come from the crashed point."""
     monkeypatch.setattr(spice, "run_deck", lambda deck, keep=None: _ideal_divider(deck))
+    lat = ftoggle.lattice()
     with cf.ThreadPoolExecutor(2) as pool:
         s = ftoggle.find_fmax(_bench(), pool, 2)
-    assert s.fmax == ftoggle.GRID_HZ[1] and all(v.ok for v in s.points.values()), s.record()
+    top = lat.hz(lat.kmax // lat.coarse * lat.coarse)
+    assert s.fmax == top and s.fail is None and all(v.ok for v in s.points.values()), s.record()
 
 
 @pytest.mark.parametrize("k", [0, 5])
-def test_ftoggle_sim_failure_stops_the_sweep(monkeypatch, k):
-    """ngspice failing at one sweep point (the lowest, or one in the middle)
+def test_ftoggle_sim_failure_stops_the_scan(monkeypatch, k):
+    """ngspice failing at one coarse scan point (the lowest, or one above)
     raises SimFailed naming the cell, corner and frequency; the search
     returns no fmax at all (before issue 12 it returned grid[k-1], or
     "does not divide" for k = 0)."""
@@ -187,18 +192,18 @@ def test_inject_cache_keyed_by_fingerprint(monkeypatch, tmp_path):
     """The same deck under another engine fingerprint is simulated again;
     back under the first, the cached run is used."""
     runs = []
-    monkeypatch.setattr(inject, "CACHE", str(tmp_path / "inject"))
+    monkeypatch.setattr(strike_bench, "CACHE", str(tmp_path / "inject"))
     monkeypatch.setattr(spice, "run_deck", lambda deck, keep=None: runs.append(deck) or {"time": [float(len(runs))]})
     engine = {"fp": "engine A"}
     monkeypatch.setattr(spice, "engine_fingerprint", lambda: engine["fp"])
     deck = "* a reference deck\n.end\n"
-    a1 = inject._cached_run(deck)
-    assert inject._cached_run(deck) == a1 and len(runs) == 1
+    a1 = strike_bench.cached_run(deck)
+    assert strike_bench.cached_run(deck) == a1 and len(runs) == 1
     engine["fp"] = "engine B"
-    b = inject._cached_run(deck)
+    b = strike_bench.cached_run(deck)
     assert len(runs) == 2 and b != a1
     engine["fp"] = "engine A"
-    assert inject._cached_run(deck) == a1 and len(runs) == 2
+    assert strike_bench.cached_run(deck) == a1 and len(runs) == 2
 
 
 # ---------------------------------------------------------------- sources

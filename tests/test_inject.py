@@ -1,19 +1,23 @@
-"""Fault injection (issue 5): the TMR cells keep their output sequence when one
-copy's storage node is struck well above its critical charge, at the rated
-clock, at typ and slow; the plain toggle, struck the same way, loses or gains
-a cycle; a committed Qcrit re-simulates within 10 %; hits on the output-side
-voter and on setf_x1 are reported. The engine is inject/inject.py (bench:
-docs/inject.md); the Qcrit figures come from the committed reports/qcrit.json
-(`make qcrit`).
+"""Strikes (issue 13): the committed strike grids, rated clocks and Qcrit
+tables of reports/qcrit.json re-simulate, and the controls fail.
 
-Each proof case is one ngspice run per charge with the pulse at every strike
-point of a whole pattern (every clock phase and stored state), strikes at
-least inject.MINGAP cycles apart so that each one meets a recovered cell.
+  * a fixed-seed sample of each TMR cell's strike grid (spec/bench.toml
+    [sample]: at least 100 strikes per cell and corner) re-runs to the same
+    verdict, struck again in ngspice (no cache of struck runs);
+  * every failure the report lists above a rated clock (the lowest clock
+    that failed, or the lowest tried when nothing is rated) fails again;
+  * controls that must fail: tspc_tgl_x1 struck at its weakest node with the
+    protocol's charge at the TMR toggle's clock; a copy of each TMR netlist
+    with one voter's input wired to its own copy instead of the neighbour's,
+    struck where the committed grid shows the copy flipped and restored;
+  * the weakest node of tspc_tgl_x1 re-bisects within 10 %;
+  * the report covers every cell and corner; bad input is one line, exit 2.
 
-Run alone: `python -m pytest -n 8 tests/test_inject.py -s` (prints what each
-strike did)."""
+The engine is inject/ (docs/inject.md); the figures come from `make qcrit`.
+Run alone: `python -m pytest -n 8 tests/test_inject.py`."""
 import json
 import os
+import random
 import shutil
 import subprocess
 import sys
@@ -23,188 +27,201 @@ import pytest
 from conftest import REPO
 
 sys.path.insert(0, os.path.join(REPO, "inject"))
-import inject  # noqa: E402
+import inject  # noqa: E402,F401  (puts sim/, verify/ and char/ on the path)
+import cellnet  # noqa: E402
+import protocol  # noqa: E402
+import qcrit_search  # noqa: E402
+import report  # noqa: E402
+import standard_bench  # noqa: E402
+import strike_bench  # noqa: E402
 
-if shutil.which(inject.spice.NGSPICE) is None:
+if shutil.which(strike_bench.spice.NGSPICE) is None:
     pytest.fail("ngspice not on PATH", pytrace=False)
 
-CORNERS = ("typ", "slow")
-Q100 = 100e-15
-REPORT = inject.load_report()
+CORNERS = report.CORNERS
+REPORT = report.load()
+SAMPLE = standard_bench.settings()["sample"]
 
 
-def _entry(cell, corner):
-    """The committed report's entry for the netlist the bench uses now."""
-    level = inject.load(cell).level
-    e = REPORT.get("cells", {}).get(cell, {}).get(level, {}).get("corners", {}).get(corner)
-    if e is None:
-        pytest.fail(f"reports/qcrit.json has no {level} {cell} at {corner}: run `make qcrit`")
-    return e
+def _table(cell, corner):
+    t = report.table(REPORT, cell, corner)
+    if t is None:
+        pytest.fail(f"reports/qcrit.json has no table of {cell} at {corner}: run `make qcrit`")
+    return t
 
 
-# div23_tmr_x1's extracted strike runs are about six times the toggle's, so
-# its marginal strike (2 x copy Qcrit) is made at its weakest copy node only.
-MARGINAL_AT_WEAKEST_ONLY = {"div23_tmr_x1"}
+def _bench(cell, corner, mode, rate, net=None):
+    net = net or cellnet.load(cell)
+    m = next(x for x in cellnet.SPECS[cell].modes if x.name == mode)
+    return strike_bench.Bench(net, corner, m, rate)
 
 
-def _charges(cell, corner, node):
-    """100 fC and twice the node's committed copy Qcrit (the charge that flips
-    that copy); a node whose copy holds at QMAX gets 100 fC only."""
-    e = _entry(cell, corner)
-    qc = e["nodes"][node].get("copy_qcrit_fC")
-    if cell in MARGINAL_AT_WEAKEST_ONLY and node != e.get("weakest_copy"):
-        qc = None
-    return [Q100] + ([2 * qc * 1e-15] if qc else [])
-
-
-def _say(r):
-    return (f"{r['cell']} {r['corner']} {r['mode'] or ''} {r['node']} {r['q_fC']} fC at "
-            f"{r['rate_hz'] / 1e9:.3g} GHz ({r['level']}): output {'CHANGED ' + r['kind'] if r['upset'] else 'same'}"
-            f" (edges missing {r['missing']}, extra {r['extra']}, largest shift {r['max_edge_shift_T']} T); "
-            f"copy samples disturbed {sum(map(len, r['copy_bad_cycles'].values()))}; "
-            f"not recovered: {r['not_recovered'] or 'none'}")
-
-
-# Every storage node of every copy of the toggle (copy c2 was the weak one
-# at 0.8 x fmax, reports/qcrit.md); div23_tmr_x1, with twice the modes,
-# keeps to copy c0 as issue 5 asks, to hold the CI budget.
-PROOF = [("tmr_tspc_tgl_x1", m.name, c, n) for c in CORNERS
-         for m in inject.SPECS["tmr_tspc_tgl_x1"].modes
-         for cp in ("c0", "c1", "c2") for n in inject.storage_nodes("tmr_tspc_tgl_x1", cp)]
-PROOF += [("div23_tmr_x1", m.name, c, n) for c in CORNERS
-          for m in inject.SPECS["div23_tmr_x1"].modes for n in inject.storage_nodes("div23_tmr_x1")]
-
-
-@pytest.mark.parametrize("cell,mode,corner,node", PROOF)
-def test_tmr_survives_copy_hit(cell, mode, corner, node):
-    """One copy's storage node struck at 100 fC and at 2 x its copy Qcrit, at
-    every strike point, at the cell's committed hit-tolerant clock: the
-    output edge sequence equals the unstruck run's, and the copy is back in
-    step before the next strike."""
-    m = next(x for x in inject.SPECS[cell].modes if x.name == mode)
-    rs = inject.survive(cell, corner, node, _charges(cell, corner, node), m,
-                        rate=inject.proof_rate(cell, corner))
-    for r in rs:
-        print(_say(r))
-    for r in rs:
-        assert not r["upset"], _say(r)
-        assert not r["not_recovered"], _say(r)
-    # the strike is real: at 100 fC the struck copy's state was flipped
-    assert rs[0]["copy_upset"], f"{cell} {node}: 100 fC never disturbed the copy; the bench shows nothing"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_hit_rate_is_the_limit(corner):
-    """Just above the committed hit-tolerant clock of tmr_tspc_tgl_x1 the
-    measurement found a failing hit: re-run the first failing node there
-    and see it fail, so the committed clock is a limit, not a guess."""
-    e = REPORT["hit_rate"]["tmr_tspc_tgl_x1"][corner]
-    assert e["failed_above"], (f"no failing hit above {e['fraction']} x fmax is recorded: the committed "
-                               f"hit-tolerant clock is not shown to be a limit")
-    above = e["failed_above"][-1]
-    node = above["failed"][0].split(":")[0].split()[0]
-    r = inject.survive("tmr_tspc_tgl_x1", corner, node, [Q100], rate=above["fraction"] * e["fmax_hz"])[0]
-    print(_say(r))
-    assert r["upset"] or r["not_recovered"], f"{node} holds at {above['fraction']} x fmax: the hit clock is stale"
-
-
-def _control(cell, corner, charges):
-    """Single strikes at the cell's committed weakest node and point."""
-    e = _entry(cell, corner)
-    node = e["weakest"]
-    assert node, f"{cell} {corner}: no weakest node in the report"
-    w = e["nodes"][node]["slip_worst"] or e["nodes"][node]["worst"]
-    net = inject.load(cell)
-    m = next(x for x in inject.SPECS[cell].modes if x.name == w["mode"])
-    b = inject.Bench(net, corner, m)
-    pt = inject.Point(w["cycle"], w["half"], w["offset"])
+def _sample():
+    """(cell, corner, mode, node, j, committed code) drawn with the spec's seed
+    from every TMR cell's committed grid."""
+    rng = random.Random(SAMPLE["seed"])
     out = []
-    for q in charges:
-        r = b.judge(b.run([b.strike_at(node, pt, q)]))
-        print(f"control {cell} {corner} {node} {pt.label()} {q * 1e15:.1f} fC at {b.rate / 1e9:.3g} GHz: "
-              f"{r['kind'] or 'no change'} (missing {r['missing']}, extra {r['extra']})")
-        out.append((q, r))
+    for cell in report.TMR_CELLS:
+        for c in CORNERS:
+            t = report.table(REPORT, cell, c) or {}
+            pop = [(mode, n, j, code) for mode, nodes in sorted(t.get("grid", {}).items())
+                   for n, codes in sorted(nodes.items()) for j, code in enumerate(codes)]
+            if len(pop) < SAMPLE["strikes"]:   # no grid (or a short one): one case that fails and says so
+                out.append((cell, c, None, None, None, f"{len(pop)} strikes in the committed grid"))
+                continue
+            out += [(cell, c) + x for x in rng.sample(pop, SAMPLE["strikes"])]
     return out
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_control_plain_toggle_slips(corner):
-    """tspc_tgl_x1 hit at its weakest node with the pulses of the TMR proof
-    loses or gains a cycle (else the proof shows nothing)."""
-    charges = sorted({q for n in inject.storage_nodes("tmr_tspc_tgl_x1")
-                      for q in _charges("tmr_tspc_tgl_x1", corner, n)})
-    for q, r in _control("tspc_tgl_x1", corner, charges):
-        assert r["slip"], f"tspc_tgl_x1 {corner}: {q * 1e15:.1f} fC did not lose or gain a cycle"
+SAMPLED = _sample()
+
+
+@pytest.mark.parametrize("cell,corner,mode,node,j,code", SAMPLED,
+                         ids=[f"{x[0]}-{x[1]}-{x[2] or 'm'}-{x[3]}-t{x[4]}" for x in SAMPLED])
+def test_strike_sample_resimulates(cell, corner, mode, node, j, code):
+    """One strike of the committed grid, struck again: the same verdict code
+    (F/f fails, + passes with a copy flipped and restored, . passes)."""
+    assert node is not None, f"{cell} {corner}: {code}, want at least {SAMPLE['strikes']} (run `make qcrit`)"
+    t = _table(cell, corner)
+    r = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, cache=False)
+    print(r.describe())
+    assert r.code() == code, f"{cell} {corner} at {t['rate_hz'] / 1e9:.4g} GHz: committed {code}, now {r.describe()}"
+
+
+LISTED = [(cell, c) for cell in report.TMR_CELLS for c in CORNERS]
+
+
+@pytest.mark.parametrize("cell,corner", LISTED)
+def test_listed_failure_fails(cell, corner):
+    """The failure the report lists just above the rated clock (or at the
+    lowest clock tried) fails again: the rated clock is a limit, not a guess."""
+    e = REPORT.get("rated_clock", {}).get(cell, {}).get(corner)
+    assert e, f"no rated-clock scan of {cell} at {corner} in reports/qcrit.json: run `make qcrit`"
+    listed = [a for a in e["above"] if a["strike"]]
+    assert listed, f"{cell} {corner}: no failing strike is recorded above the rated clock"
+    a = listed[-1]
+    s = a["strike"]
+    r = protocol.strike(_bench(cell, corner, s["mode"], a["hz"]), s["node"], s["j"], cache=False)
+    print(f"{a['hz'] / 1e9:.4f} GHz: {r.describe()}")
+    assert not r.passed, f"{cell} {corner}: {r.describe()} at {a['hz'] / 1e9:.4f} GHz: the listed failure passes now"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_control_plain_div23_slips(corner):
-    """div23_x1, the plain twin of div23_tmr_x1, at its weakest node with 100 fC."""
-    for q, r in _control("div23_x1", corner, [Q100]):
-        assert r["slip"], f"div23_x1 {corner}: {q * 1e15:.1f} fC did not lose or gain a cycle"
+def test_control_plain_toggle_fails(corner):
+    """tspc_tgl_x1 struck at its weakest node and strike time with the
+    protocol's charge, at the TMR toggle's clock, changes its output."""
+    plain = _table("tspc_tgl_x1", corner)
+    node = plain["weakest"]
+    w = plain["nodes"][node]["worst"]
+    rate = _table("tmr_tspc_tgl_x1", corner)["rate_hz"]
+    r = protocol.strike(_bench("tspc_tgl_x1", corner, "", rate), node, w["j"], cache=False)
+    print(r.describe())
+    assert r.kind, f"tspc_tgl_x1 {corner} at {rate / 1e9:.4g} GHz: {r.describe()}: the control holds"
+
+
+def miswire_voter(cell, src, dst):
+    """A copy of the extracted netlist `src` in which copy c0's voter reads
+    its own state where it read copy c1's (the gate of every c0 device on
+    c1's state node moves to c0's): written to `dst`; the devices moved."""
+    net = cellnet.load(cell)
+    own, neighbour = net.observers[0][0], net.observers[1][0]
+    c0 = set(net.copies["c0"]) | {n for n in net.nodes if net.copy_of(n) == "c0"}
+    out, moved = [], 0
+    for ln in open(src):
+        w = ln.split()
+        if len(w) >= 6 and w[0][0] in "Xx" and w[5].startswith("sg13_") and cellnet.base(w[2]) == neighbour \
+                and {cellnet.base(w[1]), cellnet.base(w[3])} & c0:
+            w[2] = own
+            ln = " ".join(w) + "\n"
+            moved += 1
+        out.append(ln)
+    with open(dst, "w") as f:
+        f.writelines(out)
+    return moved
+
+
+@pytest.mark.parametrize("cell,corner", [(c, k) for c in ("tmr_tspc_tgl_x1", "div23_tmr_x1") for k in CORNERS])
+def test_control_miswired_voter_fails(cell, corner, tmp_path):
+    """Copy c0's voter wired to its own copy instead of c1: a strike that the
+    committed grid shows flipping c0 and being restored (+) leaves c0 out of
+    step (or changes the output) on the damaged copy, and passes on the cell."""
+    t = _table(cell, corner)
+    good = cellnet.load(cell)
+    c0 = {n for n in good.copy_nodes if good.copy_of(n) == "c0"}
+    hits = [(mode, n, j) for mode, nodes in sorted(t.get("grid", {}).items()) for n, codes in sorted(nodes.items())
+            if n in c0 for j, code in enumerate(codes) if code == "+"]
+    assert hits, f"{cell} {corner}: no strike on copy c0 passes with the copy flipped: the control cannot be shown"
+    mode, node, j = hits[0]
+    bad = tmp_path / f"{cell}.spice"
+    moved = miswire_voter(cell, good.path, bad)
+    assert moved >= 2, f"{cell}: {moved} voter devices rewired"
+    r_good = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, cache=False)
+    r_bad = protocol.strike(_bench(cell, corner, mode, t["rate_hz"], cellnet.from_file(cell, str(bad))),
+                            node, j, cache=False)
+    print(f"good: {r_good.describe()}; miswired: {r_bad.describe()}")
+    assert r_good.passed, f"{cell} {corner}: {r_good.describe()} on the cell itself"
+    assert not r_bad.passed, f"{cell} {corner}: the miswired voter still restores c0: {r_bad.describe()}"
 
 
 def test_committed_qcrit_resimulates():
     """The weakest node of tspc_tgl_x1 at typ, bisected again over every
-    strike point at the committed clock, within 10 % of reports/qcrit.json."""
-    e = _entry("tspc_tgl_x1", "typ")
-    node = e["weakest"]
-    res = REPORT.get("resolution_fC", 0.1) * 1e-15
-    got = inject.run_cell("tspc_tgl_x1", ["typ"], [node], res, jobs=1, rate={"typ": e["rate_hz"]},
-                          log=print)["corners"]["typ"]["nodes"][node]["qcrit_fC"]
-    want = e["nodes"][node]["qcrit_fC"]
-    print(f"tspc_tgl_x1 typ {node}: committed {want} fC, re-run {got} fC")
-    assert got is not None and abs(got - want) <= 0.1 * want
+    strike time at the committed clock, within 10 % of reports/qcrit.json."""
+    t = _table("tspc_tgl_x1", "typ")
+    node = t["weakest"]
+    benches = strike_bench.benches("tspc_tgl_x1", "typ", t["rate_hz"])
+    got = qcrit_search.node_qcrit(benches, node, qcrit_search.RESOLUTION, t["qmax_fC"] * 1e-15)["upset"]
+    want = t["nodes"][node]["qcrit_fC"]
+    print(f"tspc_tgl_x1 typ {node}: committed {want} fC, re-run {got}")
+    assert got is not None and abs(got["q"] * 1e15 - want) <= 0.1 * want
 
 
 def test_report_complete():
-    """reports/qcrit.json holds every report cell at typ and slow, with a
-    weakest node, the kit's toggle beside ours, and the voter/filter hits;
-    reports/qcrit.md is what write_md makes of it."""
-    for cell in inject.REPORT_CELLS:
+    """reports/qcrit.json holds every report cell's table at typ and slow, a
+    rated-clock scan and a strike grid of every TMR cell, and reports/qcrit.md
+    is what report.markdown makes of it. A table over fewer than all nodes
+    says so, and is a row of the list (qcrit.tables)."""
+    sys.path.insert(0, os.path.join(REPO, "verify"))
+    import unmet
+    rows = {r.subject for r in unmet.rows() if r.id == "qcrit.tables"}
+    for cell in report.REPORT_CELLS:
         for c in CORNERS:
-            e = _entry(cell, c)
-            want = inject.report_nodes(cell) or inject.load(cell).nodes
-            assert sorted(e["nodes"]) == sorted(want), f"{cell} {c}: table nodes differ from the report's scope"
-            if not inject.SPECS[cell].tmr:
-                assert e["weakest"], f"{cell} {c}: no weakest node"
-    assert any("tmr_tspc_tgl_x1" in ln and "| Q |" in ln for ln in REPORT.get("voter_hits", [])), \
-        "voter hits of tmr_tspc_tgl_x1 missing from reports/qcrit.json"
-    md = open(inject.REPORT_MD).read()
-    for cell in inject.REPORT_CELLS:
-        assert f"### {cell}" in md, f"{cell} missing from reports/qcrit.md"
-    assert "**" in md, "weakest node not marked"
-    for cell in ("tmr_tspc_tgl_x1", "div23_tmr_x1"):
-        for c in CORNERS:
-            assert REPORT.get("hit_rate", {}).get(cell, {}).get(c), f"no hit-tolerant clock for {cell} {c}"
-    assert "## Hit-tolerant clock" in md
+            t = _table(cell, c)
+            if sorted(t["nodes"]) != sorted(cellnet.load(cell).nodes):
+                assert t.get("scope") and f"{cell} {c}" in rows, f"{cell} {c}: a partial table not in the list"
+            if cellnet.SPECS[cell].tmr:
+                assert REPORT.get("rated_clock", {}).get(cell, {}).get(c), f"no rated-clock scan of {cell} at {c}"
+                assert t.get("grid"), f"{cell} {c}: no strike grid"
+    assert open(report.REPORT_MD).read() == report.markdown(REPORT), "reports/qcrit.md is stale: inject.py --md"
 
 
-def test_voter_hit_reported():
-    """A strike on tmr_tspc_tgl_x1's output node Q (its output voter): a
-    transient on Q is expected and printed, with what setf_x1 on Q makes of
-    it; the copies are not disturbed (the output voter feeds none of them)."""
-    r = inject.survive("tmr_tspc_tgl_x1", "typ", "Q", [Q100], filt=True,
-                       rate=inject.filter_rate("tmr_tspc_tgl_x1", "typ"))[0]
-    f = r["filtered"]
-    print(_say(r))
-    print(f"  after setf_x1: {'CHANGED ' + f['kind'] if f['upset'] else 'same'} "
-          f"(missing {f['missing']}, extra {f['extra']})")
-    assert not r["copy_upset"], "a hit on the output voter reached a copy"
+def test_strike_deck_follows_the_spec(tmp_path, monkeypatch):
+    """The struck deck is the standard bench with the protocol's pulse: two
+    kit inverters into CLK, 5 fF on Q, EXP(0 I0 t 5p t 50p) with I0 = Q / 45 ps
+    from VDD into a low node; a copy of spec/bench.toml with 7 fF and a 10 ps
+    rise changes the deck accordingly (no value of the spec is kept in inject/)."""
+    import re
+    b = _bench("tmr_tspc_tgl_x1", "typ", "", 1e9)
+    strike = strike_bench.Strike("X0", 5e-9, 100e-15, False)
 
-
-def test_filter_reference_checked():
-    """The setf_x1 column is judged only where the filter passes the
-    unstruck output. At tmr_tspc_tgl_x1's rated clock (typ) Q's half periods
-    (about 0.39 ns) are close to setf_x1's filtered width, and the filter
-    holds its output still: that bench is refused, not measured. The clock
-    filter_rate picks is one where the filtered output follows Q."""
-    net = inject.load("tmr_tspc_tgl_x1")
-    with pytest.raises(inject.InjectError, match="does not follow Q"):
-        inject.Bench(net, "typ", inject.TOGGLE[0], filt=True).ref()
-    fr = inject.filter_rate("tmr_tspc_tgl_x1", "typ")
-    b = inject.Bench(net, "typ", inject.TOGGLE[0], filt=True, rate=fr)
-    assert fr < inject.rated("tmr_tspc_tgl_x1", "typ")[0] and b.filter_follows(b.ref())
+    def parts(deck):
+        return (re.findall(r"^XDRV\d+ \S+ \S+ vdd 0 (\S+)$", deck, re.M),
+                re.findall(r"^CLOAD q 0 (\S+)$", deck, re.M),
+                re.findall(r"^IINJ0 vdd x1\.X0 EXP\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)$", deck, re.M))
+    drv, load, pulse = parts(b.deck([strike]))
+    assert drv == ["sg13g2_inv_1", "sg13g2_inv_1"] and float(load[0]) == pytest.approx(5e-15)
+    i0, t1, tr, t2, tf = map(float, pulse[0])
+    assert i0 == pytest.approx(100e-15 / 45e-12) and t1 == t2 == pytest.approx(5e-9)
+    assert (tr, tf) == (pytest.approx(5e-12), pytest.approx(50e-12))
+    text = open(standard_bench.SPEC).read()
+    text = re.sub(r"^load_fF = .*$", "load_fF = 7.0", text, flags=re.M)
+    text = re.sub(r"^tau_rise_ps = .*$", "tau_rise_ps = 10.0", text, flags=re.M)
+    spec = tmp_path / "bench.toml"
+    spec.write_text(text)
+    monkeypatch.setattr(standard_bench, "SPEC", str(spec))
+    _, load, pulse = parts(b.deck([strike]))
+    i0, _, tr, _, _ = map(float, pulse[0])
+    assert float(load[0]) == pytest.approx(7e-15) and tr == pytest.approx(10e-12)
+    assert i0 == pytest.approx(100e-15 / 40e-12)
 
 
 def _cli(*args, env=None):
@@ -216,14 +233,21 @@ def _cli(*args, env=None):
 @pytest.mark.parametrize("args,msg", [
     (["nosuch_x1"], "unknown cell"),
     (["tspc_tgl_x1", "--node", "NOPE"], "unknown node"),
-    (["tspc_tgl_x1", "--corner", "fast"], "unknown corner"),
+    (["tspc_tgl_x1", "--corner", "nokit"], "unknown corner"),
     (["tspc_tgl_x1", "--resolution", "0"], "resolution"),
+    (["--rated", "tspc_tgl_x1"], "not a TMR cell"),
 ])
 def test_cli_errors(args, msg):
     rc, err = _cli(*args, "--no-write")
-    assert rc != 0 and len(err) == 1 and msg in err[0], err
+    assert rc == 2 and len(err) == 1 and msg in err[0], err
 
 
 def test_cli_missing_netlist(tmp_path):
-    rc, err = _cli("tspc_tgl_x1", "--no-write", env=dict(os.environ, BIRDIV_BUILD=str(tmp_path)))
-    assert rc != 0 and len(err) == 1 and "no such netlist" in err[0], err
+    rc, err = _cli("tspc_tgl_x1", "--no-write", "--rate", "1", env=dict(os.environ, BIRDIV_BUILD=str(tmp_path)))
+    assert rc == 2 and len(err) == 1 and "no such netlist" in err[0], err
+
+
+def test_report_json_is_sorted_json():
+    """The committed report is what report.save writes (sorted keys)."""
+    text = open(report.REPORT_JSON).read()
+    assert text == json.dumps(json.loads(text), indent=1, sort_keys=True) + "\n"

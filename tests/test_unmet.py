@@ -17,6 +17,7 @@ import pytest
 
 from conftest import REPO
 
+import cellinfo  # noqa: E402
 import figures  # noqa: E402
 import spec  # noqa: E402
 import unmet  # noqa: E402
@@ -133,22 +134,33 @@ def test_missing_measurement_is_a_row(repo_copy):
 
 
 def test_strike_row_needs_every_copy_node(repo_copy):
-    """A TMR cell holds only on positive evidence: remove one copy node from
-    an otherwise passing table and the row comes back."""
+    """A TMR cell holds only on positive evidence: a rated clock and, at it,
+    a strike grid where every strike on every copy node passes. Remove one
+    copy node from an otherwise passing grid, or let one strike fail, and
+    the row comes back."""
     p = repo_copy / "reports" / "qcrit.json"
     d = json.loads(p.read_text())
     cell = "tmr_tspc_tgl_x1"
-    nodes = figures.copy_nodes(os.path.join(REPO, "cells", cell + ".net"))
+    nodes = cellinfo.copy_nodes(os.path.join(REPO, "cells", cell + ".net"))
     for c in ("typ", "slow"):
-        t = d["cells"][cell]["extracted"]["corners"][c]
-        t["rate_hz"] = d["hit_rate"][cell][c]["rate_hz"]
-        t["nodes"] = {n: {"qcrit_fC": None} for n in nodes}
+        d.setdefault("rated_clock", {}).setdefault(cell, {})[c] = {"fmax_hz": 2e9, "rated_hz": 1.5e9, "floor_hz": 0.5e9,
+                                                           "above": [{"hz": 1.515e9, "why": "X0 t3 (add, 100 fC): slip",
+                                                                     "strike": {"node": "X0", "mode": "", "j": 3}}]}
+        d["cells"][cell]["extracted"]["corners"][c] = {
+            "rate_hz": 1.5e9, "qmax_fC": 100.0, "modes": [""], "times": [16], "nodes": {},
+            "grid": {"": {n: "+" * 16 for n in nodes}}}
     p.write_text(json.dumps(d))
     assert not [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
-    del d["cells"][cell]["extracted"]["corners"]["typ"]["nodes"][sorted(nodes)[0]]
+    grid = d["cells"][cell]["extracted"]["corners"]["typ"]["grid"][""]
+    first = sorted(nodes)[0]
+    del grid[first]
     p.write_text(json.dumps(d))
     rows = [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
-    assert len(rows) == 1 and f"of {len(nodes)} copy nodes" in rows[0].why, rows
+    assert len(rows) == 1 and f"1 of {len(nodes)} copy nodes not struck" in rows[0].why, rows
+    grid[first] = "+" * 15 + "F"
+    p.write_text(json.dumps(d))
+    rows = [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
+    assert len(rows) == 1 and "1 strikes on 1 copy nodes" in rows[0].why, rows
 
 
 # ---------------------------------------------------------------- bad input, release

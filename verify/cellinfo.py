@@ -59,6 +59,44 @@ def copies_of(netlist):
     return out
 
 
+def netlist_nodes(path):
+    """(pins, {net: set of device names}, nets on a drain or source) of a
+    hand-written cell netlist (M/X lines: drain gate source bulk)."""
+    text = open(path).read().replace("\n+", " ")
+    pins, nets, diffusion = [], {}, set()
+    for line in text.splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            pins = [p for p in w[2:] if "=" not in p]
+        elif w[0][0] in "MmXx":
+            for n in w[1:5]:
+                nets.setdefault(n, set()).add(w[0])
+            diffusion.update((w[1], w[3]))
+    return pins, nets, diffusion
+
+
+def input_pins(pins, diffusion):
+    """Pins that reach only gates: the cell's inputs (a driver holds them)."""
+    return {p for p in pins if p not in ("VDD", "VSS") and p not in diffusion}
+
+
+def cell_nodes(path):
+    """Every node a strike can hit: each net but the supplies and the input
+    pins, outputs included (inject/ strikes the same set)."""
+    pins, nets, diffusion = netlist_nodes(path)
+    return set(nets) - {"VDD", "VSS"} - input_pins(pins, diffusion)
+
+
+def copy_nodes(path):
+    """The nodes of a TMR cell's storage copies (`* birdiv: copy NAME DEV...`):
+    nets that a copy's device touches, but the supplies and the pins."""
+    pins, nets, _ = netlist_nodes(path)
+    devices = set().union(*copies_of(path).values())
+    return {n for n, devs in nets.items() if devs & devices and n not in ("VDD", "VSS") and n not in pins}
+
+
 def netlist_blocks(netlist):
     """(mode, spread) the netlist names with `* birdiv: blocks MODE [N]`, or
     (None, 0) when it names none. `birdiv place` given neither --blocks nor

@@ -46,11 +46,16 @@ class Figures:
                 return r.get("fmax_hz")
         return None
 
+    def rated_scan(self, cell, corner):
+        """The rated-clock scan of a TMR cell at a corner (reports/qcrit.json
+        rated, inject/rated.py), or None when none ran."""
+        return (self.report("qcrit") or {}).get("rated_clock", {}).get(cell, {}).get(corner)
+
     def rated_clock(self, cell, corner):
-        """The rated clock of a TMR cell, Hz: its hit-tolerant clock
-        (reports/qcrit.json hit_rate, inject/inject.py --hit-rate), or None."""
-        e = (self.report("qcrit") or {}).get("hit_rate", {}).get(cell, {}).get(corner)
-        return e.get("rate_hz") if e else None
+        """The rated clock of a TMR cell, Hz, or None (not scanned, or no
+        clock passed the strike protocol)."""
+        e = self.rated_scan(cell, corner)
+        return e.get("rated_hz") if e else None
 
     def fmin(self, cell, corner):
         e = (self.report("fmin") or {}).get("cells", {}).get(cell, {}).get(corner)
@@ -112,44 +117,6 @@ class Figures:
     # ------------------------------------------------------------ CI
     def ci(self):
         return self.report("ci")
-
-
-def netlist_nodes(path):
-    """(pins, {net: set of device names}, nets on a drain or source) of a
-    hand-written cell netlist (M/X lines: drain gate source bulk)."""
-    text = open(path).read().replace("\n+", " ")
-    pins, nets, diffusion = [], {}, set()
-    for line in text.splitlines():
-        w = line.split()
-        if not w or w[0].startswith("*"):
-            continue
-        if w[0].lower() == ".subckt":
-            pins = [p for p in w[2:] if "=" not in p]
-        elif w[0][0] in "MmXx":
-            for n in w[1:5]:
-                nets.setdefault(n, set()).add(w[0])
-            diffusion.update((w[1], w[3]))
-    return pins, nets, diffusion
-
-
-def input_pins(pins, diffusion):
-    """Pins that reach only gates: the cell's inputs (a driver holds them)."""
-    return {p for p in pins if p not in ("VDD", "VSS") and p not in diffusion}
-
-
-def cell_nodes(path):
-    """Every node a strike can hit: each net but the supplies and the input
-    pins, outputs included (inject/inject.py strikes the same set)."""
-    pins, nets, diffusion = netlist_nodes(path)
-    return set(nets) - {"VDD", "VSS"} - input_pins(pins, diffusion)
-
-
-def copy_nodes(path):
-    """The nodes of a TMR cell's storage copies (`* birdiv: copy NAME DEV...`):
-    nets that a copy's device touches, but the supplies and the pins."""
-    pins, nets, _ = netlist_nodes(path)
-    devices = set().union(*cellinfo.copies_of(path).values())
-    return {n for n, devs in nets.items() if devs & devices and n not in ("VDD", "VSS") and n not in pins}
 
 
 def repo_cells(repo):

@@ -15,6 +15,7 @@ import os
 import re
 import sys
 
+import cellinfo
 import figures
 import spec
 
@@ -73,15 +74,26 @@ def _fmax_ratio(t, fig, kit):
 
 def _rated_ratio(t, fig, kit):
     return _rows((f"{cell} {c}",
+                  _no_rated(fig, cell, c) if fig.rated_clock(cell, c) is None else
                   _ratio(t, fig.rated_clock(cell, c), fig.fmax(kit["toggle"], "2", c),
-                         "rated clock or kit fmax not measured (reports/qcrit.json hit_rate, reports/ftoggle.json)",
+                         "kit fmax not measured (reports/ftoggle.json)",
                          lambda a, b: f"kit, rated clock {ghz(a)} vs kit fmax {ghz(b)}"))
                  for cell, c in _cells_corners(t))
 
 
+def _no_rated(fig, cell, c):
+    """Why a TMR cell has no rated clock at a corner, from the scan's record."""
+    e = fig.rated_scan(cell, c)
+    if e is None:
+        return "no rated-clock scan (reports/qcrit.json rated_clock: make qcrit)"
+    low = e["above"][-1] if e["above"] else None
+    return (f"no rated clock: a strike fails at every clock from fmax {ghz(e['fmax_hz'])} down to "
+            f"{ghz(e['floor_hz'])}" + (f" (lowest tried, {ghz(low['hz'])}: {low['why']})" if low else ""))
+
+
 def _rated_reported(t, fig, kit):
-    return _rows((f"{cell} {c}", None if fig.rated_clock(cell, c) is not None
-                  else "no rated clock measured (reports/qcrit.json hit_rate)") for cell, c in _cells_corners(t))
+    return _rows((f"{cell} {c}", None if fig.rated_clock(cell, c) is not None else _no_rated(fig, cell, c))
+                 for cell, c in _cells_corners(t))
 
 
 def _area_ratio(t, fig, kit):
@@ -132,37 +144,40 @@ def _qcrit_ratio(t, fig, kit):
 
 
 def _strike_hold(t, fig, kit):
-    """Met only on positive evidence: a table at the rated clock that covers
-    every copy node, none of which changes the output below charge_fC."""
+    """Met only on positive evidence: at the rated clock, the strike grid of
+    the cell's table holds every copy node in every mode at every strike
+    time of the protocol at charge_fC, and none of those strikes fails."""
     q = t["charge_fC"]
     for cell in t["cells"]:
-        nodes = figures.copy_nodes(fig.path("cells", cell + ".net"))
+        nodes = cellinfo.copy_nodes(fig.path("cells", cell + ".net"))
         for c in t["corners"]:
             rated, table = fig.rated_clock(cell, c), fig.qcrit_table(cell, c)
             if rated is None:
-                yield f"{cell} {c}", "no rated clock to strike at (reports/qcrit.json hit_rate)"
+                yield f"{cell} {c}", _no_rated(fig, cell, c)
                 continue
-            if table is None:
-                yield f"{cell} {c}", "no Qcrit table (reports/qcrit.json)"
+            grid = (table or {}).get("grid")
+            if not grid or abs(table["rate_hz"] - rated) > 1e-6 * rated or table.get("qmax_fC") != q:
+                yield f"{cell} {c}", f"no strike grid of {q:g} fC at the rated clock {ghz(rated)} (reports/qcrit.json)"
                 continue
             why = []
-            have = nodes & set(table["nodes"])
-            if have != nodes:
-                why.append(f"struck {len(have)} of {len(nodes)} copy nodes")
-            weak = sorted((v["qcrit_fC"], n) for n, v in table["nodes"].items()
-                          if n in nodes and v["qcrit_fC"] is not None and v["qcrit_fC"] < q)
-            if weak:
-                why.append(f"{len(weak)} change the output below {q:g} fC (weakest {weak[0][1]} "
-                           f"{weak[0][0]:.1f} fC at {ghz(table['rate_hz'])})")
-            if abs(table["rate_hz"] - rated) > 1e-3 * rated:
-                why.append(f"table at {ghz(table['rate_hz'])}, not at the rated {ghz(rated)}")
+            for mode, times in zip(table["modes"], table["times"]):
+                got = grid.get(mode, {})
+                short = sorted(n for n in nodes if len(got.get(n, "")) != times)
+                if short:
+                    why.append(f"{len(short)} of {len(nodes)} copy nodes not struck at all {times} times"
+                               f"{' in ' + mode if mode else ''}")
+                bad = sorted((sum(ch in "Ff" for ch in got[n]), n) for n in nodes if n in got)
+                bad = [(k, n) for k, n in bad if k]
+                if bad:
+                    why.append(f"{sum(k for k, _ in bad)} strikes on {len(bad)} copy nodes change the output or "
+                               f"leave a copy out of step{' in ' + mode if mode else ''} (worst {bad[-1][1]})")
             if why:
                 yield f"{cell} {c}", "; ".join(why)
 
 
 def _qcrit_complete(t, fig, kit):
     for cell in t["cells"]:
-        nodes = figures.cell_nodes(fig.path("cells", cell + ".net"))
+        nodes = cellinfo.cell_nodes(fig.path("cells", cell + ".net"))
         for c in t["corners"]:
             table = fig.qcrit_table(cell, c)
             if table is None:

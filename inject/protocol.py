@@ -1,0 +1,99 @@
+"""The strike protocol of spec/bench.toml [strike] (issue 13): which nodes
+are struck, when, with what, and what passes.
+
+  * nodes: every node of the cell; for a TMR cell the copy nodes
+    (cellnet.Netlist.copy_nodes) are the ones that must hold, the others
+    (output stage, shared input filter) are struck and reported beside them;
+  * times: Bench.strike_times(), 8 per input period over two periods (the
+    mode's whole pattern where longer), each with the harmful polarity;
+  * one strike per run, so that every verdict belongs to one strike: it
+    passes when the output edge sequence equals the unstruck run's and every
+    copy is back in step within two output periods.
+
+A Result is one struck run; results are kept in memory per deck, so the
+Qcrit search and the rated-clock scan never simulate one strike twice in a
+process.
+
+Python 3.11 standard library only.
+"""
+from __future__ import annotations
+
+import dataclasses
+import threading
+
+import strike_bench
+
+_RUNS: dict = {}
+_RUNS_LOCK = threading.Lock()
+
+
+@dataclasses.dataclass(frozen=True)
+class Result:
+    node: str
+    mode: str
+    j: int               # strike time index in the window
+    t: float
+    q_fC: float
+    polarity: str
+    passed: bool
+    kind: str            # '' or slip / cycle lost / pulse added / edges moved
+    copy_upset: bool     # the strike flipped some copy's state (the hit was real)
+    not_recovered: tuple
+
+    def code(self) -> str:
+        """One character for the report: 'F' fails, 'f' the output is
+        unchanged but a copy is not back in step, '+' passes with a copy
+        flipped and restored, '.' passes with no copy flipped."""
+        if not self.passed:
+            return "F" if self.kind else "f"
+        return "+" if self.copy_upset else "."
+
+    def describe(self) -> str:
+        what = self.kind or ("copies not back in step: " + ", ".join(self.not_recovered)
+                             if self.not_recovered else "passes")
+        return (f"{self.node}{' ' + self.mode if self.mode else ''} t{self.j} ({self.polarity}, "
+                f"{self.q_fC:g} fC): {what}")
+
+
+def charge() -> float:
+    return strike_bench.protocol()["charge_fC"] * 1e-15
+
+
+def strike(b: strike_bench.Bench, node: str, j: int, q: float | None = None,
+           cache: bool = True) -> Result:
+    """One struck run: node at the window's j-th strike time with charge q
+    (default: the protocol's). Verdicts are kept in memory and on disk
+    (build/inject/, keyed by the deck and the engine, as the unstruck runs),
+    so an interrupted `make qcrit` resumes where it stopped; cache=False
+    simulates whatever is kept (the tests re-derive committed verdicts)."""
+    q = charge() if q is None else q
+    t = b.strike_times()[j]
+    s = b.strike(node, t, q)
+    deck = b.deck([s])
+    with _RUNS_LOCK:
+        got = _RUNS.get(deck) if cache else None
+    if got is None and cache:
+        kept = strike_bench.cached_result(deck)
+        got = Result(**dict(kept, not_recovered=tuple(kept["not_recovered"]))) if kept else None
+    if got is None:
+        r = b.judge(b.run([s]), t)
+        got = Result(node, b.mode.name, j, t, round(q * 1e15, 4), s.polarity, r["passed"], r["kind"],
+                     r["copy_upset"], tuple(r["not_recovered"]))
+        if cache:
+            strike_bench.keep_result(deck, dataclasses.asdict(got))
+    with _RUNS_LOCK:
+        _RUNS[deck] = got
+    return got
+
+
+def nodes(net) -> tuple[list, list]:
+    """(nodes that must hold, other nodes) of a cell: a TMR cell's copy
+    nodes and the rest; every node of a plain cell must hold."""
+    if net.copy_nodes:
+        return list(net.copy_nodes), [n for n in net.nodes if n not in net.copy_nodes]
+    return list(net.nodes), []
+
+
+def all_strikes(benches: list, node_list: list) -> list:
+    """(bench, node, j) of every strike of the protocol on these nodes."""
+    return [(b, n, j) for b in benches for n in node_list for j in range(len(b.strike_times()))]

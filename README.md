@@ -34,7 +34,9 @@ the build links with an rpath, so `birdiv` runs without environment tweaks),
 pytest and pytest-xdist. Nothing else is installed by hand. Every stage is a
 file target, so a second `make` redoes only what its inputs changed. `make bench`
 times place and route per cell into `reports/bench.md`; `make qcrit`
-re-measures reports/qcrit.md (hours: Qcrit of every node, hit-tolerant clocks).
+re-measures reports/qcrit.md (hours: the TMR cells' rated clocks under the
+strike protocol of `spec/bench.toml`, and the Qcrit of every node of every
+register beside the kit toggle's).
 
 ## What is not met: one list
 
@@ -43,7 +45,9 @@ re-measures reports/qcrit.md (hours: Qcrit of every node, hit-tolerant clocks).
 with the clock pin, pin capacitance, critical charge, strikes, fmin, CI
 time), each with the brief or issue that set it; `spec/brief.toml` every
 cell, corner, view, block, proof, check and fault of the brief, with where it
-is built or "not built"; `spec/flow.toml` the block flow's SDC, derates,
+is built or "not built"; `spec/bench.toml` the standard bench, the fmax scan, the strike protocol
+and the rated clock (issue 13: every fmax, strike and Qcrit is measured by
+it); `spec/flow.toml` the block flow's SDC, derates,
 limits and corner/RC pairs (a test holds block/, tests/cases/, the Liberty
 and tech/sg13g2.corners to it). `verify/unmet.py` (`make unmet`) reads the
 committed measurements (reports/*.json, lef/, liberty/, cells/) and prints
@@ -66,8 +70,9 @@ birdiv techlef --template tall12 -o build/tall12.tech.lef   # our SITE
 birdiv spacing tmr_tspc_tgl_x1                              # storage-copy separation, from the GDS
 birdiv extract inv_x1 --kit sg13g2_dfrbp_1                  # Magic R+C extraction -> build/ext/*.spice
 birdiv char --corner typ,slow                               # ngspice -> build/liberty/birdiv_<corner>.lib
-birdiv ftoggle tspc_tgl_x1 --corner typ                     # highest input rate that still divides
+birdiv ftoggle tspc_tgl_x1 --corner typ                     # highest input rate that still divides (standard bench)
 birdiv inject tspc_tgl_x1 --corner typ                      # critical charge of every node
+birdiv inject --rated tmr_tspc_tgl_x1                       # rated clock: every 100 fC strike on every copy node passes
 ```
 
 The ngspice and Magic stages (`extract`, `char`, `ftoggle`, `inject`) are
@@ -75,7 +80,11 @@ Python scripts (standard library only) that `birdiv` hands its arguments
 to; they share one ngspice engine, `sim/spice.py`, and one list of corners,
 `tech/sg13g2.corners` (typ = mos_tt 1.2 V 25 C, slow = mos_ss 1.08 V 125 C).
 How each figure is measured: docs/characterisation.md (extraction, Liberty),
-docs/ftoggle.md, docs/inject.md, docs/verilog.md.
+docs/ftoggle.md, docs/inject.md, docs/verilog.md. Every fmax is measured on
+the standard bench of `spec/bench.toml` (issue 13): an ideal 20 ps source
+through two kit sg13g2_inv_1 into the cell's clock pin, 5 fF on the output,
+the kit toggle on the same bench in the same run. Strikes follow the protocol
+of the same file: 100 fC, 16 strike times over two input periods, every node.
 
 - `cells/<cell>.net`: the hand-written schematic (a SPICE subcircuit of
   `sg13_lv_nmos`/`sg13_lv_pmos`). It is the LVS reference; it is never derived
@@ -113,7 +122,7 @@ narrower than the width rule where spacing allows.
 | `src/gds`, `src/lef` | our GDSII and LEF writers |
 | `extract/` | Magic extraction recipe (Tcl) and its driver; names internal nodes after the schematic |
 | `char/` | characterisation: Liberty (`char.py`, `measure.py`, `liberty.py`, `cells.py`), `ftoggle.py`, `power.py`, datasheets |
-| `inject/` | single-event injection: critical charge per node, the TMR proof |
+| `inject/` | single-event strikes, one module a stage: cells and nodes (`cellnet`), the struck bench (`strike_bench`), the strike protocol (`protocol`), Qcrit bisection (`qcrit_search`), the rated clock (`rated`), a cell's table (`tables`), the report (`report`); `inject.py` is the command |
 | `verilog/`, `cdl/`, `lef/`, `liberty/` | committed views: behavioural Verilog with specify blocks, CDL, LEF, Liberty at typ and slow |
 | `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, damage, read-back, spacing, kit XOR, reports |
 | `sim/` | the ngspice engine (`spice.py`) and the function checks of every cell (`bench.py`, schematic or extracted, any corner) |
@@ -150,11 +159,14 @@ prescaler of tests/cases, one arc per cell re-simulates within 10 % (a halved
 delay is caught); the Verilog models' specify arcs equal the Liberty arcs and
 their sampled outputs equal the extracted netlists' at typ and slow; the CDL
 is current and matches in kit LVS; every committed fmax divides at 0.9x and
-fails at 1.1x; the TMR proof of issue 5 (tests/test_inject.py: 100 fC and 2x
-the copy Qcrit on every storage node of every copy of tmr_tspc_tgl_x1, and of
-copy c0 of div23_tmr_x1 in both modes, at typ and slow, at the committed
-hit-tolerant clock, with the plain toggle and div23_x1 as controls that must
-slip); the spec/ checks (tests/test_unmet.py: the list's form, a row goes
+fails at 1.1x on the standard bench, whose deck follows spec/bench.toml, and
+the fmax scan cannot be fooled by a pass region above a failure; the strike
+protocol of issue 13 (tests/test_inject.py: a fixed-seed sample of 100
+strikes per TMR cell and corner from the committed grids, struck again to the
+same verdict, the failure listed just above each rated clock failing again,
+and controls that must fail: tspc_tgl_x1 struck at its weakest node at the
+TMR toggle's clock, and copies of the TMR netlists with one voter reading its
+own copy instead of its neighbour); the spec/ checks (tests/test_unmet.py: the list's form, a row goes
 or stays only by the measurement one step either side of its limit, the
 brief's "not built" markers follow the evidence, release refuses while the
 list holds a row; tests/test_flow_spec.py: the SDCs, pnr.tcl, the Liberty
