@@ -18,6 +18,7 @@ import textfile
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REPORT_MD = os.path.join(REPO, "reports", "qcrit.md")
 REPORT_JSON = os.path.join(REPO, "reports", "qcrit.json")
+LOCK = os.path.join(REPO, "build", "qcrit.json.lock")   # never committed
 # every register of the library and the kit's flop, in report order
 REPORT_CELLS = ["tspc_tgl_x1", "tspc_dff_x1", "div23_x1", "tmr_tspc_tgl_x1", "tmr_tspc_dff_x1", "div23_tmr_x1",
                 cellnet.KIT_CELL]
@@ -51,8 +52,8 @@ def update(put, *args) -> dict:
     """Load the committed report, apply put(data, *args), save it; under a
     lock, so that runs of different cells side by side (one process each)
     never drop each other's entries. Returns the data saved."""
-    os.makedirs(os.path.dirname(REPORT_JSON), exist_ok=True)
-    with open(REPORT_JSON + ".lock", "w") as lock:
+    os.makedirs(os.path.dirname(LOCK), exist_ok=True)
+    with open(LOCK, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         data = load()
         put(data, *args)
