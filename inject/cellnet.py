@@ -196,14 +196,6 @@ def _schematic_classes(cell: str, nodes: list) -> tuple[dict, dict, tuple]:
     return classes, copies, observers
 
 
-def storage_nodes(cell: str, copy: str = "c0") -> list:
-    """A TMR copy's storage nodes: its nets that drive a gate (stage
-    outputs: dynamic or static state), not the series nodes between stacked
-    devices."""
-    net = load(cell)
-    return [n for n in net.copies.get(copy, []) if net.classes.get(n) == f"copy {copy} (storage)"]
-
-
 _LOADED = {}
 
 

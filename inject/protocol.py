@@ -18,6 +18,7 @@ Python 3.11 standard library only.
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
 import dataclasses
 import threading
 
@@ -97,3 +98,30 @@ def nodes(net) -> tuple[list, list]:
 def all_strikes(benches: list, node_list: list) -> list:
     """(bench, node, j) of every strike of the protocol on these nodes."""
     return [(b, n, j) for b in benches for n in node_list for j in range(len(b.strike_times()))]
+
+
+def run_batch(pool: cf.Executor, todo: list, stop_on_fail: bool) -> tuple[list, list]:
+    """Run (bench, node, j) strikes in parallel, `pool`'s width at a time;
+    (results, failures). With stop_on_fail, no new batch starts after a
+    failure."""
+    width = max(1, getattr(pool, "_max_workers", 8))
+    results, failed = [], []
+    for i in range(0, len(todo), width):
+        futs = [pool.submit(strike, b, n, j) for b, n, j in todo[i:i + width]]
+        for f in futs:
+            r = f.result()
+            results.append(r)
+            if not r.passed:
+                failed.append(r)
+        if failed and stop_on_fail:
+            break
+    return results, failed
+
+
+def grid(results: list) -> dict:
+    """{mode: {node: one protocol.Result.code() per strike time}}."""
+    out: dict = {}
+    for r in sorted(results, key=lambda r: (r.mode, r.node, r.j)):
+        out.setdefault(r.mode, {}).setdefault(r.node, "")
+        out[r.mode][r.node] += r.code()
+    return out

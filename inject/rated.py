@@ -50,24 +50,6 @@ def step() -> float:
     return 1 + standard_bench.settings()["fmax"]["resolution"]
 
 
-def run_batch(pool: cf.Executor, todo: list, stop_on_fail: bool) -> tuple[list, list]:
-    """Run (bench, node, j) strikes in parallel, `pool`'s width at a time;
-    (results, failures). With stop_on_fail, no new batch starts after a
-    failure."""
-    width = max(1, getattr(pool, "_max_workers", 8))
-    results, failed = [], []
-    for i in range(0, len(todo), width):
-        futs = [pool.submit(protocol.strike, b, n, j) for b, n, j in todo[i:i + width]]
-        for f in futs:
-            r = f.result()
-            results.append(r)
-            if not r.passed:
-                failed.append(r)
-        if failed and stop_on_fail:
-            break
-    return results, failed
-
-
 class _Clocks:
     """The lattice below fmax, with one Bench per clock and mode made on
     first use (a mode's unstruck run is only simulated when one of its
@@ -147,7 +129,7 @@ def scan(cell: str, corner: str, pool: cf.Executor, log=print) -> dict:
                 # strikes on the nodes that failed before first: failures cluster on a node
                 hot = list(dict.fromkeys(n for _, n, _ in known_bad))
                 todo = protocol.all_strikes(benches, [n for n in hot if n in must] + [n for n in must if n not in hot])
-                results, failed = run_batch(pool, todo, stop_on_fail=True)
+                results, failed = protocol.run_batch(pool, todo, stop_on_fail=True)
                 bad = failed[0] if failed else None
             except cellnet.InjectError as e:
                 bad = e
@@ -164,12 +146,3 @@ def scan(cell: str, corner: str, pool: cf.Executor, log=print) -> dict:
                 return {"fmax_hz": f0, "kit_fmax_hz": kit, "rated_hz": f, "floor_hz": floor, "above": above}
             failed_at(f, f"does not divide on the standard bench: {why[0]}")
         k += 1
-
-
-def grid(results: list) -> dict:
-    """{mode: {node: one protocol.Result.code() per strike time}}."""
-    out: dict = {}
-    for r in sorted(results, key=lambda r: (r.mode, r.node, r.j)):
-        out.setdefault(r.mode, {}).setdefault(r.node, "")
-        out[r.mode][r.node] += r.code()
-    return out

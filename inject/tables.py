@@ -55,8 +55,8 @@ def run_cell(cell: str, corner: str, rate: float, rate_source: str, pool: cf.Exe
         f"{'+'.join(str(len(b.strike_times())) for b in benches)} strike times, up to {qmax * 1e15:g} fC")
     grid = {}
     if net.copy_nodes:   # the protocol's grid first, all in parallel (the searches reuse its runs)
-        results, _ = rated.run_batch(pool, protocol.all_strikes(benches, todo), stop_on_fail=False)
-        grid = rated.grid(results)
+        results, _ = protocol.run_batch(pool, protocol.all_strikes(benches, todo), stop_on_fail=False)
+        grid = protocol.grid(results)
     res = {}
     futs = {} if grid_only else {pool.submit(qcrit_search.node_qcrit, benches, n, resolution, qmax): n
                                  for n in todo}

@@ -119,6 +119,9 @@ def test_control_plain_toggle_fails(corner):
     assert r.kind, f"tspc_tgl_x1 {corner} at {rate / 1e9:.4g} GHz: {r.describe()}: the control holds"
 
 
+CONTROL_TRIES = 6   # strikes tried on the damaged copy before the control is called failed
+
+
 def miswire_voter(cell, src, dst):
     """A copy of the extracted netlist `src` in which copy c0's voter reads
     its own state where it read copy c1's (the gate of every c0 device on
@@ -151,16 +154,25 @@ def test_control_miswired_voter_fails(cell, corner, tmp_path):
     hits = [(mode, n, j) for mode, nodes in sorted(t.get("grid", {}).items()) for n, codes in sorted(nodes.items())
             if n in c0 for j, code in enumerate(codes) if code == "+"]
     assert hits, f"{cell} {corner}: no strike on copy c0 passes with the copy flipped: the control cannot be shown"
-    mode, node, j = hits[0]
     bad = tmp_path / f"{cell}.spice"
     moved = miswire_voter(cell, good.path, bad)
     assert moved >= 2, f"{cell}: {moved} voter devices rewired"
-    r_good = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, cache=False)
-    r_bad = protocol.strike(_bench(cell, corner, mode, t["rate_hz"], cellnet.from_file(cell, str(bad))),
-                            node, j, cache=False)
-    print(f"good: {r_good.describe()}; miswired: {r_bad.describe()}")
-    assert r_good.passed, f"{cell} {corner}: {r_good.describe()} on the cell itself"
-    assert not r_bad.passed, f"{cell} {corner}: the miswired voter still restores c0: {r_bad.describe()}"
+    damaged = cellnet.from_file(cell, str(bad))
+    # A flip the copy's own stage overwrites while the clock is high tells
+    # nothing about its voter: strikes in the clock-low half period first
+    # (there a flipped state is held until the voter is read), a few at most.
+    per = standard_bench.settings()["strike"]["times_per_period"]
+    hits.sort(key=lambda h: h[2] % per < per // 2)
+    seen = []
+    for mode, node, j in hits[:CONTROL_TRIES]:
+        r_bad = protocol.strike(_bench(cell, corner, mode, t["rate_hz"], damaged), node, j, cache=False)
+        seen.append(r_bad.describe())
+        if not r_bad.passed:
+            r_good = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, cache=False)
+            print(f"good: {r_good.describe()}; miswired: {r_bad.describe()}")
+            assert r_good.passed, f"{cell} {corner}: {r_good.describe()} on the cell itself"
+            return
+    pytest.fail(f"{cell} {corner}: the miswired voter restores c0 after every strike tried: {'; '.join(seen)}")
 
 
 def test_committed_qcrit_resimulates():

@@ -94,7 +94,7 @@ first, and the clock is dropped at its first failing strike. At the first clock 
 judge must also see the cell divide in every mode. The report keeps every
 clock tried above the rated one with its first failing strike; the lowest
 of them ("just above") is the evidence that the rated clock is a limit. No
-clock passes down to 0.5 x fmax: the cell has no rated clock, and the list
+clock passes down to 0.75 x fmax: the cell has no rated clock, and the list
 says so.
 
 ## Qcrit tables (`inject/tables.py`, `inject/qcrit_search.py`)

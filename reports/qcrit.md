@@ -6,21 +6,27 @@ Bench: ideal source with 20 ps edges through sg13g2_inv_1 -> sg13g2_inv_1 (kit c
 
 ## Rated clock of the TMR cells
 
-The highest clock on fmax's 1 % lattice, stepping down from the standard-bench fmax, at which the cell divides and every strike of 100 fC on every copy node in every mode passes (none below 0.5 x fmax is tried). 'just above': the lowest clock that failed, with its first failing strike (node, mode, strike time index, polarity, charge: what happened).
+The highest clock on fmax's 1 % lattice, stepping down from the standard-bench fmax, at which the cell divides and every strike of 100 fC on every copy node in every mode passes (none below 0.75 x fmax is tried). 'just above': the lowest clock that failed, with its first failing strike (node, mode, strike time index, polarity, charge: what happened).
 
 | cell | corner | fmax | rated clock | x fmax | x kit fmax | clocks tried above | just above: first failing strike |
 |---|---|---|---|---|---|---|---|
-| tmr_tspc_tgl_x1 | typ | - | not measured | | | | |
-| tmr_tspc_tgl_x1 | slow | - | not measured | | | | |
-| tmr_tspc_dff_x1 | typ | - | not measured | | | | |
-| tmr_tspc_dff_x1 | slow | - | not measured | | | | |
-| div23_tmr_x1 | typ | - | not measured | | | | |
-| div23_tmr_x1 | slow | - | not measured | | | | |
+| tmr_tspc_tgl_x1 | typ | 1.734 GHz | 1.352 GHz | 0.78 | 0.42 | 25 | 1.366 GHz: QB2 t4 (add, 100 fC): slip |
+| tmr_tspc_tgl_x1 | slow | 1.065 GHz | 0.839 GHz | 0.79 | 0.43 | 24 | 0.847 GHz: QB2 t4 (add, 100 fC): slip |
+| tmr_tspc_dff_x1 | typ | 0.616 GHz | none down to 0.462 GHz | - | - | 29 | 0.466 GHz: Df t0 (add, 100 fC): cycle lost |
+| tmr_tspc_dff_x1 | slow | 0.439 GHz | none down to 0.329 GHz | - | - | 29 | 0.333 GHz: Df t0 (add, 100 fC): cycle lost |
+| div23_tmr_x1 | typ | 1.212 GHz | none down to 0.909 GHz | - | - | 29 | 0.917 GHz: NB0 con0 t5 (remove, 100 fC): pulse added |
+| div23_tmr_x1 | slow | 0.752 GHz | none down to 0.564 GHz | - | - | 29 | 0.569 GHz: NB0 con0 t5 (remove, 100 fC): pulse added |
 
 ## Strike grids of the TMR cells
 
 Every node, every strike time, every mode, at the clock of the cell's table (its rated clock, else the fallback):
 
+- tmr_tspc_tgl_x1 typ at 1.352 GHz (rated clock): copy nodes 0 of 480 strikes at 100 fC fail; other nodes (output stage, shared input) 19 of 80.
+- tmr_tspc_tgl_x1 slow at 0.839 GHz (rated clock): copy nodes 0 of 480 strikes at 100 fC fail; other nodes (output stage, shared input) 17 of 80.
+- tmr_tspc_dff_x1 typ at 0.493 GHz (no rated clock: 0.8 x fmax 0.616 GHz): copy nodes 3 of 112 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0. Failing copy nodes (failures/strikes): Df 3/16.
+- tmr_tspc_dff_x1 slow at 0.351 GHz (no rated clock: 0.8 x fmax 0.439 GHz): copy nodes 3 of 112 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0. Failing copy nodes (failures/strikes): Df 3/16.
+- div23_tmr_x1 typ at 0.970 GHz (no rated clock: 0.8 x fmax 1.212 GHz): copy nodes 0 of 120 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0.
+- div23_tmr_x1 slow at 0.602 GHz (no rated clock: 0.8 x fmax 0.752 GHz): copy nodes 0 of 120 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0.
 
 ## Weakest node per cell, beside the kit's sg13g2_dfrbp_1 wired as a toggle
 
@@ -28,13 +34,13 @@ Same bench, same strike times, same criterion for every cell.
 
 | cell | typ: weakest | Qcrit fC | x kit | slow: weakest | Qcrit fC | x kit |
 |---|---|---|---|---|---|---|
-| tspc_tgl_x1 | X | 2.3 | 0.69 | X | 1.7 | - |
-| tspc_dff_x1 | X | 2.1 | 0.62 | X | 1.4 | - |
-| div23_x1 | not measured | - | - | not measured | - | - |
-| tmr_tspc_tgl_x1 | not measured | - | - | not measured | - | - |
-| tmr_tspc_dff_x1 | not measured | - | - | not measured | - | - |
-| div23_tmr_x1 | not measured | - | - | not measured | - | - |
-| sg13g2_dfrbp_1 | net6 | 3.3 | 1.00 | not measured | - | - |
+| tspc_tgl_x1 | X | 2.3 | 0.69 | X | 1.7 | 0.65 |
+| tspc_dff_x1 | X | 2.1 | 0.62 | X | 1.4 | 0.52 |
+| div23_x1 | XA | 3.0 | 0.92 | XA | 2.2 | 0.85 |
+| tmr_tspc_tgl_x1 | Q | 13.4 | 4.07 | Q | 10.1 | 3.79 |
+| tmr_tspc_dff_x1 | not searched | - | - | not searched | - | - |
+| div23_tmr_x1 | not searched | - | - | not searched | - | - |
+| sg13g2_dfrbp_1 | net6 | 3.3 | 1.00 | net6 | 2.7 | 1.00 |
 
 ## Per node
 
@@ -66,26 +72,165 @@ Clock: typ 3.944 GHz (0.8 x fmax 4.930 GHz), slow 2.422 GHz (0.8 x fmax 3.028 GH
 | n2 | node | 3.1 | 3.1 | 1.5 T, add, edges moved | 2.7 | 2.7 | 1.5 T, add, cycle lost |
 | n3 | node | 26.9 | 38.5 | 1.125 T, add, edges moved | 23.4 | 42.7 | 1.25 T, add, edges moved |
 
+### div23_x1
+
+Clock: typ 2.926 GHz (0.8 x fmax 3.658 GHz), slow 1.833 GHz (0.8 x fmax 2.292 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+| Am1 | node | 15.1 | 15.1 | con1 0.125 T, add, slip | 12.7 | 12.7 | con1 0.125 T, add, slip |
+| An1 | node | 15.8 | 15.8 | con1 2.625 T, remove, slip | 14.0 | 14.0 | con1 2.625 T, remove, slip |
+| An2 | node | 5.8 | 5.8 | con0 0 T, remove, slip | 4.8 | 4.8 | con0 0 T, remove, slip |
+| An3 | node | 23.7 | 23.7 | con1 1.125 T, add, slip | 21.1 | 22.0 | con1 1.25 T, add, slip |
+| Bn2 | node | 7.2 | 7.2 | con1 1.5 T, add, slip | 5.8 | 5.8 | con1 1.5 T, add, slip |
+| Bn3 | node | 31.5 | 31.5 | con0 0.125 T, add, cycle lost | 26.5 | 27.4 | con1 0.25 T, add, edges moved |
+| Bp1 | node | 32.8 | 32.9 | con0 0.625 T, remove, edges moved | 27.3 | 27.4 | con0 0.625 T, remove, edges moved |
+| Bp2 | node | 19.9 | 19.9 | con1 1.625 T, remove, slip | 15.4 | 15.4 | con1 1.75 T, remove, slip |
+| OUT | output | 18.6 | 18.6 | con1 0.5 T, remove, pulse added | 12.2 | 12.2 | con1 0.5 T, remove, pulse added |
+| QA | node | 6.0 | 6.0 | con1 1.5 T, add, slip | 4.8 | 4.8 | con1 1.5 T, add, slip |
+| QB | node | 18.2 | 18.2 | con1 0 T, add, slip | 12.3 | 12.3 | con1 0.125 T, add, slip |
+| QBb | node | 8.4 | 8.4 | con0 0.5 T, add, cycle lost | 6.6 | 6.6 | con0 0.5 T, add, edges moved |
+| **XA** | node | 3.0 | 3.0 | con1 0 T, remove, slip | 2.2 | 2.2 | con1 0 T, remove, slip |
+| XB | node | 3.5 | 3.6 | con1 2 T, remove, slip | 2.6 | 2.6 | con1 2 T, remove, slip |
+| YA | node | 3.1 | 3.1 | con1 1 T, remove, slip | 2.3 | 2.3 | con1 1 T, remove, slip |
+| YB | node | 3.9 | 3.9 | con0 0 T, remove, slip | 2.8 | 2.8 | con0 0 T, remove, slip |
+
+### tmr_tspc_tgl_x1
+
+Clock: typ 1.352 GHz (rated clock), slow 0.839 GHz (rated clock). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+| **Q** | output (voter) | 13.4 | 13.4 | 1 T, remove, pulse added | 10.1 | 10.1 | 0.875 T, remove, pulse added |
+| QB0 | copy c0 (storage) | >100 | >100 | - | >100 | >100 | - |
+| QB1 | copy c1 (storage) | >100 | >100 | - | >100 | >100 | - |
+| QB2 | copy c2 (storage) | >100 | >100 | - | >100 | >100 | - |
+| Qm1 | output voter | >100 | >100 | - | >100 | >100 | - |
+| Qm2 | output voter | >100 | >100 | - | >100 | >100 | - |
+| Qp1 | output voter | 82.2 | 82.2 | 0.875 T, remove, pulse added | 85.8 | 85.8 | 0.875 T, remove, pulse added |
+| Qp2 | output voter | 72.1 | 72.1 | 1 T, remove, pulse added | 59.2 | 59.2 | 1.125 T, remove, pulse added |
+| T0n2 | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| T0n3 | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| T1n2 | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| T1n3 | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| T2n2 | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| T2n3 | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| V0m1 | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| V0m2 | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| V0p1 | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| V0p2 | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| V0u | copy c0 | >100 | >100 | - | >100 | >100 | - |
+| V1m1 | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| V1m2 | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| V1p1 | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| V1p2 | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| V1u | copy c1 | >100 | >100 | - | >100 | >100 | - |
+| V2m1 | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| V2m2 | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| V2p1 | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| V2p2 | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| V2u | copy c2 | >100 | >100 | - | >100 | >100 | - |
+| X0 | copy c0 (storage) | >100 | >100 | - | >100 | >100 | - |
+| X1 | copy c1 (storage) | >100 | >100 | - | >100 | >100 | - |
+| X2 | copy c2 (storage) | >100 | >100 | - | >100 | >100 | - |
+| Y0 | copy c0 (storage) | >100 | >100 | - | >100 | >100 | - |
+| Y1 | copy c1 (storage) | >100 | >100 | - | >100 | >100 | - |
+| Y2 | copy c2 (storage) | >100 | >100 | - | >100 | >100 | - |
+
+Strike grid (typ 1.352 GHz, slow 0.839 GHz): F the output changed, f a copy stayed out of step, + a copy flipped and was restored, . nothing flipped; one character per strike time.
+
+| node | class | typ | slow |
+|---|---|---|---|
+| Q | output (voter), not a copy node | `....FFF....FFFFF` | `....FFFF...FFFFF` |
+| QB0 | copy c0 (storage) | `...+++++..++++++` | `...+++++..++++++` |
+| QB1 | copy c1 (storage) | `...+++++..++++++` | `...+++++..++++++` |
+| QB2 | copy c2 (storage) | `..++++++..++++++` | `..++++++..++++++` |
+| Qm1 | output voter, not a copy node | `................` | `................` |
+| Qm2 | output voter, not a copy node | `................` | `................` |
+| Qp1 | output voter, not a copy node | `....FFFFFF......` | `.....FFF........` |
+| Qp2 | output voter, not a copy node | `....FFFFF.......` | `....FFFFF.......` |
+| T0n2 | copy c0 | `.......+.+......` | `.......+..+.....` |
+| T0n3 | copy c0 | `+++........+....` | `.++........+....` |
+| T1n2 | copy c1 | `.......+.+......` | `.......+........` |
+| T1n3 | copy c1 | `+++.......++...+` | `+++.......++...+` |
+| T2n2 | copy c2 | `.......+.+......` | `.......+..+.....` |
+| T2n3 | copy c2 | `+++........+....` | `.++........+....` |
+| V0m1 | copy c0 | `................` | `................` |
+| V0m2 | copy c0 | `................` | `................` |
+| V0p1 | copy c0 | `....+++++.......` | `.....++++.......` |
+| V0p2 | copy c0 | `.++++++++..+....` | `..+++++++.......` |
+| V0u | copy c0 | `....++..+.......` | `.....+..........` |
+| V1m1 | copy c1 | `................` | `................` |
+| V1m2 | copy c1 | `................` | `.......+........` |
+| V1p1 | copy c1 | `....+++++.......` | `.....++++.......` |
+| V1p2 | copy c1 | `+++++++++..+....` | `..+++++++.......` |
+| V1u | copy c1 | `.....+.++.......` | `.....+..........` |
+| V2m1 | copy c2 | `................` | `................` |
+| V2m2 | copy c2 | `................` | `................` |
+| V2p1 | copy c2 | `....+++++.......` | `.....+++++......` |
+| V2p2 | copy c2 | `.+++++++++......` | `..++++++++......` |
+| V2u | copy c2 | `....+++++.......` | `.....++++.......` |
+| X0 | copy c0 (storage) | `+++...++++.....+` | `++++..++++......` |
+| X1 | copy c1 (storage) | `++++..++++.....+` | `++++..++++......` |
+| X2 | copy c2 (storage) | `+++...++++......` | `++++..++++......` |
+| Y0 | copy c0 (storage) | `++++++++.++...++` | `++++++++.++...++` |
+| Y1 | copy c1 (storage) | `++++++++.++..+++` | `++++++++.++...++` |
+| Y2 | copy c2 (storage) | `++++++++..+...++` | `++++++++..+...++` |
+
+### tmr_tspc_dff_x1 (partial table, typ: strike grid of 7 of 31 nodes, no Qcrit searched; slow: strike grid of 7 of 31 nodes, no Qcrit searched)
+
+Clock: typ 0.493 GHz (no rated clock: 0.8 x fmax 0.616 GHz), slow 0.351 GHz (no rated clock: 0.8 x fmax 0.439 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+
+Strike grid (typ 0.493 GHz, slow 0.351 GHz): F the output changed, f a copy stayed out of step, + a copy flipped and was restored, . nothing flipped; one character per strike time.
+
+| node | class | typ | slow |
+|---|---|---|---|
+| Df | node | `F......F.......F` | `F......F.......F` |
+| QB0 | copy c0 (storage) | `....++++...+++++` | `....++++...+++++` |
+| R0n1 | copy c0 | `........+......+` | `........+......+` |
+| R0n2 | copy c0 | `................` | `................` |
+| R0n3 | copy c0 | `................` | `................` |
+| X0 | copy c0 (storage) | `+.......++++....` | `+.......++++....` |
+| Y0 | copy c0 (storage) | `...+....++++++++` | `...+....++++++++` |
+
+### div23_tmr_x1 (partial table, typ: strike grid of 3 of 61 nodes, no Qcrit searched; slow: strike grid of 3 of 61 nodes, no Qcrit searched)
+
+Clock: typ 0.970 GHz (no rated clock: 0.8 x fmax 1.212 GHz), slow 0.602 GHz (no rated clock: 0.8 x fmax 0.752 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
+
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+
+Strike grid (typ 0.970 GHz, slow 0.602 GHz): F the output changed, f a copy stayed out of step, + a copy flipped and was restored, . nothing flipped; one character per strike time.
+
+| node | class | typ con0 | typ con1 | slow con0 | slow con1 |
+|---|---|---|---|---|---|
+| QAb0 | copy c0 (storage) | `...........+++++` | `..........+++++++..+++++` | `...........+++++` | `..........+++++++..+++++` |
+| QB0 | copy c0 (storage) | `...+++++..++++++` | `...+++++..++++++...+++++` | `...+++++..++++++` | `...+++++..++++++...+++++` |
+| XB0 | copy c0 (storage) | `+++...+++......+` | `+++...+++.....+++......+` | `+++...++++......` | `+++...+++.....+++.......` |
+
 ### sg13g2_dfrbp_1
 
-Clock: typ 2.546 GHz (0.8 x fmax 3.182 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
+Clock: typ 2.546 GHz (0.8 x fmax 3.182 GHz), slow 1.548 GHz (0.8 x fmax 1.935 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 
-| node | class | Qcrit typ | lost/gained typ | where typ |
-|---|---|---|---|---|
-| Db | input | 5.6 | 5.6 | 0.75 T, remove, slip |
-| Q | output | 18.9 | 18.9 | 0.5 T, remove, pulse added |
-| Q_N | output (fed back to D) | 22.6 | 22.6 | 0.625 T, add, slip |
-| clkneg | clock | 17.0 | 17.0 | 0.625 T, remove, slip |
-| clkpos | clock | 25.1 | 25.1 | 0.75 T, add, slip |
-| net1 | output | 22.5 | 22.5 | 1.5 T, remove, pulse added |
-| net10 | node | 14.5 | 14.5 | 1.625 T, add, slip |
-| net11 | node | >200 | >200 | - |
-| net12 | node | >200 | >200 | - |
-| net2 | slave | >200 | >200 | - |
-| net3 | node | 57.4 | 57.4 | 0.625 T, remove, pulse added |
-| net4 | master | 18.1 | 18.1 | 0.125 T, remove, slip |
-| net5 | slave | 7.9 | 7.9 | 0.5 T, remove, slip |
-| **net6** | master | 3.3 | 3.3 | 0.875 T, remove, slip |
-| net7 | node | 9.0 | 9.2 | 0.25 T, add, edges moved |
-| net8 | node | >200 | >200 | - |
-| net9 | node | 192.8 | >200 | 0.125 T, add, edges moved |
+| node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
+|---|---|---|---|---|---|---|---|
+| Db | input | 5.6 | 5.6 | 0.75 T, remove, slip | 4.8 | 4.8 | 0.75 T, remove, slip |
+| Q | output | 18.9 | 18.9 | 0.5 T, remove, pulse added | 13.7 | 13.7 | 0.5 T, remove, pulse added |
+| Q_N | output (fed back to D) | 22.6 | 22.6 | 0.625 T, add, slip | 16.1 | 16.1 | 0.75 T, add, slip |
+| clkneg | clock | 17.0 | 17.0 | 0.625 T, remove, slip | 13.7 | 13.7 | 0.625 T, remove, slip |
+| clkpos | clock | 25.1 | 25.1 | 0.75 T, add, slip | 18.5 | 18.5 | 0.75 T, add, slip |
+| net1 | output | 22.5 | 22.5 | 1.5 T, remove, pulse added | 16.3 | 16.3 | 1.5 T, remove, pulse added |
+| net10 | node | 14.5 | 14.5 | 1.625 T, add, slip | 12.9 | 12.9 | 1.75 T, add, slip |
+| net11 | node | >200 | >200 | - | >200 | >200 | - |
+| net12 | node | >200 | >200 | - | >200 | >200 | - |
+| net2 | slave | >200 | >200 | - | >200 | >200 | - |
+| net3 | node | 57.4 | 57.4 | 0.625 T, remove, pulse added | 59.2 | 59.2 | 0.625 T, remove, pulse added |
+| net4 | master | 18.1 | 18.1 | 0.125 T, remove, slip | 15.7 | 15.7 | 0.125 T, remove, slip |
+| net5 | slave | 7.9 | 7.9 | 0.5 T, remove, slip | 6.9 | 6.9 | 0.5 T, remove, slip |
+| **net6** | master | 3.3 | 3.3 | 0.875 T, remove, slip | 2.7 | 2.7 | 0.875 T, remove, slip |
+| net7 | node | 9.0 | 9.2 | 0.25 T, add, edges moved | 6.6 | 6.8 | 0.25 T, add, edges moved |
+| net8 | node | >200 | >200 | - | >200 | >200 | - |
+| net9 | node | 192.8 | >200 | 0.125 T, add, edges moved | 164.2 | 191.0 | 0.125 T, add, edges moved |
