@@ -10,9 +10,9 @@ are struck, when, with what, and what passes.
     passes when the output edge sequence equals the unstruck run's and every
     copy is back in step within two output periods.
 
-A Result is one struck run; results are kept in memory per deck, so the
-Qcrit search and the rated-clock scan never simulate one strike twice in a
-process.
+A Result is one struck run; results are kept per deck, in memory and in
+build/inject/, so the Qcrit search and the rated-clock scan never simulate
+one strike twice and an interrupted run resumes (the tests bypass both).
 
 Python 3.11 standard library only.
 """

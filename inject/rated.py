@@ -6,8 +6,10 @@ in every mode, passes.
 
 The scan steps down one lattice step at a time from fmax and never bisects,
 so a clock is rated only where it was run whole. At each clock the strikes
-that failed one step up run first; the clock is dropped at its first failing
-strike (kept as the evidence above the rated clock). At the first clock where
+that failed most recently run first (the last of them is started a few
+clocks ahead in parallel), then the rest, those on nodes that failed before
+first; the clock is dropped at its first failing strike (kept as the
+evidence above the rated clock). At the first clock where
 all pass, char/ftoggle.py's judge must also see the cell divide in every
 mode. Nothing is rated when no clock passes down to floor x fmax.
 

@@ -48,7 +48,7 @@ class Figures:
 
     def rated_scan(self, cell, corner):
         """The rated-clock scan of a TMR cell at a corner (reports/qcrit.json
-        rated, inject/rated.py), or None when none ran."""
+        rated_clock, inject/rated.py), or None when none ran."""
         return (self.report("qcrit") or {}).get("rated_clock", {}).get(cell, {}).get(corner)
 
     def rated_clock(self, cell, corner):

@@ -87,8 +87,8 @@ def _no_rated(fig, cell, c):
     if e is None:
         return "no rated-clock scan (reports/qcrit.json rated_clock: make qcrit)"
     low = e["above"][-1] if e["above"] else None
-    return (f"no rated clock: a strike fails at every clock from fmax {ghz(e['fmax_hz'])} down to "
-            f"{ghz(e['floor_hz'])}" + (f" (lowest tried, {ghz(low['hz'])}: {low['why']})" if low else ""))
+    return (f"no rated clock: no clock from fmax {ghz(e['fmax_hz'])} down to {ghz(e['floor_hz'])} "
+            "passes the strike protocol" + (f" (lowest tried, {ghz(low['hz'])}: {low['why']})" if low else ""))
 
 
 def _rated_reported(t, fig, kit):
