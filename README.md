@@ -187,7 +187,7 @@ library (621 ngspice jobs per corner; div23_tmr_x1 is most of it), printing
 a progress line as it goes. On a fresh clone with an empty HOME, `.ci/run`
 took 49 min 23 s wall and 361 CPU-minutes on an otherwise idle 8-core machine
 (reports/ci.json, 2026-12-17, commit 4deb513): make about 31 min, of which
-characterisation 16 min at typ and 12 at slow (the same jobs took 6 and 9
+characterisation 14 min at typ and 12 at slow (the same jobs took 6 and 9
 minutes on the 2026-12-16 machine), and 1,066 tests 17 min 36 s, most of them
 the 600 re-struck strikes of issue 13's sample (100 per TMR cell and corner;
 a div23_tmr_x1 strike run is 15-30 s). That is within the brief's hour on 8
