@@ -204,9 +204,8 @@ def deck(b: Bench, freq: float) -> tuple[str, float]:
     lines = standard_bench.clock_lines(T, c.vdd, "clk", delay)
     nets = {info["clk"]: "clk", info["out"]: "out", "VDD": "vdd", "VSS": "0", **info.get("tie", {})}
     if info.get("data"):
-        # D toggles every cycle, half a period after each source clock rise
         nets[info["data"]] = "d"
-        lines.append(f"VD d 0 {spice.clock(2 * T, delay + T / 2, c.vdd, standard_bench.source_edge())}")
+        lines.append(standard_bench.data_line(T, c.vdd, "d", delay))
     if b.con is not None:
         nets["CON"] = "con"
         lines.append(f"VCON con 0 {c.vdd if b.con else 0}")

@@ -100,9 +100,8 @@ class Bench:
         c, T = self.c, self.T
         spec = cellnet.SPECS[self.net.cell]
         body = standard_bench.clock_lines(T, c.vdd, "clk")
-        if spec.kind == "dff":   # D toggles at every source fall, half a period from the sampling rise
-            e = standard_bench.source_edge()
-            body.append(f"VD d 0 PULSE(0 {c.vdd} {T:.6e} {e:.3e} {e:.3e} {T - e:.6e} {2 * T:.6e})")
+        if spec.kind == "dff":
+            body.append(standard_bench.data_line(T, c.vdd, "d"))
         if self.mode.con is not None:
             body.append(f"VCON con 0 {c.vdd * self.mode.con}")
         nets = dict(spec.wiring, VDD="vdd", VSS="0")

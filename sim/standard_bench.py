@@ -101,6 +101,15 @@ def clock_lines(period: float, vdd: float, pin_net: str = "clk", delay: float | 
     return lines
 
 
+def data_line(period: float, vdd: float, net: str = "d", delay: float | None = None) -> str:
+    """Deck line of a register's D: an ideal source with the clock source's
+    edges that toggles every cycle, half a period after each source clock
+    rise (the source's first rise at `delay`, default half a period), so D
+    changes away from the sampling edge and Q toggles every cycle."""
+    d = period / 2 if delay is None else delay
+    return f"VD {net} 0 {spice.clock(2 * period, d + period / 2, vdd, source_edge())}"
+
+
 def load_line(net: str) -> str:
     return f"CLOAD {net} 0 {load_cap():.3e}"
 
