@@ -18,6 +18,7 @@ import argparse
 import concurrent.futures as cf
 import json
 import os
+import resource
 import sys
 import time
 
@@ -70,9 +71,18 @@ def jobs_for(spec, netlist):
 
 
 def run_job(cell, corner_name, netlist, fname, args):
+    """(value, CPU seconds) of one job: this worker's own CPU time plus that of
+    the ngspice processes it ran and waited for."""
+    before = _cpu_seconds()
     spec = cells.spec(cell)
     b = measure.Bench(spec, spice.corner(corner_name), netlist)
-    return getattr(measure, fname)(b, *args)
+    value = getattr(measure, fname)(b, *args)
+    return value, _cpu_seconds() - before
+
+
+def _cpu_seconds():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def when(state):
@@ -138,6 +148,7 @@ def characterise(corner_name, cell_names, build, jobs):
     cost = {"constraint": 0, "min_pulse_width": 1, "seq_leakage": 2, "seq_point": 3, "data_cap_div23": 4}
     todo.sort(key=lambda j: (cost.get(j[2], 5), -os.path.getsize(specs[j[0]][1])))
     got = {c: {} for c in cell_names}
+    cost_by_kind = {}   # job function -> [jobs, CPU seconds], for reports/ci.md
     t0 = time.time()
     print(f"char {corner_name}: {len(todo)} ngspice jobs for {len(cell_names)} cells on {jobs} cores", flush=True)
     with cf.ProcessPoolExecutor(jobs) as pool:
@@ -146,13 +157,16 @@ def characterise(corner_name, cell_names, build, jobs):
         for n, f in enumerate(cf.as_completed(futs), 1):
             cell, key, fn = futs[f]
             try:
-                got[cell][key] = f.result()
+                got[cell][key], cpu = f.result()
             except spice.SimError as e:
                 raise spice.SimError(f"{cell} {fn}{key}: {str(e).splitlines()[0]}")
+            tally = cost_by_kind.setdefault(fn, [0, 0.0])
+            tally[0] += 1
+            tally[1] += cpu
             if n % 25 == 0 or n == len(todo):
                 print(f"char {corner_name}: {n}/{len(todo)} jobs, {time.time() - t0:.0f} s", flush=True)
     results = {c: assemble(specs[c][0], got[c]) for c in cell_names}
-    return corner, specs, results, time.time() - t0
+    return corner, specs, results, time.time() - t0, cost_by_kind
 
 
 def write_outputs(corner, specs, results, build, out_dir):
@@ -180,8 +194,11 @@ def main():
     cell_names = a.cells.split(",") if a.cells else library_cells()
     try:
         for name in a.corner.split(","):
-            corner, specs, results, secs = characterise(name, cell_names, a.build, a.jobs)
+            corner, specs, results, secs, cost = characterise(name, cell_names, a.build, a.jobs)
             path = write_outputs(corner, specs, results, a.build, a.out or os.path.join(a.build, "liberty"))
+            save(os.path.join(a.build, "char", f"{name}.cost.json"),
+                 json.dumps({"wall_s": round(secs, 1), "jobs": {k: {"count": n, "cpu_s": round(c, 1)}
+                                                                for k, (n, c) in sorted(cost.items())}}, indent=1))
             print(f"char {name}: {path} ({secs:.0f} s)", flush=True)
     except spice.SimError as e:
         print(f"char: {e}", file=sys.stderr)
