@@ -13,7 +13,7 @@ JOBS      ?= $(shell nproc)
 # command ends, and characterisation would print nothing for many minutes.
 MAKEFLAGS += -j$(JOBS)
 
-.PHONY: all tool library views test bench clean unmet release
+.PHONY: all tool layouts extraction block library views test bench clean unmet release
 all: library
 
 $(VENV)/.stamp: requirements.txt
@@ -25,7 +25,8 @@ Z3_DIR = $(shell $(VENV)/bin/python -c 'import z3, os; print(os.path.dirname(z3.
 TOOL_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h')
 GDS       := $(CELLS:%=$(BUILD)/%.gds)
 EXT_STAMP := $(BUILD)/ext/.stamp
-LIB_STAMP := $(BUILD)/liberty/.stamp
+CORNERS   := $(shell awk '$$1 == "corner" {print $$2}' tech/sg13g2.corners)
+CHAR_STAMPS := $(CORNERS:%=$(BUILD)/liberty/.%.stamp)
 
 # Each stage is a file target, so a second `make` redoes only what changed.
 tool: $(BIRDIV)
@@ -50,6 +51,10 @@ $(BUILD)/%.gds: cells/%.net $(BIRDIV) tech/$(TEMPLATE).tech
 $(BUILD)/$(TEMPLATE).tech.lef: tech/$(TEMPLATE).tech $(BIRDIV)
 	$(BIRDIV) techlef --template $(TEMPLATE) -o $@
 
+# Stages by name, so .ci/run can time each (reports/ci.md).
+layouts: $(GDS) $(BUILD)/$(TEMPLATE).tech.lef
+extraction: $(EXT_STAMP)
+
 # Every cell is extracted with Magic and characterised in ngspice at every
 # corner of tech/sg13g2.corners into build/liberty/ (make views commits it).
 $(EXT_STAMP): $(GDS) extract/extract.py extract/extract.tcl
@@ -57,12 +62,15 @@ $(EXT_STAMP): $(GDS) extract/extract.py extract/extract.tcl
 	touch $@
 
 # The Liberty depends on the characterisation's own modules only, so a
-# datasheet or ftoggle edit does not re-characterise the library.
+# datasheet or ftoggle edit does not re-characterise the library. One
+# session per corner (`make char-typ` runs one alone).
 CHAR_SOURCES := char/char.py char/cells.py char/liberty.py char/measure.py sim/spice.py \
                 sim/textfile.py verify/cellinfo.py
-$(LIB_STAMP): $(EXT_STAMP) $(CHAR_SOURCES) tech/sg13g2.corners
-	$(BIRDIV) char --corner typ,slow --build $(BUILD)
+$(BUILD)/liberty/.%.stamp: $(EXT_STAMP) $(CHAR_SOURCES) tech/sg13g2.corners
+	$(BIRDIV) char --corner $* --build $(BUILD) --jobs $(JOBS)
 	touch $@
+$(CORNERS:%=char-%): char-%: $(BUILD)/liberty/.%.stamp
+.PHONY: $(CORNERS:%=char-%)
 
 # The demonstrator block (block/README.md): every row cell placed and routed
 # by OpenROAD from the library's LEFs and the committed typ Liberty, merged
@@ -71,10 +79,17 @@ BLOCK_GDS := $(BUILD)/block/demo89.gds
 $(BLOCK_GDS): $(GDS) $(BUILD)/$(TEMPLATE).tech.lef liberty/birdiv_typ_1p20V_25C.lib \
               $(wildcard block/*.v block/*.tcl block/*.py block/*.sdc)
 	$(PYTHON) block/run.py --no-checks --threads $(JOBS)
+block: $(BLOCK_GDS)
 
-library: $(BUILD)/$(TEMPLATE).tech.lef $(LIB_STAMP) $(BLOCK_GDS)
+# The cells report runs the kit's DRC and LVS of every cell; a file target,
+# so that `make test` after `make` does not run them again.
+CELLS_REPORT := $(BUILD)/cells_report.stamp
+$(CELLS_REPORT): $(BUILD)/$(TEMPLATE).tech.lef $(CHAR_STAMPS) $(BLOCK_GDS) verify/cells_report.py \
+                 verify/cell_docs.py $(CELLS:%=cells/%.net)
 	$(VENV)/bin/python verify/cells_report.py --build $(BUILD) --out reports/cells.md
 	$(VENV)/bin/python verify/cell_docs.py
+	touch $@
+library: $(CELLS_REPORT)
 
 # The committed LEF and Liberty views (lef/, liberty/) are what the flow
 # regenerates; tests compare them. Refresh them here after an intended change.
@@ -85,10 +100,12 @@ views: library
 
 # The list of what is not met (spec/, verify/unmet.py) is printed before the
 # tests, so that pytest's own summary stays the last thing CI prints. The list
-# does not fail the run; a failing test does.
+# does not fail the run; a failing test does. Work stealing: a worker that
+# runs out of tests takes some of another's queue, so a long test late in a
+# queue (the block's DRC) does not leave cores idle at the end.
 test: library
 	@$(PYTHON) verify/unmet.py
-	$(VENV)/bin/python -m pytest -n $(JOBS) tests
+	$(VENV)/bin/python -m pytest -n $(JOBS) --dist worksteal tests
 
 # One line per target or brief item that the committed measurements do not
 # meet (UNMET ...), then the count.

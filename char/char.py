@@ -4,11 +4,16 @@
     python3 char/char.py --corner typ,slow [--cells A,B] [--build build] [--out build/liberty] [-j N]
 
 Per corner, one characterisation session builds every measurement of every
-cell as an independent ngspice job (char/measure.py), runs them in parallel
-across cores with a progress line per job, and writes
+cell as an independent ngspice job (char/measure.py: a sequential cell's
+whole clock-to-output table per divider mode, a setup and hold pair, a pulse
+width, a combinational table point, ...), runs them in parallel on the cores
+the process may use with a progress line, starts each search (setup, hold,
+pulse width) beside the committed Liberty's answer (previous_answers: the
+answer is the full bisection's all the same), and writes
 build/liberty/birdiv_<corner suffix>.lib (committed as liberty/ by make views) (names like the kit's:
 sg13g2_stdcell_typ_1p20V_25C -> birdiv_typ_1p20V_25C) plus the raw figures
-in build/char/<corner>.json for the datasheets. Cells are read from
+in build/char/<corner>.json for the datasheets, and the CPU time of each
+job kind in build/char/<corner>.cost.json (reports/ci.md). Cells are read from
 build/ext/<cell>.spice (extract/extract.py). With --cells, only those cells
 are characterised and the Liberty file holds just them (used by the tests).
 """
@@ -30,17 +35,54 @@ import liberty  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from textfile import save  # noqa: E402
+import cores  # noqa: E402
 from cellinfo import cell_size, library_cells  # noqa: E402
+import liberty_check  # noqa: E402  (the project's Liberty reader)
 
 MID = 2  # index of the (slew, load) point used for scalar figures
+# The CLK -> Q table of a sequential cell is one run per divider mode (CON
+# level); a 2/3 cell's table holds the worse of its two modes at each point,
+# and its clock-pin figures are those of the last mode (CON = 1, divide by 3).
+SEQ_MODES = {"dff": [None], "toggle": [None], "div23": [0, 1]}
 
 
 def has_devices(netlist):
     return any(ln[:1] in "xX" for ln in spice.read_subckt(netlist)[2].splitlines())
 
 
-def jobs_for(spec, netlist):
-    """[(key, function name, args)] for one cell."""
+def previous_answers(corner):
+    """{cell: {job key: value}} of the searches (setup and hold, minimum pulse
+    widths) as the committed Liberty of this corner gives them, in seconds;
+    {} when there is none. Each search starts beside its earlier answer and
+    still finds the full bisection's answer (measure.bisect): an answer that
+    no longer holds costs two runs and is found again."""
+    path = os.path.join(REPO, "liberty", f"{liberty.LIBRARY}_{corner.suffix}.lib")
+    if not os.path.isfile(path):
+        return {}
+    lib = liberty_check.parse(open(path).read())
+    out = {}
+    for cell in lib.children[0].find("cell") if lib.children else []:
+        got = out.setdefault(cell.name, {})
+        for pin in cell.find("pin"):
+            for hl in ("high", "low"):
+                if f"min_pulse_width_{hl}" in pin.attrs:
+                    got[("mpw", hl)] = float(pin.attrs[f"min_pulse_width_{hl}"]) * 1e-9
+            for t in pin.find("timing"):
+                kind = t.attrs.get("timing_type", "").replace("_rising", "")
+                if kind not in ("setup", "hold"):
+                    continue
+                for rising in (True, False):
+                    g = t.find(f"{'rise' if rising else 'fall'}_constraint")
+                    for i, row in enumerate(liberty_check.table(g[0]) if g else []):
+                        for j, v in enumerate(row):
+                            got.setdefault(("constraint", rising, i, j), {})[kind] = v * 1e-9
+    return out
+
+
+def jobs_for(spec, netlist, previous=None):
+    """[(key, function name, args)] for one cell; `previous`: the committed
+    answers of its searches (previous_answers)."""
+    previous = previous or {}
     js = []
     if not has_devices(netlist):
         return js
@@ -53,18 +95,17 @@ def jobs_for(spec, netlist):
         for st in cells.leakage_states(spec):
             js.append((("leak", tuple(sorted(st.items()))), "comb_leakage", (st,)))
     if spec.kind in ("dff", "toggle", "div23"):
-        for i, s in enumerate(measure.SLEWS):
-            for j, c in enumerate(measure.loads(spec.drive)):
-                js.append((("arc", 0, i, j), "seq_point", (s, c)))
+        for con in SEQ_MODES[spec.kind]:
+            js.append((("seq", con), "seq_table", (con,)))
         js.append((("seqleak",), "seq_leakage", ()))
-        js.append((("mpw", "high"), "min_pulse_width", (True,)))
-        js.append((("mpw", "low"), "min_pulse_width", (False,)))
+        js.append((("mpw", "high"), "min_pulse_width", (True, previous.get(("mpw", "high")))))
+        js.append((("mpw", "low"), "min_pulse_width", (False, previous.get(("mpw", "low")))))
     if spec.kind in ("dff", "div23"):
-        for kind in ("setup", "hold"):
-            for rising in (True, False):
-                for i, cs in enumerate(measure.CONSTRAINT_SLEWS):
-                    for j, ds in enumerate(measure.CONSTRAINT_SLEWS):
-                        js.append(((kind, rising, i, j), "constraint", (kind, rising, cs, ds)))
+        for rising in (True, False):
+            for i, cs in enumerate(measure.CONSTRAINT_SLEWS):
+                for j, ds in enumerate(measure.CONSTRAINT_SLEWS):
+                    key = ("constraint", rising, i, j)
+                    js.append((key, "setup_hold", (rising, cs, ds, previous.get(key))))
     if spec.kind == "div23":
         js.append((("datacap",), "data_cap_div23", ()))
     return js
@@ -83,6 +124,18 @@ def run_job(cell, corner_name, netlist, fname, args):
 def _cpu_seconds():
     own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def worst_of_modes(records):
+    """One table point from the records of each divider mode: for each output
+    edge the slower mode's delay, with that mode's transition and energy; the
+    clock-pin figures of the last mode."""
+    out = dict(records[-1])
+    for k in ("rise", "fall"):
+        worst = max(records, key=lambda r: r[f"cell_{k}"])
+        for f in (f"cell_{k}", f"{k}_transition", f"{k}_energy"):
+            out[f] = worst[f]
+    return out
 
 
 def when(state):
@@ -107,7 +160,8 @@ def assemble(spec, got):
             if key[0] == "leak":
                 res["leakage"][when(key[1])] = v
     if spec.kind in ("dff", "toggle", "div23"):
-        pts = [[got[("arc", 0, i, j)] for j in range(m)] for i in range(n)]
+        tables = [got[("seq", con)] for con in SEQ_MODES[spec.kind]]
+        pts = [[worst_of_modes([tab[(i, j)] for tab in tables]) for j in range(m)] for i in range(n)]
         arc = {"in": spec.clock, "out": spec.outputs[0], "type": "rising_edge",
                "sense": "non_unate" if spec.kind == "dff" else "non_unate"}
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy"):
@@ -125,7 +179,8 @@ def assemble(spec, got):
     if spec.kind in ("dff", "div23"):
         k3 = len(measure.CONSTRAINT_SLEWS)
         for kind in ("setup", "hold"):
-            res[kind] = {("rise" if r else "fall"): [[got[(kind, r, i, j)] for j in range(k3)] for i in range(k3)]
+            res[kind] = {("rise" if r else "fall"): [[got[("constraint", r, i, j)][kind] for j in range(k3)]
+                                                     for i in range(k3)]
                          for r in (True, False)}
     if spec.kind == "div23":
         c = got[("datacap",)]
@@ -135,6 +190,7 @@ def assemble(spec, got):
 
 def characterise(corner_name, cell_names, build, jobs):
     corner = spice.corner(corner_name)
+    previous = previous_answers(corner)
     todo, specs = [], {}
     for cell in cell_names:
         netlist = spice.extracted_path(cell, build)
@@ -142,10 +198,10 @@ def characterise(corner_name, cell_names, build, jobs):
             raise spice.SimError(f"{netlist}: no extracted netlist (run birdiv extract {cell})")
         spec = cells.spec(cell)
         specs[cell] = (spec, netlist)
-        todo += [(cell, key, fn, args) for key, fn, args in jobs_for(spec, netlist)]
+        todo += [(cell, key, fn, args) for key, fn, args in jobs_for(spec, netlist, previous.get(cell))]
     # long jobs first (by kind, then the largest netlist), so the pool does
     # not end on one long bisection of a big cell
-    cost = {"constraint": 0, "min_pulse_width": 1, "seq_leakage": 2, "seq_point": 3, "data_cap_div23": 4}
+    cost = {"seq_table": 0, "setup_hold": 1, "min_pulse_width": 2, "seq_leakage": 3, "data_cap_div23": 4}
     todo.sort(key=lambda j: (cost.get(j[2], 5), -os.path.getsize(specs[j[0]][1])))
     got = {c: {} for c in cell_names}
     cost_by_kind = {}   # job function -> [jobs, CPU seconds], for reports/ci.md
@@ -189,7 +245,7 @@ def main():
     ap.add_argument("--cells", default=None, help="comma-separated (default: cells/LIBRARY)")
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
     ap.add_argument("--out", default=None, help="default BUILD/liberty (make views copies it to liberty/)")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("-j", "--jobs", type=int, default=cores.usable())
     a = ap.parse_args()
     cell_names = a.cells.split(",") if a.cells else library_cells()
     try:

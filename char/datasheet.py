@@ -39,6 +39,7 @@ import cells  # noqa: E402
 import liberty_check as lc  # noqa: E402
 import power  # noqa: E402
 import report as qcrit_report  # noqa: E402  (inject/report.py: rated clocks, strikes, Qcrit)
+import cores  # noqa: E402
 import spice  # noqa: E402
 import standard_bench  # noqa: E402
 from textfile import save  # noqa: E402  (atomic: an earlier good file is only replaced by a whole one)
@@ -322,7 +323,7 @@ def main():
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
     # at most this many simulations at once (one ngspice thread each); fewer
     # leaves cores to a build running beside it
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=cores.usable())
     a = ap.parse_args()
     if a.jobs < 1:
         ap.error("--jobs must be >= 1")

@@ -65,6 +65,7 @@ sys.path[:0] = [os.path.join(REPO, "sim"), os.path.join(REPO, "verify")]
 import spec  # noqa: E402
 import spice  # noqa: E402
 import standard_bench  # noqa: E402
+import cores  # noqa: E402
 import textfile  # noqa: E402  (atomic: --md reads the figures it rewrites)
 from spice import SimError  # noqa: E402
 
@@ -783,7 +784,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--ext", default=os.path.join(REPO, "build", "ext"), help="extracted netlists")
     ap.add_argument("--netlist", help="simulate this netlist as CELL (e.g. a damaged copy)")
     ap.add_argument("--plot", help="SVG plot path (default build/ftoggle/<cell or all>.svg)")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", "--jobs", type=int, default=cores.usable())
     a = ap.parse_args(argv)
     t_start = time.time()
     md = a.out or os.path.join(REPO, "reports", "ftoggle.md")
@@ -859,7 +860,7 @@ def main(argv: list[str]) -> int:
                 os.path.dirname(plot), f"wave_{s.bench.cell}_{s.bench.n}_{s.bench.corner.name}.svg"),
                 s.bench.corner.vdd)
     if a.all:
-        write_report(records, md, js, {"wall_s": round(elapsed, 1), "jobs": a.jobs, "cores": os.cpu_count()})
+        write_report(records, md, js, {"wall_s": round(elapsed, 1), "jobs": a.jobs, "cores": cores.usable()})
         say(f"ftoggle: wrote {md}, {js}")
     say(f"ftoggle: plot {plot}")
     if a.json:

@@ -60,10 +60,12 @@ class Bench:
         return self.c.vdd if bit else 0.0
 
     def ramp_points(self, edges, start_bit, slew):
-        """PWL through `edges` [(t50, new_bit)] centred on their 50 % time."""
-        e = full_edge(slew)
+        """PWL through `edges` [(t50, new_bit)] centred on their 50 % time;
+        `slew` is one slew for all, or a list with one per edge."""
+        slews = slew if isinstance(slew, list) else [slew] * len(edges)
         pts, bit = [(0.0, self.level(start_bit))], start_bit
-        for t, nb in edges:
+        for (t, nb), sl in zip(edges, slews):
+            e = full_edge(sl)
             pts += [(t - e / 2, self.level(bit)), (t + e / 2, self.level(nb))]
             bit = nb
         return spice.pwl(pts)
@@ -261,6 +263,106 @@ def seq_point(b, slew, load):
     return r
 
 
+# The whole CLK -> Q table in one run per divider mode (seq_table): two
+# settling cycles, then for each input slew a lead-in cycle (so that the
+# clock fall before the first measured rise has that slew too) and a group of
+# measured cycles (a toggle: Q rises and falls; a register: D = 1, 0, 0, 1
+# with Q = 1 before, so Q holds high, falls, holds low and rises; a 2/3 cell:
+# one output period); one instance of the cell per load, each with its own
+# clock source, D source and supply.
+SETTLE_CYCLES = 2
+DFF_GROUP = [1, 0, 0, 1]
+
+
+def _group_cycles(b, con):
+    if b.spec.kind == "dff":
+        return len(DFF_GROUP)
+    return 3 if (b.spec.kind == "div23" and con) else 2
+
+
+def seq_table(b, con=None):
+    """{(slew index, load index): record} of CLK -> Q (IN -> OUT at CON = con
+    for a 2/3 cell) for every table point, from one run: the clock's edges
+    take each slew in turn (a group of cycles per slew after SETTLE_CYCLES),
+    and each load has an instance of its own (own clock source, D source and
+    supply, so pin charges and supply energy are per point). A record holds
+    what seq_point measures at one point: the worst output edges, clock-pin
+    energies on edges that change no output, clock (and D) pin capacitance."""
+    s = b.spec
+    n = _group_cycles(b, con)
+    loads_ = loads(s.drive)
+    slews = [SLEWS[0]] * SETTLE_CYCLES + [sl for sl in SLEWS for _ in range(1 + n)]
+    cycles = len(slews)
+    clk = b.clock_edges(0.5e-9, cycles)
+    clk_slews = [sl for sl in slews for _ in (0, 1)]
+    # a register's D: 1 while settling and in each lead-in (Q = 1), then the
+    # group pattern; each value applied DATA_AFTER past the rise before the
+    # one that samples it
+    d_at = [1] * SETTLE_CYCLES + ([1] + DFF_GROUP) * len(SLEWS)
+    d_edges = [(0.5e-9 + (k - 1) * PERIOD + DATA_AFTER, d_at[k]) for k in range(1, cycles)
+               if d_at[k] != d_at[k - 1]]
+    body, probes = [], []
+    for j, load in enumerate(loads_):
+        nets = {s.clock: f"clk{j}", s.outputs[0]: f"out{j}"}
+        body.append(f"VCLK{j} clk{j} 0 {b.ramp_points(clk, 0, clk_slews)}")
+        if s.kind == "dff":
+            body.append(f"VD{j} dat{j} 0 {b.ramp_points(d_edges, d_at[0], 0.08e-9)}")
+            nets[s.data] = f"dat{j}"
+            probes.append(f"i(vd{j})")
+        elif s.kind == "div23":
+            body.append(f"VD{j} dat{j} 0 {b.level(con)}")
+            nets[s.data] = f"dat{j}"
+        body += [b.instance(f"XDUT{j}", nets, supply=f"vdut{j}"), f"VDUT{j} vdut{j} 0 {b.c.vdd}",
+                 f"CL{j} out{j} 0 {load:.4e}"]
+        probes += [f"v(out{j})", f"i(vdut{j})", f"i(vclk{j})"]
+    tstop = 0.5e-9 + cycles * PERIOD
+    deck = spice.build_deck(b.c, [b.subckt], "\n".join(body), probes, tstop, tmax=5e-12)
+    w = spice.run_deck(deck)
+    t = w["time"]
+    out = {}
+    for i, slew in enumerate(SLEWS):
+        first = SETTLE_CYCLES + i * (1 + n) + 1
+        grp = clk[2 * first:2 * (first + n)]
+        after = clk[2 * (first + n)] if first + n < cycles else (tstop, None)
+        d_grp = [e for e in d_edges if grp[0][0] <= e[0] < after[0]]
+        for j, load in enumerate(loads_):
+            sub = {"time": t, "v(out)": w[f"v(out{j})"], "i(vdut)": w[f"i(vdut{j})"]}
+            figs, _ = _edge_figures(sub, b.c, "clk", "out", grp, load, slew,
+                                    window=PERIOD - full_edge(slew), clocked=True)
+            r = {}
+            for rising in (True, False):
+                k = "rise" if rising else "fall"
+                cand = [f for f in figs if f[0] == rising]
+                if not cand:
+                    raise spice.SimError(f"{s.name}: no {k} edge of {s.outputs[0]} at slew {slew:g}, load {load:g}")
+                worst = max(cand, key=lambda f: f[1])
+                r[f"cell_{k}"], r[f"{k}_transition"], r[f"{k}_energy"] = worst[1], worst[2], worst[3]
+            r.update(_clock_pin(b, t, w[f"i(vdut{j})"], w[f"i(vclk{j})"], grp, after, {f[4] for f in figs}, slew))
+            if s.kind == "dff":
+                r["data_cap"] = max(abs(charge(t, w[f"i(vd{j})"], te - 0.1e-9, te + 0.3e-9)) for te, _ in d_grp) / b.c.vdd
+            out[(i, j)] = r
+    return out
+
+
+def _clock_pin(b, t, i_dut, i_clk, edges, after, caused, slew):
+    """Clock-pin energies (mean per rising and falling clock edge that changes
+    no output: supply charge in its window less leakage) and the clock pin's
+    capacitance (the most charge the clock source gives it on one edge)."""
+    e_rise, e_fall = [], []
+    for (tr, bit), nxt in zip(edges, edges[1:] + [after]):
+        if tr in caused:
+            continue
+        end = min(nxt[0] - full_edge(slew) / 2, tr + WINDOW)
+        t0 = tr - full_edge(slew) / 2
+        li = -mean_current(t, i_dut, t0 - 0.3e-9, t0)
+        e = -charge(t, i_dut, t0, end) * b.c.vdd - li * b.c.vdd * (end - t0)
+        (e_rise if bit else e_fall).append(e)
+    e = full_edge(slew)
+    return {"clock_rise_energy": sum(e_rise) / len(e_rise) if e_rise else 0.0,
+            "clock_fall_energy": sum(e_fall) / len(e_fall) if e_fall else 0.0,
+            "clock_cap": max(abs(charge(t, i_clk, tr - e, tr + e + 0.2e-9)) for tr, _ in edges) / b.c.vdd}
+
+
 def seq_leakage(b):
     """Leakage power (W) per (clock level, output level) of a sequential cell:
     a slow clock (20 ns period) and the mean supply current over the last
@@ -324,23 +426,100 @@ def _constraint_run(b, data_edges, start_bit, clk_slew, data_slew, last_edge):
     return _sampled_outputs(b, w, [e[0] for e in clk if e[1] == 1])
 
 
-def constraint(b, kind, data_rising, clk_slew, data_slew):
-    """Setup or hold time of the data pin for a data edge in one direction.
+# Where the data edge sits in the reference runs of a constraint bench, and
+# the far ends of the setup and hold searches: this fraction of a period
+# before or after the sampling clock edge (the data is then far from both
+# clock edges).
+FAR = 0.45
+# Without an earlier answer, the hold search starts beside the setup result:
+# for these cells setup + hold (the width of the sampling window) is a few
+# ps, so the hold time is near -setup, within this width.
+NEAR_WIDTH = 16e-12
+
+
+def bisect(ok, good, bad, resolution=RESOLUTION, previous=None, near=None, near_width=NEAR_WIDTH,
+           bad_fails=True):
+    """The last passing point of the bisection of [good, bad], where ok(good)
+    holds and ok(bad) does not, halved until the interval is at most
+    `resolution` wide. With bad_fails=False, ok(bad) is not known: when it
+    holds, the answer is `bad` itself.
+
+    A start point gives the same answer with fewer runs, under the
+    monotonicity that bisection assumes (every point on the good side of a
+    passing point passes): the bisection's own interval around it, at the
+    first level no wider than the start's width, is tested at both ends
+    first, and no later midpoint whose outcome those ends imply is
+    simulated. `previous` is an earlier answer of this same search (the
+    committed Liberty value): its width is the last level's, so when it
+    still holds the search costs two runs. `near` is an estimate good to
+    `near_width`. A start that no longer holds costs its two runs and
+    changes nothing else: the answer is always the full bisection's."""
+    span = bad - good
+    known = {good: True, bad: False} if bad_fails else {good: True}
+
+    def test(x):
+        for y, passed in known.items():
+            if passed and (y - x) * span >= 0:      # a passing point at or beyond x
+                return True
+            if not passed and (x - y) * span >= 0:  # a failing point at or before x
+                return False
+        known[x] = ok(x)
+        return known[x]
+
+    start, width = None, None
+    if previous is not None:
+        last = abs(span)
+        while last > resolution:
+            last /= 2
+        # the middle of the last interval beside the earlier answer, so that
+        # rounding in the Liberty file cannot put it in the neighbouring one
+        start, width = previous + 0.5 * last * (1 if span > 0 else -1), resolution
+    elif near is not None:
+        start, width = near, near_width
+    if start is not None:
+        g, b = good, bad
+        while abs(g - b) > width:
+            mid = 0.5 * (g + b)
+            if (start - mid) * span >= 0:
+                g = mid
+            else:
+                b = mid
+        test(g)
+        test(b)
+    if not bad_fails and test(bad):   # implied by a failing start end, or run
+        return bad
+    while abs(good - bad) > resolution:
+        mid = 0.5 * (good + bad)
+        if test(mid):
+            good = mid
+        else:
+            bad = mid
+    return good
+
+
+def setup_hold(b, data_rising, clk_slew, data_slew, previous=None):
+    """Setup and hold time of the data pin for a data edge in one direction:
+    {"setup": s, "hold": h}.
 
     The data pin changes once, near clock rise k. Reference runs with the
-    change half a period early and half a period late give two output
-    sequences; k is the first rise (from 2 on) where they differ, i.e. where
-    the data is sampled. Setup: the smallest lead of the data edge before
-    the clock edge that still gives the early sequence. Hold: the smallest
-    lag after the clock edge that still gives the late sequence (may be
-    negative). Bisected to RESOLUTION."""
+    change FAR x period early and late give two output sequences; k is the
+    first rise (from 2 on) where they differ, i.e. where the data is
+    sampled. Setup: the smallest lead of the data edge before the clock
+    edge that still gives the early sequence. Hold: the smallest lag after
+    the clock edge that still gives the late sequence (may be negative).
+    Both bisected to RESOLUTION between the reference offsets, which pass
+    and fail by construction. `previous` ({"setup": s, "hold": h}, the
+    committed Liberty's) starts each search beside its earlier answer;
+    without it the hold search starts near -setup (bisect())."""
     start = 0 if data_rising else 1
     new = 1 - start
+    far = FAR * CONSTRAINT_PERIOD
+    seen = SEEN_AFTER[b.spec.kind]
     ref = {}
     for k in range(2, 6):
         tk = 0.5e-9 + k * CONSTRAINT_PERIOD
-        early = _constraint_run(b, [(tk - CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER[b.spec.kind])
-        late = _constraint_run(b, [(tk + CONSTRAINT_PERIOD / 2, new)], start, clk_slew, data_slew, k + SEEN_AFTER[b.spec.kind])
+        early = _constraint_run(b, [(tk - far, new)], start, clk_slew, data_slew, k + seen)
+        late = _constraint_run(b, [(tk + far, new)], start, clk_slew, data_slew, k + seen)
         if None in early or None in late:
             raise spice.SimError(f"{b.spec.name}: output not at a logic level in the constraint bench")
         if early != late:
@@ -348,32 +527,25 @@ def constraint(b, kind, data_rising, clk_slew, data_slew):
             break
     if not ref:
         raise spice.SimError(f"{b.spec.name}: {b.spec.data} is never sampled in the constraint bench")
-    tk = ref["tk"]
+    runs = {}
 
-    def ok(offset):  # data edge at tk + offset
-        seq = _constraint_run(b, [(tk + offset, new)], start, clk_slew, data_slew, ref["k"] + SEEN_AFTER[b.spec.kind])
-        return seq == (ref["early"] if kind == "setup" else ref["late"])
+    def seq(offset):  # output samples with the data edge at tk + offset (each offset run once)
+        if offset not in runs:
+            runs[offset] = _constraint_run(b, [(ref["tk"] + offset, new)], start, clk_slew, data_slew, ref["k"] + seen)
+        return runs[offset]
 
-    if kind == "setup":   # pass at -P/2 (early), find the latest passing offset
-        good, bad = -0.45 * CONSTRAINT_PERIOD, 0.45 * CONSTRAINT_PERIOD
-    else:                 # pass at +P/2 (late), find the earliest passing offset
-        good, bad = 0.45 * CONSTRAINT_PERIOD, -0.45 * CONSTRAINT_PERIOD
-    if not ok(good):
-        raise spice.SimError(f"{b.spec.name}: {kind} bench fails even with half a period of margin")
-    if ok(bad):
-        return -bad if kind == "setup" else bad
-    while abs(good - bad) > RESOLUTION:
-        mid = 0.5 * (good + bad)
-        if ok(mid):
-            good = mid
-        else:
-            bad = mid
-    return -good if kind == "setup" else good
+    # setup passes at -far (the early reference), hold at +far (the late one)
+    prev = previous or {}
+    setup_at = bisect(lambda x: seq(x) == ref["early"], -far, far,
+                      previous=None if prev.get("setup") is None else -prev["setup"])
+    hold = bisect(lambda x: seq(x) == ref["late"], far, -far, previous=prev.get("hold"), near=-setup_at)
+    return {"setup": -setup_at, "hold": hold}
 
 
-def min_pulse_width(b, high):
+def min_pulse_width(b, high, previous=None):
     """Narrowest clock high (or low) phase that keeps the output sequence of a
-    normal 50 % clock, bisected to RESOLUTION."""
+    normal 50 % clock, bisected to RESOLUTION (from beside `previous`, the
+    committed Liberty's value, when there is one: bisect())."""
     s = b.spec
     n = 7
 
@@ -391,13 +563,4 @@ def min_pulse_width(b, high):
     ref = seq(PERIOD / 2)
     if None in ref or len(set(ref)) < 2:
         raise spice.SimError(f"{s.name}: the pulse-width bench's reference run does not switch its output")
-    good, bad = PERIOD / 2, 5e-12
-    if seq(bad) == ref:
-        return bad
-    while good - bad > RESOLUTION:
-        mid = 0.5 * (good + bad)
-        if seq(mid) == ref:
-            good = mid
-        else:
-            bad = mid
-    return good
+    return bisect(lambda width: seq(width) == ref, PERIOD / 2, 5e-12, previous=previous, bad_fails=False)

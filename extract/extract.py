@@ -33,6 +33,7 @@ sys.path[:0] = [os.path.join(REPO, "verify"), os.path.join(REPO, "sim")]
 from cellinfo import library_cells, subckt_pins  # noqa: E402
 from route import Route  # noqa: E402
 from textfile import save  # noqa: E402
+import cores  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
@@ -204,7 +205,7 @@ def main():
     ap.add_argument("--kit", action="append", default=[], help="kit cell to extract as a reference")
     ap.add_argument("--cells-dir", default=None,
                     help="schematics (pin order, device names) from this folder instead of cells/")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("-j", "--jobs", type=int, default=cores.usable())
     a = ap.parse_args()
     if shutil.which("magic") is None:
         sys.exit("extract: magic not found on PATH")

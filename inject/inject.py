@@ -36,6 +36,7 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ngspice engine (sim/), the cell facts (verify/) and ftoggle's judge (char/)
 sys.path[1:1] = [os.path.join(REPO, d) for d in ("sim", "verify", "char")]
 import cellnet  # noqa: E402
+import cores  # noqa: E402
 import qcrit_search  # noqa: E402
 import rated  # noqa: E402
 import report  # noqa: E402
@@ -87,7 +88,7 @@ def main(argv: list) -> int:
     ap.add_argument("--corner", default="typ,slow")
     ap.add_argument("--rate", type=float, help="GHz: this clock instead of the table clock")
     ap.add_argument("--resolution", type=float, default=qcrit_search.RESOLUTION * 1e15, help="fC (default 0.1)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=cores.usable())
     ap.add_argument("--schematic", action="store_true", help="hand-written schematic instead of the extraction")
     ap.add_argument("--grid-only", action="store_true",
                     help="TMR cell: the strike grid without Qcrit searches (a partial table)")

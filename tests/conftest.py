@@ -4,7 +4,9 @@ Build outputs are read from $BIRDIV_BUILD (default <repo>/build).
 Run in parallel with `pytest -n auto tests` (pytest-xdist): each DRC is one
 single-threaded KLayout process of about 10 s."""
 import glob
+import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -34,6 +36,37 @@ CELLS = library_cells()
 def pytest_configure(config):
     for m in ("drc", "lvs", "lef", "array", "damage"):
         config.addinivalue_line("markers", f"{m}: {m} checks (slow ones run well under -n auto)")
+
+
+# ------------------------------------------------------------ what each test costs
+# Wall and CPU seconds (this process's own and its waited-for children's) of
+# every test, written per xdist worker to BUILD/ci/tests/<worker>.json at the
+# end of the session; verify/ci_report.py sums them per file for
+# reports/ci.md. A session-scoped fixture counts in the first test that uses it.
+_COSTS = {}
+
+
+def _cpu():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    import time
+    wall0, cpu0 = time.monotonic(), _cpu()
+    yield
+    _COSTS[item.nodeid] = [round(time.monotonic() - wall0, 2), round(_cpu() - cpu0, 2)]
+
+
+def pytest_sessionfinish(session):
+    if not _COSTS:
+        return
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    out = os.path.join(os.environ.get("BIRDIV_BUILD", os.path.join(REPO, "build")), "ci", "tests")
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, f"{worker}.json"), "w") as f:
+        json.dump(_COSTS, f, indent=0, sort_keys=True)
 
 
 @pytest.fixture(scope="session")

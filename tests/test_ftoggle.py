@@ -3,8 +3,8 @@
 standard bench of spec/bench.toml, the scan cannot be fooled by a pass region
 above a failure, and the judge can fail.
 
-  * every committed fmax (cell, mode, corner) is re-simulated on a fresh
-    Magic extraction: the cell must divide at 0.9 x fmax and must not at
+  * every committed fmax (cell, mode, corner) is re-simulated on the Magic
+    extraction of this build's layouts (build/ext): the cell must divide at 0.9 x fmax and must not at
     1.1 x fmax, so the real boundary lies within 10 % of the committed one
     (a record that does not divide must fail at its lattice start again);
   * the kit reference is where issue 13 measured it on the standard bench
@@ -47,7 +47,6 @@ import standard_bench  # noqa: E402
 FIGURES = os.path.join(REPO, "reports", "ftoggle.json")
 REPORT = os.path.join(REPO, "reports", "ftoggle.md")
 FTOGGLE = os.path.join(REPO, "char", "ftoggle.py")
-EXTRACT = os.path.join(REPO, "extract", "extract.py")
 
 if shutil.which(ftoggle.spice.NGSPICE) is None:
     pytest.fail("ngspice not on PATH", pytrace=False)
@@ -63,19 +62,20 @@ RECORDS = _records()
 
 
 @pytest.fixture(scope="session")
-def ext_dir(build_dir, tmp_path_factory):
-    """A fresh Magic extraction of the cells the figures name (and the ones
-    the damage tests use, the registers), the bench's kit driver cells and
-    the kit flip-flop (one per xdist worker)."""
-    out = tmp_path_factory.mktemp("ext")
+def ext_dir(build_dir):
+    """The Magic extraction `make` made of this build's layouts (build/ext:
+    every library cell, the bench's kit driver cells and the kit
+    flip-flop), each netlist newer than the GDS it was extracted from."""
+    out = os.path.join(build_dir, "ext")
     cells = sorted({r["cell"] for r in RECORDS} - {ftoggle.KIT_REF}
                    | {"tspc_tgl_x1", "div23_x1", *ftoggle.REGISTERS})
-    kits = [a for k in dict.fromkeys([ftoggle.KIT_REF, *standard_bench.drivers()]) for a in ("--kit", k)]
-    p = subprocess.run([sys.executable, EXTRACT, *cells, *kits,
-                        "--build", build_dir, "--out", str(out), "-j", "4"],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return str(out)
+    for name in cells + [ftoggle.KIT_REF, *standard_bench.drivers()]:
+        net = os.path.join(out, name + ".spice")
+        assert os.path.isfile(net), f"{net}: not extracted (make extraction)"
+        gds = os.path.join(build_dir, name + ".gds")
+        assert not os.path.isfile(gds) or os.path.getmtime(net) >= os.path.getmtime(gds), \
+            f"{net} is older than {gds}: make extraction"
+    return out
 
 
 def test_figures_committed():

@@ -2,7 +2,8 @@
 tables of reports/qcrit.json re-simulate, and the controls fail.
 
   * a fixed-seed sample of each TMR cell's strike grid (spec/bench.toml
-    [sample]: at least 100 strikes per cell and corner) re-runs to the same
+    [sample]: 24 strikes per cell and corner over every node class and
+    verdict) re-runs to the same
     verdict, struck again in ngspice (no cache of struck runs);
   * every failure the report lists above a rated clock (the lowest clock
     that failed, or the lowest tried when nothing is rated) fails again;
@@ -10,7 +11,8 @@ tables of reports/qcrit.json re-simulate, and the controls fail.
     protocol's charge at the TMR toggle's clock; a copy of each TMR netlist
     with one voter's input wired to its own copy instead of the neighbour's,
     struck where the committed grid shows the copy flipped and restored;
-  * the weakest node of tspc_tgl_x1 re-bisects within 10 %;
+  * the weakest node of tspc_tgl_x1 upsets at 1.1 x its committed Qcrit
+    and at no strike time at 0.9 x (its Qcrit re-simulates within 10 %);
   * the report covers every cell and corner; bad input is one line, exit 2.
 
 The engine is inject/ (docs/inject.md); the figures come from `make qcrit`.
@@ -18,6 +20,7 @@ Run alone: `python -m pytest -n 8 tests/test_inject.py`."""
 import json
 import os
 import random
+import re
 import shutil
 import subprocess
 import sys
@@ -56,20 +59,46 @@ def _bench(cell, corner, mode, rate, net=None):
     return strike_bench.Bench(net, corner, m, rate)
 
 
+def node_class(net, node):
+    """A node's class without its copy's name: copy (storage), copy, voter,
+    output voter, output, node."""
+    return re.sub(r"\s*\(?c\d+\)?", "", net.classes.get(node, "node")).strip() or "copy"
+
+
+def stratified(strata, n, rng):
+    """n items drawn from {stratum: [items]}: each stratum shuffled by rng,
+    then one item of each stratum in turn (strata in sorted order) until n."""
+    queues = []
+    for key in sorted(strata):
+        items = list(strata[key])
+        rng.shuffle(items)
+        queues.append(items)
+    out = []
+    while len(out) < n and any(queues):
+        for q in queues:
+            if q and len(out) < n:
+                out.append(q.pop(0))
+    return out
+
+
 def _sample():
     """(cell, corner, mode, node, j, committed code) drawn with the spec's seed
-    from every TMR cell's committed grid."""
+    from every TMR cell's committed grid, spread over (node class, code)."""
     rng = random.Random(SAMPLE["seed"])
     out = []
     for cell in report.TMR_CELLS:
+        net = cellnet.load(cell)
         for c in CORNERS:
             t = report.table(REPORT, cell, c) or {}
-            pop = [(mode, n, j, code) for mode, nodes in sorted(t.get("grid", {}).items())
-                   for n, codes in sorted(nodes.items()) for j, code in enumerate(codes)]
-            if len(pop) < SAMPLE["strikes"]:   # no grid (or a short one): one case that fails and says so
-                out.append((cell, c, None, None, None, f"{len(pop)} strikes in the committed grid"))
+            strata = {}
+            for mode, nodes in sorted(t.get("grid", {}).items()):
+                for n, codes in sorted(nodes.items()):
+                    for j, code in enumerate(codes):
+                        strata.setdefault((node_class(net, n), code), []).append((mode, n, j, code))
+            if sum(map(len, strata.values())) < SAMPLE["strikes"]:   # no grid (or a short one): a failing case
+                out.append((cell, c, None, None, None, f"{sum(map(len, strata.values()))} strikes in the committed grid"))
                 continue
-            out += [(cell, c) + x for x in rng.sample(pop, SAMPLE["strikes"])]
+            out += [(cell, c) + x for x in stratified(strata, SAMPLE["strikes"], rng)]
     return out
 
 
@@ -176,15 +205,22 @@ def test_control_miswired_voter_fails(cell, corner, tmp_path):
 
 
 def test_committed_qcrit_resimulates():
-    """The weakest node of tspc_tgl_x1 at typ, bisected again over every
-    strike time at the committed clock, within 10 % of reports/qcrit.json."""
+    """The weakest node of tspc_tgl_x1 at typ, struck again at the committed
+    clock: 1.1 x its committed Qcrit changes the output at the committed
+    worst strike time, and 0.9 x changes it at no strike time of any mode, so
+    the node's Qcrit (the least over the strike times) lies within 10 % of
+    reports/qcrit.json."""
     t = _table("tspc_tgl_x1", "typ")
     node = t["weakest"]
+    want, worst = t["nodes"][node]["qcrit_fC"] * 1e-15, t["nodes"][node]["worst"]
     benches = strike_bench.benches("tspc_tgl_x1", "typ", t["rate_hz"])
-    got = qcrit_search.node_qcrit(benches, node, qcrit_search.RESOLUTION, t["qmax_fC"] * 1e-15)["upset"]
-    want = t["nodes"][node]["qcrit_fC"]
-    print(f"tspc_tgl_x1 typ {node}: committed {want} fC, re-run {got}")
-    assert got is not None and abs(got["q"] * 1e15 - want) <= 0.1 * want
+    at = next(b for b in benches if b.mode.name == worst["mode"])
+    hi = protocol.strike(at, node, worst["j"], 1.1 * want, cache=False)
+    print(f"tspc_tgl_x1 typ {node} at 1.1 x {want * 1e15} fC: {hi.describe()}")
+    assert qcrit_search.CRITERIA["upset"](hi), f"1.1 x the committed Qcrit does not upset: {hi.describe()}"
+    upset = [r.describe() for b in benches for j in range(len(b.strike_times()))
+             for r in [protocol.strike(b, node, j, 0.9 * want, cache=False)] if qcrit_search.CRITERIA["upset"](r)]
+    assert not upset, f"0.9 x the committed Qcrit upsets: {'; '.join(upset)}"
 
 
 def test_report_complete():

@@ -1,5 +1,11 @@
 """Every library cell's layout matches its hand-written netlist cells/<cell>.net.
 
+The kit's LVS runs once per build, in `make library` (verify/cells_report.py
+through verify/lvs.py and verify/rails_check.py); its output is kept with the
+SHA-256 of the GDS and netlist it read in build/signoff/<cell>.json, and each
+cell's kept run must be of the files there now and match. The damaged copies
+that must fail LVS (tests/test_damage.py, the bridge below) run here.
+
 Cells with devices go through the kit's KLayout LVS (verify/lvs.py).
 
 Device-less cells (tap, fill*: no M/X line in their .net) do not: the kit deck
@@ -21,6 +27,7 @@ import pytest
 from conftest import CELLS, CELLS_DIR, VERIFY
 
 sys.path.insert(0, VERIFY)
+import cellinfo  # noqa: E402
 import tech  # noqa: E402  (plain Python, no klayout)
 
 
@@ -36,19 +43,26 @@ DEVICE_CELLS = [c for c in CELLS if has_devices(c)]
 PLAIN_CELLS = [c for c in CELLS if not has_devices(c)]
 
 
+def _signoff(cell, build_dir):
+    """The sign-off `make library` ran on this build's GDS (build/signoff/)."""
+    try:
+        return cellinfo.signoff_record(build_dir, cell, os.path.join(CELLS_DIR, cell + ".net"))
+    except ValueError as e:
+        pytest.fail(str(e))
+
+
 @pytest.mark.lvs
 @pytest.mark.parametrize("cell", DEVICE_CELLS)
-def test_cell_lvs_match(cell, verify, cell_file, run_dir):
-    net = os.path.join(CELLS_DIR, cell + ".net")
-    p = verify("lvs.py", cell_file(cell, "gds"), net, cell, run_dir)
-    assert p.returncode == 0 and f"LVS {cell}: match" in p.out, p.out
+def test_cell_lvs_match(cell, build_dir):
+    run = _signoff(cell, build_dir)["lvs"]
+    assert run["rc"] == 0 and f"LVS {cell}: match" in run["out"], run["out"]
 
 
 @pytest.mark.lvs
 @pytest.mark.parametrize("cell", PLAIN_CELLS)
-def test_cell_rails_check(cell, verify, cell_file):
-    p = verify("rails_check.py", cell_file(cell, "gds"), cell)
-    assert p.returncode == 0 and f"rails {cell}: pass, 0 problems" in p.out, p.out
+def test_cell_rails_check(cell, build_dir):
+    run = _signoff(cell, build_dir)["rails"]
+    assert run["rc"] == 0 and f"rails {cell}: pass, 0 problems" in run["out"], run["out"]
 
 
 # Run by the kit Python: copy IN to OUT with one Metal1 rectangle from the

@@ -163,6 +163,38 @@ def test_strike_row_needs_every_copy_node(repo_copy):
     assert len(rows) == 1 and "1 strikes on 1 copy nodes" in rows[0].why, rows
 
 
+def _ci_rows(repo, runs):
+    (repo / "reports" / "ci.json").write_text(json.dumps({"runs": runs}))
+    return {r.id: r.why for r in unmet.target_rows(str(repo)) if r.id in ("ci.wall", "ci.cpu")}
+
+
+def _ci_run(cores, wall_min, cpu_min):
+    return {"commit": "abc1234", "date": "2026-12-17", "cores": cores, "wall_s": wall_min * 60,
+            "cpu_s": cpu_min * 60, "stages": [], "tests": {}, "char": {}}
+
+
+def test_ci_rows_go_by_the_two_core_run(repo_copy):
+    """The CI targets are met by the 2-core run alone: at 60 wall minutes and
+    100 CPU-minutes both go; 0.1 minute over either brings back that row
+    alone; a fast run on 8 cores does not stand in for the 2-core one; with
+    no ci.json both are rows; a garbled one is a one-line error, exit 2."""
+    assert _ci_rows(repo_copy, [_ci_run(2, 60.0, 100.0)]) == {}
+    assert list(_ci_rows(repo_copy, [_ci_run(2, 60.1, 100.0)])) == ["ci.wall"]
+    assert list(_ci_rows(repo_copy, [_ci_run(2, 60.0, 100.1)])) == ["ci.cpu"]
+    rows = _ci_rows(repo_copy, [_ci_run(8, 10.0, 50.0)])
+    assert sorted(rows) == ["ci.cpu", "ci.wall"] and all("on 2 cores" in w for w in rows.values()), rows
+    assert _ci_rows(repo_copy, [_ci_run(8, 61.0, 101.0), _ci_run(2, 59.0, 99.0)]) == {}
+    os.remove(repo_copy / "reports" / "ci.json")
+    rows = {r.id: r.why for r in unmet.target_rows(str(repo_copy)) if r.id in ("ci.wall", "ci.cpu")}
+    assert sorted(rows) == ["ci.cpu", "ci.wall"] and all("not measured" in w for w in rows.values()), rows
+    (repo_copy / "reports" / "ci.json").write_text('{"runs": [{"cores": 2, "wall_s": ')
+    p = run_unmet("--repo", str(repo_copy))
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and "ci.json" in p.stderr, p.stderr
+    (repo_copy / "reports" / "ci.json").write_text(json.dumps({"runs": [{"cores": 2, "commit": "x"}]}))
+    p = run_unmet("--repo", str(repo_copy))
+    assert p.returncode == 2 and "no wall_s and cpu_s" in p.stderr, p.stderr
+
+
 # ---------------------------------------------------------------- bad input, release
 
 def test_bad_spec_is_one_line_error(tmp_path):

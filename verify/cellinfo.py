@@ -1,5 +1,7 @@
 """Facts about one generated cell, read from the files the flow leaves in
 build/ (the .place and .route files) and from its schematic in cells/."""
+import hashlib
+import json
 import os
 import re
 
@@ -128,3 +130,25 @@ def lef_macro_size(lef, macro):
         elif inside and w[:1] == ["END"] and w[1:2] == [macro]:
             break
     raise ValueError(f"{lef}: no SIZE for MACRO {macro}")
+
+
+def signoff_inputs(gds, netlist):
+    """{file: SHA-256} of what a cell's sign-off reads: its GDS and its
+    hand-written netlist (verify/cells_report.py keeps it with the outputs)."""
+    return {os.path.basename(p): hashlib.sha256(open(p, "rb").read()).hexdigest() for p in (gds, netlist)}
+
+
+def signoff_record(build, cell, netlist):
+    """The sign-off `make` ran on this build's GDS of `cell` (BUILD/signoff/
+    <cell>.json, verify/cells_report.py): {"drc"|"lvs"|"rails": {rc, out}}.
+    Raises ValueError when there is none, or when it was run on another GDS
+    or netlist than the ones there now."""
+    path = os.path.join(build, "signoff", cell + ".json")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no sign-off of {cell} in this build (make library)")
+    rec = json.load(open(path))
+    now = signoff_inputs(os.path.join(build, cell + ".gds"), netlist)
+    if rec.get("inputs") != now:
+        raise ValueError(f"{path}: signed off on other inputs than {', '.join(now)} hold now (make library)")
+    return rec
+

@@ -1,5 +1,7 @@
 """Writes reports/cells.md: per cell its size, devices, placement figures
-and its kit DRC and LVS verdicts (run here, in parallel), and beside it
+and its kit DRC and LVS verdicts (run here once per build, the DRC as one
+run on a gallery of every cell, the LVS cell by cell in parallel; the tests
+read the outputs kept in BUILD/signoff/), and beside it
 reports/cells.json with the same figures for scripts (verify/unmet.py).
 Both are committed, so they hold nothing that changes from run to run: the
 z3 solve time is in reports/bench.md (verify/bench.py, `make bench`).
@@ -8,13 +10,15 @@ import argparse
 import concurrent.futures
 import json
 import os
+import re
 import subprocess
 import sys
-import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.join(os.path.dirname(HERE), "sim")]
 import cellinfo  # noqa: E402
+import cores  # noqa: E402
+import drc  # noqa: E402  (its OUTSIDE name: plain Python, no klayout)
 import spec  # noqa: E402
 import tech  # noqa: E402
 
@@ -32,20 +36,66 @@ BRIEF_TEMPLATE = "tall12"
 
 def run(script, *args):
     p = subprocess.run([PY, os.path.join(HERE, script), *args], capture_output=True, text=True)
-    return p.returncode, (p.stdout + p.stderr).strip().splitlines()[:1]
+    return p.returncode, (p.stdout + p.stderr).strip()
 
 
-def signoff(build, cell, work):
+def gallery_drc(build, cells):
+    """The kit's DRC of every cell in one run, on a gallery of the cells
+    standing apart (verify/gallery.py): {cell: (exit code, its block of
+    drc.py's output)}. A violation that lies in no cell is counted against
+    every cell, so that it cannot go unseen."""
+    work = os.path.join(build, "signoff", "gallery")
+    os.makedirs(work, exist_ok=True)
+    gds = os.path.join(work, "birdiv_gallery.gds")
+    rc, out = run("gallery.py", gds, *cells, "--build", build)
+    if rc != 0:
+        return {c: (2, f"DRC {c}: not run (gallery.py: {out})") for c in cells}
+    rc, out = run("drc.py", gds, "birdiv_gallery", os.path.join(work, "drc"), "--cells",
+                  os.path.splitext(gds)[0] + ".json")
+    blocks, cur = {}, None
+    for ln in out.splitlines():
+        m = re.match(r"DRC (.+): (\d+) errors$", ln)
+        if m:
+            cur = m.group(1)
+            blocks[cur] = [ln, int(m.group(2))]
+        elif cur is not None and ln.startswith("  "):
+            blocks[cur][0] += "\n" + ln
+    outside = blocks.get(drc.OUTSIDE, ["", 0])
+    res = {}
+    for c in cells:
+        if rc not in (0, 1) or c not in blocks:
+            res[c] = (2, f"DRC {c}: not run (gallery drc.py exit {rc}: {out.splitlines()[:1]})")
+        else:
+            text, n = blocks[c]
+            res[c] = (1 if n or outside[1] else 0, text + ("\n" + outside[0] if outside[1] else ""))
+    return res
+
+
+def cell_lvs(build, cell):
+    """("lvs", exit code, output) of the kit's LVS against cells/<cell>.net,
+    or ("rails", ...) of the rails check for a cell without devices."""
     gds, net = os.path.join(build, cell + ".gds"), os.path.join(cellinfo.REPO, "cells", cell + ".net")
-    rc, out = run("drc.py", gds, cell, os.path.join(work, "drc_" + cell))
-    drc = out[0].split(": ", 1)[1] if rc in (0, 1) and out else "not run"
     if cellinfo.device_count(net):
-        rc, _ = run("lvs.py", gds, net, cell, os.path.join(work, "lvs_" + cell))
-        lvs = {0: "match", 1: "MISMATCH"}.get(rc, "not run")
-    else:
-        rc, _ = run("rails_check.py", gds, cell)
-        lvs = {0: "no devices; rails apart", 1: "RAILS SHORTED"}.get(rc, "not run")
-    return drc, lvs
+        return ("lvs",) + run("lvs.py", gds, net, cell, os.path.join(build, "signoff", cell, "lvs"))
+    return ("rails",) + run("rails_check.py", gds, cell)
+
+
+def keep_signoff(build, cell, drc_run, lvs_run):
+    """A cell's sign-off (its block of the gallery DRC, its LVS) kept with
+    the SHA-256 of the GDS and netlist they read in BUILD/signoff/<cell>.json
+    (cellinfo.signoff_record), which tests/test_drc.py and tests/test_lvs.py
+    judge; returns the (DRC, LVS) verdicts of reports/cells.md."""
+    gds, net = os.path.join(build, cell + ".gds"), os.path.join(cellinfo.REPO, "cells", cell + ".net")
+    kind, lrc, lout = lvs_run
+    record = {"inputs": cellinfo.signoff_inputs(gds, net),
+              "drc": {"rc": drc_run[0], "out": drc_run[1],
+                      "run": "one kit DRC run on a gallery of every cell (verify/gallery.py)"},
+              kind: {"rc": lrc, "out": lout}}
+    save(os.path.join(build, "signoff", cell + ".json"), json.dumps(record, indent=1, sort_keys=True) + "\n")
+    drc_verdict = drc_run[1].splitlines()[0].split(": ", 1)[1] if drc_run[0] in (0, 1) else "not run"
+    if kind == "lvs":
+        return drc_verdict, {0: "match", 1: "MISMATCH"}.get(lrc, "not run")
+    return drc_verdict, {0: "no devices; rails apart", 1: "RAILS SHORTED"}.get(lrc, "not run")
 
 
 def place_options(pl, named_mode, named_spread):
@@ -80,7 +130,7 @@ def main():
     ap.add_argument("--build", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", help="the figures for scripts (default: --out with .json)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count(), help="DRC/LVS runs at a time (default: all cores)")
+    ap.add_argument("--jobs", type=int, default=cores.usable(), help="DRC/LVS runs at a time (default: all cores)")
     a = ap.parse_args()
     json_out = a.json or os.path.splitext(a.out)[0] + ".json"
     t = tech.load()
@@ -92,8 +142,12 @@ def main():
     kit_w_nm, kit_h_nm = round(float(kit_w) * 1000), round(float(kit_h) * 1000)
     kit_area = kit_w_nm * kit_h_nm / 1e6
     cells = cellinfo.library_cells()
-    with tempfile.TemporaryDirectory() as work, concurrent.futures.ThreadPoolExecutor(max(1, a.jobs)) as pool:
-        verdicts = dict(zip(cells, pool.map(lambda c: signoff(a.build, c, work), cells)))
+    os.makedirs(os.path.join(a.build, "signoff"), exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max(1, a.jobs)) as pool:
+        drc_job = pool.submit(gallery_drc, a.build, cells)
+        lvs_jobs = {c: pool.submit(cell_lvs, a.build, c) for c in cells}
+        drc_runs = drc_job.result()
+        verdicts = {c: keep_signoff(a.build, c, drc_runs[c], lvs_jobs[c].result()) for c in cells}
     rows, areas, floors, figures = [], {}, {}, {}
     for c in cells:
         pl = cellinfo.read_place(os.path.join(a.build, c + ".place"))
@@ -122,8 +176,10 @@ def main():
             "floor_um2": None}
     text = ["# Cells", "",
             "Generated by `make library` (verify/cells_report.py); do not edit. DRC is the kit's run_drc.py",
-            "--no_density with its extra rules; LVS is the kit's run_lvs.py against the hand-written netlist",
-            "in cells/. Devices are netlist devices / drawn fingers; slots are gate columns, (+N) the columns",
+            "--no_density with its extra rules, one run on a gallery of every cell standing 40 um from the next",
+            "(verify/gallery.py), each violation counted against the cell it lies in; LVS is the kit's",
+            "run_lvs.py against the hand-written netlist in cells/. Devices are netlist devices / drawn",
+            "fingers; slots are gate columns, (+N) the columns",
             "added beyond the placer's optimum because the narrowest placement did not route, 'compact' when",
             "the blocks had to be arranged for width alone to route (README). Bound is the",
             "placer's lower bound on slots (every narrower width shown impossible, or for blocked cells a",

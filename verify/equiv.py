@@ -57,6 +57,7 @@ sys.path.insert(0, os.path.join(REPO, "sim"))
 sys.path.insert(0, os.path.join(REPO, "cdl"))
 sys.path.insert(0, os.path.join(REPO, "char"))
 import cells as char_cells  # noqa: E402
+import cores  # noqa: E402
 import spice  # noqa: E402
 from make_cdl import directions, parse  # noqa: E402
 
@@ -480,7 +481,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--corner", action="append", help="default: typ and slow")
     ap.add_argument("--verilog", default=VERILOG)
     ap.add_argument("--build", default=None)
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("-j", "--jobs", type=int, default=cores.usable())
     a = ap.parse_args(argv)
     for tool in (spice.NGSPICE, IVERILOG, VVP):
         if shutil.which(tool) is None:

@@ -34,7 +34,10 @@ class Figures:
         """reports/<name>.json, or None when it was never made."""
         if name not in self._json:
             p = self.path("reports", name + ".json")
-            self._json[name] = json.load(open(p)) if os.path.isfile(p) else None
+            try:
+                self._json[name] = json.load(open(p)) if os.path.isfile(p) else None
+            except ValueError as e:
+                raise spec.SpecError(f"{p}: not JSON ({e})")
         return self._json[name]
 
     # ------------------------------------------------------------ speed
@@ -115,8 +118,14 @@ class Figures:
         return e.get("corners", {}).get(corner)
 
     # ------------------------------------------------------------ CI
-    def ci(self):
-        return self.report("ci")
+    def ci(self, cores):
+        """The fresh-clone .ci/run measured on `cores` cores (reports/ci.json
+        keeps one run per core count, verify/ci_report.py), or None."""
+        runs = (self.report("ci") or {}).get("runs", [])
+        run = next((r for r in runs if r.get("cores") == cores), None)
+        if run is not None and not all(isinstance(run.get(k), (int, float)) for k in ("wall_s", "cpu_s")):
+            raise spec.SpecError(f"{self.path('reports', 'ci.json')}: the {cores}-core run has no wall_s and cpu_s")
+        return run
 
 
 def repo_cells(repo):

@@ -23,6 +23,7 @@ FIGURES = {
     "qcrit_complete": ("cells", "corners"),
     "fmin_stated": ("cells", "corners"),
     "ci_wall": ("cores", "side", "limit"),
+    "ci_cpu": ("cores", "side", "limit"),
 }
 
 # brief item kind -> fields it must have (besides id, kind, brief, where)

@@ -193,21 +193,25 @@ def _fmin_stated(t, fig, kit):
                  for cell, c in _cells_corners(t))
 
 
-def _ci_wall(t, fig, kit):
-    ci = fig.ci()
-    if ci is None:
-        yield ".ci/run", "not measured on a fresh clone (reports/ci.json)"
-    elif ci.get("cores") != t["cores"]:
-        yield ".ci/run", f"measured on {ci.get('cores')} cores, the target is for {t['cores']}"
-    elif not spec.holds(ci["wall_s"] / 60, t["side"], t["limit"]):
-        yield ".ci/run", f"{ci['wall_s'] / 60:.1f} min wall, target {t['side']} {t['limit']} min"
+def _ci_minutes(key, what):
+    """Evaluator of a CI-time target: `key` (wall_s or cpu_s) of the run
+    measured on the target's core count, in minutes."""
+    def evaluate(t, fig, kit):
+        run = fig.ci(t["cores"])
+        if run is None:
+            yield ".ci/run", f"not measured on a fresh clone on {t['cores']} cores (reports/ci.json)"
+        elif not spec.holds(run[key] / 60, t["side"], t["limit"]):
+            yield ".ci/run", (f"{run[key] / 60:.1f} {what} on {t['cores']} cores (commit {run['commit']}), "
+                              f"target {t['side']} {t['limit']}")
+    return evaluate
 
 
 EVALUATORS = {
     "fmax_ratio": _fmax_ratio, "rated_ratio": _rated_ratio, "rated_reported": _rated_reported,
     "area_ratio": _area_ratio, "power_ratio": _power_ratio, "pin_cap": _pin_cap,
     "qcrit_ratio": _qcrit_ratio, "strike_hold": _strike_hold, "qcrit_complete": _qcrit_complete,
-    "fmin_stated": _fmin_stated, "ci_wall": _ci_wall,
+    "fmin_stated": _fmin_stated,
+    "ci_wall": _ci_minutes("wall_s", "min wall"), "ci_cpu": _ci_minutes("cpu_s", "CPU-min"),
 }
 assert set(EVALUATORS) == set(spec.FIGURES), "every figure of verify/spec.py has one evaluator"
 

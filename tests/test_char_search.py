@@ -1,0 +1,61 @@
+"""The searches of characterisation (char/measure.py bisect: setup, hold and
+minimum pulse width) give the full bisection's answer whatever they start
+from, and cost two runs when started from their own earlier answer (the
+committed Liberty value). No simulation here: the pass/fail function is a
+threshold, as a register's setup check is."""
+import random
+
+import pytest
+
+import measure
+
+
+def _search(threshold, good, bad, **start):
+    """(answer, points simulated) for ok(x) = x is on good's side of threshold."""
+    runs = []
+
+    def ok(x):
+        runs.append(x)
+        return (x - threshold) * (bad - good) <= 0
+    return measure.bisect(ok, good, bad, **start), runs
+
+
+CASES = [(-0.0158e-9, -1.8e-9, 1.8e-9), (0.1477e-9, -1.8e-9, 1.8e-9),    # setup-like: good below, bad above
+         (0.0193e-9, 1.8e-9, -1.8e-9), (-0.1424e-9, 1.8e-9, -1.8e-9),    # hold-like: good above, bad below
+         (74.96e-12, 1e-9, 5e-12), (5.5e-12, 1e-9, 5e-12)]               # pulse width
+
+
+@pytest.mark.parametrize("threshold,good,bad", CASES)
+def test_a_start_changes_the_cost_not_the_answer(threshold, good, bad):
+    full, full_runs = _search(threshold, good, bad)
+    assert abs(full - threshold) <= measure.RESOLUTION and (full - threshold) * (bad - good) <= 0
+    # the earlier answer as the Liberty file keeps it (4 significant digits)
+    kept = float(f"{full * 1e9:.4g}") * 1e-9
+    again, runs = _search(threshold, good, bad, previous=kept)
+    assert again == full and len(runs) <= 2, (again, runs)   # one when the last interval ends at `bad`
+    rng = random.Random(5)
+    for _ in range(40):   # wrong starts, near and far, both as an earlier answer and as an estimate
+        x = good + (bad - good) * rng.random()
+        for start in ({"previous": x}, {"near": x}, {"near": full + rng.uniform(-20e-12, 20e-12)}):
+            got, runs = _search(threshold, good, bad, **start)
+            assert got == full, (start, got, full)
+            assert len(runs) <= len(full_runs) + 2, (start, len(runs), len(full_runs))
+
+
+@pytest.mark.parametrize("threshold", [2e-12, 5e-12, 5.1e-12, 60e-12])
+def test_a_search_whose_failing_end_may_pass(threshold):
+    """The pulse-width search does not know that its narrow end fails: when it
+    passes, that end is the answer; a start that fails beside the answer
+    implies the narrow end fails, with no run of its own (two runs in all)."""
+    full, runs = _search(threshold, 1e-9, 5e-12, bad_fails=False)
+    assert (full == 5e-12) == (threshold <= 5e-12), full
+    assert runs[0] == 5e-12
+    if full > 5e-12:
+        again, runs = _search(threshold, 1e-9, 5e-12, bad_fails=False, previous=full)
+        assert again == full and len(runs) <= 2, runs
+
+
+def test_an_estimate_within_its_width_saves_runs():
+    full, full_runs = _search(-0.0352e-9, 1.8e-9, -1.8e-9)
+    got, runs = _search(-0.0352e-9, 1.8e-9, -1.8e-9, near=-0.0352e-9 + 5e-12)
+    assert got == full and len(runs) < len(full_runs) - 3, (len(runs), len(full_runs))

@@ -46,11 +46,48 @@ slow = `mos_ss`, 1.08 V, 125 C. The Liberty files are named like the kit's:
 
 ## Liberty (`birdiv char --corner typ,slow`, char/)
 
-One characterisation session per corner: every measurement of every cell is
-an independent ngspice job (`char/measure.py`), run in parallel across the
-cores with a progress line, and `char/liberty.py` writes the file. ngspice is
-told `num_threads=1`: the build here uses OpenMP and its second thread only
-spins, which made parallel runs many times slower.
+One characterisation session per corner (`make char-typ`, `make
+char-slow`): every measurement of every cell is an independent ngspice job
+(`char/measure.py`), run in parallel on the cores the process may use (its
+CPU affinity, as `nproc`) with a progress line, and `char/liberty.py` writes
+the file. ngspice is told `num_threads=1` (the build here uses OpenMP and its
+second thread only spins, which made parallel runs many times slower) and
+`klu` (the KLU sparse solver: it factors the extracted RC networks in about
+half the time; waveforms agree within 1e-5 V). Each corner writes what its
+jobs cost, per job kind, to `build/char/<corner>.cost.json`
+(reports/ci.md shows it for a CI run).
+
+A sequential cell's whole clock-to-output table is one run per divider mode
+(`seq_table`): one instance of the cell per load, each with its own clock
+source, D source and supply, and a clock whose edges take each slew in turn
+(two settling cycles, then per slew a lead-in cycle, so that the fall before
+the first measured rise has that slew too, and a measured group: a toggle's
+Q rise and fall; a register's D = 1, 0, 0, 1, so Q holds high, falls, holds
+low and rises; one output period of a 2/3 cell). `verify/liberty_check.py`
+re-simulates a point with the single-point bench (`seq_point`: one instance,
+one slew, six cycles), which is how the table was measured before. That
+bench judges a register's Q from the second clock rise after power-up on,
+and the first of those rises is not yet the steady state at slow: for
+tmr_tspc_dff_x1 (slow, 0.01 ns, 1 fF) Q rises 180.7 ps after it, and 177.8
+ps after the same edge three cycles later, with a 49.4 against a 50.6 ps
+transition. The table run measures only settled edges and gives 177.8 and
+50.6 ps, so its tmr_tspc_dff_x1 table is 1.6 % faster in cell_rise and up
+to 2.4 % slower in rise_transition at slow than the single-point bench's
+worst-of-both (issue 26: the single-point bench's run judged edge by edge
+with `_edge_figures` shows the two rises).
+
+The setup, hold and pulse-width searches are bisections to 2 ps between a
+passing and a failing end. Each starts beside its earlier answer, the value
+in the committed Liberty file of the corner: the two ends of the
+bisection's own last interval around it are simulated first, and any later
+midpoint whose outcome they imply (the monotonicity bisection assumes) is not.
+When the earlier answer still holds the search costs two runs and returns
+exactly what a full bisection returns; when it no longer holds (a changed
+layout) those two runs are spent and the full bisection runs
+(tests/test_char_search.py). Without a committed file every search is a full
+bisection; the hold search then starts near -setup (setup + hold is the
+width of the sampling window, a few ps here). A setup and a hold search of
+one data direction and slew pair share their two reference runs.
 
 | what | how |
 |---|---|
@@ -58,7 +95,7 @@ spins, which made parallel runs many times slower.
 | tables | 5 x 5: input transition 0.01, 0.03, 0.08, 0.2, 0.5 ns x load 1, 3, 8, 20, 50 fF times the cell's drive (x2, x4, x8) |
 | combinational arcs | every input to every output, side inputs set to the first assignment that makes the output follow the input |
 | register / divider arcs | CLK -> Q (IN -> OUT for div23, the worse of the two modes), `rising_edge` |
-| setup / hold | 2 x 2 (clock slew x data slew 0.03, 0.5 ns), with a 4 ns clock so that a slow data path (tmr_tspc_dff_x1's D filter) fits. The data pin changes once near clock rise k; k is the first edge at which a change half a period early and half a period late give different output sequences (where the pin is sampled). Setup = the smallest lead that keeps the early sequence, hold = the smallest lag that keeps the late one, bisected to 2 ps. For div23 this is CON against IN. |
+| setup / hold | 2 x 2 (clock slew x data slew 0.03, 0.5 ns), with a 4 ns clock so that a slow data path (tmr_tspc_dff_x1's D filter) fits. The data pin changes once near clock rise k; k is the first edge at which a change 0.45 period early and 0.45 period late give different output sequences (where the pin is sampled). Setup = the smallest lead that keeps the early sequence, hold = the smallest lag that keeps the late one, bisected to 2 ps between those two offsets. For div23 this is CON against IN. |
 | min pulse width | narrowest clock high (low) phase that keeps the output sequence of a 50 % clock, bisected to 2 ps |
 | pin capacitance | charge drawn from the pin's source over an edge / VDD (mid point of the table) |
 | internal power | energy from the cell's own supply in a window after the causing edge, minus leakage over the window, minus C_load VDD^2 for a rising output (tools add 1/2 C V^2 per toggle). Clock pins carry the energy of clock edges that change no output. pJ. |

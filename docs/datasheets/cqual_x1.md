@@ -21,5 +21,5 @@ Function: CONQ = CON&!A&!B
 | A -> CONQ cell_fall (ps) at 30 ps, 8 fF | 52.6 | 78.9 | — | — |
 | B -> CONQ cell_rise (ps) at 30 ps, 8 fF | 92.8 | 142 | — | — |
 | B -> CONQ cell_fall (ps) at 30 ps, 8 fF | 47.9 | 71.1 | — | — |
-| leakage, mean of states (nW) | 0.127 | 0.924 | 0.567 | 2.63 |
+| leakage, mean of states (nW) | 0.127 | 0.925 | 0.567 | 2.63 |
 

@@ -12,5 +12,5 @@ Function: constant output
 | figure | typ | slow | sg13g2_dfrbp_1 toggle typ | sg13g2_dfrbp_1 toggle slow |
 |---|---|---|---|---|
 | area (um2) | 9.677 | 9.677 | 52.62 | 52.62 |
-| leakage, mean of states (nW) | 0.0202 | 0.00447 | 0.567 | 2.63 |
+| leakage, mean of states (nW) | 0.0204 | 0.00465 | 0.567 | 2.63 |
 

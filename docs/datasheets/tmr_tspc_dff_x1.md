@@ -6,7 +6,7 @@ Function: rising-edge D register, Q = D at CLK rise
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) |
 |---|---|---|---|
-| D | input | 4.5 | 4.48 |
+| D | input | 4.47 | 4.42 |
 | CLK | input | 30.7 | 30.1 |
 | Q | output | — | — |
 | VDD, VSS | supply | — | — |
@@ -18,8 +18,8 @@ Function: rising-edge D register, Q = D at CLK rise
 | rated clock: every 100 fC strike passes (GHz) | none | none | — | — |
 | power at 1 GHz input, cell supply (uW) | 137 | 65.6 | 55.1 | 44.4 |
 | power at 1 GHz input, incl. clock pin (uW) | 177 | 98 | 59.7 | 48 |
-| CLK -> Q cell_rise (ps) at 30 ps, 8 fF | 147 | 231 | 214 | 329 |
-| CLK -> Q cell_fall (ps) at 30 ps, 8 fF | 185 | 293 | 194 | 303 |
+| CLK -> Q cell_rise (ps) at 30 ps, 8 fF | 147 | 228 | 214 | 329 |
+| CLK -> Q cell_fall (ps) at 30 ps, 8 fF | 185 | 294 | 194 | 303 |
 | D setup, worst of table (ps) | 1.16e+03 | 1.61e+03 | 606 | 838 |
 | D hold, worst of table (ps) | -374 | -638 | 210 | 309 |
 | min pulse width high (ps) | 102 | 164 | — | — |

@@ -7,7 +7,7 @@ Function: rising-edge D register, Q = D at CLK rise
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) |
 |---|---|---|---|
 | D | input | 3.28 | 3.2 |
-| CLK | input | 7.06 | 6.82 |
+| CLK | input | 6.96 | 6.75 |
 | Q | output | — | — |
 | VDD, VSS | supply | — | — |
 
