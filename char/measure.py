@@ -231,32 +231,11 @@ def seq_point(b, slew, load):
         figs, leak = _edge_figures(w, b.c, "clk", "out", clk[2 * skip:], load, slew,
                                    window=PERIOD - full_edge(slew), clocked=True)
         recs.append((w, figs, leak, clk[2 * skip:]))
-    r = {}
-    for rising in (True, False):
-        k = "rise" if rising else "fall"
-        cand = [f for _, figs, _, _ in recs for f in figs if f[0] == rising]
-        if not cand:
-            raise spice.SimError(f"{s.name}: no {k} edge of {s.outputs[0]} seen")
-        worst = max(cand, key=lambda f: f[1])
-        r[f"cell_{k}"], r[f"{k}_transition"], r[f"{k}_energy"] = worst[1], worst[2], worst[3]
-    # clock-pin energy on edges that change no output, leakage per state, caps
+    r = _worst_edges([f for _, figs, _, _ in recs for f in figs], s, "seen")
+    # clock-pin energy on edges that change no output, caps
     w, figs, _, clk = recs[-1]
-    t, i, v = w["time"], w["i(vdut)"], w["v(out)"]
-    caused = {f[4] for f in figs}
-    e_rise, e_fall = [], []
-    for (tr, bit), nxt in zip(clk, clk[1:] + [(tstop, None)]):
-        end = min(nxt[0] - full_edge(slew) / 2, tr + WINDOW)
-        t0 = tr - full_edge(slew) / 2
-        quiet = (t0 - 0.3e-9, t0)
-        li = -mean_current(t, i, *quiet)
-        if tr in caused:
-            continue
-        e = -charge(t, i, t0, end) * b.c.vdd - li * b.c.vdd * (end - t0)
-        (e_rise if bit else e_fall).append(e)
-    r["clock_rise_energy"] = sum(e_rise) / len(e_rise) if e_rise else 0.0
-    r["clock_fall_energy"] = sum(e_fall) / len(e_fall) if e_fall else 0.0
-    e = full_edge(slew)
-    r["clock_cap"] = max(abs(charge(t, w["i(vclk)"], tr - e, tr + e + 0.2e-9)) for tr, _ in clk) / b.c.vdd
+    t = w["time"]
+    r.update(_clock_pin(b, t, w["i(vdut)"], w["i(vclk)"], clk, (tstop, None), {f[4] for f in figs}, slew))
     if "i(vd)" in w:
         r["data_cap"] = max(abs(charge(t, w["i(vd)"], tr - 0.1e-9, tr + 0.3e-9))
                             for tr in (0.5e-9 + DATA_AFTER, 2.5e-9 + DATA_AFTER, 6.5e-9 + DATA_AFTER)) / b.c.vdd
@@ -329,19 +308,26 @@ def seq_table(b, con=None):
             sub = {"time": t, "v(out)": w[f"v(out{j})"], "i(vdut)": w[f"i(vdut{j})"]}
             figs, _ = _edge_figures(sub, b.c, "clk", "out", grp, load, slew,
                                     window=PERIOD - full_edge(slew), clocked=True)
-            r = {}
-            for rising in (True, False):
-                k = "rise" if rising else "fall"
-                cand = [f for f in figs if f[0] == rising]
-                if not cand:
-                    raise spice.SimError(f"{s.name}: no {k} edge of {s.outputs[0]} at slew {slew:g}, load {load:g}")
-                worst = max(cand, key=lambda f: f[1])
-                r[f"cell_{k}"], r[f"{k}_transition"], r[f"{k}_energy"] = worst[1], worst[2], worst[3]
+            r = _worst_edges(figs, s, f"at slew {slew:g}, load {load:g}")
             r.update(_clock_pin(b, t, w[f"i(vdut{j})"], w[f"i(vclk{j})"], grp, after, {f[4] for f in figs}, slew))
             if s.kind == "dff":
                 r["data_cap"] = max(abs(charge(t, w[f"i(vd{j})"], te - 0.1e-9, te + 0.3e-9)) for te, _ in d_grp) / b.c.vdd
             out[(i, j)] = r
     return out
+
+
+def _worst_edges(figs, spec, where):
+    """cell_rise/fall with the transition and energy of the slowest output
+    edge of each direction among `figs` (_edge_figures)."""
+    r = {}
+    for rising in (True, False):
+        k = "rise" if rising else "fall"
+        cand = [f for f in figs if f[0] == rising]
+        if not cand:
+            raise spice.SimError(f"{spec.name}: no {k} edge of {spec.outputs[0]} {where}")
+        worst = max(cand, key=lambda f: f[1])
+        r[f"cell_{k}"], r[f"{k}_transition"], r[f"{k}_energy"] = worst[1], worst[2], worst[3]
+    return r
 
 
 def _clock_pin(b, t, i_dut, i_clk, edges, after, caused, slew):

@@ -66,6 +66,19 @@ def rows(h):
     return ((False, 0.0), (True, 0.0), (False, -2 * h))
 
 
+def read_cells(ly, build, names, who):
+    """Read BUILD/<name>.gds of each name into `ly`, each file once (cell
+    names are unique); exit naming the file when one is missing or lacks
+    its cell (`who` starts the message)."""
+    for name in dict.fromkeys(names):
+        path = os.path.join(build, name + ".gds")
+        if not os.path.isfile(path):
+            sys.exit(f"{who}: {path} not found")
+        ly.read(path)
+        if ly.cell(name) is None:
+            sys.exit(f"{who}: {path} has no cell {name}")
+
+
 def write_spice(out, row, cells_dir):
     text, body = [], []
     for name in dict.fromkeys(row):
@@ -97,13 +110,7 @@ def main():
     row = list(a.cells)
     if os.path.isfile(os.path.join(a.build, "tap.gds")):
         row = ["tap"] + row + ["tap"]
-    for name in dict.fromkeys(row):  # each file once; names are unique
-        path = os.path.join(a.build, name + ".gds")
-        if not os.path.isfile(path):
-            sys.exit(f"array: {path} not found")
-        ly.read(path)
-        if ly.cell(name) is None:
-            sys.exit(f"array: {path} has no cell {name}")
+    read_cells(ly, a.build, row, "array")
     if a.labels == "none":
         for li in ly.layer_indexes():
             ly.clear_layer(li, kdb.Shapes.STexts)

@@ -17,6 +17,7 @@ import sys
 import klayout.db as kdb
 
 import tech
+from abutment_array import read_cells
 
 GAP_UM = 40.0
 
@@ -30,13 +31,7 @@ def main():
     a = ap.parse_args()
     ly = kdb.Layout()
     ly.dbu = 0.001
-    for name in a.cells:
-        path = os.path.join(a.build, name + ".gds")
-        if not os.path.isfile(path):
-            sys.exit(f"gallery: {path} not found")
-        ly.read(path)
-        if ly.cell(name) is None:
-            sys.exit(f"gallery: {path} has no cell {name}")
+    read_cells(ly, a.build, a.cells, "gallery")
     top = ly.create_cell("birdiv_gallery")
     boxes, x = {}, 0.0
     for name in a.cells:
