@@ -2,7 +2,7 @@
 runs as a subprocess of verify/*.py under $PYTHON_EXE (the kit's Python).
 Build outputs are read from $BIRDIV_BUILD (default <repo>/build).
 Run in parallel with `pytest -n auto tests` (pytest-xdist): each DRC is one
-single-threaded KLayout process of about 10 s."""
+single-threaded KLayout process of about 30 CPU-seconds."""
 import glob
 import json
 import os
@@ -10,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -53,7 +54,6 @@ def _cpu():
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
-    import time
     wall0, cpu0 = time.monotonic(), _cpu()
     yield
     _COSTS[item.nodeid] = [round(time.monotonic() - wall0, 2), round(_cpu() - cpu0, 2)]

@@ -86,3 +86,11 @@ def test_record_refuses_missing_or_garbled_input(tmp_path):
     rc, _, err = _run(REPORT, "record", "--build", b, "--wall", 1, "--cpu", 1)
     assert rc == 2 and len(err) == 1 and "no test costs" in err[0], err
     assert not (b / "ci" / "run.json").exists()
+
+
+def test_committed_report_is_made_from_the_committed_figures():
+    """reports/ci.md is what verify/ci_report.py makes of reports/ci.json."""
+    sys.path.insert(0, os.path.dirname(REPORT))
+    import ci_report
+    data = json.load(open(os.path.join(REPO, "reports", "ci.json")))
+    assert open(os.path.join(REPO, "reports", "ci.md")).read() == ci_report.markdown(data) + "\n"

@@ -144,6 +144,8 @@ def markdown(data):
            "(ci.wall, ci.cpu).", ""]
     for run in sorted(data["runs"], key=lambda r: r["cores"]):
         out += _run_md(run) + [""]
+    if not data["runs"]:
+        out += ["No run is recorded: the list holds ci.wall and ci.cpu as not measured.", ""]
     return "\n".join(out)
 
 
