@@ -64,7 +64,7 @@ $(EXT_STAMP): $(GDS) extract/extract.py extract/extract.tcl
 # The Liberty depends on the characterisation's own modules only, so a
 # datasheet or ftoggle edit does not re-characterise the library. One
 # session per corner (`make char-typ` runs one alone).
-CHAR_SOURCES := char/char.py char/cells.py char/liberty.py char/measure.py sim/spice.py \
+CHAR_SOURCES := char/char.py char/cells.py char/liberty.py char/measure.py sim/spice.py sim/cores.py \
                 sim/textfile.py verify/cellinfo.py
 $(BUILD)/liberty/.%.stamp: $(EXT_STAMP) $(CHAR_SOURCES) tech/sg13g2.corners
 	$(BIRDIV) char --corner $* --build $(BUILD) --jobs $(JOBS)

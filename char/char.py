@@ -23,7 +23,6 @@ import argparse
 import concurrent.futures as cf
 import json
 import os
-import resource
 import sys
 import time
 
@@ -114,16 +113,11 @@ def jobs_for(spec, netlist, previous=None):
 def run_job(cell, corner_name, netlist, fname, args):
     """(value, CPU seconds) of one job: this worker's own CPU time plus that of
     the ngspice processes it ran and waited for."""
-    before = _cpu_seconds()
+    before = cores.cpu_seconds()
     spec = cells.spec(cell)
     b = measure.Bench(spec, spice.corner(corner_name), netlist)
     value = getattr(measure, fname)(b, *args)
-    return value, _cpu_seconds() - before
-
-
-def _cpu_seconds():
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+    return value, cores.cpu_seconds() - before
 
 
 def worst_of_modes(records):

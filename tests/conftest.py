@@ -6,7 +6,6 @@ single-threaded KLayout process of about 30 CPU-seconds."""
 import glob
 import json
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -18,6 +17,7 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VERIFY = os.path.join(REPO, "verify")
 # The stage scripts are importable by the tests (standard-library Python).
 sys.path[:0] = [os.path.join(REPO, d) for d in ("sim", "char", "verify")]
+import cores  # noqa: E402  (sim/: the CPU time a test spends)
 # Hand-written netlists; BIRDIV_CELLS overrides (to test the scripts alone).
 CELLS_DIR = os.environ.get("BIRDIV_CELLS", os.path.join(REPO, "cells"))
 
@@ -47,16 +47,11 @@ def pytest_configure(config):
 _COSTS = {}
 
 
-def _cpu():
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
-
-
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
-    wall0, cpu0 = time.monotonic(), _cpu()
+    wall0, cpu0 = time.monotonic(), cores.cpu_seconds()
     yield
-    _COSTS[item.nodeid] = [round(time.monotonic() - wall0, 2), round(_cpu() - cpu0, 2)]
+    _COSTS[item.nodeid] = [round(time.monotonic() - wall0, 2), round(cores.cpu_seconds() - cpu0, 2)]
 
 
 def pytest_sessionfinish(session):
