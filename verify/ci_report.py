@@ -122,8 +122,9 @@ def _run_md(run):
            f"{_min(run['cpu_s'])} CPU-min** (user + system of every process).", "",
            "| stage | wall min | CPU min |", "|---|---:|---:|"]
     out += [f"| {s['stage']} | {_min(s['wall_s'])} | {_min(s['cpu_s'])} |" for s in run["stages"]]
-    out += ["", "Characterisation, per job kind (one job: one table point, search or state; "
-            "CPU of the worker and its ngspice runs):", "",
+    out += ["", "Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one "
+            "divider mode, a setup and hold pair, a pulse-width search, a combinational table point or "
+            "state; CPU of the worker and its ngspice runs):", "",
             "| corner | job kind | jobs | CPU min | mean CPU s per job |", "|---|---|---:|---:|---:|"]
     for corner, c in sorted(run["char"].items()):
         for kind, j in sorted(c["jobs"].items(), key=lambda kv: -kv[1]["cpu_s"]):

@@ -213,6 +213,15 @@ corner over every node class and verdict (spec/bench.toml [sample]; the full
 grid is `make qcrit`'s); the fmax tests simulate on the extraction `make`
 made.
 
+Measured (reports/ci.md): a fresh clone of commit 0dc68aa with an empty
+HOME under `taskset -c 0,1` passed `.ci/run` (629 tests) in 59.9 minutes
+wall and 116.7 CPU-minutes: characterisation 28.5 CPU-minutes at typ and
+29.7 at slow, the tests 42.6 (the strike sample 18.8 of it, the fmax checks
+7.2), place and route 9.7. The wall target is met; the CPU target (100) is
+not, and stays on the list. Before this work (commit 2e7aa51) the same run
+took 116.9 minutes and 231 CPU-minutes on two cores (measured for issue 26,
+with other work on the machine).
+
 ## Packages
 
 z3-solver comes from PyPI as the brief asks; no substitute was needed.
