@@ -218,9 +218,11 @@ HOME under `taskset -c 0,1` passed `.ci/run` (629 tests) in 59.9 minutes
 wall and 116.7 CPU-minutes: characterisation 28.5 CPU-minutes at typ and
 29.7 at slow, the tests 42.6 (the strike sample 18.8 of it, the fmax checks
 7.2), place and route 9.7. The wall target is met; the CPU target (100) is
-not, and stays on the list. Before this work (commit 2e7aa51) the same run
-took 116.9 minutes and 231 CPU-minutes on two cores (measured for issue 26,
-with other work on the machine).
+not, and stays on the list. On all 8 cores (commit f9adde4) the run took
+17.1 minutes and 119.2 CPU-minutes. Before this work (commit 2e7aa51) the
+same run took 116.9 minutes and 231 CPU-minutes on two cores (measured for
+issue 26, with other work on the machine) and 49.4 minutes and 361
+CPU-minutes on eight (commit 4deb513).
 
 ## Packages
 
