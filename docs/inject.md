@@ -115,8 +115,10 @@ below the best charge so far.
 
 ## What the tests check (`tests/test_inject.py`)
 
-- A fixed-seed sample (`spec/bench.toml [sample]`: 100 strikes per TMR cell
-  and corner, seed 13) of the committed grids, struck again: the same grid code.
+- A fixed-seed sample (`spec/bench.toml [sample]`: 24 strikes per TMR cell
+  and corner, seed 13, drawn in turn from every (node class, grid code)
+  stratum) of the committed grids, struck again: the same grid code. The full
+  grids are `make qcrit`'s.
 - The failure listed just above each rated clock (or at the lowest clock
   tried) fails again.
 - Controls that must fail: tspc_tgl_x1 struck at its weakest node and strike
@@ -124,5 +126,7 @@ below the best charge so far.
   tmr_tspc_tgl_x1's and div23_tmr_x1's extraction with copy c0's voter reading
   its own state where it read copy c1's fails a strike that the committed grid
   shows c0 recovering from (and the cell itself passes it).
-- tspc_tgl_x1's weakest Qcrit re-bisects within 10 %; the report holds every
+- tspc_tgl_x1's weakest node upsets at 1.1 x its committed Qcrit (at the
+  committed worst strike time) and at no strike time at 0.9 x, so its Qcrit
+  re-simulates within 10 %; the report holds every
   cell, node and corner, and qcrit.md is what the JSON makes.
