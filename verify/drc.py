@@ -25,17 +25,17 @@ def kit_script():
 
 
 def count_lyrdb(path):
-    """{rule: n} from one lyrdb. Items name their category as 'NAME' (quoted);
-    nested categories come out dotted, which is what we want to print."""
+    """{rule: n} from one lyrdb."""
     counts = {}
-    for item in ET.parse(path).getroot().iter("item"):
-        cat = (item.findtext("category") or "?").strip().strip("'")
-        counts[cat] = counts.get(cat, 0) + 1
+    for rule, _, _ in items(path):
+        counts[rule] = counts.get(rule, 0) + 1
     return counts
 
 
 def items(path):
-    """(rule, cell the marker is reported in, [(x, y) um]) of every marker of one lyrdb."""
+    """(rule, cell the marker is reported in, [(x, y) um]) of every marker of
+    one lyrdb. Items name their category as 'NAME' (quoted); nested
+    categories come out dotted, which is what we want to print."""
     for item in ET.parse(path).getroot().iter("item"):
         rule = (item.findtext("category") or "?").strip().strip("'")
         cell = (item.findtext("cell") or "").strip()
