@@ -5,7 +5,7 @@
 
 Per corner, one characterisation session builds every measurement of every
 cell as an independent ngspice job (char/measure.py: a sequential cell's
-whole clock-to-output table per divider mode, a setup and hold pair, a pulse
+whole clock-to-output table per divider mode, setup and hold of one data direction, a pulse
 width, a combinational table point, ...), runs them in parallel on the cores
 the process may use with a progress line, starts each search (setup, hold,
 pulse width) beside the committed Liberty's answer (previous_answers: the
@@ -100,11 +100,11 @@ def jobs_for(spec, netlist, previous=None):
         js.append((("mpw", "high"), "min_pulse_width", (True, previous.get(("mpw", "high")))))
         js.append((("mpw", "low"), "min_pulse_width", (False, previous.get(("mpw", "low")))))
     if spec.kind in ("dff", "div23"):
+        k3 = len(measure.CONSTRAINT_SLEWS)
         for rising in (True, False):
-            for i, cs in enumerate(measure.CONSTRAINT_SLEWS):
-                for j, ds in enumerate(measure.CONSTRAINT_SLEWS):
-                    key = ("constraint", rising, i, j)
-                    js.append((key, "setup_hold", (rising, cs, ds, previous.get(key))))
+            prev = {(i, j): previous[("constraint", rising, i, j)] for i in range(k3) for j in range(k3)
+                    if ("constraint", rising, i, j) in previous}
+            js.append((("constraint", rising), "setup_hold_table", (rising, prev)))
     if spec.kind == "div23":
         js.append((("datacap",), "data_cap_div23", ()))
     return js
@@ -173,7 +173,7 @@ def assemble(spec, got):
     if spec.kind in ("dff", "div23"):
         k3 = len(measure.CONSTRAINT_SLEWS)
         for kind in ("setup", "hold"):
-            res[kind] = {("rise" if r else "fall"): [[got[("constraint", r, i, j)][kind] for j in range(k3)]
+            res[kind] = {("rise" if r else "fall"): [[got[("constraint", r)][(i, j)][kind] for j in range(k3)]
                                                      for i in range(k3)]
                          for r in (True, False)}
     if spec.kind == "div23":
@@ -195,7 +195,7 @@ def characterise(corner_name, cell_names, build, jobs):
         todo += [(cell, key, fn, args) for key, fn, args in jobs_for(spec, netlist, previous.get(cell))]
     # long jobs first (by kind, then the largest netlist), so the pool does
     # not end on one long bisection of a big cell
-    cost = {"seq_table": 0, "setup_hold": 1, "min_pulse_width": 2, "seq_leakage": 3, "data_cap_div23": 4}
+    cost = {"seq_table": 0, "setup_hold_table": 1, "min_pulse_width": 2, "seq_leakage": 3, "data_cap_div23": 4}
     todo.sort(key=lambda j: (cost.get(j[2], 5), -os.path.getsize(specs[j[0]][1])))
     got = {c: {} for c in cell_names}
     cost_by_kind = {}   # job function -> [jobs, CPU seconds], for reports/ci.md

@@ -483,36 +483,58 @@ def bisect(ok, good, bad, resolution=RESOLUTION, previous=None, near=None, near_
     return good
 
 
-def setup_hold(b, data_rising, clk_slew, data_slew, previous=None):
-    """Setup and hold time of the data pin for a data edge in one direction:
-    {"setup": s, "hold": h}.
-
-    The data pin changes once, near clock rise k. Reference runs with the
-    change FAR x period early and late give two output sequences; k is the
-    first rise (from 2 on) where they differ, i.e. where the data is
-    sampled. Setup: the smallest lead of the data edge before the clock
-    edge that still gives the early sequence. Hold: the smallest lag after
-    the clock edge that still gives the late sequence (may be negative).
-    Both bisected to RESOLUTION between the reference offsets, which pass
-    and fail by construction. `previous` ({"setup": s, "hold": h}, the
-    committed Liberty's) starts each search beside its earlier answer;
-    without it the hold search starts near -setup (bisect())."""
+def _sampling_reference(b, data_rising, clk_slew, data_slew, rises):
+    """The reference runs of a constraint bench: for clock rise k in `rises`
+    in turn, the data pin changes once, FAR x period before and after rise
+    k; the first k whose two output sequences differ is the rise that
+    samples the data. {"k", "tk", "early", "late"}, or None when no k of
+    `rises` does."""
     start = 0 if data_rising else 1
-    new = 1 - start
     far = FAR * CONSTRAINT_PERIOD
     seen = SEEN_AFTER[b.spec.kind]
-    ref = {}
-    for k in range(2, 6):
+    for k in rises:
         tk = 0.5e-9 + k * CONSTRAINT_PERIOD
-        early = _constraint_run(b, [(tk - far, new)], start, clk_slew, data_slew, k + seen)
-        late = _constraint_run(b, [(tk + far, new)], start, clk_slew, data_slew, k + seen)
+        early = _constraint_run(b, [(tk - far, 1 - start)], start, clk_slew, data_slew, k + seen)
+        late = _constraint_run(b, [(tk + far, 1 - start)], start, clk_slew, data_slew, k + seen)
         if None in early or None in late:
             raise spice.SimError(f"{b.spec.name}: output not at a logic level in the constraint bench")
         if early != late:
-            ref = {"k": k, "tk": tk, "early": early, "late": late}
-            break
-    if not ref:
+            return {"k": k, "tk": tk, "early": early, "late": late}
+    return None
+
+
+SAMPLING_RISES = range(2, 6)   # clock rises tried as the sampling one (from 2: the cell has settled)
+
+
+def setup_hold(b, data_rising, clk_slew, data_slew, previous=None, sampling_rise=None):
+    """Setup and hold time of the data pin for a data edge in one direction:
+    {"setup": s, "hold": h, "k": sampling rise}.
+
+    The data pin changes once, near clock rise k, the rise that samples it
+    (_sampling_reference: the first rise from 2 on where the reference runs
+    with the change FAR x period early and late differ). Setup: the
+    smallest lead of the data edge before the clock edge that still gives
+    the early sequence. Hold: the smallest lag after the clock edge that
+    still gives the late sequence (may be negative). Both bisected to
+    RESOLUTION between the reference offsets, which pass and fail by
+    construction. `previous` ({"setup": s, "hold": h}, the committed
+    Liberty's) starts each search beside its earlier answer; without it the
+    hold search starts near -setup (bisect()). `sampling_rise`, the k found
+    for the same cell and data direction at other slews, is tried first:
+    which rise samples the data follows from the cell's state sequence after
+    power-up, and the slews, with the data this far from any clock edge, do
+    not change it; when its references do not differ, every rise is tried
+    again."""
+    start = 0 if data_rising else 1
+    new = 1 - start
+    ref = None
+    if sampling_rise is not None:
+        ref = _sampling_reference(b, data_rising, clk_slew, data_slew, [sampling_rise])
+    ref = ref or _sampling_reference(b, data_rising, clk_slew, data_slew, SAMPLING_RISES)
+    if ref is None:
         raise spice.SimError(f"{b.spec.name}: {b.spec.data} is never sampled in the constraint bench")
+    far = FAR * CONSTRAINT_PERIOD
+    seen = SEEN_AFTER[b.spec.kind]
     runs = {}
 
     def seq(offset):  # output samples with the data edge at tk + offset (each offset run once)
@@ -525,7 +547,21 @@ def setup_hold(b, data_rising, clk_slew, data_slew, previous=None):
     setup_at = bisect(lambda x: seq(x) == ref["early"], -far, far,
                       previous=None if prev.get("setup") is None else -prev["setup"])
     hold = bisect(lambda x: seq(x) == ref["late"], far, -far, previous=prev.get("hold"), near=-setup_at)
-    return {"setup": -setup_at, "hold": hold}
+    return {"setup": -setup_at, "hold": hold, "k": ref["k"]}
+
+
+def setup_hold_table(b, data_rising, previous=None):
+    """{(clock slew index, data slew index): {"setup": s, "hold": h}} for a
+    data edge in one direction at every pair of CONSTRAINT_SLEWS, in one job
+    so that the sampling rise found at the first pair is tried first at the
+    others (setup_hold). `previous`: {(i, j): the committed answer}."""
+    out, k = {}, None
+    for i, cs in enumerate(CONSTRAINT_SLEWS):
+        for j, ds in enumerate(CONSTRAINT_SLEWS):
+            r = setup_hold(b, data_rising, cs, ds, (previous or {}).get((i, j)), k)
+            k = r.pop("k")
+            out[(i, j)] = r
+    return out
 
 
 def min_pulse_width(b, high, previous=None):

@@ -59,3 +59,58 @@ def test_an_estimate_within_its_width_saves_runs():
     full, full_runs = _search(-0.0352e-9, 1.8e-9, -1.8e-9)
     got, runs = _search(-0.0352e-9, 1.8e-9, -1.8e-9, near=-0.0352e-9 + 5e-12)
     assert got == full and len(runs) < len(full_runs) - 3, (len(runs), len(full_runs))
+
+
+def _sampler(monkeypatch, rises, setup=30e-12):
+    """measure._constraint_run replaced by a register that samples its data at
+    clock rises `rises` only (a 2/3 cell's CON), with a setup time of `setup`;
+    returns the list of runs made (the last rise of each)."""
+    runs = []
+
+    def run(b, data_edges, start_bit, clk_slew, data_slew, last_edge):
+        runs.append(last_edge)
+        (te, new), = data_edges
+        q, out = start_bit, []
+        for r in range(last_edge + 1):
+            if r in rises and te <= 0.5e-9 + r * measure.CONSTRAINT_PERIOD - setup:
+                q = new
+            out.append(q)
+        return out
+    monkeypatch.setattr(measure, "_constraint_run", run)
+    return runs
+
+
+FAKE = type("FakeBench", (), {"spec": type("Spec", (), {"kind": "div23", "name": "fake", "data": "CON"})})()
+
+
+@pytest.mark.parametrize("hint", [None, 2, 3, 5])
+def test_a_sampling_rise_hint_changes_the_cost_not_the_answer(monkeypatch, hint):
+    """setup_hold finds the rise that samples the data (3 here: rise 2 does
+    not sample) with or without the sampling rise found at other slews; a
+    wrong hint (2: its references agree; 5: nothing samples there) costs its
+    two reference runs and the search of every rise."""
+    runs = _sampler(monkeypatch, {3, 6})
+    full = measure.setup_hold(FAKE, True, 0.03e-9, 0.03e-9)
+    full_runs = len(runs)
+    runs.clear()
+    got = measure.setup_hold(FAKE, True, 0.03e-9, 0.03e-9, sampling_rise=hint)
+    assert got == full and full["k"] == 3 and abs(full["setup"] - 30e-12) <= measure.RESOLUTION, (got, full)
+    assert len(runs) == full_runs - (2 if hint == 3 else 0) + (2 if hint in (2, 5) else 0), runs
+
+
+def test_a_data_pin_never_sampled_is_an_error(monkeypatch):
+    _sampler(monkeypatch, set())
+    with pytest.raises(measure.spice.SimError, match="never sampled"):
+        measure.setup_hold(FAKE, False, 0.03e-9, 0.03e-9, sampling_rise=3)
+
+
+def test_the_table_passes_the_sampling_rise_on(monkeypatch):
+    """setup_hold_table: the first slew pair searches rises 2 and 3, the
+    other three try rise 3 first and need no other reference."""
+    runs = _sampler(monkeypatch, {3, 6})
+    table = measure.setup_hold_table(FAKE, True)
+    n = len(measure.CONSTRAINT_SLEWS)
+    assert sorted(table) == [(i, j) for i in range(n) for j in range(n)]
+    assert all(r == {"setup": table[(0, 0)]["setup"], "hold": table[(0, 0)]["hold"]} for r in table.values())
+    seen = measure.SEEN_AFTER["div23"]
+    assert runs.count(2 + seen) == 2, runs   # rise 2's references, at the first pair only

@@ -123,7 +123,8 @@ def _run_md(run):
            "| stage | wall min | CPU min |", "|---|---:|---:|"]
     out += [f"| {s['stage']} | {_min(s['wall_s'])} | {_min(s['cpu_s'])} |" for s in run["stages"]]
     out += ["", "Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one "
-            "divider mode, a setup and hold pair, a pulse-width search, a combinational table point or "
+            "divider mode, setup and hold at one pair of slews (setup_hold) or of one data direction at every "
+            "pair (setup_hold_table), a pulse-width search, a combinational table point or "
             "state; CPU of the worker and its ngspice runs):", "",
             "| corner | job kind | jobs | CPU min | mean CPU s per job |", "|---|---|---:|---:|---:|"]
     for corner, c in sorted(run["char"].items()):

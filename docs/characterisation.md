@@ -87,7 +87,14 @@ layout) those two runs are spent and the full bisection runs
 (tests/test_char_search.py). Without a committed file every search is a full
 bisection; the hold search then starts near -setup (setup + hold is the
 width of the sampling window, a few ps here). A setup and a hold search of
-one data direction and slew pair share their two reference runs.
+one data direction and slew pair share their two reference runs, and one job
+(`setup_hold_table`) measures a data direction at all four slew pairs: the
+clock rise k that samples the data, found at the first pair, is tried first
+at the other three (which rise samples the pin follows from the cell's state
+sequence after power-up, which the slews do not change), so a 2/3 cell,
+whose CON is first sampled at rise 3 or 4, does not re-run the references of
+the rises before it at every pair. When the references at that k do not
+differ, every rise is tried again (tests/test_char_search.py).
 
 | what | how |
 |---|---|
