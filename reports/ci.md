@@ -17,7 +17,7 @@ Made by `verify/ci_report.py` from reports/ci.json: each run is a fresh clone's 
 | cell reports (kit DRC, LVS) | 1.9 | 3.6 |
 | tests | 21.4 | 42.6 |
 
-Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one divider mode, a setup and hold pair, a pulse-width search, a combinational table point or state; CPU of the worker and its ngspice runs):
+Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one divider mode, setup and hold at one pair of slews (setup_hold) or of one data direction at every pair (setup_hold_table), a pulse-width search, a combinational table point or state; CPU of the worker and its ngspice runs):
 
 | corner | job kind | jobs | CPU min | mean CPU s per job |
 |---|---|---:|---:|---:|
@@ -81,7 +81,7 @@ Tests, per file (a session-wide fixture counts in the first test that uses it):
 | cell reports (kit DRC, LVS) | 0.7 | 3.2 |
 | tests | 5.9 | 46.0 |
 
-Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one divider mode, a setup and hold pair, a pulse-width search, a combinational table point or state; CPU of the worker and its ngspice runs):
+Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one divider mode, setup and hold at one pair of slews (setup_hold) or of one data direction at every pair (setup_hold_table), a pulse-width search, a combinational table point or state; CPU of the worker and its ngspice runs):
 
 | corner | job kind | jobs | CPU min | mean CPU s per job |
 |---|---|---:|---:|---:|
