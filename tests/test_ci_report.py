@@ -72,6 +72,13 @@ def test_record_sums_tests_per_file_and_commit_keeps_one_run_per_core_count(tmp_
     assert "## 2 cores" in md and "## 8 cores" in md and "| tests/test_b.py | 1 |" in md
     # the test files are listed by CPU, most first (test_b's 6 s before test_a's 4 s)
     assert md.index("| tests/test_b.py") < md.index("| tests/test_a.py")
+    # a note on what else the machine ran stays with its run
+    assert _run(REPORT, "commit", b / "ci" / "run.json", "--reports", reports, "--note", "Alone.")[0] == 0
+    data = json.loads((reports / "ci.json").read_text())
+    assert [(r["cores"], r.get("note")) for r in data["runs"]] == [(2, "Alone."), (8, None)]
+    md = (reports / "ci.md").read_text()
+    assert "**1.5 min wall, 5.0 CPU-min** (user + system of every process). Alone." in md
+    assert md.count("Alone.") == 1
 
 
 def test_record_refuses_missing_or_garbled_input(tmp_path):

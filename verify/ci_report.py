@@ -3,7 +3,7 @@
 
 usage:
   ci_report.py record --build DIR --wall S --cpu S    # after a run: DIR/ci/run.json
-  ci_report.py commit RUN.json [--reports DIR]        # merge a run into reports/ci.json, rewrite ci.md
+  ci_report.py commit RUN.json [--reports DIR] [--note TEXT]   # merge a run into reports/ci.json, rewrite ci.md
   ci_report.py md [--reports DIR]                     # rewrite reports/ci.md from reports/ci.json
 
 `record` gathers what the run left in DIR: the stages of .ci/run
@@ -16,7 +16,9 @@ the date and the cores the run could use (its CPU affinity, as nproc).
 `commit` keeps one run per core count in reports/ci.json (a 2-core run
 replaces the previous 2-core run), so the list of what is not met
 (verify/unmet.py) reads the figure measured on the machine size its target
-names. reports/ci.md is made from reports/ci.json alone.
+names. --note says what else the machine ran meanwhile: CPU time is not the
+same on a shared machine (reports/ci.md). reports/ci.md is made from
+reports/ci.json alone.
 
 Python standard library only. Bad input: one line naming the file, exit 2."""
 import argparse
@@ -119,7 +121,8 @@ def _min(s):
 def _run_md(run):
     out = [f"## {run['cores']} cores: commit {run['commit']}, {run['date']}", "",
            f"`.ci/run` on a fresh clone with an empty HOME: **{_min(run['wall_s'])} min wall, "
-           f"{_min(run['cpu_s'])} CPU-min** (user + system of every process).", "",
+           f"{_min(run['cpu_s'])} CPU-min** (user + system of every process)."
+           + (f" {run['note']}" if run.get("note") else ""), "",
            "| stage | wall min | CPU min |", "|---|---:|---:|"]
     out += [f"| {s['stage']} | {_min(s['wall_s'])} | {_min(s['cpu_s'])} |" for s in run["stages"]]
     out += ["", "Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one "
@@ -143,7 +146,11 @@ def markdown(data):
            "(its stages timed by verify/ci_stage.py, its tests by tests/conftest.py, its "
            "characterisation jobs by char/char.py). The 2-core run was restricted with "
            "`taskset -c 0,1`; its wall and CPU minutes are the figures of spec/targets.toml "
-           "(ci.wall, ci.cpu).", ""]
+           "(ci.wall, ci.cpu).", "",
+           "CPU time is what the cores spent on the run, and on this machine (8 virtual cores) it grows when "
+           "other work runs beside it: one clock-to-output table run of tspc_tgl_x1 at typ "
+           "(char/measure.py seq_table) took 5.5 CPU-s alone and 5.6 to 8.2 CPU-s as one of eight at once "
+           "(2026-12-17). A run's note says what else the machine ran.", ""]
     for run in sorted(data["runs"], key=lambda r: r["cores"]):
         out += _run_md(run) + [""]
     if not data["runs"]:
@@ -151,11 +158,13 @@ def markdown(data):
     return "\n".join(out)
 
 
-def commit(run_path, reports):
+def commit(run_path, reports, note=None):
     run = _load(run_path)
     for k in ("commit", "date", "cores", "wall_s", "cpu_s", "stages", "tests", "char"):
         if k not in run:
             raise ReportError(f"{run_path}: no '{k}'")
+    if note:
+        run["note"] = note
     path = os.path.join(reports, "ci.json")
     data = _load(path) if os.path.isfile(path) else {"runs": []}
     runs = [r for r in data.get("runs", []) if r.get("cores") != run["cores"]] + [run]
@@ -174,6 +183,7 @@ def main():
     c = sub.add_parser("commit")
     c.add_argument("run")
     c.add_argument("--reports", default=os.path.join(REPO, "reports"))
+    c.add_argument("--note", help="what else the machine ran during the run")
     m = sub.add_parser("md")
     m.add_argument("--reports", default=os.path.join(REPO, "reports"))
     a = ap.parse_args()
@@ -181,7 +191,7 @@ def main():
         if a.cmd == "record":
             record(a.build, a.wall, a.cpu)
         elif a.cmd == "commit":
-            commit(a.run, a.reports)
+            commit(a.run, a.reports, a.note)
         else:
             save(os.path.join(a.reports, "ci.md"), markdown(_load(os.path.join(a.reports, "ci.json"))) + "\n")
     except ReportError as e:

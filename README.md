@@ -203,26 +203,30 @@ restricted to two cores (`taskset -c 0,1`): at most 60 minutes wall and 100
 CPU-minutes; the list reads the 2-core run of reports/ci.json.
 
 What keeps it there: characterisation takes each sequential cell's whole
-clock-to-output table in one run per divider mode, starts every setup, hold
-and pulse-width search beside the committed Liberty's answer (the answer is
-the full bisection's all the same: docs/characterisation.md), and runs
-ngspice with the KLU solver; the kit's DRC of the cells is one run on a
-gallery, and the tests judge the sign-off `make` ran instead of running it
-again; the strike tests re-run a fixed sample of 24 strikes per TMR cell and
-corner over every node class and verdict (spec/bench.toml [sample]; the full
-grid is `make qcrit`'s); the fmax tests simulate on the extraction `make`
-made.
+clock-to-output table in one run per divider mode, measures setup and hold
+of a data direction at all slew pairs in one job (the sampling clock rise is
+found once), starts every setup, hold and pulse-width search beside the
+committed Liberty's answer (the answer is the full bisection's all the same:
+docs/characterisation.md), and runs ngspice with the KLU solver; the kit's
+DRC of the cells is one run on a gallery, and the tests judge the sign-off
+`make` ran instead of running it again; the strike tests re-run a fixed
+sample of 24 strikes per TMR cell and corner over every node class and
+verdict (spec/bench.toml [sample]; the full grid is `make qcrit`'s); the
+fmax tests simulate on the extraction `make` made.
 
-Measured (reports/ci.md): a fresh clone of commit 0dc68aa with an empty
-HOME under `taskset -c 0,1` passed `.ci/run` (629 tests) in 59.9 minutes
-wall and 116.7 CPU-minutes: characterisation 28.5 CPU-minutes at typ and
-29.7 at slow, the tests 42.6 (the strike sample 18.8 of it, the fmax checks
-7.2), place and route 9.7. The wall target is met; the CPU target (100) is
-not, and stays on the list. On all 8 cores (commit f9adde4) the run took
-17.1 minutes and 119.2 CPU-minutes. Before this work (commit 2e7aa51) the
-same run took 116.9 minutes and 231 CPU-minutes on two cores (measured for
-issue 26, with other work on the machine) and 49.4 minutes and 361
-CPU-minutes on eight (commit 4deb513).
+Measured (reports/ci.md): a fresh clone of commit d1aa93f with an empty
+HOME under `taskset -c 0,1`, nothing else running on the machine, passed
+`.ci/run` (636 tests) in 28.2 minutes wall and 55.8 CPU-minutes:
+characterisation 13.3 CPU-minutes at typ and 13.0 at slow, the tests 23.3,
+place and route 3.4. Both targets are met. CPU time on this machine grows
+when other work shares it (reports/ci.md): the 2-core run of commit 0dc68aa,
+which did not record what else ran, took 59.9 minutes and 116.7
+CPU-minutes, about twice d1aa93f's in every stage, place and route
+included, whose code has not changed between them. On all 8 cores (commit
+f9adde4) the run took 17.1 minutes and 119.2 CPU-minutes. Before issue 26
+(commit 2e7aa51) the same run took 116.9 minutes and 231 CPU-minutes on two
+cores (with other work on the machine) and 49.4 minutes and 361 CPU-minutes
+on eight (commit 4deb513).
 
 ## Packages
 

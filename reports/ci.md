@@ -2,65 +2,67 @@
 
 Made by `verify/ci_report.py` from reports/ci.json: each run is a fresh clone's `.ci/run` (its stages timed by verify/ci_stage.py, its tests by tests/conftest.py, its characterisation jobs by char/char.py). The 2-core run was restricted with `taskset -c 0,1`; its wall and CPU minutes are the figures of spec/targets.toml (ci.wall, ci.cpu).
 
-## 2 cores: commit 0dc68aa, 2026-12-17
+CPU time is what the cores spent on the run, and on this machine (8 virtual cores) it grows when other work runs beside it: one clock-to-output table run of tspc_tgl_x1 at typ (char/measure.py seq_table) took 5.5 CPU-s alone and 5.6 to 8.2 CPU-s as one of eight at once (2026-12-17). A run's note says what else the machine ran.
 
-`.ci/run` on a fresh clone with an empty HOME: **59.9 min wall, 116.7 CPU-min** (user + system of every process).
+## 2 cores: commit d1aa93f, 2026-12-17
+
+`.ci/run` on a fresh clone with an empty HOME: **28.2 min wall, 55.8 CPU-min** (user + system of every process). The machine's six other cores ran nothing else for the whole run but a few seconds of single-process checks.
 
 | stage | wall min | CPU min |
 |---|---:|---:|
-| venv and tool build | 1.0 | 1.5 |
-| place and route | 5.5 | 9.7 |
-| extraction | 0.2 | 0.3 |
-| characterisation typ | 14.3 | 28.5 |
-| characterisation slow | 15.1 | 29.7 |
-| demo block (OpenROAD) | 0.4 | 0.8 |
-| cell reports (kit DRC, LVS) | 1.9 | 3.6 |
-| tests | 21.4 | 42.6 |
+| venv and tool build | 0.4 | 0.6 |
+| place and route | 1.8 | 3.4 |
+| extraction | 0.1 | 0.2 |
+| characterisation typ | 6.7 | 13.3 |
+| characterisation slow | 6.5 | 13.0 |
+| demo block (OpenROAD) | 0.2 | 0.3 |
+| cell reports (kit DRC, LVS) | 0.9 | 1.6 |
+| tests | 11.8 | 23.3 |
 
 Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one divider mode, setup and hold at one pair of slews (setup_hold) or of one data direction at every pair (setup_hold_table), a pulse-width search, a combinational table point or state; CPU of the worker and its ngspice runs):
 
 | corner | job kind | jobs | CPU min | mean CPU s per job |
 |---|---|---:|---:|---:|
-| slow | seq_table | 8 | 11.3 | 84.9 |
-| slow | setup_hold | 32 | 8.6 | 16.0 |
-| slow | comb_point | 350 | 5.6 | 1.0 |
-| slow | min_pulse_width | 12 | 2.9 | 14.2 |
-| slow | seq_leakage | 6 | 0.8 | 7.7 |
-| slow | data_cap_div23 | 2 | 0.5 | 14.4 |
-| slow | comb_leakage | 37 | 0.2 | 0.2 |
-| typ | seq_table | 8 | 12.1 | 90.4 |
-| typ | setup_hold | 32 | 8.1 | 15.1 |
-| typ | comb_point | 350 | 4.7 | 0.8 |
-| typ | min_pulse_width | 12 | 2.6 | 13.0 |
-| typ | seq_leakage | 6 | 0.6 | 6.3 |
-| typ | data_cap_div23 | 2 | 0.4 | 11.6 |
-| typ | comb_leakage | 37 | 0.2 | 0.2 |
+| slow | seq_table | 8 | 4.9 | 37.1 |
+| slow | setup_hold_table | 8 | 3.0 | 22.3 |
+| slow | comb_point | 350 | 2.9 | 0.5 |
+| slow | min_pulse_width | 12 | 1.4 | 7.1 |
+| slow | seq_leakage | 6 | 0.4 | 3.8 |
+| slow | data_cap_div23 | 2 | 0.2 | 6.2 |
+| slow | comb_leakage | 37 | 0.1 | 0.1 |
+| typ | seq_table | 8 | 6.0 | 44.8 |
+| typ | setup_hold_table | 8 | 2.7 | 20.2 |
+| typ | comb_point | 350 | 2.5 | 0.4 |
+| typ | min_pulse_width | 12 | 1.4 | 7.2 |
+| typ | seq_leakage | 6 | 0.4 | 3.9 |
+| typ | data_cap_div23 | 2 | 0.2 | 5.5 |
+| typ | comb_leakage | 37 | 0.1 | 0.1 |
 
 Tests, per file (a session-wide fixture counts in the first test that uses it):
 
 | test file | tests | wall min (summed over workers) | CPU min |
 |---|---:|---:|---:|
-| tests/test_inject.py | 166 | 19.6 | 18.8 |
-| tests/test_ftoggle.py | 47 | 7.2 | 7.2 |
-| tests/test_block.py | 7 | 3.9 | 4.6 |
-| tests/test_function.py | 40 | 2.2 | 2.2 |
-| tests/test_equiv.py | 55 | 1.8 | 1.8 |
-| tests/test_array.py | 5 | 1.7 | 1.7 |
-| tests/test_spacing.py | 4 | 1.7 | 1.5 |
-| tests/test_liberty.py | 37 | 1.3 | 1.3 |
-| tests/test_damage.py | 4 | 1.0 | 1.0 |
-| tests/test_cdl.py | 9 | 0.8 | 0.7 |
-| tests/test_drc.py | 24 | 0.7 | 0.6 |
-| tests/test_hygiene.py | 10 | 0.4 | 0.6 |
+| tests/test_inject.py | 166 | 10.3 | 9.8 |
+| tests/test_ftoggle.py | 47 | 3.6 | 3.7 |
+| tests/test_block.py | 7 | 1.9 | 2.3 |
+| tests/test_function.py | 40 | 1.7 | 1.7 |
+| tests/test_liberty.py | 37 | 1.1 | 1.1 |
+| tests/test_equiv.py | 55 | 1.0 | 1.0 |
+| tests/test_array.py | 5 | 0.9 | 0.9 |
+| tests/test_spacing.py | 4 | 1.0 | 0.9 |
+| tests/test_damage.py | 4 | 0.6 | 0.5 |
+| tests/test_cdl.py | 9 | 0.4 | 0.4 |
+| tests/test_hygiene.py | 10 | 0.3 | 0.3 |
+| tests/test_drc.py | 24 | 0.3 | 0.3 |
 | tests/test_lef.py | 44 | 0.1 | 0.1 |
 | tests/test_readback.py | 21 | 0.1 | 0.1 |
-| tests/test_flow_spec.py | 49 | 0.1 | 0.1 |
-| tests/test_birdiv_cli.py | 9 | 0.0 | 0.0 |
-| tests/test_ci_report.py | 4 | 0.0 | 0.0 |
+| tests/test_flow_spec.py | 49 | 0.0 | 0.0 |
 | tests/test_unmet.py | 15 | 0.0 | 0.0 |
+| tests/test_ci_report.py | 5 | 0.0 | 0.0 |
+| tests/test_birdiv_cli.py | 9 | 0.0 | 0.0 |
 | tests/test_kit_xor.py | 2 | 0.0 | 0.0 |
 | tests/test_lvs.py | 22 | 0.0 | 0.0 |
-| tests/test_char_search.py | 11 | 0.0 | 0.0 |
+| tests/test_char_search.py | 17 | 0.0 | 0.0 |
 | tests/test_checkout.py | 3 | 0.0 | 0.0 |
 | tests/test_power.py | 18 | 0.0 | 0.0 |
 | tests/test_tech.py | 1 | 0.0 | 0.0 |
