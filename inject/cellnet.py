@@ -11,6 +11,10 @@ from the hand-written schematic's `* birdiv: copy` notes.
     the nets the bench drives; an RC net is one node, struck at its hub.
   * A TMR copy's state is what leaves the copy: its nets that a device
     outside the copy reads (the other copies' voters, the output voter).
+  * Collecting diffusions: per node, the MOS drains and sources on it (an
+    NMOS's n+ or a PMOS's p+ in the NWell; the bulk terminal, where well and
+    substrate taps meet the device, is not one): the junctions at which a
+    particle's charge can be collected (protocol.polarities).
 
 Python 3.11 standard library only.
 """
@@ -144,11 +148,27 @@ class Netlist:
     # nodes that must hold; the other nodes (output stage, shared input
     # filter) are struck and reported beside them
     copy_nodes: tuple = ()
+    # node -> {"n": [...], "p": [...]}: the NMOS and PMOS drains and sources
+    # on it, as "DEVICE d" / "DEVICE s" (collecting())
+    diffusions: dict = dataclasses.field(default_factory=dict)
 
     def copy_of(self, node: str) -> str | None:
         """The copy a node belongs to (its class), None when shared."""
         m = re.match(r"^(?:copy (c\d+)|voter \((c\d+)\))", self.classes.get(node, ""))
         return (m.group(1) or m.group(2)) if m else None
+
+
+def collecting(text: str, nodes: list) -> dict:
+    """{node: {"n": [...], "p": [...]}}: every MOS drain and source terminal
+    on each node ("X2 d"), by the device's type. Gates and bulks are not
+    junctions of the node (a bulk is the well or substrate tap's)."""
+    out = {n: {"n": [], "p": []} for n in nodes}
+    for name, d, _, s, model in _devices(text):
+        kind = "n" if model.lower().endswith("nmos") else "p"
+        for term, net in (("d", d), ("s", s)):
+            if base(net) in out:
+                out[base(net)][kind].append(f"{name} {term}")
+    return out
 
 
 def _schematic_classes(cell: str, nodes: list) -> tuple[dict, dict, tuple]:
@@ -242,7 +262,8 @@ def _load(cell: str, schematic: bool = False, path: str | None = None) -> Netlis
         nodes, at = _internal_nodes(text, pins, SPECS[cell])
         classes = {n: KIT_ROLES.get(n, "node") for n in nodes}
         classes["Q"], classes["Q_N"] = "output", "output (fed back to D)"
-        return Netlist(cell, level, path, [text], pins, nodes, classes, {}, (), at)
+        return Netlist(cell, level, path, [text], pins, nodes, classes, {}, (), at,
+                       diffusions=collecting(text, nodes))
     ext = spice.extracted_path(cell, BUILD)
     if path:
         level = "given"
@@ -259,7 +280,7 @@ def _load(cell: str, schematic: bool = False, path: str | None = None) -> Netlis
         raise InjectError(f"{cell}: cannot find three copies' voted nodes from `* birdiv: copy`")
     cn = cellinfo.copy_nodes(spice.schematic_path(cell)) if SPECS[cell].tmr else set()
     return Netlist(cell, level, path, [text], pins, nodes, classes, copies, obs, at,
-                   tuple(n for n in nodes if n in cn))
+                   tuple(n for n in nodes if n in cn), collecting(text, nodes))
 
 
 def _internal_nodes(text: str, pins: list, spec: CellSpec) -> list:

@@ -1,9 +1,10 @@
 """Critical charge of a node: the smallest charge that changes the output
 sequence ('upset') or loses or gains an output cycle ('slip'), over every
-strike time of the protocol (strike_bench.Bench.strike_times) in every mode,
+strike time of the protocol (strike_bench.Bench.strike_times) in every mode
+and every polarity the node's diffusions can collect (protocol.polarities),
 bisected between 0 and qmax to an absolute resolution.
 
-A node's strike times are searched in turn: the first is bisected; a later
+A node's strike points (mode, polarity, time) are searched in turn: the first is bisected; a later
 one only when it trips just below the best charge found so far (else it
 cannot be lower within the resolution). Every run goes through
 protocol.strike, so a run the strike grid already made is not made again.
@@ -31,13 +32,13 @@ def qmax_for(net) -> float:
 
 
 class PointSearch:
-    """Bisection at one strike time of one bench."""
+    """Bisection at one strike time and polarity of one bench."""
 
-    def __init__(self, bench, node: str, j: int, resolution: float):
-        self.b, self.node, self.j, self.res = bench, node, j, resolution
+    def __init__(self, bench, node: str, polarity: str, j: int, resolution: float):
+        self.b, self.node, self.polarity, self.j, self.res = bench, node, polarity, j, resolution
 
     def outcome(self, q: float) -> protocol.Result:
-        return protocol.strike(self.b, self.node, self.j, q)
+        return protocol.strike(self.b, self.node, self.j, self.polarity, q)
 
     def bisect(self, crit: str, hi: float) -> float | None:
         """Smallest charge (within the resolution, rounded up) that trips
@@ -56,7 +57,8 @@ class PointSearch:
 
 def node_qcrit(benches: list, node: str, resolution: float, qmax: float) -> dict:
     """{criterion: None (no trip at qmax) or {q, mode, j, t_frac, polarity, kind}}."""
-    searches = [PointSearch(b, node, j, resolution) for b in benches for j in range(len(b.strike_times()))]
+    searches = [PointSearch(b, node, p, j, resolution) for b in benches for p in protocol.polarities(b.net, node)
+                for j in range(len(b.strike_times()))]
     # strike times that trip at qmax first: they hold the minimum
     searches.sort(key=lambda s: not CRITERIA["upset"](s.outcome(qmax)))
     out = {}

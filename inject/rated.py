@@ -2,7 +2,7 @@
 highest input clock on fmax's lattice, at or below the cell's standard-bench
 fmax (the lowest over its modes, reports/ftoggle.json), at which it divides
 on the standard bench and every strike of the protocol on every copy node,
-in every mode, passes.
+in every mode, with every polarity its diffusions can collect, passes.
 
 The scan steps down one lattice step at a time from fmax and never bisects,
 so a clock is rated only where it was run whole. At each clock the strikes
@@ -73,7 +73,7 @@ class _Clocks:
         return self._benches[(k, mode)]
 
     def strike(self, k: int, key: tuple):
-        """protocol.Result of strike key = (mode, node, j) at clock k, or the
+        """protocol.Result of strike key = (mode, node, polarity, j) at clock k, or the
         InjectError of an unstruck run that does not divide."""
         fut = self._pending.pop((k, key), None)
         if fut is None:
@@ -88,9 +88,9 @@ class _Clocks:
                 self._pending[(i, key)] = self.pool.submit(self._run, i, key)
 
     def _run(self, k: int, key: tuple):
-        mode, node, j = key
+        mode, node, polarity, j = key
         try:
-            return protocol.strike(self.bench(k, mode), node, j)
+            return protocol.strike(self.bench(k, mode), node, j, polarity)
         except cellnet.InjectError as e:
             return e
 
@@ -98,18 +98,19 @@ class _Clocks:
 def scan(cell: str, corner: str, pool: cf.Executor, log=print) -> dict:
     """{fmax_hz, kit_fmax_hz, rated_hz or None, floor_hz, above: [{hz, why, strike}]}.
     `above` lists every clock tried above the rated one, the lowest last,
-    with why it failed and its first failing strike {node, mode, j} (None
-    when the unstruck run or the divide check failed)."""
+    with why it failed and its first failing strike {node, mode, polarity,
+    j} (None when the unstruck run or the divide check failed)."""
     f0 = fmax(cell, corner)
     kit = fmax(standard_bench.reference(), corner)
     floor = standard_bench.settings()["rated"]["floor"] * f0
     clocks = _Clocks(cell, corner, f0, pool)
     must, _ = protocol.nodes(clocks.net)
-    known_bad: list = []   # (mode, node, j) that failed at a higher clock, most recent first
+    known_bad: list = []   # (mode, node, polarity, j) that failed at a higher clock, most recent first
     above, k = [], 0
 
     def failed_at(f, why, r=None):
-        above.append({"hz": f, "why": why, "strike": r and {"node": r.node, "mode": r.mode, "j": r.j}})
+        above.append({"hz": f, "why": why,
+                      "strike": r and {"node": r.node, "mode": r.mode, "polarity": r.polarity, "j": r.j}})
         log(f"rated {cell} {corner} {f / 1e9:.4f} GHz: {why}")
 
     while True:
@@ -129,7 +130,7 @@ def scan(cell: str, corner: str, pool: cf.Executor, log=print) -> dict:
             try:
                 benches = [clocks.bench(k, m) for m in clocks.modes]
                 # strikes on the nodes that failed before first: failures cluster on a node
-                hot = list(dict.fromkeys(n for _, n, _ in known_bad))
+                hot = list(dict.fromkeys(n for _, n, _, _ in known_bad))
                 todo = protocol.all_strikes(benches, [n for n in hot if n in must] + [n for n in must if n not in hot])
                 results, failed = protocol.run_batch(pool, todo, stop_on_fail=True)
                 bad = failed[0] if failed else None
@@ -138,7 +139,7 @@ def scan(cell: str, corner: str, pool: cf.Executor, log=print) -> dict:
         if isinstance(bad, Exception):
             failed_at(f, f"unstruck run: {str(bad).splitlines()[0]}")
         elif bad is not None:
-            known_bad = list(dict.fromkeys([(bad.mode, bad.node, bad.j)] + known_bad))
+            known_bad = list(dict.fromkeys([(bad.mode, bad.node, bad.polarity, bad.j)] + known_bad))
             failed_at(f, bad.describe(), bad)
         else:
             divides = [ftoggle.simulate(ftoggle.make_bench(cell, corner, b.mode.ratio), f) for b in benches]

@@ -51,16 +51,22 @@ def charge_to_peak(q: float) -> float:
     return q / ((p["tau_fall_ps"] - p["tau_rise_ps"]) * 1e-12)
 
 
+# A strike's polarity (protocol.polarities): "remove" is charge collected
+# at an n+ diffusion (the current flows from the node to VSS and pulls it
+# down), "add" at a p+ diffusion in the NWell (from VDD into the node).
+POLARITIES = ("remove", "add")
+
+
 @dataclasses.dataclass(frozen=True)
 class Strike:
     node: str            # node in the cell instance
     t: float             # pulse start
     q: float             # charge (C)
-    remove: bool         # True: node -> VSS (a high node loses charge)
+    polarity: str        # remove | add
 
-    @property
-    def polarity(self) -> str:
-        return "remove" if self.remove else "add"
+    def __post_init__(self):
+        if self.polarity not in POLARITIES:
+            raise InjectError(f"strike polarity '{self.polarity}': not one of {', '.join(POLARITIES)}")
 
 
 class Bench:
@@ -109,18 +115,21 @@ class Bench:
         body.append(standard_bench.load_line("q"))
         p = protocol()
         for i, s in enumerate(strikes):
-            a, b = (self.node_ref(s.node), "0") if s.remove else ("vdd", self.node_ref(s.node))
+            a, b = (self.node_ref(s.node), "0") if s.polarity == "remove" else ("vdd", self.node_ref(s.node))
             body.append(f"IINJ{i} {a} {b} EXP(0 {charge_to_peak(s.q):.6e} {s.t:.6e} "
                         f"{p['tau_rise_ps'] * 1e-12:.3e} {s.t:.6e} {p['tau_fall_ps'] * 1e-12:.3e})")
-        return spice.build_deck(c, self.subckts, "\n".join(body), self.probes(not strikes), self.tstop,
+        probes = self.probes([s.node for s in strikes]) if strikes else self.probes()
+        return spice.build_deck(c, self.subckts, "\n".join(body), probes, self.tstop,
                                 tmax=min(TMAX, T / 50), tstep=min(TMAX, T / 50) / 2)
 
-    def probes(self, full: bool = True) -> list:
-        """Every node for the reference (strike polarity comes from it); the
-        output and the copies' states for a struck run."""
+    def probes(self, struck: list | None = None) -> list:
+        """Every node for the reference; for a struck run the output, the
+        copies' states and the struck nodes (how far a strike drives its
+        node, judge())."""
         pr = ["v(q)"]
-        if not full:
-            return pr + [f"v({self.node_ref(n)})" for g in self.net.observers for n in g]
+        if struck is not None:
+            nodes = [n for g in self.net.observers for n in g] + struck
+            return list(dict.fromkeys(pr + [f"v({self.node_ref(n)})" for n in nodes]))
         pr = ["v(clk)"] + pr + (["v(d)"] if cellnet.SPECS[self.net.cell].kind == "dff" else [])
         return pr + [f"v({self.node_ref(n)})" for n in self.net.nodes]
 
@@ -169,21 +178,14 @@ class Bench:
             raise InjectError(f"{self.label}: the unstruck run does not work (Q samples "
                               f"{''.join(map(str, s))}); the clock is too fast for this netlist")
 
-    def node_voltage(self, node: str, t: float) -> float:
-        w = self.ref()
-        return spice.value_at(w["time"], w[f"v({self.node_ref(node)})".lower()], t)
-
-    def strike(self, node: str, t: float, q: float) -> Strike:
-        """A strike of charge q on node at t, with the harmful polarity for
-        the node's state in the reference at that moment."""
-        return Strike(node, t, q, self.node_voltage(node, t) > self.c.mid)
-
     # ---------------------------------------------------------- struck runs
     def run(self, strikes: list) -> dict:
         return spice.run_deck(self.deck(strikes))
 
-    def judge(self, w: dict, strike_t: float | None = None) -> dict:
-        """Compare a struck run with the reference (module doc)."""
+    def judge(self, w: dict, strike_t: float | None = None, struck: str | None = None) -> dict:
+        """Compare a struck run with the reference (module doc); with
+        `struck`, also the lowest and highest voltage of that node in the
+        struck run (node_min_v, node_max_v)."""
         ref = self.ref()
         e_ref, e_got = self.edges(ref, "v(q)"), self.edges(w, "v(q)")
         tol = protocol()["edge_shift_T"] * self.T
@@ -217,7 +219,11 @@ class Bench:
             k_hit = max(k for k in range(len(self.rises)) if self.rises[k] <= strike_t or k == 0)
             late = [c for c, bad in copies.items() if any(k >= k_hit + 1 + self.recover for k in bad)]
         moved = [min((abs(y[0] - x[0]) for y in e_ref if y[1] == x[1]), default=0.0) for x in e_got]
-        return {"changed": changed, "kind": kind, "slip": kind in ("slip", "cycle lost", "pulse added"),
+        swing = {}
+        if struck is not None:
+            v = w[f"v({self.node_ref(struck)})".lower()]
+            swing = {"node_min_v": round(min(v), 3), "node_max_v": round(max(v), 3)}
+        return {**swing, "changed": changed, "kind": kind, "slip": kind in ("slip", "cycle lost", "pulse added"),
                 "missing": len(miss), "extra": len(extra),
                 "first_change": min([x[0] for x in miss + extra], default=None),
                 "max_edge_shift_T": round(max([m for m in moved if m < tol], default=0.0) / self.T, 3),
@@ -225,8 +231,22 @@ class Bench:
                 "passed": not changed and not late}
 
 
+def rule_fingerprint() -> str:
+    """A hex digest of what turns a struck run into a verdict besides its
+    deck: the [strike] settings of spec/bench.toml (the pass rule, the
+    polarity rule's bound) and the code of the judge and of the protocol
+    (this file and protocol.py). A kept verdict is used again only while all
+    of them are unchanged."""
+    h = hashlib.sha256(json.dumps(protocol(), sort_keys=True).encode())
+    for name in ("strike_bench.py", "protocol.py"):
+        with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), name), "rb") as f:
+            h.update(b"\0" + f.read())
+    return h.hexdigest()
+
+
 def _cache_path(deck: str, kind: str) -> str:
-    key = hashlib.sha256((spice.engine_fingerprint() + "\0" + deck).encode()).hexdigest()[:32]
+    rule = rule_fingerprint() if kind == "verdict" else ""
+    key = hashlib.sha256((spice.engine_fingerprint() + "\0" + rule + "\0" + deck).encode()).hexdigest()[:32]
     return os.path.join(CACHE, f"{key}.{kind}.json")
 
 
@@ -242,7 +262,8 @@ def _write(path: str, data) -> None:
 
 
 def cached_result(deck: str) -> dict | None:
-    """The verdict of a struck deck kept by keep_result, or None."""
+    """The verdict of a struck deck kept by keep_result under the same
+    engine and rule (rule_fingerprint), or None."""
     try:
         with open(_cache_path(deck, "verdict")) as f:
             return json.load(f)

@@ -1,6 +1,9 @@
-"""A cell's Qcrit table at one corner and clock: every node's critical charge
-(qcrit_search), and for a TMR cell the strike grid of the protocol (every
-node, every strike time, every mode, at the protocol's charge).
+"""A cell's Qcrit table at one corner and clock: every struck node's
+critical charge (qcrit_search), and for a TMR cell the strike grid of the
+protocol (every node, every polarity its diffusions can collect, every
+strike time, every mode, at the protocol's charge). The table also keeps
+each node's collecting diffusions (its NMOS and PMOS drains and sources) and
+names the nodes that are not struck (gates only: nothing collects).
 
 The clock of a table (clock_for): a TMR cell's rated clock where it has one,
 else [rated] fallback_fraction x its standard-bench fmax, and the same
@@ -46,12 +49,15 @@ def run_cell(cell: str, corner: str, rate: float, rate_source: str, pool: cf.Exe
     bad = [n for n in todo if n not in net.nodes]
     if bad:
         raise cellnet.InjectError(f"{cell}: unknown node(s) {', '.join(bad)} (nodes: {', '.join(net.nodes)})")
+    never = set(protocol.unstruck(net))
+    todo = [n for n in todo if n not in never]
     t0 = time.time()
     benches = strike_bench.benches(cell, corner, rate, schematic)
     for b in benches:
         b.ref()
     qmax = qcrit_search.qmax_for(net)
-    log(f"{cell} {corner}: {net.level} netlist, clock {rate / 1e9:.4g} GHz ({rate_source}), {len(todo)} nodes, "
+    log(f"{cell} {corner}: {net.level} netlist, clock {rate / 1e9:.4g} GHz ({rate_source}), {len(todo)} nodes "
+        f"({sum(len(protocol.polarities(net, n)) for n in todo)} node polarities), "
         f"{'+'.join(str(len(b.strike_times())) for b in benches)} strike times, up to {qmax * 1e15:g} fC")
     grid = {}
     if net.copy_nodes:   # the protocol's grid first, all in parallel (the searches reuse its runs)
@@ -82,12 +88,13 @@ def run_cell(cell: str, corner: str, rate: float, rate_source: str, pool: cf.Exe
     entry = {"rate_hz": rate, "rate_source": rate_source, "qmax_fC": _fc(qmax),
              "modes": [b.mode.name for b in benches], "times": [len(b.strike_times()) for b in benches],
              "nodes": out, "weakest": min(finite, key=finite.get) if finite else None,
+             "diffusions": net.diffusions, "not_struck": sorted(never),
              "seconds": round(time.time() - t0, 1)}
     if grid:
         entry["grid"] = grid
     if grid_only:   # a partial table says so
         entry["scope"] = f"strike grid of {len(todo)} of {len(net.nodes)} nodes, no Qcrit searched"
-    elif len(todo) < len(net.nodes):
-        entry["scope"] = f"{len(todo)} of {len(net.nodes)} nodes"
+    elif len(todo) < len(net.nodes) - len(never):
+        entry["scope"] = f"{len(todo)} of {len(net.nodes) - len(never)} struck nodes"
     log(f"{cell} {corner}: {len(todo)} nodes in {time.time() - t0:.0f} s")
     return entry

@@ -82,21 +82,28 @@ def stratified(strata, n, rng):
 
 
 def _sample():
-    """(cell, corner, mode, node, j, committed code) drawn with the spec's seed
-    from every TMR cell's committed grid, spread over (node class, code)."""
+    """(cell, corner, mode, node, polarity, j, committed code) drawn with the
+    spec's seed from every TMR cell's committed grid, spread over (node
+    class, code)."""
     rng = random.Random(SAMPLE["seed"])
     out = []
     for cell in report.TMR_CELLS:
         net = cellnet.load(cell)
         for c in CORNERS:
             t = report.table(REPORT, cell, c) or {}
-            strata = {}
+            strata, unread = {}, []
             for mode, nodes in sorted(t.get("grid", {}).items()):
-                for n, codes in sorted(nodes.items()):
-                    for j, code in enumerate(codes):
-                        strata.setdefault((node_class(net, n), code), []).append((mode, n, j, code))
-            if sum(map(len, strata.values())) < SAMPLE["strikes"]:   # no grid (or a short one): a failing case
-                out.append((cell, c, None, None, None, f"{sum(map(len, strata.values()))} strikes in the committed grid"))
+                for n, by_polarity in sorted(nodes.items()):
+                    if not isinstance(by_polarity, dict):   # not {polarity: codes}
+                        unread.append(n)
+                        continue
+                    for pol, codes in sorted(by_polarity.items()):
+                        for j, code in enumerate(codes):
+                            strata.setdefault((node_class(net, n), code), []).append((mode, n, pol, j, code))
+            if unread or sum(map(len, strata.values())) < SAMPLE["strikes"]:   # a failing case
+                out.append((cell, c, None, None, None, None,
+                            f"{sum(map(len, strata.values()))} strikes in the committed grid"
+                            + (f", {len(unread)} nodes not as {{polarity: codes}}" if unread else "")))
                 continue
             out += [(cell, c) + x for x in stratified(strata, SAMPLE["strikes"], rng)]
     return out
@@ -105,16 +112,26 @@ def _sample():
 SAMPLED = _sample()
 
 
-@pytest.mark.parametrize("cell,corner,mode,node,j,code", SAMPLED,
-                         ids=[f"{x[0]}-{x[1]}-{x[2] or 'm'}-{x[3]}-t{x[4]}" for x in SAMPLED])
-def test_strike_sample_resimulates(cell, corner, mode, node, j, code):
+def bound_faults(results, corner):
+    """The struck runs whose struck node left -node_margin_V .. VDD +
+    node_margin_V (spec/bench.toml [strike])."""
+    m, vdd = standard_bench.settings()["strike"]["node_margin_V"], strike_bench.spice.corner(corner).vdd
+    return [f"{r.describe()}: {r.node} {r.node_min_v:g} .. {r.node_max_v:g} V" for r in results
+            if r.node_min_v < -m or r.node_max_v > vdd + m]
+
+
+@pytest.mark.parametrize("cell,corner,mode,node,polarity,j,code", SAMPLED,
+                         ids=[f"{x[0]}-{x[1]}-{x[2] or 'm'}-{x[3]}-{x[4]}-t{x[5]}" for x in SAMPLED])
+def test_strike_sample_resimulates(cell, corner, mode, node, polarity, j, code):
     """One strike of the committed grid, struck again: the same verdict code
-    (F/f fails, + passes with a copy flipped and restored, . passes)."""
+    (F/f fails, + passes with a copy flipped and restored, . passes), and
+    the struck node within the spec's bound."""
     assert node is not None, f"{cell} {corner}: {code}, want at least {SAMPLE['strikes']} (run `make qcrit`)"
     t = _table(cell, corner)
-    r = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, cache=False)
-    print(r.describe())
+    r = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, polarity, cache=False)
+    print(r.describe(), r.node_min_v, r.node_max_v)
     assert r.code() == code, f"{cell} {corner} at {t['rate_hz'] / 1e9:.4g} GHz: committed {code}, now {r.describe()}"
+    assert not bound_faults([r], corner)
 
 
 LISTED = [(cell, c) for cell in report.TMR_CELLS for c in CORNERS]
@@ -130,7 +147,7 @@ def test_listed_failure_fails(cell, corner):
     assert listed, f"{cell} {corner}: no failing strike is recorded above the rated clock"
     a = listed[-1]
     s = a["strike"]
-    r = protocol.strike(_bench(cell, corner, s["mode"], a["hz"]), s["node"], s["j"], cache=False)
+    r = protocol.strike(_bench(cell, corner, s["mode"], a["hz"]), s["node"], s["j"], s["polarity"], cache=False)
     print(f"{a['hz'] / 1e9:.4f} GHz: {r.describe()}")
     assert not r.passed, f"{cell} {corner}: {r.describe()} at {a['hz'] / 1e9:.4f} GHz: the listed failure passes now"
 
@@ -143,9 +160,128 @@ def test_control_plain_toggle_fails(corner):
     node = plain["weakest"]
     w = plain["nodes"][node]["worst"]
     rate = _table("tmr_tspc_tgl_x1", corner)["rate_hz"]
-    r = protocol.strike(_bench("tspc_tgl_x1", corner, "", rate), node, w["j"], cache=False)
+    r = protocol.strike(_bench("tspc_tgl_x1", corner, "", rate), node, w["j"], w["polarity"], cache=False)
     print(r.describe())
     assert r.kind, f"tspc_tgl_x1 {corner} at {rate / 1e9:.4g} GHz: {r.describe()}: the control holds"
+
+
+# ---------------------------------------------------------------- polarity (issue 27)
+
+OLD_RULE_PATCH = os.path.join(REPO, "tests", "cases", "old_polarity_rule.patch")
+RULE_CELL = "tmr_tspc_tgl_x1"
+
+
+def polarity_faults(proto, benches, net):
+    """The strikes `proto` makes on every node of `net` that its diffusions
+    could not collect (charge removed with no NMOS drain or source on the
+    node, added with no PMOS one), the nodes with both not struck both ways,
+    and the nodes of gates only that are struck."""
+    made = {}
+    for _, n, pol, _ in proto.all_strikes(benches, list(net.nodes)):
+        made.setdefault(n, set()).add(pol)
+    out = []
+    for n in net.nodes:
+        d = net.diffusions[n]
+        allowed = ({"remove"} if d["n"] else set()) | ({"add"} if d["p"] else set())
+        got = made.get(n, set())
+        if got != allowed:
+            out.append(f"{n} (NMOS {len(d['n'])}, PMOS {len(d['p'])} drains/sources): struck {sorted(got)}, "
+                       f"want {sorted(allowed)}")
+    return out
+
+
+def one_sided(net):
+    """(a node of PMOS diffusions only, one of NMOS only), copy nodes first."""
+    order = list(net.copy_nodes) + [n for n in net.nodes if n not in net.copy_nodes]
+    p_only = next(n for n in order if net.diffusions[n]["p"] and not net.diffusions[n]["n"])
+    n_only = next(n for n in order if net.diffusions[n]["n"] and not net.diffusions[n]["p"])
+    return p_only, n_only
+
+
+def bound_strikes(proto, bench, nodes):
+    """The first strike `proto` makes on each (node, polarity) of `nodes`,
+    struck (no cache)."""
+    first = {}
+    for b, n, pol, j in proto.all_strikes([bench], nodes):
+        first.setdefault((n, pol), (b, n, pol, j))
+    return [proto.strike(b, n, j, pol, cache=False) for b, n, pol, j in first.values()]
+
+
+def _rule_bench():
+    t = _table(RULE_CELL, "typ")
+    return _bench(RULE_CELL, "typ", "", t["rate_hz"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bound_at_and_past_its_limit(corner):
+    """bound_faults passes a struck node exactly at -node_margin_V and at
+    VDD + node_margin_V, and fails one 1 mV past either, alone among
+    strikes that stay inside."""
+    m, vdd = standard_bench.settings()["strike"]["node_margin_V"], strike_bench.spice.corner(corner).vdd
+
+    def res(lo, hi, node="X"):
+        return protocol.Result(node, "", 0, 0.0, 100.0, "remove", True, "", False, (), lo, hi)
+    inside = [res(-0.5, vdd + 0.2, "A"), res(-1.0, vdd, "B")]
+    assert not bound_faults(inside + [res(-m, vdd + m)], corner)
+    for bad in (res(-m - 0.001, vdd), res(0.0, vdd + m + 0.001)):
+        for order in (inside + [bad], [bad] + inside):
+            got = bound_faults(order, corner)
+            assert len(got) == 1 and got[0].startswith("X "), got
+
+
+def test_rule_cell_has_one_sided_nodes():
+    """The cell the polarity tests use has nodes of each kind (else they
+    would prove nothing): PMOS only, NMOS only, both."""
+    net = cellnet.load(RULE_CELL)
+    kinds = {(bool(d["n"]), bool(d["p"])) for d in net.diffusions.values()}
+    assert {(True, False), (False, True), (True, True)} <= kinds, kinds
+
+
+def test_polarity_follows_the_diffusions():
+    """On tmr_tspc_tgl_x1's extraction: a node of PMOS drains and sources
+    only is never struck with charge removed, one of NMOS only never with
+    charge added, a node with both is struck both ways, and every strike
+    time gets each polarity."""
+    b = _rule_bench()
+    assert not polarity_faults(protocol, [b], b.net)
+    per = {}
+    for _, n, pol, j in protocol.all_strikes([b], list(b.net.nodes)):
+        per.setdefault((n, pol), []).append(j)
+    assert all(js == list(range(len(b.strike_times()))) for js in per.values())
+
+
+def test_struck_one_sided_nodes_stay_within_the_bound():
+    """A node of PMOS diffusions only and one of NMOS only, struck as the
+    protocol strikes them (the first strike time of each polarity), stay
+    within -node_margin_V .. VDD + node_margin_V (spec/bench.toml)."""
+    b = _rule_bench()
+    got = bound_strikes(protocol, b, list(one_sided(b.net)))
+    for r in got:
+        print(r.describe(), r.node_min_v, r.node_max_v)
+    assert len(got) == 2 and not bound_faults(got, "typ")
+
+
+def test_the_old_polarity_rule_fails_both_tests(tmp_path, monkeypatch):
+    """A copy of inject/protocol.py with the rule issue 27 replaced planted
+    (tests/cases/old_polarity_rule.patch, a deliberate test bug: the harmful
+    polarity for the node's state) fails the polarity test and the bound
+    test above."""
+    import importlib.util
+    (tmp_path / "inject").mkdir()
+    shutil.copy(os.path.join(REPO, "inject", "protocol.py"), tmp_path / "inject" / "protocol.py")
+    p = subprocess.run(["git", "apply", "-p0", OLD_RULE_PATCH], cwd=tmp_path, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    spec = importlib.util.spec_from_file_location("protocol_old_rule", tmp_path / "inject" / "protocol.py")
+    old = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, spec.name, old)   # its dataclass looks itself up there
+    spec.loader.exec_module(old)
+    b = _rule_bench()
+    faults = polarity_faults(old, [b], b.net)
+    print("\n".join(faults))
+    assert faults
+    out = bound_faults(bound_strikes(old, b, list(one_sided(b.net))), "typ")
+    print("\n".join(out))
+    assert out
 
 
 CONTROL_TRIES = 6   # strikes tried on the damaged copy before the control is called failed
@@ -180,8 +316,9 @@ def test_control_miswired_voter_fails(cell, corner, tmp_path):
     t = _table(cell, corner)
     good = cellnet.load(cell)
     c0 = {n for n in good.copy_nodes if good.copy_of(n) == "c0"}
-    hits = [(mode, n, j) for mode, nodes in sorted(t.get("grid", {}).items()) for n, codes in sorted(nodes.items())
-            if n in c0 for j, code in enumerate(codes) if code == "+"]
+    hits = [(mode, n, pol, j) for mode, nodes in sorted(t.get("grid", {}).items())
+            for n, by_polarity in sorted(nodes.items()) if n in c0
+            for pol, codes in sorted(by_polarity.items()) for j, code in enumerate(codes) if code == "+"]
     assert hits, f"{cell} {corner}: no strike on copy c0 passes with the copy flipped: the control cannot be shown"
     bad = tmp_path / f"{cell}.spice"
     moved = miswire_voter(cell, good.path, bad)
@@ -191,13 +328,13 @@ def test_control_miswired_voter_fails(cell, corner, tmp_path):
     # nothing about its voter: strikes in the clock-low half period first
     # (there a flipped state is held until the voter is read), a few at most.
     per = standard_bench.settings()["strike"]["times_per_period"]
-    hits.sort(key=lambda h: h[2] % per < per // 2)
+    hits.sort(key=lambda h: h[3] % per < per // 2)
     seen = []
-    for mode, node, j in hits[:CONTROL_TRIES]:
-        r_bad = protocol.strike(_bench(cell, corner, mode, t["rate_hz"], damaged), node, j, cache=False)
+    for mode, node, pol, j in hits[:CONTROL_TRIES]:
+        r_bad = protocol.strike(_bench(cell, corner, mode, t["rate_hz"], damaged), node, j, pol, cache=False)
         seen.append(r_bad.describe())
         if not r_bad.passed:
-            r_good = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, cache=False)
+            r_good = protocol.strike(_bench(cell, corner, mode, t["rate_hz"]), node, j, pol, cache=False)
             print(f"good: {r_good.describe()}; miswired: {r_bad.describe()}")
             assert r_good.passed, f"{cell} {corner}: {r_good.describe()} on the cell itself"
             return
@@ -208,18 +345,18 @@ def test_committed_qcrit_resimulates():
     """The weakest node of tspc_tgl_x1 at typ, struck again at the committed
     clock: 1.1 x its committed Qcrit changes the output at the committed
     worst strike time, and 0.9 x changes it at no strike time of any mode, so
-    the node's Qcrit (the least over the strike times) lies within 10 % of
-    reports/qcrit.json."""
+    the node's Qcrit (the least over the strike times and polarities) lies
+    within 10 % of reports/qcrit.json."""
     t = _table("tspc_tgl_x1", "typ")
     node = t["weakest"]
     want, worst = t["nodes"][node]["qcrit_fC"] * 1e-15, t["nodes"][node]["worst"]
     benches = strike_bench.benches("tspc_tgl_x1", "typ", t["rate_hz"])
     at = next(b for b in benches if b.mode.name == worst["mode"])
-    hi = protocol.strike(at, node, worst["j"], 1.1 * want, cache=False)
+    hi = protocol.strike(at, node, worst["j"], worst["polarity"], 1.1 * want, cache=False)
     print(f"tspc_tgl_x1 typ {node} at 1.1 x {want * 1e15} fC: {hi.describe()}")
     assert qcrit_search.CRITERIA["upset"](hi), f"1.1 x the committed Qcrit does not upset: {hi.describe()}"
-    upset = [r.describe() for b in benches for j in range(len(b.strike_times()))
-             for r in [protocol.strike(b, node, j, 0.9 * want, cache=False)] if qcrit_search.CRITERIA["upset"](r)]
+    upset = [r.describe() for b, n, p, j in protocol.all_strikes(benches, [node])
+             for r in [protocol.strike(b, n, j, p, 0.9 * want, cache=False)] if qcrit_search.CRITERIA["upset"](r)]
     assert not upset, f"0.9 x the committed Qcrit upsets: {'; '.join(upset)}"
 
 
@@ -249,7 +386,7 @@ def test_strike_deck_follows_the_spec(tmp_path, monkeypatch):
     rise changes the deck accordingly (no value of the spec is kept in inject/)."""
     import re
     b = _bench("tmr_tspc_tgl_x1", "typ", "", 1e9)
-    strike = strike_bench.Strike("X0", 5e-9, 100e-15, False)
+    strike = strike_bench.Strike("X0", 5e-9, 100e-15, "add")
 
     def parts(deck):
         return (re.findall(r"^XDRV\d+ \S+ \S+ vdd 0 (\S+)$", deck, re.M),
@@ -270,6 +407,22 @@ def test_strike_deck_follows_the_spec(tmp_path, monkeypatch):
     i0, _, tr, _, _ = map(float, pulse[0])
     assert float(load[0]) == pytest.approx(7e-15) and tr == pytest.approx(10e-12)
     assert i0 == pytest.approx(100e-15 / 40e-12)
+
+
+def test_kept_verdicts_hold_the_rule(tmp_path, monkeypatch):
+    """A verdict kept for a struck deck comes back for the same deck under
+    the same rule, and not after a [strike] setting of spec/bench.toml (the
+    pass rule) changes: `make qcrit` resumes only where verdicts still hold."""
+    monkeypatch.setattr(strike_bench, "CACHE", str(tmp_path / "cache"))
+    deck = "* a struck deck\n.end\n"
+    strike_bench.keep_result(deck, {"passed": True})
+    assert strike_bench.cached_result(deck) == {"passed": True}
+    text = open(standard_bench.SPEC).read()
+    assert re.search(r"^edge_shift_T = 0.5$", text, re.M)
+    spec = tmp_path / "bench.toml"
+    spec.write_text(re.sub(r"^edge_shift_T = 0.5$", "edge_shift_T = 0.4", text, flags=re.M))
+    monkeypatch.setattr(standard_bench, "SPEC", str(spec))
+    assert strike_bench.cached_result(deck) is None
 
 
 def _cli(*args, env=None):

@@ -135,32 +135,45 @@ def test_missing_measurement_is_a_row(repo_copy):
 
 def test_strike_row_needs_every_copy_node(repo_copy):
     """A TMR cell holds only on positive evidence: a rated clock and, at it,
-    a strike grid where every strike on every copy node passes. Remove one
-    copy node from an otherwise passing grid, or let one strike fail, and
-    the row comes back."""
+    a strike grid where every strike on every copy node, with each polarity
+    its diffusions collect, passes. Take one polarity of one node with both
+    diffusions out of an otherwise passing grid, or let one strike fail, or
+    drop the table's diffusions, and the row comes back."""
     p = repo_copy / "reports" / "qcrit.json"
     d = json.loads(p.read_text())
     cell = "tmr_tspc_tgl_x1"
-    nodes = cellinfo.copy_nodes(os.path.join(REPO, "cells", cell + ".net"))
+    nodes = sorted(cellinfo.copy_nodes(os.path.join(REPO, "cells", cell + ".net")))
+    # a fake extraction: every other node has an NMOS and a PMOS drain, the rest an NMOS one only
+    diffusions = {n: {"n": [f"X{i} d"], "p": [f"X{i} s"] if i % 2 else []} for i, n in enumerate(nodes)}
+    both = nodes[1]
     for c in ("typ", "slow"):
-        d.setdefault("rated_clock", {}).setdefault(cell, {})[c] = {"fmax_hz": 2e9, "rated_hz": 1.5e9, "floor_hz": 0.5e9,
-                                                           "above": [{"hz": 1.515e9, "why": "X0 t3 (add, 100 fC): slip",
-                                                                     "strike": {"node": "X0", "mode": "", "j": 3}}]}
+        d.setdefault("rated_clock", {}).setdefault(cell, {})[c] = {
+            "fmax_hz": 2e9, "rated_hz": 1.5e9, "floor_hz": 0.5e9,
+            "above": [{"hz": 1.515e9, "why": "X0 t3 (add, 100 fC): slip",
+                       "strike": {"node": "X0", "mode": "", "polarity": "add", "j": 3}}]}
         d["cells"][cell]["extracted"]["corners"][c] = {
             "rate_hz": 1.5e9, "qmax_fC": 100.0, "modes": [""], "times": [16], "nodes": {},
-            "grid": {"": {n: "+" * 16 for n in nodes}}}
+            "diffusions": diffusions, "not_struck": [],
+            "grid": {"": {n: {"remove": "+" * 16, **({"add": "." * 16} if diffusions[n]["p"] else {})}
+                          for n in nodes}}}
     p.write_text(json.dumps(d))
-    assert not [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
-    grid = d["cells"][cell]["extracted"]["corners"]["typ"]["grid"][""]
-    first = sorted(nodes)[0]
-    del grid[first]
-    p.write_text(json.dumps(d))
-    rows = [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
-    assert len(rows) == 1 and f"1 of {len(nodes)} copy nodes not struck" in rows[0].why, rows
-    grid[first] = "+" * 15 + "F"
-    p.write_text(json.dumps(d))
-    rows = [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(cell)]
-    assert len(rows) == 1 and "1 strikes on 1 copy nodes" in rows[0].why, rows
+
+    def rows():
+        p.write_text(json.dumps(d))
+        return [r for r in _rows(repo_copy, "strike.tmr") if r.subject.startswith(f"{cell} typ")]
+    assert not rows()
+    table = d["cells"][cell]["extracted"]["corners"]["typ"]
+    del table["grid"][""][both]["add"]
+    got = rows()
+    assert len(got) == 1 and f"1 of {len(nodes)} copy nodes not struck" in got[0].why, got
+    table["grid"][""][both]["add"] = "." * 15 + "F"
+    got = rows()
+    assert len(got) == 1 and "1 strikes on 1 copy nodes" in got[0].why, got
+    table["grid"][""][both]["add"] = "." * 16
+    assert not rows()
+    del table["diffusions"]
+    got = rows()
+    assert len(got) == 1 and "collecting diffusions" in got[0].why, got
 
 
 def _ci_rows(repo, runs):

@@ -145,8 +145,10 @@ def _qcrit_ratio(t, fig, kit):
 
 def _strike_hold(t, fig, kit):
     """Met only on positive evidence: at the rated clock, the strike grid of
-    the cell's table holds every copy node in every mode at every strike
-    time of the protocol at charge_fC, and none of those strikes fails."""
+    the cell's table holds every copy node in every mode, with every
+    polarity its diffusions can collect (the table's `diffusions`: n+ charge
+    removed, p+ charge added), at every strike time of the protocol at
+    charge_fC, and none of those strikes fails."""
     q = t["charge_fC"]
     for cell in t["cells"]:
         nodes = cellinfo.copy_nodes(fig.path("cells", cell + ".net"))
@@ -159,14 +161,23 @@ def _strike_hold(t, fig, kit):
             if not grid or abs(table["rate_hz"] - rated) > 1e-6 * rated or table.get("qmax_fC") != q:
                 yield f"{cell} {c}", f"no strike grid of {q:g} fC at the rated clock {ghz(rated)} (reports/qcrit.json)"
                 continue
+            diffusions = table.get("diffusions")
+            if not diffusions:
+                yield f"{cell} {c}", "the table records no node's collecting diffusions (reports/qcrit.json)"
+                continue
+            pols = {n: [p for p, k in (("remove", "n"), ("add", "p")) if diffusions.get(n, {}).get(k)]
+                    for n in nodes}
             why = []
             for mode, times in zip(table["modes"], table["times"]):
-                got = grid.get(mode, {})
-                short = sorted(n for n in nodes if len(got.get(n, "")) != times)
+                # {node: {polarity: codes}}; anything else holds no strike of the node
+                got = {n: v for n, v in grid.get(mode, {}).items() if isinstance(v, dict)}
+                short = sorted(n for n in nodes if n not in diffusions or
+                               any(len(got.get(n, {}).get(p, "")) != times for p in pols[n]))
                 if short:
-                    why.append(f"{len(short)} of {len(nodes)} copy nodes not struck at all {times} times"
-                               f"{' in ' + mode if mode else ''}")
-                bad = sorted((sum(ch in "Ff" for ch in got[n]), n) for n in nodes if n in got)
+                    why.append(f"{len(short)} of {len(nodes)} copy nodes not struck at all {times} times "
+                               f"with each polarity they collect{' in ' + mode if mode else ''}")
+                bad = sorted((sum(ch in "Ff" for p in pols[n] for ch in got[n].get(p, "")), n)
+                             for n in nodes if n in got)
                 bad = [(k, n) for k, n in bad if k]
                 if bad:
                     why.append(f"{sum(k for k, _ in bad)} strikes on {len(bad)} copy nodes change the output or "
@@ -183,7 +194,8 @@ def _qcrit_complete(t, fig, kit):
             if table is None:
                 yield f"{cell} {c}", f"no Qcrit table (0 of {len(nodes)} nodes)"
                 continue
-            have = nodes & set(table["nodes"])
+            # a node of gates only is listed as not struck: no strike charges it
+            have = nodes & (set(table["nodes"]) | set(table.get("not_struck", ())))
             if have != nodes:
                 yield f"{cell} {c}", f"table covers {len(have)} of {len(nodes)} nodes"
 

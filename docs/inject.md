@@ -47,11 +47,15 @@ names are renamed to the kit CDL's nets, `KIT_MAGIC_NAMES`, checked on every
 load: net6/net4 master, net5/net2 slave). Transient steps are at most
 min(20 ps, T/50) (20 ps gave Qcrit within 2 % of 10 ps at half the time). Unstruck runs are cached in `build/inject/`, keyed by the
 deck and `spice.engine_fingerprint()` (ngspice version, the kit's .spiceinit,
-OSDI and model files); struck runs are kept in memory within one process
-only, and the tests bypass even that.
+OSDI and model files); the verdicts of struck runs are kept there too, keyed
+also by the rule (`strike_bench.rule_fingerprint`: the `[strike]` settings and
+the code of the judge and the protocol), so an interrupted `make qcrit`
+resumes only where its verdicts are still valid. The tests bypass both
+caches of struck runs.
 
 Nodes: every net on a MOS drain, gate or source, but the supplies and the nets
-the bench drives; the output is a node. An RC net (`QB.t1`, `QB.n0`...) is one
+the bench drives; the output is a node (a node of gates only is listed but
+not struck: see the polarity rule below). An RC net (`QB.t1`, `QB.n0`...) is one
 node, struck at its hub. A TMR cell's **copy nodes** are the nets a copy's
 device touches (`verify/cellinfo.py copy_nodes`, the same definition the list
 uses): storage, stage-internal and the copy's own voter nodes. The other nodes
@@ -69,9 +73,27 @@ T/20 before each clock rise at the pin.
 - Times: 8 per input period, evenly spread over two consecutive input periods
   from a clock rise at the pin (16 times), or over the mode's whole state
   pattern where it is longer (divide by 3: three periods, 24 times), after 6
-  settling cycles. Polarity: the harmful one for the node's state in the
-  unstruck run at that moment (above VDD/2 the node loses the charge: a
-  source from the node to VSS; below it gains it: from VDD to the node).
+  settling cycles.
+- Polarity: as a particle strikes (issue 27). The charge a particle frees is
+  collected by the field of a reverse-biased junction (Messenger, "Collection
+  of Charge on Junction Nodes from Ion Tracks"): an NMOS drain or source (n+)
+  collects electrons and can only pull its node down (charge removed: a
+  source from the node to VSS), a PMOS drain or source (p+ in the NWell)
+  collects holes and can only pull it up (charge added: from VDD into the
+  node). `inject/cellnet.py` reads each node's drains and sources from the
+  extracted netlist (`diffusions` in reports/qcrit.json; gates and bulk
+  terminals are not junctions of the node), and `protocol.polarities` strikes
+  each node with each polarity they allow, both on a node that has both, at
+  every strike time, harmful at that moment or not (a harmless one passes). A
+  node of gates only is not struck (`not_struck` in the report). The rule it
+  replaces, the harmful polarity for the node's state at that moment, also
+  struck a node of PMOS diffusions only with charge removed and one of NMOS
+  only with charge added: no junction clamps such a node, and the source drove
+  it to between -28 V and +18 V. A struck node now stays within
+  -1.5 V .. VDD + 1.5 V (`node_margin_V`), where its own collecting junction,
+  forward-biased past the rail, clamps it; each struck run records its
+  struck node's lowest and highest voltage, and the tests hold the sample to
+  that bound.
 - One strike per run, so each verdict belongs to one strike. It **passes**
   when the output edge sequence equals the unstruck run's (every edge there,
   none added, none moved by T/2 or more) and every copy's state is back in
@@ -117,8 +139,16 @@ below the best charge so far.
 
 - A fixed-seed sample (`spec/bench.toml [sample]`: 24 strikes per TMR cell
   and corner, seed 13, drawn in turn from every (node class, grid code)
-  stratum) of the committed grids, struck again: the same grid code. The full
+  stratum) of the committed grids, struck again with the same polarity: the
+  same grid code, and the struck node within -1.5 V .. VDD + 1.5 V. The full
   grids are `make qcrit`'s.
+- The polarity rule on tmr_tspc_tgl_x1's extraction (it has nodes of PMOS
+  diffusions only, of NMOS only and of both): no node is struck with a
+  polarity its diffusions cannot collect, a node with both is struck both
+  ways, at every strike time; a node of each one-sided kind, struck as the
+  protocol strikes it, stays within the bound. A copy of `inject/protocol.py`
+  with the old rule planted (`tests/cases/old_polarity_rule.patch`, a
+  deliberate test bug) fails both.
 - The failure listed just above each rated clock (or at the lowest clock
   tried) fails again.
 - Controls that must fail: tspc_tgl_x1 struck at its weakest node and strike
