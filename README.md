@@ -84,7 +84,9 @@ docs/ftoggle.md, docs/inject.md, docs/verilog.md. Every fmax is measured on
 the standard bench of `spec/bench.toml` (issue 13): an ideal 20 ps source
 through two kit sg13g2_inv_1 into the cell's clock pin, 5 fF on the output,
 the kit toggle on the same bench in the same run. Strikes follow the protocol
-of the same file: 100 fC, 16 strike times over two input periods, every node.
+of the same file: 100 fC, 16 strike times over two input periods, every node
+with each polarity its drains and sources can collect (an NMOS one: charge
+removed; a PMOS one: charge added).
 
 - `cells/<cell>.net`: the hand-written schematic (a SPICE subcircuit of
   `sg13_lv_nmos`/`sg13_lv_pmos`). It is the LVS reference; it is never derived
@@ -167,8 +169,10 @@ fails at 1.1x on the standard bench, whose deck follows spec/bench.toml, and
 the fmax scan cannot be fooled by a pass region above a failure; the strike
 protocol of issue 13 (tests/test_inject.py: a fixed-seed sample of 24
 strikes per TMR cell and corner from the committed grids, spread over every
-node class and verdict, struck again to the
-same verdict, the failure listed just above each rated clock failing again,
+node class and verdict, struck again to the same verdict with the struck node
+within the spec's bound, the polarity rule on a real cell's nodes and a copy
+of the protocol with the old rule planted failing it, the failure listed just
+above each rated clock failing again,
 and controls that must fail: tspc_tgl_x1 struck at its weakest node at the
 TMR toggle's clock, and copies of the TMR netlists with one voter reading its
 own copy instead of its neighbour); the spec/ checks (tests/test_unmet.py: the list's form, a row goes

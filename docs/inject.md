@@ -98,9 +98,25 @@ T/20 before each clock rise at the pin.
   when the output edge sequence equals the unstruck run's (every edge there,
   none added, none moved by T/2 or more) and every copy's state is back in
   step with the unstruck run within two output periods of the strike's cycle.
-- The grid code of a strike (reports/qcrit.json `grid`): `F` the output
-  changed, `f` the output held but a copy stayed out of step, `+` passed with
-  a copy flipped and restored (the hit was real), `.` passed, nothing flipped.
+- The grid code of a strike (reports/qcrit.json `grid`, `{mode: {node:
+  {polarity: one code per strike time}}}`): `F` the output changed, `f` the
+  output held but a copy stayed out of step, `+` passed with a copy flipped
+  and restored (the hit was real), `.` passed, nothing flipped.
+
+What the rule changed (reports/qcrit.md, regenerated under it for issue 27
+by `inject/inject.py --rated tmr_tspc_tgl_x1,tmr_tspc_dff_x1,div23_tmr_x1`
+and one `inject/inject.py CELL` per table, the TMR cells without a rated
+clock with `--grid-only` on the same nodes as before): the rated clocks did
+not move (tmr_tspc_tgl_x1 1.352 GHz typ, 0.839 GHz slow: the strikes that
+fail just above them were physical under the old rule too; tmr_tspc_dff_x1
+and div23_tmr_x1 still have none down to 0.75 x fmax). The weakest nodes
+stayed the same nodes; the kit toggle's net6 fell from 3.30 to 2.98 fC at
+typ, since a node with both diffusions is now struck both ways at every
+time, and a strike of the polarity that looks harmless at the moment it
+starts can upset a node that is about to switch. The one-sided nodes the
+old rule struck unphysically moved most: tspc_tgl_x1's n1 (PMOS only) from
+9.9 fC with charge removed to 24.0 fC added, n2 (NMOS only) from 4.0 fC
+added to 24.7 fC removed; tspc_dff_x1's n2 from 3.1 to 30.3 fC.
 
 ## The rated clock (`spec/bench.toml [rated]`, `inject/rated.py`)
 

@@ -34,17 +34,17 @@ Storage-copy spacing (`birdiv spacing div23_tmr_x1`, measured in the GDS): 2.400
 
 ## Critical charge and strikes
 
-From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.3 fC at net6; slow 2.7 fC at net6.
+From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.0 fC at net6; slow 2.6 fC at net6.
 
-Rated clock (the highest clock at which every 100 fC strike on every copy node passes):
+Rated clock (the highest clock at which every 100 fC strike on every copy node, with each polarity the node collects, passes):
 
 | cell | corner | fmax | rated clock | x fmax | x kit fmax | clocks tried above | just above: first failing strike |
 |---|---|---|---|---|---|---|---|
 | div23_tmr_x1 | typ | 1.212 GHz | none down to 0.909 GHz | - | - | 29 | 0.917 GHz: NB0 con0 t5 (remove, 100 fC): pulse added |
 | div23_tmr_x1 | slow | 0.752 GHz | none down to 0.564 GHz | - | - | 29 | 0.569 GHz: NB0 con0 t5 (remove, 100 fC): pulse added |
 
-- div23_tmr_x1 typ at 0.970 GHz (no rated clock: 0.8 x fmax 1.212 GHz): copy nodes 0 of 120 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0.
-- div23_tmr_x1 slow at 0.602 GHz (no rated clock: 0.8 x fmax 0.752 GHz): copy nodes 0 of 120 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0.
+- div23_tmr_x1 typ at 0.970 GHz (no rated clock: 0.8 x fmax 1.212 GHz): copy nodes 0 of 240 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0.
+- div23_tmr_x1 slow at 0.602 GHz (no rated clock: 0.8 x fmax 0.752 GHz): copy nodes 0 of 240 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0.
 
 Clock: typ 0.970 GHz (no rated clock: 0.8 x fmax 1.212 GHz), slow 0.602 GHz (no rated clock: 0.8 x fmax 0.752 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 

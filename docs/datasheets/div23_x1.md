@@ -31,26 +31,26 @@ Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edg
 
 ## Critical charge and strikes
 
-From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.3 fC at net6; slow 2.7 fC at net6.
+From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.0 fC at net6; slow 2.6 fC at net6.
 
 Clock: typ 2.926 GHz (0.8 x fmax 3.658 GHz), slow 1.833 GHz (0.8 x fmax 2.292 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 
 | node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
 |---|---|---|---|---|---|---|---|
-| Am1 | node | 15.1 | 15.1 | con1 0.125 T, add, slip | 12.7 | 12.7 | con1 0.125 T, add, slip |
-| An1 | node | 15.8 | 15.8 | con1 2.625 T, remove, slip | 14.0 | 14.0 | con1 2.625 T, remove, slip |
+| Am1 | node | 33.9 | 33.9 | con1 0.875 T, remove, slip | 28.6 | 28.6 | con1 0.875 T, remove, slip |
+| An1 | node | 46.1 | 46.1 | con1 0.875 T, add, slip | 42.2 | 42.2 | con1 0.875 T, add, slip |
 | An2 | node | 5.8 | 5.8 | con0 0 T, remove, slip | 4.8 | 4.8 | con0 0 T, remove, slip |
-| An3 | node | 23.7 | 23.7 | con1 1.125 T, add, slip | 21.1 | 22.0 | con1 1.25 T, add, slip |
-| Bn2 | node | 7.2 | 7.2 | con1 1.5 T, add, slip | 5.8 | 5.8 | con1 1.5 T, add, slip |
-| Bn3 | node | 31.5 | 31.5 | con0 0.125 T, add, cycle lost | 26.5 | 27.4 | con1 0.25 T, add, edges moved |
-| Bp1 | node | 32.8 | 32.9 | con0 0.625 T, remove, edges moved | 27.3 | 27.4 | con0 0.625 T, remove, edges moved |
-| Bp2 | node | 19.9 | 19.9 | con1 1.625 T, remove, slip | 15.4 | 15.4 | con1 1.75 T, remove, slip |
-| OUT | output | 18.6 | 18.6 | con1 0.5 T, remove, pulse added | 12.2 | 12.2 | con1 0.5 T, remove, pulse added |
+| An3 | node | 22.8 | 22.8 | con1 0.25 T, remove, slip | 19.4 | 19.4 | con1 0.375 T, remove, slip |
+| Bn2 | node | 30.8 | 35.3 | con0 0.625 T, remove, edges moved | 23.8 | 23.8 | con0 1.875 T, remove, cycle lost |
+| Bn3 | node | 15.1 | 15.1 | con1 2.25 T, remove, slip | 12.4 | 12.4 | con1 2.25 T, remove, slip |
+| Bp1 | node | 48.5 | 48.9 | con1 2.875 T, add, edges moved | 37.8 | 38.2 | con1 2.875 T, add, edges moved |
+| Bp2 | node | 36.0 | 36.0 | con1 0 T, add, pulse added | 28.0 | 28.1 | con1 0 T, add, pulse added |
+| OUT | output | 18.5 | 18.6 | con1 0.5 T, remove, pulse added | 12.1 | 12.2 | con1 0.5 T, remove, pulse added |
 | QA | node | 6.0 | 6.0 | con1 1.5 T, add, slip | 4.8 | 4.8 | con1 1.5 T, add, slip |
-| QB | node | 18.2 | 18.2 | con1 0 T, add, slip | 12.3 | 12.3 | con1 0.125 T, add, slip |
-| QBb | node | 8.4 | 8.4 | con0 0.5 T, add, cycle lost | 6.6 | 6.6 | con0 0.5 T, add, edges moved |
+| QB | node | 18.1 | 18.1 | con1 0 T, add, slip | 12.3 | 12.3 | con1 0.125 T, add, slip |
+| QBb | node | 8.3 | 8.3 | con0 0.5 T, add, cycle lost | 6.6 | 6.6 | con0 0.5 T, add, cycle lost |
 | **XA** | node | 3.0 | 3.0 | con1 0 T, remove, slip | 2.2 | 2.2 | con1 0 T, remove, slip |
-| XB | node | 3.5 | 3.6 | con1 2 T, remove, slip | 2.6 | 2.6 | con1 2 T, remove, slip |
+| XB | node | 3.6 | 3.6 | con1 2 T, remove, slip | 2.6 | 2.6 | con1 2 T, remove, slip |
 | YA | node | 3.1 | 3.1 | con1 1 T, remove, slip | 2.3 | 2.3 | con1 1 T, remove, slip |
 | YB | node | 3.9 | 3.9 | con0 0 T, remove, slip | 2.8 | 2.8 | con0 0 T, remove, slip |
 

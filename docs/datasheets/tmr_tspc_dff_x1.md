@@ -32,17 +32,17 @@ Storage-copy spacing (`birdiv spacing tmr_tspc_dff_x1`, measured in the GDS): 3.
 
 ## Critical charge and strikes
 
-From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.3 fC at net6; slow 2.7 fC at net6.
+From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.0 fC at net6; slow 2.6 fC at net6.
 
-Rated clock (the highest clock at which every 100 fC strike on every copy node passes):
+Rated clock (the highest clock at which every 100 fC strike on every copy node, with each polarity the node collects, passes):
 
 | cell | corner | fmax | rated clock | x fmax | x kit fmax | clocks tried above | just above: first failing strike |
 |---|---|---|---|---|---|---|---|
-| tmr_tspc_dff_x1 | typ | 0.616 GHz | none down to 0.462 GHz | - | - | 29 | 0.466 GHz: Df t0 (add, 100 fC): cycle lost |
-| tmr_tspc_dff_x1 | slow | 0.439 GHz | none down to 0.329 GHz | - | - | 29 | 0.333 GHz: Df t0 (add, 100 fC): cycle lost |
+| tmr_tspc_dff_x1 | typ | 0.616 GHz | none down to 0.462 GHz | - | - | 29 | 0.466 GHz: Df t7 (remove, 100 fC): cycle lost |
+| tmr_tspc_dff_x1 | slow | 0.439 GHz | none down to 0.329 GHz | - | - | 29 | 0.333 GHz: Df t7 (remove, 100 fC): cycle lost |
 
-- tmr_tspc_dff_x1 typ at 0.493 GHz (no rated clock: 0.8 x fmax 0.616 GHz): copy nodes 3 of 112 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0. Failing copy nodes (failures/strikes): Df 3/16.
-- tmr_tspc_dff_x1 slow at 0.351 GHz (no rated clock: 0.8 x fmax 0.439 GHz): copy nodes 3 of 112 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0. Failing copy nodes (failures/strikes): Df 3/16.
+- tmr_tspc_dff_x1 typ at 0.493 GHz (no rated clock: 0.8 x fmax 0.616 GHz): copy nodes 5 of 176 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0. Failing copy nodes (polarity, failures/strikes): Df add 4/16, Df remove 1/16.
+- tmr_tspc_dff_x1 slow at 0.351 GHz (no rated clock: 0.8 x fmax 0.439 GHz): copy nodes 5 of 176 strikes at 100 fC fail; other nodes (output stage, shared input) 0 of 0. Failing copy nodes (polarity, failures/strikes): Df add 4/16, Df remove 1/16.
 
 Clock: typ 0.493 GHz (no rated clock: 0.8 x fmax 0.616 GHz), slow 0.351 GHz (no rated clock: 0.8 x fmax 0.439 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 

@@ -29,17 +29,17 @@ Storage-copy spacing (`birdiv spacing tmr_tspc_tgl_x1`, measured in the GDS): 2.
 
 ## Critical charge and strikes
 
-From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.3 fC at net6; slow 2.7 fC at net6.
+From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.0 fC at net6; slow 2.6 fC at net6.
 
-Rated clock (the highest clock at which every 100 fC strike on every copy node passes):
+Rated clock (the highest clock at which every 100 fC strike on every copy node, with each polarity the node collects, passes):
 
 | cell | corner | fmax | rated clock | x fmax | x kit fmax | clocks tried above | just above: first failing strike |
 |---|---|---|---|---|---|---|---|
 | tmr_tspc_tgl_x1 | typ | 1.734 GHz | 1.352 GHz | 0.78 | 0.42 | 25 | 1.366 GHz: QB2 t4 (add, 100 fC): slip |
 | tmr_tspc_tgl_x1 | slow | 1.065 GHz | 0.839 GHz | 0.79 | 0.43 | 24 | 0.847 GHz: QB2 t4 (add, 100 fC): slip |
 
-- tmr_tspc_tgl_x1 typ at 1.352 GHz (rated clock): copy nodes 0 of 480 strikes at 100 fC fail; other nodes (output stage, shared input) 19 of 80.
-- tmr_tspc_tgl_x1 slow at 0.839 GHz (rated clock): copy nodes 0 of 480 strikes at 100 fC fail; other nodes (output stage, shared input) 17 of 80.
+- tmr_tspc_tgl_x1 typ at 1.352 GHz (rated clock): copy nodes 0 of 624 strikes at 100 fC fail; other nodes (output stage, shared input) 17 of 96.
+- tmr_tspc_tgl_x1 slow at 0.839 GHz (rated clock): copy nodes 0 of 624 strikes at 100 fC fail; other nodes (output stage, shared input) 18 of 96.
 
 Clock: typ 1.352 GHz (rated clock), slow 0.839 GHz (rated clock). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 
@@ -49,10 +49,10 @@ Clock: typ 1.352 GHz (rated clock), slow 0.839 GHz (rated clock). Qcrit (any cha
 | QB0 | copy c0 (storage) | >100 | >100 | - | >100 | >100 | - |
 | QB1 | copy c1 (storage) | >100 | >100 | - | >100 | >100 | - |
 | QB2 | copy c2 (storage) | >100 | >100 | - | >100 | >100 | - |
-| Qm1 | output voter | >100 | >100 | - | >100 | >100 | - |
-| Qm2 | output voter | >100 | >100 | - | >100 | >100 | - |
-| Qp1 | output voter | 82.2 | 82.2 | 0.875 T, remove, pulse added | 85.8 | 85.8 | 0.875 T, remove, pulse added |
-| Qp2 | output voter | 72.1 | 72.1 | 1 T, remove, pulse added | 59.2 | 59.2 | 1.125 T, remove, pulse added |
+| Qm1 | output voter | 33.8 | 33.8 | 0.875 T, remove, pulse added | 24.9 | 24.9 | 0.875 T, remove, pulse added |
+| Qm2 | output voter | 46.8 | 46.8 | 0.875 T, remove, pulse added | 35.2 | 35.2 | 0.875 T, remove, pulse added |
+| Qp1 | output voter | 72.6 | 72.6 | 1.375 T, add, pulse added | 79.9 | 79.9 | 1.375 T, add, pulse added |
+| Qp2 | output voter | >100 | >100 | - | >100 | >100 | - |
 | T0n2 | copy c0 | >100 | >100 | - | >100 | >100 | - |
 | T0n3 | copy c0 | >100 | >100 | - | >100 | >100 | - |
 | T1n2 | copy c1 | >100 | >100 | - | >100 | >100 | - |

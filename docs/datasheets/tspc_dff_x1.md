@@ -29,19 +29,19 @@ Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edg
 
 ## Critical charge and strikes
 
-From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.3 fC at net6; slow 2.7 fC at net6.
+From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.0 fC at net6; slow 2.6 fC at net6.
 
 Clock: typ 3.944 GHz (0.8 x fmax 4.930 GHz), slow 2.422 GHz (0.8 x fmax 3.028 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 
 | node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
 |---|---|---|---|---|---|---|---|
 | Q | output | 16.1 | 16.1 | 1.375 T, remove, pulse added | 10.1 | 10.2 | 1.375 T, remove, pulse added |
-| QB | node | 5.3 | 10.8 | 1.5 T, add, pulse added | 4.3 | 9.3 | 1.5 T, add, pulse added |
+| QB | node | 5.2 | 10.5 | 1.5 T, add, pulse added | 4.3 | 9.3 | 1.5 T, add, pulse added |
 | **X** | node | 2.1 | 2.1 | 0 T, remove, cycle lost | 1.4 | 1.4 | 0 T, remove, cycle lost |
 | Y | node | 3.9 | 4.4 | 1 T, remove, pulse added | 3.0 | 3.4 | 1 T, remove, edges moved |
-| n1 | node | 13.1 | 13.1 | 1.625 T, remove, edges moved | 10.5 | 10.6 | 1.75 T, remove, edges moved |
-| n2 | node | 3.1 | 3.1 | 1.5 T, add, edges moved | 2.7 | 2.7 | 1.5 T, add, cycle lost |
-| n3 | node | 26.9 | 38.5 | 1.125 T, add, edges moved | 23.4 | 42.7 | 1.25 T, add, edges moved |
+| n1 | node | 39.4 | 41.5 | 0.875 T, add, edges moved | 29.0 | 33.3 | 0.875 T, add, edges moved |
+| n2 | node | 30.3 | 33.0 | 0.875 T, remove, edges moved | 24.3 | 28.2 | 0.875 T, remove, edges moved |
+| n3 | node | 20.4 | 20.8 | 0.25 T, remove, edges moved | 17.3 | 17.7 | 0.375 T, remove, edges moved |
 
 Waveform (generated, not committed): [../../build/datasheets/tspc_dff_x1.svg](../../build/datasheets/tspc_dff_x1.svg)
 

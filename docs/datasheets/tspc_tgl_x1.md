@@ -26,19 +26,19 @@ Power (char/power.py, also in reports/power.json): an ideal clock with 30 ps edg
 
 ## Critical charge and strikes
 
-From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.3 fC at net6; slow 2.7 fC at net6.
+From reports/qcrit.json (`make qcrit`; bench and protocol in docs/inject.md and spec/bench.toml). Beside it, the kit's sg13g2_dfrbp_1 as a toggle on the same bench: weakest node typ 3.0 fC at net6; slow 2.6 fC at net6.
 
 Clock: typ 4.718 GHz (0.8 x fmax 5.898 GHz), slow 2.840 GHz (0.8 x fmax 3.550 GHz). Qcrit (any change of the output sequence) and lost/gained (a cycle lost or gained) in fC; '>Q': none up to the table's top charge. 'where': mode, strike time (fraction of the clock period after the first struck rise), polarity, kind. **Bold**: the weakest node.
 
 | node | class | Qcrit typ | lost/gained typ | where typ | Qcrit slow | lost/gained slow | where slow |
 |---|---|---|---|---|---|---|---|
-| Q | output | 15.4 | 15.4 | 1.625 T, add, pulse added | 10.5 | 10.5 | 1.625 T, add, pulse added |
+| Q | output | 15.4 | 15.5 | 1.625 T, add, pulse added | 10.5 | 10.5 | 1.625 T, add, pulse added |
 | QB | node | 4.7 | 4.7 | 0.375 T, add, cycle lost | 3.5 | 3.5 | 0.5 T, add, cycle lost |
-| **X** | node | 2.3 | 2.3 | 0.875 T, remove, cycle lost | 1.7 | 1.7 | 1 T, remove, cycle lost |
+| **X** | node | 2.2 | 2.2 | 0.875 T, remove, cycle lost | 1.7 | 1.7 | 1 T, remove, cycle lost |
 | Y | node | 4.0 | 4.0 | 0 T, remove, cycle lost | 2.9 | 2.9 | 0 T, remove, slip |
-| n1 | node | 9.9 | 9.9 | 0.625 T, remove, cycle lost | 8.6 | 8.6 | 0.625 T, remove, edges moved |
-| n2 | node | 4.0 | 4.0 | 0.5 T, add, edges moved | 3.6 | 3.6 | 0.5 T, add, cycle lost |
-| n3 | node | 21.6 | 21.6 | 0.125 T, add, cycle lost | 17.3 | 17.4 | 0.125 T, add, edges moved |
+| n1 | node | 24.0 | 24.4 | 1.875 T, add, pulse added | 17.7 | 18.0 | 1.875 T, add, edges moved |
+| n2 | node | 24.7 | 24.7 | 1.5 T, remove, cycle lost | 21.2 | 22.6 | 0.75 T, remove, edges moved |
+| n3 | node | 13.6 | 13.6 | 1.25 T, remove, cycle lost | 11.9 | 12.0 | 1.25 T, remove, edges moved |
 
 Waveform (generated, not committed): [../../build/datasheets/tspc_tgl_x1.svg](../../build/datasheets/tspc_tgl_x1.svg)
 
