@@ -227,7 +227,8 @@ when other work shares it (reports/ci.md): the 2-core run of commit 0dc68aa,
 which did not record what else ran, took 59.9 minutes and 116.7
 CPU-minutes, about twice d1aa93f's in every stage, place and route
 included, whose code has not changed between them. On all 8 cores (commit
-f9adde4) the run took 17.1 minutes and 119.2 CPU-minutes. Before issue 26
+f9654b0, issue 27's tests included, 643 passed) the run took 11.0 minutes
+and 71.9 CPU-minutes (f9adde4: 17.1 and 119.2). Before issue 26
 (commit 2e7aa51) the same run took 116.9 minutes and 231 CPU-minutes on two
 cores (with other work on the machine) and 49.4 minutes and 361 CPU-minutes
 on eight (commit 4deb513).
