@@ -30,6 +30,7 @@ import concurrent.futures as cf
 import dataclasses
 import threading
 
+import cellinfo
 import strike_bench
 
 _RUNS: dict = {}
@@ -82,7 +83,7 @@ def polarities(net, node: str) -> list:
     d = net.diffusions.get(node)
     if d is None:
         raise strike_bench.InjectError(f"{net.cell}: no node {node}")
-    return [p for p, kind in (("remove", "n"), ("add", "p")) if d[kind]]
+    return cellinfo.strike_polarities(d)
 
 
 def strike(b: strike_bench.Bench, node: str, j: int, polarity: str, q: float | None = None,

@@ -99,6 +99,20 @@ def copy_nodes(path):
     return {n for n, devs in nets.items() if devs & devices and n not in ("VDD", "VSS") and n not in pins}
 
 
+# The strike polarity a node's drain or source collects (spec/bench.toml
+# [strike], issue 27): an n+ one (NMOS) collects electrons and pulls the
+# node down, charge removed; a p+ one (PMOS, in the NWell) collects holes
+# and pulls it up, charge added.
+POLARITY_OF_DIFFUSION = {"n": "remove", "p": "add"}
+
+
+def strike_polarities(diffusions):
+    """The polarities a node is struck with, from its drains and sources
+    {"n": [...], "p": [...]} (inject/cellnet.collecting); none for a node of
+    gates only."""
+    return [POLARITY_OF_DIFFUSION[k] for k in ("n", "p") if diffusions.get(k)]
+
+
 def netlist_blocks(netlist):
     """(mode, spread) the netlist names with `* birdiv: blocks MODE [N]`, or
     (None, 0) when it names none. `birdiv place` given neither --blocks nor

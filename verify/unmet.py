@@ -165,8 +165,7 @@ def _strike_hold(t, fig, kit):
             if not diffusions:
                 yield f"{cell} {c}", "the table records no node's collecting diffusions (reports/qcrit.json)"
                 continue
-            pols = {n: [p for p, k in (("remove", "n"), ("add", "p")) if diffusions.get(n, {}).get(k)]
-                    for n in nodes}
+            pols = {n: cellinfo.strike_polarities(diffusions.get(n, {})) for n in nodes}
             why = []
             for mode, times in zip(table["modes"], table["times"]):
                 # {node: {polarity: codes}}; anything else holds no strike of the node
