@@ -138,7 +138,7 @@ def when(state):
 
 def assemble(spec, got):
     """Per-cell results for the Liberty writer from {job key: value}."""
-    res = {"arcs": [], "caps": {}, "leakage": {}}
+    res = {"arcs": [], "caps": {}, "leakage": {}, "has_devices": bool(got)}
     n, m = len(measure.SLEWS), len(measure.LOADS_X1)
     if spec.kind == "comb":
         for a, (pin, out, sense, _) in enumerate(cells.comb_arcs(spec)):
@@ -190,6 +190,12 @@ def characterise(corner_name, cell_names, build, jobs):
         netlist = spice.extracted_path(cell, build)
         if not os.path.isfile(netlist):
             raise spice.SimError(f"{netlist}: no extracted netlist (run birdiv extract {cell})")
+        drawn = has_devices(spice.schematic_path(cell))
+        if has_devices(netlist) != drawn:
+            # an extraction that lost (or gained) every device would get a
+            # Liberty entry with no arcs and no leakage
+            raise spice.SimError(f"{netlist}: {'no' if drawn else 'some'} devices, where "
+                                 f"cells/{cell}.net has {'some' if drawn else 'none'}")
         spec = cells.spec(cell)
         specs[cell] = (spec, netlist)
         todo += [(cell, key, fn, args) for key, fn, args in jobs_for(spec, netlist, previous.get(cell))]
@@ -250,7 +256,7 @@ def main():
                  json.dumps({"wall_s": round(secs, 1), "jobs": {k: {"count": n, "cpu_s": round(c, 1)}
                                                                 for k, (n, c) in sorted(cost.items())}}, indent=1))
             print(f"char {name}: {path} ({secs:.0f} s)", flush=True)
-    except spice.SimError as e:
+    except (spice.SimError, ValueError) as e:   # ValueError: the Liberty writer's, a figure missing
         print(f"char: {e}", file=sys.stderr)
         sys.exit(2)
 

@@ -89,6 +89,8 @@ class Writer:
         if spec.kind == "phys":
             self.w(d + 1, "dont_use : true;")
         leak = res.get("leakage", {})
+        if not leak and res.get("has_devices", True):
+            raise ValueError(f"{spec.name}: no leakage measured")
         if leak:
             self.w(d + 1, f"cell_leakage_power : {num(sum(leak.values()) / len(leak) * 1e12)};")
             for when, p in sorted(leak.items()):
@@ -112,7 +114,9 @@ class Writer:
         self.w(d, "}")
 
     def input_pin(self, d, spec, pin, res):
-        caps = res["caps"].get(pin, (0.0, 0.0))
+        if pin not in res["caps"]:
+            raise ValueError(f"{spec.name}: no capacitance measured for pin {pin}")
+        caps = res["caps"][pin]
         self.w(d, f"pin ({pin}) {{")
         self.w(d + 1, "direction : input;")
         self.w(d + 1, 'related_power_pin : "VDD"; related_ground_pin : "VSS";')
@@ -124,9 +128,13 @@ class Writer:
             mpw = res["min_pulse_width"]
             self.w(d + 1, f"min_pulse_width_high : {num(mpw['high'] * 1e9)};")
             self.w(d + 1, f"min_pulse_width_low : {num(mpw['low'] * 1e9)};")
+            # a clock edge direction that always switches the output (a
+            # toggle's rise) has its energy in the clock-to-output arc: no
+            # rise_power of its own (measure._clock_pin)
             self.w(d + 1, "internal_power () {")
-            self.w(d + 2, f"rise_power (scalar) {{ values (\"{num(res['clock_energy'][0] * 1e12)}\"); }}")
-            self.w(d + 2, f"fall_power (scalar) {{ values (\"{num(res['clock_energy'][1] * 1e12)}\"); }}")
+            for kind, e in zip(("rise_power", "fall_power"), res["clock_energy"]):
+                if e is not None:
+                    self.w(d + 2, f"{kind} (scalar) {{ values (\"{num(e * 1e12)}\"); }}")
             self.w(d + 1, "}")
         if pin == spec.data and spec.clock:
             for kind in ("setup", "hold"):

@@ -32,6 +32,7 @@ COMB_WINDOW = 1.9e-9                                       # ... after a combina
 CONSTRAINT_PERIOD = 4e-9                                   # room for a slow data path (tmr_tspc_dff's D filter)
 SEEN_AFTER = {"dff": 0, "div23": 2}                        # clock rises a sampled input takes to reach the output
 RESOLUTION = 2e-12                                         # bisection resolution of constraints
+NARROWEST = 5e-12                                          # narrowest clock phase the pulse-width search tries
 
 
 def loads(drive: int):
@@ -333,7 +334,10 @@ def _worst_edges(figs, spec, where):
 def _clock_pin(b, t, i_dut, i_clk, edges, after, caused, slew):
     """Clock-pin energies (mean per rising and falling clock edge that changes
     no output: supply charge in its window less leakage) and the clock pin's
-    capacitance (the most charge the clock source gives it on one edge)."""
+    capacitance (the most charge the clock source gives it on one edge). An
+    edge direction that always changes the output (a toggle's rise) has no
+    clock-pin energy of its own: its energy is the clock-to-output arc's, and
+    the figure is None (the Liberty leaves it out), never 0."""
     e_rise, e_fall = [], []
     for (tr, bit), nxt in zip(edges, edges[1:] + [after]):
         if tr in caused:
@@ -344,8 +348,10 @@ def _clock_pin(b, t, i_dut, i_clk, edges, after, caused, slew):
         e = -charge(t, i_dut, t0, end) * b.c.vdd - li * b.c.vdd * (end - t0)
         (e_rise if bit else e_fall).append(e)
     e = full_edge(slew)
-    return {"clock_rise_energy": sum(e_rise) / len(e_rise) if e_rise else 0.0,
-            "clock_fall_energy": sum(e_fall) / len(e_fall) if e_fall else 0.0,
+    if not e_rise and not e_fall:
+        raise spice.SimError(f"{b.spec.name}: every clock edge changes the output: no clock-pin energy")
+    return {"clock_rise_energy": sum(e_rise) / len(e_rise) if e_rise else None,
+            "clock_fall_energy": sum(e_fall) / len(e_fall) if e_fall else None,
             "clock_cap": max(abs(charge(t, i_clk, tr - e, tr + e + 0.2e-9)) for tr, _ in edges) / b.c.vdd}
 
 
@@ -366,6 +372,10 @@ def seq_leakage(b):
         q = b.c.logic(value_at(t, v, tr - 0.1e-9))
         if q is not None and tr > 5e-9:
             leak.setdefault(f"{1 - bit}{q}", []).append(-mean_current(t, i, tr - 8e-9, tr - 0.1e-9) * b.c.vdd)
+    missing = sorted({"00", "01", "10", "11"} - set(leak))
+    if missing:   # a state the bench never settled in has no measured leakage, not none
+        raise spice.SimError(f"{b.spec.name}: leakage bench never settles in (clock, output) state(s) "
+                             f"{', '.join(missing)}")
     return {k: sum(x) / len(x) for k, x in leak.items()}
 
 
@@ -585,4 +595,8 @@ def min_pulse_width(b, high, previous=None):
     ref = seq(PERIOD / 2)
     if None in ref or len(set(ref)) < 2:
         raise spice.SimError(f"{s.name}: the pulse-width bench's reference run does not switch its output")
-    return bisect(lambda width: seq(width) == ref, PERIOD / 2, 5e-12, previous=previous, bad_fails=False)
+    got = bisect(lambda width: seq(width) == ref, PERIOD / 2, NARROWEST, previous=previous, bad_fails=False)
+    if got == NARROWEST:   # the search's end, not a measurement
+        raise spice.SimError(f"{s.name}: a {'high' if high else 'low'} clock phase of {NARROWEST * 1e12:g} ps, "
+                             "the narrowest tried, still keeps the output sequence")
+    return got

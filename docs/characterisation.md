@@ -105,8 +105,8 @@ differ, every rise is tried again (tests/test_char_search.py).
 | setup / hold | 2 x 2 (clock slew x data slew 0.03, 0.5 ns), with a 4 ns clock so that a slow data path (tmr_tspc_dff_x1's D filter) fits. The data pin changes once near clock rise k; k is the first edge at which a change 0.45 period early and 0.45 period late give different output sequences (where the pin is sampled). Setup = the smallest lead that keeps the early sequence, hold = the smallest lag that keeps the late one, bisected to 2 ps between those two offsets. For div23 this is CON against IN. |
 | min pulse width | narrowest clock high (low) phase that keeps the output sequence of a 50 % clock, bisected to 2 ps |
 | pin capacitance | charge drawn from the pin's source over an edge / VDD (mid point of the table) |
-| internal power | energy from the cell's own supply in a window after the causing edge, minus leakage over the window, minus C_load VDD^2 for a rising output (tools add 1/2 C V^2 per toggle). Clock pins carry the energy of clock edges that change no output. pJ. |
-| leakage | combinational: operating point per input state. Sequential: mean supply current over the last 8 ns of each phase of a 20 ns clock, per (clock, output) state. TSPC nodes are dynamic: over a long phase they drift and part of this figure is their short-circuit current, not device leakage. |
+| internal power | energy from the cell's own supply in a window after the causing edge, minus leakage over the window, minus C_load VDD^2 for a rising output (tools add 1/2 C V^2 per toggle). Clock pins carry the energy of clock edges that change no output; a toggle's clock rise always changes Q, so its clock pin has a fall_power and no rise_power (that energy is in the CLK -> Q arc), never a 0 for the missing figure. pJ. |
+| leakage | combinational: operating point per input state. Sequential: mean supply current over the last 8 ns of each phase of a 20 ns clock, per (clock, output) state; a state the bench never settles in is an error, not a missing row. TSPC nodes are dynamic: over a long phase they drift and part of this figure is their short-circuit current, not device leakage. |
 
 The delays are checked against fresh simulations by
 `verify/liberty_check.py` (one arc per cell at a point between the table
