@@ -37,11 +37,18 @@ def fmax(cell: str, corner: str, path: str = FTOGGLE_JSON) -> float:
         data = json.load(open(path))
     except (OSError, ValueError) as e:
         raise cellnet.InjectError(f"{path}: {e}") from None
-    got = [r["fmax_hz"] for r in data.get("results", []) if r.get("cell") == cell
-           and r.get("corner") == corner and r.get("fmax_hz")]
-    if not got:
-        raise cellnet.InjectError(f"{path}: no fmax of {cell} at {corner} (run make ftoggle)")
-    return float(min(got))
+    recs = {str(r.get("mode")): r.get("fmax_hz") for r in data.get("results", [])
+            if r.get("cell") == cell and r.get("corner") == corner}
+    # every mode the cell divides in (cellnet's), each with an fmax: the lowest of
+    # some of them would start the scan above the slowest mode
+    if cell not in cellnet.SPECS:
+        raise cellnet.InjectError(f"unknown cell '{cell}' (known: {', '.join(cellnet.SPECS)})")
+    want = {str(m.ratio) for m in cellnet.SPECS[cell].modes}
+    missing = sorted(m for m in want if not recs.get(m))
+    if missing:
+        raise cellnet.InjectError(f"{path}: no fmax of {cell} at {corner} in mode {', '.join(missing)} "
+                                  "(run make ftoggle)")
+    return float(min(recs[m] for m in want))
 
 
 KNOWN_FIRST = 3   # strikes that failed at higher clocks, run alone before the rest at each clock

@@ -211,12 +211,16 @@ def run_deck(deck: str, keep: str | None = None) -> dict[str, list[float]]:
     rows = got["out.txt"].splitlines()
     header_ = rows[0].split() if rows else []
     cols: list[list[float]] = [[] for _ in header_]
-    for ln in rows[1:]:
+    for n, ln in enumerate(rows[1:], 2):
         vals = ln.split()
-        if len(vals) != len(header_):
-            continue
-        for c, v in zip(cols, vals):
-            c.append(float(v))
+        try:
+            if len(vals) != len(header_):
+                raise ValueError(f"{len(vals)} values under {len(header_)} names")
+            nums = [float(v) for v in vals]
+        except ValueError as e:   # a row dropped would be a waveform with a hole in it
+            raise SimError(f"ngspice's out.txt line {n}: {e}: {ln[:80]}") from None
+        for c, v in zip(cols, nums):
+            c.append(v)
     if not cols or not cols[0]:
         raise SimError("ngspice wrote no data")
     return {h.lower(): c for h, c in zip(header_, cols)}

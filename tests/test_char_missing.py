@@ -162,3 +162,17 @@ def test_extraction_without_devices_is_an_error(tmp_path, build_dir):
         shutil.copy(os.path.join(build_dir, name), tmp_path)
     with pytest.raises(spice.SimError, match="no devices, where cells/inv_x1.net has some"):
         char.characterise("typ", ["inv_x1"], str(tmp_path), 1)
+
+
+def test_an_unparsed_row_of_ngspice_output_is_an_error(monkeypatch):
+    """A row of out.txt that does not parse (a value missing, a word where a
+    number goes) stops the run with its line, never leaves a hole in a
+    waveform."""
+    for bad, why in (("1e-9 0.5", "2 values under 3 names"), ("1e-9 0.5 oops", "could not convert")):
+        out = "time v(a) v(b)\n0 0 0\n" + bad + "\n2e-9 1 1\n"
+        monkeypatch.setattr(spice, "_ngspice", lambda deck, keep, files: ("", {"out.txt": out}))
+        with pytest.raises(spice.SimError, match=rf"out.txt line 3: .*{why}"):
+            spice.run_deck("* deck")
+    good = "time v(a) v(b)\n0 0 0\n1e-9 0.5 0.6\n"
+    monkeypatch.setattr(spice, "_ngspice", lambda deck, keep, files: ("", {"out.txt": good}))
+    assert spice.run_deck("* deck")["v(b)"] == [0.0, 0.6]

@@ -425,6 +425,21 @@ def test_kept_verdicts_hold_the_rule(tmp_path, monkeypatch):
     assert strike_bench.cached_result(deck) is None
 
 
+def test_rated_scan_needs_every_mode_fmax(tmp_path):
+    """The rated clock starts from the lowest fmax of every mode: a 2/3
+    cell's figures without one mode are an error naming it, not a start
+    from the other mode's fmax."""
+    import rated
+    d = json.load(open(rated.FTOGGLE_JSON))
+    assert rated.fmax("div23_tmr_x1", "typ", rated.FTOGGLE_JSON) == min(
+        r["fmax_hz"] for r in d["results"] if r["cell"] == "div23_tmr_x1" and r["corner"] == "typ")
+    d["results"] = [r for r in d["results"] if not (r["cell"] == "div23_tmr_x1" and str(r["mode"]) == "3")]
+    p = tmp_path / "ftoggle.json"
+    p.write_text(json.dumps(d))
+    with pytest.raises(cellnet.InjectError, match="no fmax of div23_tmr_x1 at typ in mode 3"):
+        rated.fmax("div23_tmr_x1", "typ", str(p))
+
+
 def _cli(*args, env=None):
     p = subprocess.run([sys.executable, os.path.join(REPO, "inject", "inject.py"), *args],
                        capture_output=True, text=True, env=env)

@@ -242,3 +242,33 @@ def test_no_test_skips():
         text = open(path).read()
         found += [f"{os.path.basename(path)}: {w}" for w in words if w in text and path != __file__]
     assert not found, found
+
+
+@pytest.mark.parametrize("name,table", [("targets.toml", "target"), ("brief.toml", "item")])
+def test_a_spec_without_its_tables_is_an_error(tmp_path, name, table):
+    """A misspelt [[target]] or [[item]] table name, or an emptied file, is
+    an error naming the file, never an empty list (`unmet: 0`)."""
+    spec_dir = tmp_path / "spec"
+    shutil.copytree(os.path.join(REPO, "spec"), spec_dir)
+    p = spec_dir / name
+    text = p.read_text()
+    assert f"[[{table}]]" in text
+    read = spec.targets if table == "target" else spec.brief
+    read(str(spec_dir))   # the copy reads
+    p.write_text(text.replace(f"[[{table}]]", f"[[{table}s]]"))
+    with pytest.raises(spec.SpecError, match=rf"{name}: no \[\[{table}\]\] table"):
+        read(str(spec_dir))
+    p.write_text("")
+    with pytest.raises(spec.SpecError, match=rf"no \[\[{table}\]\] table"):
+        read(str(spec_dir))
+
+
+def test_qcrit_ratio_without_the_kit_figure_is_a_row(repo_copy):
+    """The kit's table with no weakest node leaves nothing to compare with:
+    a row, not a pass (the plain cells' rows say why)."""
+    p = repo_copy / "reports" / "qcrit.json"
+    d = json.loads(p.read_text())
+    d["cells"]["sg13g2_dfrbp_1"]["extracted"]["corners"]["typ"]["weakest"] = None
+    p.write_text(json.dumps(d))
+    rows = [r for r in _rows(repo_copy, "qcrit.plain") if r.subject.endswith(" typ")]
+    assert rows and all("the kit's table has no weakest node" in r.why for r in rows), rows

@@ -61,6 +61,16 @@ def _load(path):
         raise SpecError(f"{path}: {e}") from None   # tomllib names the line and column
 
 
+def _entries(path, data, name):
+    """The [[name]] tables of a spec file: a file without one (a misspelt
+    table name, an emptied file) is an error, never an empty list that
+    would print `unmet: 0`."""
+    entries = data.get(name)
+    if not isinstance(entries, list) or not entries:
+        raise SpecError(f"{path}: no [[{name}]] table")
+    return entries
+
+
 def _check(path, entries, key, table, common):
     seen = set()
     for n, e in enumerate(entries, 1):
@@ -85,7 +95,7 @@ def targets(spec_dir=SPEC):
     """(kit settings, [target dicts]) from targets.toml."""
     path = os.path.join(spec_dir, "targets.toml")
     data = _load(path)
-    entries = data.get("target", [])
+    entries = _entries(path, data, "target")
     _check(path, entries, "figure", FIGURES, ("id", "source", "figure"))
     if "toggle" not in data.get("kit", {}) or "lef" not in data.get("kit", {}):
         raise SpecError(f"{path}: [kit] needs 'toggle' and 'lef'")
@@ -96,7 +106,7 @@ def brief(spec_dir=SPEC):
     """({view: path pattern}, [item dicts]) from brief.toml."""
     path = os.path.join(spec_dir, "brief.toml")
     data = _load(path)
-    entries = data.get("item", [])
+    entries = _entries(path, data, "item")
     _check(path, entries, "kind", KINDS, ("id", "kind", "brief", "where"))
     views = data.get("views", {})
     for e in entries:

@@ -136,8 +136,13 @@ def _qcrit_ratio(t, fig, kit):
                 yield f"{cell} {c}", "no Qcrit table (reports/qcrit.json)"
                 continue
             (n, q), (kn, kq) = _weakest(ours), _weakest(theirs)
-            if q is None or kq is None:
-                continue    # our weakest node holds the whole range: at least the kit's
+            if kq is None:   # nothing to compare with: not a pass
+                yield f"{cell} {c}", "the kit's table has no weakest node with a Qcrit (reports/qcrit.json)"
+                continue
+            if q is None:
+                if n is None and not ours.get("nodes"):
+                    yield f"{cell} {c}", "the table holds no node's Qcrit (reports/qcrit.json)"
+                continue    # every node holds the whole range: above the kit's weakest
             if not spec.holds(q / kq, t["side"], t["limit"]):
                 yield f"{cell} {c}", (f"weakest {n} {q:.1f} fC = {q / kq:.2f} x the kit's {kn} {kq:.1f} fC, "
                                       f"target {t['side']} {t['limit']}")
