@@ -251,14 +251,17 @@ def _cache_path(deck: str, kind: str) -> str:
 
 
 def _write(path: str, data) -> None:
+    """Keep a run in the cache; a cache that cannot be written (a full disk,
+    no permission) stops the run with its cause rather than losing hours of
+    `make qcrit` to a resume that finds nothing."""
     try:
         os.makedirs(CACHE, exist_ok=True)
         tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
         with open(tmp, "w") as f:
             json.dump(data, f)
         os.replace(tmp, path)
-    except OSError:
-        pass
+    except OSError as e:
+        raise InjectError(f"{path}: cannot keep a simulation result: {e.strerror}") from None
 
 
 def cached_result(deck: str) -> dict | None:

@@ -14,6 +14,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -85,6 +86,27 @@ Args parseArgs(int argc, char **argv) {
     }
   }
   return a;
+}
+
+// The options each command reads; any other (a mistyped --sprad) is an
+// error, never an option silently left at its default.
+const std::map<std::string, std::set<std::string>> kOptions = {
+    {"place", {"-o", "--template", "--effort", "--spread", "--max-slots", "--blocks"}},
+    {"route", {"-o"}},
+    {"write", {"-o", "--template"}},
+    {"techlef", {"-o", "--template"}},
+    {"spacing", {"--build", "--netlist"}},
+};
+
+void checkOptions(const std::string &cmd, const Args &a) {
+  auto known = kOptions.find(cmd);
+  if (known == kOptions.end()) return;  // not a command: main prints the usage
+  for (const auto &[opt, value] : a.options) {
+    if (known->second.count(opt)) continue;
+    std::string list;
+    for (const auto &k : known->second) list += (list.empty() ? "" : " ") + k;
+    throw Error(cmd + ": unknown option " + opt + " (known: " + list + ")");
+  }
 }
 
 std::string dirOf(const std::string &path) {
@@ -217,6 +239,7 @@ int main(int argc, char **argv) {
   try {
     if (auto it = kScriptStages.find(cmd); it != kScriptStages.end()) return runScriptStage(it->second, argc, argv);
     Args a = parseArgs(argc, argv);
+    checkOptions(cmd, a);
     if (cmd == "place") return cmdPlace(a);
     if (cmd == "route") return cmdRoute(a);
     if (cmd == "write") return cmdWrite(a);

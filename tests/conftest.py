@@ -3,7 +3,6 @@ runs as a subprocess of verify/*.py under $PYTHON_EXE (the kit's Python).
 Build outputs are read from $BIRDIV_BUILD (default <repo>/build).
 Run in parallel with `pytest -n auto tests` (pytest-xdist): each DRC is one
 single-threaded KLayout process of about 30 CPU-seconds."""
-import glob
 import json
 import os
 import shutil
@@ -23,12 +22,17 @@ CELLS_DIR = os.environ.get("BIRDIV_CELLS", os.path.join(REPO, "cells"))
 
 
 def library_cells():
-    """cells/LIBRARY (one name a line, # comments), else cells/*.net."""
+    """cells/LIBRARY (one name a line, # comments). Without it the tests
+    cannot know the library (a guess from cells/*.net would test a different
+    set without a word): the session stops, naming the file."""
     lib = os.path.join(CELLS_DIR, "LIBRARY")
-    if os.path.isfile(lib):
-        names = [ln.split("#", 1)[0].strip() for ln in open(lib)]
-        return [n for n in names if n]
-    return sorted(os.path.basename(p)[:-4] for p in glob.glob(os.path.join(CELLS_DIR, "*.net")))
+    if not os.path.isfile(lib):
+        pytest.exit(f"{lib}: no such file (the library's cell list)", returncode=2)
+    names = [ln.split("#", 1)[0].strip() for ln in open(lib)]
+    names = [n for n in names if n]
+    if not names:
+        pytest.exit(f"{lib}: names no cell", returncode=2)
+    return names
 
 
 CELLS = library_cells()

@@ -111,3 +111,18 @@ def test_flow_is_deterministic(birdiv, tmp_path):
         fingers = [ln for ln in (d / "cqual_x1.place").read_text().splitlines() if ln.startswith("finger")]
         outs.append((fingers, *((d / f"cqual_x1.{ext}").read_bytes() for ext in ("gds", "lef"))))
     assert outs[0] == outs[1]
+
+
+@pytest.mark.parametrize("args,bad", [
+    (["place", os.path.join(REPO, "cells", "inv_x1.net"), "--template", "tall12", "--sprad", "1"], "--sprad"),
+    (["route", "x.place", "--template", "tall12"], "--template"),
+    (["write", "x.route", "--out", "d"], "--out"),
+    (["techlef", "-o", "x.lef", "--templ", "tall12"], "--templ"),
+    (["spacing", "inv_x1", "--bild", "build"], "--bild"),
+])
+def test_a_mistyped_option_is_an_error(birdiv, tmp_path, args, bad):
+    """Every option a command does not read is refused with one line naming
+    it, before anything runs or is written."""
+    p = birdiv(*[str(tmp_path / a) if a.endswith((".place", ".route", ".lef")) else a for a in args])
+    assert p.returncode != 0 and len(p.err_lines) == 1 and f"unknown option {bad}" in p.err_lines[0], p.stderr
+    assert not any(tmp_path.iterdir())

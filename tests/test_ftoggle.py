@@ -127,11 +127,18 @@ def test_kit_reference_in_region(corner, ref):
     assert abs(f[0] / ref - 1) < 0.15, f"{f[0] / 1e9:.3f} GHz vs {ref / 1e9:.2f} GHz"
 
 
-@pytest.mark.parametrize("rec", RECORDS, ids=[f"{r['cell']}-{r['mode']}-{r['corner']}" for r in RECORDS])
+# Without committed figures the check has one case, which fails: an empty
+# parametrisation would be reported as skipped and the run would pass.
+CHECKED = RECORDS or [None]
+
+
+@pytest.mark.parametrize("rec", CHECKED, ids=[f"{r['cell']}-{r['mode']}-{r['corner']}" if r else "no-figures"
+                                              for r in CHECKED])
 def test_fmax_within_10_percent(rec, ext_dir):
     """Divides at 0.9 x committed fmax, does not at 1.1 x. A record that
     does not divide must fail at its committed first failure (the lattice
     start) again."""
+    assert rec is not None, f"{FIGURES} missing or empty: run `make ftoggle`"
     b = ftoggle.make_bench(rec["cell"], rec["corner"], rec["mode"], ext_dir)
     f = rec["fmax_hz"]
     if f is None:

@@ -284,3 +284,20 @@ def test_spacing_calls_do_not_share_a_folder(build_dir, tmp_path):
     assert sorted(os.listdir(tmp_path / "spacing")) == sorted(os.path.basename(k) for k in kept)
     assert all(os.path.basename(k).startswith(cell + ".") for k in kept), kept
     assert not (tmp_path / f"spacing_{cell}").exists()
+
+
+@pytest.mark.parametrize("library", [None, "# nothing but a comment\n"])
+def test_tests_stop_without_the_cell_list(tmp_path, library):
+    """Without cells/LIBRARY (or with one naming no cell) the test session
+    stops before any test (pytest's usage error, 4) naming the file,
+    instead of guessing the library from cells/*.net."""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(os.path.join(REPO, "cells", "inv_x1.net"), cells)
+    if library is not None:
+        (cells / "LIBRARY").write_text(library)
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        os.path.join(REPO, "tests", "test_tech.py")],
+                       capture_output=True, text=True, env=dict(os.environ, BIRDIV_CELLS=str(cells)))
+    assert p.returncode == 4 and " passed" not in p.stdout, p.stdout + p.stderr
+    assert f"{cells / 'LIBRARY'}: " in p.stdout + p.stderr, p.stdout + p.stderr

@@ -440,6 +440,16 @@ def test_rated_scan_needs_every_mode_fmax(tmp_path):
         rated.fmax("div23_tmr_x1", "typ", str(p))
 
 
+def test_a_cache_that_cannot_be_written_is_an_error(tmp_path, monkeypatch):
+    """A verdict that cannot be kept (the cache is a file, not a folder)
+    stops with the path, instead of a later resume finding nothing."""
+    blocker = tmp_path / "cache"
+    blocker.write_text("not a folder")
+    monkeypatch.setattr(strike_bench, "CACHE", str(blocker))
+    with pytest.raises(strike_bench.InjectError, match="cannot keep a simulation result"):
+        strike_bench.keep_result("* a struck deck\n.end\n", {"passed": True})
+
+
 def _cli(*args, env=None):
     p = subprocess.run([sys.executable, os.path.join(REPO, "inject", "inject.py"), *args],
                        capture_output=True, text=True, env=env)

@@ -22,8 +22,17 @@ BLOCK = os.path.join(REPO, "block")
 def sta(script):
     # -no_init: a user's ~/.sta must not change what OpenSTA reports (CI runs
     # with an empty HOME). No time limit: the outcome is the report, not its speed.
+    # A non-zero exit (sta crashed or stopped on an error) fails the test.
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=script, capture_output=True, text=True)
+    assert p.returncode == 0, f"sta exited {p.returncode}: {(p.stdout + p.stderr)[-2000:]}"
     return p.stdout + p.stderr
+
+
+def test_sta_exit_code_is_checked():
+    """An sta run that exits non-zero fails, whatever it printed."""
+    assert "ok" in sta("puts ok\n")
+    with pytest.raises(AssertionError, match="sta exited 3"):
+        sta("puts ok\nexit 3\n")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

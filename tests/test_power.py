@@ -80,10 +80,13 @@ def clock_pin(cell, corner):
 
 
 def clocked_library_cells():
-    """Library cells with a clock pin in the committed typ Liberty."""
+    """Library cells with a clock pin in the committed typ Liberty; a
+    library cell missing from it fails (it would drop out of the check
+    without a word)."""
     lib = OURS[next(iter(CORNERS))]
-    have = {c for c in CELLS if lib.find("cell", c)}
-    return [c for c in CELLS if c in have and _clock_pins(lib, c)]
+    absent = [c for c in CELLS if not lib.find("cell", c)]
+    assert not absent, f"cells/LIBRARY cells not in the committed typ Liberty: {', '.join(absent)}"
+    return [c for c in CELLS if _clock_pins(lib, c)]
 
 
 def entries():
