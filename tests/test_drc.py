@@ -97,3 +97,43 @@ def test_gallery_attribution_by_cell_then_by_place(tmp_path):
     boxes = {"inv_x1": [0, 0, 1.44, 5.04], "div23_x1": [41.44, 0, 51.0, 5.04]}
     got = drc.per_cell([str(db)], "birdiv_gallery", boxes, 20.0)
     assert got == {"inv_x1": {"M1.b": 1}, "div23_x1": {"NW.b1": 1}, drc.OUTSIDE: {"NW.b1": 1}}, got
+
+
+# A stand-in for the kit's run_drc.py: writes what the case says into
+# --run_dir and exits with the case's code (the real deck is run above).
+FAKE_RUN_DRC = '''import sys, os
+run = [a.split("=", 1)[1] for a in sys.argv if a.startswith("--run_dir=")][0]
+items = int(os.environ["FAKE_ITEMS"])
+item = "<item><category>'M1.b'</category><cell>top</cell><values><value>edge-pair: (0,0;1,0)/(0,0.1;1,0.1)</value></values></item>"
+db = "<report-database><items>" + item * items + "</items></report-database>"
+for name in os.environ["FAKE_FILES"].split():
+    open(os.path.join(run, name), "w").write(db)
+sys.exit(int(os.environ["FAKE_RC"]))
+'''
+
+
+@pytest.mark.parametrize("files,items,rc,want", [
+    ("x_top_full.lyrdb", 0, 0, 0),                  # both decks merged, clean
+    ("x_top_full.lyrdb", 2, 1, 1),                  # violations, and the kit says so
+    ("", 0, 1, 2),                                  # nothing written
+    ("x_top_main.lyrdb", 0, 0, 2),                  # one deck's results only
+    ("x_top_full.lyrdb", 0, 1, 2),                  # the kit failed, no violation counted
+    ("x_top_full.lyrdb", 2, 0, 2),                  # violations the kit did not report
+    ("x_top_full.lyrdb", 0, 3, 2),                  # an exit code run_drc never gives
+])
+def test_drc_result_must_come_from_a_whole_run(tmp_path, files, items, rc, want):
+    """verify/drc.py counts only a run where both decks' merged results exist
+    and the kit's exit code agrees with the count; anything else is exit 2,
+    never a clean 0."""
+    import subprocess
+    import sys
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+    kit.mkdir(parents=True)
+    (kit / "run_drc.py").write_text(FAKE_RUN_DRC)
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0")
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"), PYTHON_EXE=sys.executable,
+               FAKE_FILES=files, FAKE_ITEMS=str(items), FAKE_RC=str(rc))
+    p = subprocess.run([sys.executable, drc.__file__, str(gds), "top", str(tmp_path / "run")],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode == want, p.stdout + p.stderr

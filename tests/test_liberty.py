@@ -114,3 +114,24 @@ def test_halved_delay_is_caught(tmp_path, build_dir):
     bad.write_text(damaged)
     p = liberty_check(str(bad), "typ", ["tspc_tgl_x1"], build_dir)
     assert p.returncode == 1 and "OFF by more than" in p.stdout, p.stdout + p.stderr
+
+
+def test_liberty_check_refuses_what_it_cannot_check(tmp_path, build_dir):
+    """A register whose timing groups were removed is an error, not `no
+    timing arc`; a tie cell without one is fine; a Liberty with no cell is
+    exit 2, not a clean 0."""
+    text = open(os.path.join(REPO, "liberty", LIBS["typ"])).read()
+    start = text.index("cell (tspc_tgl_x1)")
+    end = text.index("\n  cell (", start + 1)
+    cell = re.sub(r"timing \(\) \{", "no_timing () {", text[start:end])
+    lib = tmp_path / "untimed.lib"
+    lib.write_text(text[:start] + cell + text[end:])
+    p = liberty_check(str(lib), "typ", ["tspc_tgl_x1"], build_dir)
+    assert p.returncode == 1 and "no timing arc: ERROR" in p.stdout, p.stdout + p.stderr
+    p = liberty_check(str(lib), "typ", ["tiehi"], build_dir)
+    assert p.returncode == 0 and "tiehi: no timing arc" in p.stdout, p.stdout + p.stderr
+    empty = tmp_path / "empty.lib"
+    empty.write_text(re.sub(r"\n  cell \(.*", "\n}\n", text, flags=re.S))
+    p = subprocess.run([sys.executable, os.path.join(REPO, "verify", "liberty_check.py"), str(empty),
+                        "--corner", "typ", "--build", build_dir], capture_output=True, text=True)
+    assert p.returncode == 2 and "no cell to check" in p.stdout, p.stdout + p.stderr

@@ -100,15 +100,23 @@ def main():
         cmd.append(f"--mp={a.mp}")
     with open(os.path.join(a.rundir, "drc.out"), "w") as log:
         rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT)
-    dbs = glob.glob(os.path.join(a.rundir, "*.lyrdb"))
-    if not dbs:
-        print(f"DRC {a.topcell}: no .lyrdb written (run_drc exit {rc}), see {a.rundir}/drc.out")
+    # The kit merges the results of its two decks (main, maximal) into one
+    # <layout>_<top>_full.lyrdb; without it a deck wrote nothing (or the run
+    # stopped early), and what is there would count only part of the rules.
+    dbs = glob.glob(os.path.join(a.rundir, "*_full.lyrdb"))
+    if len(dbs) != 1:
+        print(f"DRC {a.topcell}: no merged *_full.lyrdb of both decks (run_drc exit {rc}), see {a.rundir}/drc.out")
         return 2
     total = {}
     for db in dbs:
         for k, v in count_lyrdb(db).items():
             total[k] = total.get(k, 0) + v
     n = sum(total.values())
+    # run_drc exits 1 exactly when it found violations: any other pairing is
+    # a run that failed in a way the counts do not show
+    if (rc != 0) != (n > 0) or rc not in (0, 1):
+        print(f"DRC {a.topcell}: run_drc exit {rc} with {n} violations counted, see {a.rundir}/drc.out")
+        return 2
     print("\n".join(report(a.topcell, total)))
     if gallery is not None:
         for cell, counts in per_cell(dbs, a.topcell, boxes, margin).items():

@@ -139,7 +139,10 @@ def main():
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
     a = ap.parse_args()
     lib = parse(open(a.lib).read())
-    names = a.cells.split(",") if a.cells else [g.name for g in lib.children[0].find("cell")]
+    names = a.cells.split(",") if a.cells else [g.name for g in lib.children[0].find("cell")] if lib.children else []
+    if not names:   # nothing checked is not a pass
+        print(f"{a.lib}: no cell to check")
+        sys.exit(2)
     bad = 0
     for cell in names:
         try:
@@ -149,7 +152,10 @@ def main():
             bad += 1
             continue
         if r is None:
-            print(f"{cell}: no timing arc")
+            # tie, tap, fill and decap cells have none; a gate or register without one is wrong
+            timed = cells.spec(cell).kind in ("comb", "dff", "toggle", "div23")
+            print(f"{cell}: no timing arc" + (": ERROR, its kind has one" if timed else ""))
+            bad += timed
             continue
         rel, out, errs, _ = r
         ok = all(abs(e) <= TOLERANCE for e in errs.values())

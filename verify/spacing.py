@@ -93,6 +93,9 @@ def main():
                 net = l2n.probe_net(reg["diff"], inner_point(piece).to_dtype(ly.dbu))
                 if net is None or net.cluster_id not in supply:
                     region.insert(piece)
+        if region.is_empty():   # nothing to measure is not a pass
+            print(f"spacing {cell}: copy {name} has no storage diffusion in the layout (every piece on a supply?)")
+            return 2
         storage[name] = region.merged()
     best = None
     names = sorted(storage)
