@@ -228,7 +228,7 @@ class Verdict:
     ratio_min: float = 0.0
     ratio_max: float = 0.0
     wave: tuple | None = None   # (t, clk, out) of the judged window's first cycles, for plots
-    clk_slew: tuple = (0.0, 0.0)  # mean 10-90 % rise and fall time of the clock at the cell pin
+    clk_slew: tuple = (None, None)  # mean 10-90 % rise and fall time of the clock at the cell pin
 
 
 def judge(t, clk, out, T: float, n: int, c: spice.Corner, t0: float, t1: float) -> Verdict:
@@ -245,8 +245,12 @@ def judge(t, clk, out, T: float, n: int, c: spice.Corner, t0: float, t1: float) 
     for rising in (True, False):
         a = spice.crossings(t, clk, c.lo if rising else c.hi, rising, after=t0)
         z = spice.crossings(t, clk, c.hi if rising else c.lo, rising, after=t0)
-        d = [y - x for x, y in zip(a, z) if 0 < y - x < T]
-        slew.append(sum(d) / len(d) if d else 0.0)
+        # each edge from its start crossing to the first end crossing after it
+        # (the window may open mid-edge: the k-th end is not the k-th start's)
+        d = [y - x for x in a for y in [next((y for y in z if y > x), None)] if y is not None and y - x < T]
+        if not d:
+            return Verdict(f, False, f"no complete {'rising' if rising else 'falling'} clock edge at the cell pin")
+        slew.append(sum(d) / len(d))
     rises = spice.crossings(t, out, c.mid, True, after=t0)
     rises = [x for x in rises if x <= t1]
     periods = [b - a for a, b in zip(rises, rises[1:])]
@@ -810,8 +814,7 @@ def main(argv: list[str]) -> int:
         if a.jobs < 1:
             raise UsageError("-j must be at least 1")
         if a.all:
-            cells = [c for c in ORDER if c != "div23_tmr_x1"
-                     or os.path.isfile(os.path.join(a.ext, "div23_tmr_x1.spice"))]
+            cells = list(ORDER)   # every cell: a missing netlist is an error (make_bench), not a row left out
         else:
             if a.cell not in CELLS:
                 raise UsageError(f"unknown cell '{a.cell}' (known: {', '.join(ORDER)})")

@@ -13,8 +13,8 @@ docs/characterisation.md for why resistance is kept), internal nodes named after
   * nets that live only in diffusion (series nodes) are named by matching
     the extracted devices to the schematic's devices (same type and gate,
     other terminal already known).
-A node that cannot be named keeps Magic's name; that is reported, not hidden.
-Cells run in parallel, one Magic per cell. Exit 1 on any failure, with the
+A node that cannot be named is an error naming it (the cell's earlier
+netlist is kept). Cells run in parallel, one Magic per cell. Exit 1 on any failure, with the
 cause on one line; an earlier good netlist is only replaced by a new one.
 """
 from __future__ import annotations
@@ -181,8 +181,11 @@ def extract_cell(cell, build, outdir, mode, cells_dir=None):
         label_script(Route(route_path), labels)
         raw = run_magic(gds, cell, tmp, mode, labels)
     text, unnamed = rewrite(raw, cell, pins, schematic_devices(netlist))
+    if unnamed:   # strikes, LVS reports and datasheets name nodes by the schematic's nets
+        raise ExtractError(f"{cell}: nodes not matched to a schematic net: {' '.join(unnamed)} "
+                           f"(the earlier netlist, if any, is kept)")
     save(os.path.join(outdir, cell + ".spice"), text)
-    return cell, unnamed
+    return cell
 
 
 def extract_kit(cell, outdir, mode):
@@ -193,7 +196,7 @@ def extract_kit(cell, outdir, mode):
         raw = run_magic(KIT_GDS, cell, tmp, mode)
     text, _ = rewrite(raw, cell, pins, None)
     save(os.path.join(outdir, cell + ".spice"), text)
-    return cell, []
+    return cell
 
 
 def main():
@@ -218,9 +221,8 @@ def main():
         futs += [pool.submit(extract_kit, c, outdir, a.mode) for c in a.kit]
         for f in cf.as_completed(futs):
             try:
-                cell, unnamed = f.result()
-                note = f" (unnamed nodes: {' '.join(unnamed)})" if unnamed else ""
-                print(f"extract: {cell} -> {outdir}/{cell}.spice{note}", flush=True)
+                cell = f.result()
+                print(f"extract: {cell} -> {outdir}/{cell}.spice", flush=True)
             except (ExtractError, OSError) as e:
                 print(f"extract: {e}", file=sys.stderr)
                 failed += 1

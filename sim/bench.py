@@ -347,7 +347,9 @@ def _divide_judge(t, clk, out, period, ratio, settle_t, tstop, label):
         msgs.append(f"{label}: {len(bad)} of {len(periods)} OUT periods not {ratio} x IN; "
                     f"seen {ratios} x IN")
     sw = window(t, out, settle_t, tstop)
-    if sw and (min(sw) > LO or max(sw) < HI):
+    if not sw:   # no sample to judge is not a full swing
+        msgs.append(f"{label}: no OUT sample after {settle_t * 1e9:.0f} ns to judge its swing")
+    elif min(sw) > LO or max(sw) < HI:
         msgs.append(f"{label}: OUT swing {min(sw):.3f}..{max(sw):.3f} V is not full")
     figs = {}
     if periods:

@@ -15,7 +15,7 @@ import pytest
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VERIFY = os.path.join(REPO, "verify")
 # The stage scripts are importable by the tests (standard-library Python).
-sys.path[:0] = [os.path.join(REPO, d) for d in ("sim", "char", "verify")]
+sys.path[:0] = [os.path.join(REPO, d) for d in ("sim", "char", "verify", "extract")]
 import cores  # noqa: E402  (sim/: the CPU time a test spends)
 # Hand-written netlists; BIRDIV_CELLS overrides (to test the scripts alone).
 CELLS_DIR = os.environ.get("BIRDIV_CELLS", os.path.join(REPO, "cells"))

@@ -1,8 +1,9 @@
 """A figure characterisation cannot measure is an error, never a 0 or a
 silence (issue 28): the committed Liberty holds no 0 for a power,
-capacitance or leakage value, and each place in char/ that used to write a
-default fails on input that lacks the figure, with one line naming it.
-No simulation here: the benches are fed made-up waveforms."""
+capacitance or leakage value, and each place in char/ (and the extraction
+and the ngspice reader it stands on) that used to write a default or drop
+what it could not read fails on input that lacks it, with one line naming
+it. No simulation here: the benches are fed made-up waveforms."""
 import os
 import re
 import shutil
@@ -13,6 +14,7 @@ from conftest import REPO
 
 import cells  # noqa: E402
 import char  # noqa: E402
+import extract  # noqa: E402
 import liberty  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -176,3 +178,22 @@ def test_an_unparsed_row_of_ngspice_output_is_an_error(monkeypatch):
     good = "time v(a) v(b)\n0 0 0\n1e-9 0.5 0.6\n"
     monkeypatch.setattr(spice, "_ngspice", lambda deck, keep, files: ("", {"out.txt": good}))
     assert spice.run_deck("* deck")["v(b)"] == [0.0, 0.6]
+
+
+def test_an_unnamed_extracted_node_is_an_error(tmp_path, build_dir, monkeypatch):
+    """A node Magic leaves unnamed that no schematic device explains stops
+    the extraction with its name, and no netlist is written; the same
+    netlist without it extracts."""
+    raw = ("* NGSPICE file created from inv_x1.ext\n.subckt inv_x1 A Y VDD VSS\n"
+           "X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nX1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+           "{extra}.ends\n")
+    out = tmp_path / "ext"
+    out.mkdir()
+    monkeypatch.setattr(extract, "run_magic", lambda *a, **k: raw.format(extra=""))
+    assert extract.extract_cell("inv_x1", build_dir, str(out), "rc") == "inv_x1"
+    (out / "inv_x1.spice").unlink()
+    monkeypatch.setattr(extract, "run_magic", lambda *a, **k: raw.format(
+        extra="X2 a_9_9# a_8_8# VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"))
+    with pytest.raises(extract.ExtractError, match="nodes not matched to a schematic net: a_8_8# a_9_9#"):
+        extract.extract_cell("inv_x1", build_dir, str(out), "rc")
+    assert not any(out.iterdir())

@@ -344,6 +344,32 @@ def test_judge_on_synthetic_waves(case):
     assert v.ok == (case == "good"), (case, v.why)
 
 
+def _trapezoid(T, tstop, vdd, rise, fall, step=1e-12):
+    """A clock of period T with linear edges of `rise` and `fall` (0-100 %), rising at k T."""
+    t, v = [], []
+    for k in range(int(tstop / step) + 1):
+        x = k * step
+        ph = x % T
+        v.append(vdd * min(1.0, ph / rise) if ph < T / 2 else vdd * max(0.0, 1 - (ph - T / 2) / fall))
+        t.append(x)
+    return t, v
+
+
+@pytest.mark.parametrize("start", [0.0, 0.02e-9, 0.52e-9], ids=["at-a-rise", "mid-rise", "mid-fall"])
+def test_judge_clock_slew_wherever_the_window_opens(start):
+    """The clock's 10-90 % times at the pin (reports/ftoggle.json
+    clk_slew_ps_at_fmax) are each edge's own, also when the judged window
+    opens in the middle of an edge (it used to pair the k-th start crossing
+    with the k-th end crossing and report 0 ps)."""
+    c = ftoggle.spice.corner("typ")
+    T, rise, fall = 1e-9, 40e-12, 60e-12
+    t, clk = _trapezoid(T, 60 * T, c.vdd, rise, fall)
+    out = [c.vdd * (((x // T) % 4) < 2) for x in t]   # divides by 4 (the judge's verdict does not matter here)
+    v = ftoggle.judge(t, clk, out, T, 4, c, 10 * T + start, 58 * T + start)
+    assert v.clk_slew[0] == pytest.approx(0.8 * rise, abs=1e-12), v.clk_slew
+    assert v.clk_slew[1] == pytest.approx(0.8 * fall, abs=1e-12), v.clk_slew
+
+
 # ---------------------------------------------------------------- bad input
 
 @pytest.mark.parametrize("args,msg", [

@@ -117,3 +117,13 @@ def test_setf_check_bites(tmp_path):
     r = bench.check_setf("setf_x1", str(tmp_path))
     print(r.report())
     assert not r.ok
+
+
+def test_divide_judge_without_samples_fails():
+    """A run that ends before the judged window has no OUT swing to judge:
+    a message, not a silent pass of the swing check."""
+    t = [k * 1e-11 for k in range(100)]            # 1 ns of waveform
+    clk = [0.0] * 100
+    out = [0.0] * 100
+    msgs, _ = bench._divide_judge(t, clk, out, 1e-9, 2, 5e-9, 20e-9, "OUT")
+    assert any("no OUT sample after 5 ns" in m for m in msgs), msgs
