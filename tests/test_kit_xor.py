@@ -21,3 +21,19 @@ def test_kit_xor_flags_a_copied_kit_cell(verify, python_exe, tmp_path):
     subprocess.run([python_exe, "-c", script, str(copy)], check=True)
     p = verify("kit_xor.py", copy)
     assert p.returncode == 1 and "EQUAL: renamed_inv" in p.out and "kit sg13g2_inv_1" in p.out, p.out
+
+
+def test_kit_xor_refuses_nothing_to_compare(verify, python_exe, tmp_path, cell_file):
+    """A GDS whose cell has no shape on the compared layers, a GDS with two
+    top cells, and a kit file that does not exist: exit 2, never `0 equal`."""
+    import subprocess
+    empty, two = tmp_path / "empty.gds", tmp_path / "two.gds"
+    script = ("import klayout.db as k, sys\n"
+              "ly = k.Layout(); ly.dbu = 0.001; c = ly.create_cell('nothing')\n"
+              "c.shapes(ly.layer(235, 4)).insert(k.Box(0, 0, 100, 100)); ly.write(sys.argv[1])\n"
+              "ly2 = k.Layout(); ly2.read(sys.argv[3]); ly2.create_cell('second'); ly2.write(sys.argv[2])\n")
+    subprocess.run([python_exe, "-c", script, str(empty), str(two), cell_file("inv_x1", "gds")], check=True)
+    for args, why in (([empty], "has no shape on"), ([two], "2 top cells"),
+                      ([cell_file("inv_x1", "gds"), "--kit", tmp_path / "none.gds"], "none.gds")):
+        p = verify("kit_xor.py", *args)
+        assert p.returncode == 2 and why in p.out and "equal" not in p.out, p.out
