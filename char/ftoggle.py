@@ -417,7 +417,7 @@ class Search:
                 "first_fail_hz": None if self.fail is None else round(self.fail),
                 "fail_reason": self.points[self.fail].why if self.fail in self.points else "",
                 "clk_slew_ps_at_fmax": None if self.fmax not in self.points else
-                [round(x * 1e12, 1) for x in self.points[self.fmax].clk_slew],
+                [None if x is None else round(x * 1e12, 1) for x in self.points[self.fmax].clk_slew],
                 "lattice": {"start_hz": self.lattice.start, "resolution": self.lattice.resolution},
                 "above": [[round(f), self.points[f].ok, self.points[f].why] for f in self.above],
                 "points": [[round(f), v.ok] for f, v in sorted(self.points.items())],
@@ -526,15 +526,17 @@ def summarise(records: list[dict], corners: list[str]) -> list[dict]:
     for cell in ORDER:
         if cell not in CELLS:
             continue
-        modes = [m for m in CELLS[cell]["modes"] if any((cell, m, c) in by for c in corners)]
-        if not modes:
+        modes = CELLS[cell]["modes"]
+        if not any((cell, m, c) in by for m in modes for c in corners):
             continue
+        # every mode of a cell with any record gets its row: a mode never
+        # run shows as no fmax, not as a row left out
         entries = [(str(m), {c: by.get((cell, m, c)) for c in corners}) for m in modes]
         if len(modes) > 1:
-            # the worse mode; a mode that does not divide (searched, no fmax) makes the cell's None
-            entries.append(("min", {c: None if any((cell, m, c) in by and by[(cell, m, c)] is None
-                                                   for m in modes)
-                                    else _min([by.get((cell, m, c)) for m in modes]) for c in corners}))
+            # the worse mode; a mode without an fmax (never run, or searched
+            # and not dividing) leaves the cell's worst unknown, not the other's
+            entries.append(("min", {c: None if any(by.get((cell, m, c)) is None for m in modes)
+                                    else min(by[(cell, m, c)] for m in modes) for c in corners}))
         for mode, f in entries:
             ratio = {c: (f[c] / kit[c] if f[c] and kit[c] else None) for c in corners}
             target = TARGETS.get(cell) if cell != KIT_REF else None
@@ -546,11 +548,6 @@ def summarise(records: list[dict], corners: list[str]) -> list[dict]:
             rows.append({"cell": cell, "mode": mode, "fmax_hz": f, "ratio_to_kit": ratio,
                          "target_ratio": target, "met": met})
     return rows
-
-
-def _min(xs):
-    xs = [x for x in xs if x is not None]
-    return min(xs) if xs else None
 
 
 def data_rule() -> str:

@@ -123,3 +123,15 @@ def test_array_lvs_catches_missing_contacts(array_files, verify, python_exe, cel
     assert p.returncode == 0, p.stdout + p.stderr
     p = verify("lvs.py", bad, array_files[1], "birdiv_array", run_dir)
     assert p.returncode == 1 and "LVS birdiv_array: mismatch" in p.out, p.out
+
+
+def test_array_without_the_tap_cell_is_an_error(verify, tmp_path, cell_file):
+    """A build without tap.gds gives no array (a row without its substrate
+    and well ties would pass DRC and LVS as something else), and says why."""
+    import shutil
+    build = tmp_path / "build"
+    build.mkdir()
+    shutil.copy(cell_file("inv_x1", "gds"), build)
+    p = verify("abutment_array.py", tmp_path / "a.gds", "inv_x1", "--build", build)
+    assert p.returncode != 0 and "tap.gds not found" in p.out, p.out
+    assert not (tmp_path / "a.gds").exists()

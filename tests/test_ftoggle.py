@@ -497,3 +497,17 @@ def test_all_and_md_write_one_report(tmp_path, monkeypatch):
     first = md.read_bytes(), js.read_bytes()
     assert ftoggle.main(["--md", "--out", str(md)]) == 0
     assert (md.read_bytes(), js.read_bytes()) == first
+
+
+def test_summary_worst_mode_needs_every_mode():
+    """A 2/3 cell whose /3 record is missing at one corner: its worst-mode
+    row has no fmax there (not the /2 figure), and the /3 row is still
+    listed."""
+    recs = [r for r in RECORDS if not (r["cell"] == "div23_x1" and r["mode"] == 3 and r["corner"] == "typ")]
+    assert len(recs) == len(RECORDS) - 1
+    rows = {(r["cell"], r["mode"]): r for r in ftoggle.summarise(recs, ["typ", "slow"])}
+    assert rows[("div23_x1", "min")]["fmax_hz"]["typ"] is None
+    assert rows[("div23_x1", "min")]["fmax_hz"]["slow"] == min(
+        r["fmax_hz"] for r in RECORDS if r["cell"] == "div23_x1" and r["corner"] == "slow")
+    assert rows[("div23_x1", "3")]["fmax_hz"]["typ"] is None
+    assert rows[("div23_x1", "2")]["fmax_hz"]["typ"] is not None

@@ -2,8 +2,9 @@
 see every cell next to every other and next to its mirror image.
 usage: abutment_array.py OUT.gds CELL... [--build DIR] [--labels cells|none]
                 [--spice OUT.cdl] [--cells-dir DIR]
-  row 0: the cells side by side, no gaps, a `tap` cell at each end if
-         build/tap.gds exists;
+  row 0: the cells side by side, no gaps, a `tap` cell at each end (the
+         library's; a build without build/tap.gds is an error, not a row
+         without its substrate and well ties);
   row 1: the same, mirrored about the x axis (MX), below row 0: shares VSS;
   row 2: unmirrored, below row 1: shares VDD with row 1.
 --labels none strips all text from the cells, so no cell-level label can join
@@ -107,9 +108,7 @@ def main():
     t = tech.load()
     ly = kdb.Layout()
     ly.dbu = 0.001
-    row = list(a.cells)
-    if os.path.isfile(os.path.join(a.build, "tap.gds")):
-        row = ["tap"] + row + ["tap"]
+    row = ["tap"] + list(a.cells) + ["tap"]
     read_cells(ly, a.build, row, "array")
     if a.labels == "none":
         for li in ly.layer_indexes():
