@@ -110,10 +110,15 @@ def constraint(lib, cell, pin, kind):
     return max(vals) if vals else None
 
 
+class DatasheetError(Exception):
+    """A figure the datasheet quotes is missing: a report not made, a bench
+    that failed. No datasheet is written without it."""
+
+
 def fmax(cell):
     """{corner: (fmax Hz, {mode: fmax})} from reports/ftoggle.json."""
     if not os.path.isfile(FTOGGLE):
-        return {}
+        raise DatasheetError(f"{FTOGGLE}: no such file (run make ftoggle)")
     out = {}
     for r in json.load(open(FTOGGLE)).get("results", []):
         if r["cell"] == cell and r.get("fmax_hz"):
@@ -127,7 +132,10 @@ def spacing(cell, build):
     p = subprocess.run([os.path.join(build, "tool", "birdiv"), "spacing", cell, "--build", build],
                        capture_output=True, text=True, cwd=REPO)
     m = re.search(r"spacing \S+: ([\d.]+) um between copies (\S+) and (\S+); rule \S+ ([\d.]+) um: (\w+)", p.stdout)
-    return m.groups() if m else None
+    if not m:
+        why = (p.stdout + p.stderr).strip().splitlines()[-1:] or [f"exit {p.returncode}"]
+        raise DatasheetError(f"{cell}: birdiv spacing gave no measurement: {why[0]}")
+    return m.groups()
 
 
 def fmt(x, scale=1.0, digits=3):
@@ -309,6 +317,8 @@ def datasheet(cell, ours, kit, figures, build):
         L += [f"Storage-copy spacing (`birdiv spacing {cell}`, measured in the GDS): {d} um between copies "
               f"{a} and {b}; rule {rule} um: {verdict}.", ""]
     sec = qcrit_report.datasheet_section(cell) if cell in qcrit_report.REPORT_CELLS else ""
+    if cell in qcrit_report.REPORT_CELLS and not sec:
+        raise DatasheetError(f"{cell}: no Qcrit table in {qcrit_report.REPORT_JSON} (run make qcrit)")
     if sec:
         L += [sec.rstrip(), ""]
     if figures.get("plot"):
@@ -327,6 +337,14 @@ def main():
     a = ap.parse_args()
     if a.jobs < 1:
         ap.error("--jobs must be >= 1")
+    try:
+        run(a)
+    except (DatasheetError, spice.SimError) as e:   # nothing half-made is written
+        print(f"datasheet: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
+def run(a):
     names = a.cells or library_cells()
     ours, kit = libs()
     figures = {c: {} for c in names}
@@ -346,11 +364,14 @@ def main():
             figures[c]["spacing"] = f.result()
         for c, f in fut_w.items():
             figures[c]["plot"] = f.result()
-    os.makedirs(OUT_DIR, exist_ok=True)
-    for c in names:
+    texts = {}
+    for c in names:   # every datasheet made before any is written
         figures[c]["power"] = pw
+        texts[c] = datasheet(c, ours, kit, figures[c], a.build)
+    os.makedirs(OUT_DIR, exist_ok=True)
+    for c, text in texts.items():
         with open(os.path.join(OUT_DIR, f"{c}.md"), "w") as f:
-            f.write(datasheet(c, ours, kit, figures[c], a.build) + "\n")
+            f.write(text + "\n")
         print(f"datasheet: docs/datasheets/{c}.md")
     write_power_json(pw, library_cells())
     print(f"power: {os.path.relpath(POWER_JSON, REPO)}")

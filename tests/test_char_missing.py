@@ -197,3 +197,18 @@ def test_an_unnamed_extracted_node_is_an_error(tmp_path, build_dir, monkeypatch)
     with pytest.raises(extract.ExtractError, match="nodes not matched to a schematic net: a_8_8# a_9_9#"):
         extract.extract_cell("inv_x1", build_dir, str(out), "rc")
     assert not any(out.iterdir())
+
+
+def test_datasheet_refuses_a_missing_figure(tmp_path, monkeypatch, build_dir):
+    """The datasheet writer stops, naming the cause, when reports/ftoggle.json
+    is missing or `birdiv spacing` gives no measurement (a build without the
+    cell's layout), instead of printing a dash."""
+    import datasheet
+    monkeypatch.setattr(datasheet, "FTOGGLE", str(tmp_path / "ftoggle.json"))
+    with pytest.raises(datasheet.DatasheetError, match="ftoggle.json: no such file"):
+        datasheet.fmax("tspc_tgl_x1")
+    build = tmp_path / "build"
+    (build / "tool").mkdir(parents=True)
+    shutil.copy(os.path.join(build_dir, "tool", "birdiv"), build / "tool")
+    with pytest.raises(datasheet.DatasheetError, match="tmr_tspc_tgl_x1: birdiv spacing gave no measurement"):
+        datasheet.spacing("tmr_tspc_tgl_x1", str(build))
