@@ -161,9 +161,9 @@ def label(cell: str, mode: int | None, corner: str) -> str:
 
 
 def make_bench(cell: str, corner_name: str, mode: int | None = None, ext_dir: str | None = None,
-               netlist: str | None = None, con: int | None = None) -> Bench:
-    """The bench of one cell, mode and corner. `con` overrides the CON level
-    (to judge a wrongly driven 2/3 cell against the mode's ratio)."""
+               netlist: str | None = None) -> Bench:
+    """The bench of one cell, mode and corner (a 2/3 cell's CON set for the
+    mode: 1 for /3, 0 for /2)."""
     if cell not in CELLS:
         if cell == KIT_REF:
             raise UsageError(f"no toggle wiring for the kit reference '{cell}' (known: {', '.join(KIT_TOGGLES)})")
@@ -181,8 +181,7 @@ def make_bench(cell: str, corner_name: str, mode: int | None = None, ext_dir: st
             name = os.path.basename(f)[:-len(".spice")]
             raise UsageError(f"{f}: no extracted netlist (run python3 extract/extract.py"
                              f"{' --kit ' if kit else ' '}{name})")
-    if "CON" in CELLS[cell]["pins"]:
-        con = (1 if n == 3 else 0) if con is None else con
+    con = (1 if n == 3 else 0) if "CON" in CELLS[cell]["pins"] else None
     return Bench(cell, c, n, netlist, ext_dir, con, tuple(_subckts(cell, netlist, ext_dir)))
 
 

@@ -87,6 +87,21 @@ def python_exe():
 
 
 @pytest.fixture(scope="session")
+def damage(python_exe, build_dir):
+    """damage(*args) -> CompletedProcess (.out = stdout+stderr) of
+    tests/damage/faults.py, the deliberate layout faults, under the kit's
+    Python with verify/ importable (its GDS and route readers)."""
+    env = dict(os.environ, PYTHON_EXE=python_exe, BIRDIV_BUILD=build_dir, PYTHONPATH=VERIFY)
+
+    def run(*args):
+        p = subprocess.run([python_exe, os.path.join(REPO, "tests", "damage", "faults.py"), *map(str, args)],
+                           env=env, capture_output=True, text=True)
+        p.out = p.stdout + p.stderr
+        return p
+    return run
+
+
+@pytest.fixture(scope="session")
 def verify(python_exe, build_dir):
     """verify(script, *args) -> CompletedProcess with .out = stdout+stderr."""
     env = dict(os.environ, PYTHON_EXE=python_exe, BIRDIV_BUILD=build_dir)

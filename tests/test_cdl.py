@@ -37,6 +37,8 @@ def test_cdl_has_every_cell():
 
 
 def test_check_catches_stale(tmp_path):
+    """A deliberate fault in a copy of cdl/birdiv.cdl: the first 0.74 um
+    width written as 0.75 um; --check must call the copy stale."""
     stale = tmp_path / "birdiv.cdl"
     stale.write_text(open(CDL).read().replace("w=0.74u", "w=0.75u", 1))
     p = subprocess.run([sys.executable, SCRIPT, "--check", "-o", str(stale)], capture_output=True, text=True)

@@ -1,5 +1,10 @@
-"""The checks can fail: a copy of inv_x1 with one fault must be caught.
-Without these, a DRC or LVS that passes everything would look green."""
+"""The checks can fail: copies of cells with one deliberate fault each
+(planted by tests/damage/faults.py, a test-only script) must be caught.
+Without these, a DRC or LVS that passes everything would look green.
+  * inv_x1 without the only contact of its input net: LVS mismatch;
+  * inv_x1 with one Metal1 edge moved 10 nm inside the spacing rule: DRC M1.b;
+  * div23_x1 with its CON and IN pin labels exchanged: LVS mismatch;
+  * maj3_x1 with the wiring of its inner node nY removed: LVS mismatch."""
 import os
 import re
 
@@ -25,10 +30,10 @@ def single_contact_net(route_path):
 
 @pytest.mark.lvs
 @pytest.mark.damage
-def test_missing_contact_fails_lvs(verify, cell_file, tmp_path, run_dir):
+def test_missing_contact_fails_lvs(verify, damage, cell_file, tmp_path, run_dir):
     gds, rt = cell_file(CELL, "gds"), cell_file(CELL, "route")
     bad = tmp_path / f"{CELL}_nocont.gds"
-    p = verify("damage.py", gds, bad, "--route", rt, "--remove-contact", single_contact_net(rt))
+    p = damage(gds, bad, "--route", rt, "--remove-contact", single_contact_net(rt))
     assert p.returncode == 0, p.out
     # Exactly one shape is gone, nothing else changed.
     rb = verify("gds_readback.py", bad, rt)
@@ -39,10 +44,10 @@ def test_missing_contact_fails_lvs(verify, cell_file, tmp_path, run_dir):
 
 @pytest.mark.drc
 @pytest.mark.damage
-def test_m1_space_cut_fails_drc(verify, cell_file, tmp_path, run_dir):
+def test_m1_space_cut_fails_drc(verify, damage, cell_file, tmp_path, run_dir):
     gds, rt = cell_file(CELL, "gds"), cell_file(CELL, "route")
     bad = tmp_path / f"{CELL}_m1cut.gds"
-    p = verify("damage.py", gds, bad, "--route", rt, "--m1-space-cut")
+    p = damage(gds, bad, "--route", rt, "--m1-space-cut")
     assert p.returncode == 0, p.out
     rb = verify("gds_readback.py", bad, rt)
     assert "2 differences" in rb.out, rb.out  # one Metal1 rect moved
@@ -53,12 +58,13 @@ def test_m1_space_cut_fails_drc(verify, cell_file, tmp_path, run_dir):
 
 @pytest.mark.lvs
 @pytest.mark.damage
-def test_div23_con_in_swap_fails_lvs(verify, cell_file, tmp_path, run_dir):
-    """CON and IN swapped on a copy of div23_x1 (the functional check of the
-    same swap is in test_function.py)."""
+def test_div23_con_in_swap_fails_lvs(verify, damage, cell_file, tmp_path, run_dir):
+    """The CON and IN pin labels exchanged on a copy of div23_x1's layout
+    (test_function.py swaps the two pins in the schematic's .subckt line
+    instead: another fault, caught by the divide check)."""
     cell = "div23_x1"
     bad = tmp_path / f"{cell}_swap.gds"
-    p = verify("damage.py", cell_file(cell, "gds"), bad, "--route", cell_file(cell, "route"),
+    p = damage(cell_file(cell, "gds"), bad, "--route", cell_file(cell, "route"),
                "--swap-labels", "CON", "IN")
     assert p.returncode == 0, p.out
     p = verify("lvs.py", bad, os.path.join(CELLS_DIR, cell + ".net"), cell, run_dir)
@@ -67,12 +73,12 @@ def test_div23_con_in_swap_fails_lvs(verify, cell_file, tmp_path, run_dir):
 
 @pytest.mark.lvs
 @pytest.mark.damage
-def test_voter_inner_node_cut_fails_lvs(verify, cell_file, tmp_path, run_dir):
+def test_voter_inner_node_cut_fails_lvs(verify, damage, cell_file, tmp_path, run_dir):
     """The voter's output-stage inner node (nY, between the mirror majority
     gate and the output inverter) cut in a copy of maj3_x1."""
     cell = "maj3_x1"
     bad = tmp_path / f"{cell}_cut.gds"
-    p = verify("damage.py", cell_file(cell, "gds"), bad, "--route", cell_file(cell, "route"), "--cut-net", "nY")
+    p = damage(cell_file(cell, "gds"), bad, "--route", cell_file(cell, "route"), "--cut-net", "nY")
     assert p.returncode == 0, p.out
     p = verify("lvs.py", bad, os.path.join(CELLS_DIR, cell + ".net"), cell, run_dir)
     assert p.returncode == 1 and f"LVS {cell}: mismatch" in p.out, p.out

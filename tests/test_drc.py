@@ -50,7 +50,7 @@ def test_signoff_of_other_inputs_or_none_is_refused(build_dir, tmp_path):
 
 @pytest.mark.drc
 @pytest.mark.damage
-def test_gallery_counts_a_violation_against_its_cell_alone(verify, cell_file, build_dir, tmp_path, run_dir):
+def test_gallery_counts_a_violation_against_its_cell_alone(verify, damage, cell_file, build_dir, tmp_path, run_dir):
     """The gallery DRC that signs every cell off: with one cell of the gallery
     damaged (a Metal1 space cut below M1.b in inv_x1), that cell alone has
     errors and every other cell has none; a garbled gallery description
@@ -61,7 +61,7 @@ def test_gallery_counts_a_violation_against_its_cell_alone(verify, cell_file, bu
     for c in cells:
         if c != "inv_x1":
             os.symlink(cell_file(c, "gds"), build / f"{c}.gds")
-    p = verify("damage.py", cell_file("inv_x1", "gds"), build / "inv_x1.gds",
+    p = damage(cell_file("inv_x1", "gds"), build / "inv_x1.gds",
                "--route", cell_file("inv_x1", "route"), "--m1-space-cut")
     assert p.returncode == 0, p.out
     gds = tmp_path / "g.gds"

@@ -28,6 +28,7 @@ above a failure, and the judge can fail.
     gives its report back unchanged.
 
 Run alone: `python -m pytest -n 4 tests/test_ftoggle.py`."""
+import dataclasses
 import json
 import math
 import os
@@ -306,8 +307,10 @@ def test_stuck_toggle_does_not_divide(ext_dir, tmp_path):
 
 
 def test_wrong_ratio_fails(ext_dir):
-    """div23_x1 with CON=0 divides by 2: judged as /3 it must fail, as /2 pass."""
-    b3 = ftoggle.make_bench("div23_x1", "typ", 3, ext_dir, con=0)
+    """div23_x1 with CON=0 divides by 2: judged as /3 it must fail, as /2
+    pass. The wrong expectation is planted here, in a copy of the /2 bench
+    (a deliberate test fault: the product has no switch for it)."""
+    b3 = dataclasses.replace(ftoggle.make_bench("div23_x1", "typ", 2, ext_dir), n=3)
     v = ftoggle.simulate(b3, 1e9)
     assert not v.ok and "not 3 x T" in v.why, v.why
     assert ftoggle.simulate(ftoggle.make_bench("div23_x1", "typ", 2, ext_dir), 1e9).ok
@@ -477,7 +480,7 @@ def test_all_and_md_write_one_report(tmp_path, monkeypatch):
     those figures writes the same report and figures again byte for byte."""
     order = {c: i for i, c in enumerate(ftoggle.ORDER)}
 
-    def bench(cell, corner, mode=None, ext_dir=None, netlist=None, con=None):
+    def bench(cell, corner, mode=None, ext_dir=None, netlist=None):
         con = (1 if mode == 3 else 0) if "CON" in ftoggle.CELLS[cell]["pins"] else None
         return ftoggle.Bench(cell, ftoggle.spice.corner(corner), mode, "unused.spice", "unused", con, ("",))
 

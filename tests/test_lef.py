@@ -31,6 +31,9 @@ def test_lef_pins_equal_gds_pins(cell, verify, cell_file):
 @pytest.mark.lef
 @pytest.mark.damage
 def test_lef_pin_moved_off_its_shape_is_caught(verify, cell_file, tmp_path):
+    """A deliberate fault in a copy of inv_x1's LEF: the first rectangle of
+    pin A moved 0.48 um to the right; lef_vs_gds.py must report a
+    difference against the cell's route."""
     text = open(cell_file("inv_x1", "lef")).read()
     m = re.search(r"(PIN A\b.*?RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
     assert m, "inv_x1.lef has no PIN A rectangle"

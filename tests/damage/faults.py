@@ -1,6 +1,8 @@
-"""Write a copy of a cell GDS with one deliberate fault, so the tests can
-prove that DRC and LVS really catch faults (not just pass everything).
-usage: damage.py IN.gds OUT.gds [--route R] (--remove-contact NET | --m1-space-cut |
+"""DELIBERATE TEST FAULTS (tests only; no product script breaks a layout):
+write a copy of a cell GDS with one fault planted, so the tests can prove
+that the kit's DRC and LVS catch it (tests/test_damage.py, test_drc.py).
+Each option breaks one thing, named below.
+usage: faults.py IN.gds OUT.gds [--route R] (--remove-contact NET | --m1-space-cut |
                                               --swap-labels A B | --cut-net NET)
   --remove-contact NET  delete the net's only Cont shape (fails if it has more,
                         since then removing one would change nothing in LVS)

@@ -126,7 +126,7 @@ narrower than the width rule where spacing allows.
 | `char/` | characterisation: Liberty (`char.py`, `measure.py`, `liberty.py`, `cells.py`), `ftoggle.py`, `power.py`, datasheets |
 | `inject/` | single-event strikes, one module a stage: cells and nodes (`cellnet`), the struck bench (`strike_bench`), the strike protocol (`protocol`), Qcrit bisection (`qcrit_search`), the rated clock (`rated`), a cell's table (`tables`), the report (`report`); `inject.py` is the command |
 | `verilog/`, `cdl/`, `lef/`, `liberty/` | committed views: behavioural Verilog with specify blocks, CDL, LEF, Liberty at typ and slow |
-| `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, damage, read-back, spacing, kit XOR, reports |
+| `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, read-back, spacing, kit XOR, reports (the deliberate layout faults of the tests are in tests/damage/) |
 | `sim/` | the ngspice engine (`spice.py`) and the function checks of every cell (`bench.py`, schematic or extracted, any corner) |
 | `block/` | the demonstrator block `demo89` (every row cell): OpenROAD place and route from the library LEFs (`pnr.tcl`), KLayout merge of the cell GDS (`merge.py`), its schematic from the cell netlists (`schematic.py`), `run.py` drives them (block/README.md) |
 | `spec/` | targets, the brief's items and the block flow's values (above); read by `verify/unmet.py`, `verify/release.py` and the tests |
