@@ -40,3 +40,15 @@ def test_copies_below_rule_are_caught(build_dir, tmp_path):
     assert routed, "the squeezed copy did not route"
     p = subprocess.run([exe, "spacing", cell, "--build", tmp_path], capture_output=True, text=True)
     assert p.returncode == 1 and "BELOW RULE" in p.stdout and "rule tmr_separation 2.000 um" in p.stdout, p.stdout + p.stderr
+
+
+def test_a_copy_with_nothing_to_measure_is_not_a_pass(build_dir, tmp_path):
+    """tests/cases/copy_on_supply.net: copy B's one device has both
+    diffusions on VSS, so no storage diffusion of B exists; spacing exits 2
+    naming the copy (it used to find no pair closer than 50 um and pass)."""
+    exe, net = birdiv_bin(build_dir), os.path.join(REPO, "tests", "cases", "copy_on_supply.net")
+    subprocess.run([exe, "place", net, "--template", "tall12", "-o", tmp_path], check=True, capture_output=True)
+    subprocess.run([exe, "route", tmp_path / "copy_on_supply.place"], check=True, capture_output=True)
+    p = subprocess.run([exe, "spacing", "copy_on_supply", "--build", tmp_path, "--netlist", net],
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and "copy B has no storage diffusion" in p.stdout, p.stdout + p.stderr
