@@ -20,4 +20,4 @@ Scan: lattice f_k = 0.5 GHz x (1 + 0.01)^k, scanned upward: every 8th point unti
 | tmr_tspc_dff_x1 | register, D toggling (Q /2) | 0.62 | 0.44 | 0.19 | 0.23 | none set | — |
 | sg13g2_dfrbp_1 | /2 | 3.18 | 1.93 | 1.00 | 1.00 | reference | — |
 
-433 simulations in the results.
+429 simulations in the results; the `--all` run took 274 s wall time (8 parallel ngspice runs on 8 cores).
