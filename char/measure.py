@@ -557,6 +557,10 @@ def setup_hold(b, data_rising, clk_slew, data_slew, previous=None, sampling_rise
     setup_at = bisect(lambda x: seq(x) == ref["early"], -far, far,
                       previous=None if prev.get("setup") is None else -prev["setup"])
     hold = bisect(lambda x: seq(x) == ref["late"], far, -far, previous=prev.get("hold"), near=-setup_at)
+    for name, got, end in (("setup", setup_at, -far), ("hold", hold, far)):
+        if got == end:   # only the reference offset passes: the search's end, not a measurement
+            raise spice.SimError(f"{b.spec.name}: {name} search ends at its reference offset "
+                                 f"({FAR:g} x period): no narrower offset keeps the sequence")
     return {"setup": -setup_at, "hold": hold, "k": ref["k"]}
 
 

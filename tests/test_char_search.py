@@ -114,3 +114,25 @@ def test_the_table_passes_the_sampling_rise_on(monkeypatch):
     assert all(r == {"setup": table[(0, 0)]["setup"], "hold": table[(0, 0)]["hold"]} for r in table.values())
     seen = measure.SEEN_AFTER["div23"]
     assert runs.count(2 + seen) == 2, runs   # rise 2's references, at the first pair only
+
+
+def test_a_search_that_ends_at_its_reference_is_an_error(monkeypatch):
+    """A register whose output takes the data only when it changes at the
+    early reference offset itself: the setup search can only return that
+    offset, which is the search's end, not a measured setup time."""
+    runs = []
+    far = measure.FAR * measure.CONSTRAINT_PERIOD
+
+    def run(b, data_edges, start_bit, clk_slew, data_slew, last_edge):
+        runs.append(last_edge)
+        (te, new), = data_edges
+        q, out = start_bit, []
+        for r in range(last_edge + 1):
+            tr = 0.5e-9 + r * measure.CONSTRAINT_PERIOD
+            if r == 3 and te <= tr - far * 0.9999:   # sampled only from (within 0.2 ps of) the far end
+                q = new
+            out.append(q)
+        return out
+    monkeypatch.setattr(measure, "_constraint_run", run)
+    with pytest.raises(measure.spice.SimError, match="setup search ends at its reference offset"):
+        measure.setup_hold(FAKE, True, 0.03e-9, 0.03e-9)
