@@ -218,20 +218,20 @@ sample of 24 strikes per TMR cell and corner over every node class and
 verdict (spec/bench.toml [sample]; the full grid is `make qcrit`'s); the
 fmax tests simulate on the extraction `make` made.
 
-Measured (reports/ci.md): a fresh clone of commit d1aa93f with an empty
+Measured (reports/ci.md): a fresh clone of commit 54f0843 with an empty
 HOME under `taskset -c 0,1`, nothing else running on the machine, passed
-`.ci/run` (636 tests) in 28.2 minutes wall and 55.8 CPU-minutes:
-characterisation 13.3 CPU-minutes at typ and 13.0 at slow, the tests 23.3,
-place and route 3.4. Both targets are met. CPU time on this machine grows
-when other work shares it (reports/ci.md): the 2-core run of commit 0dc68aa,
-which did not record what else ran, took 59.9 minutes and 116.7
-CPU-minutes, about twice d1aa93f's in every stage, place and route
-included, whose code has not changed between them. On all 8 cores (commit
-f9654b0, issue 27's tests included, 643 passed) the run took 11.0 minutes
-and 71.9 CPU-minutes (f9adde4: 17.1 and 119.2). Before issue 26
-(commit 2e7aa51) the same run took 116.9 minutes and 231 CPU-minutes on two
-cores (with other work on the machine) and 49.4 minutes and 361 CPU-minutes
-on eight (commit 4deb513).
+`.ci/run` (685 tests) in 29.8 minutes wall and 58.1 CPU-minutes:
+characterisation 15.0 CPU-minutes at typ and 14.8 at slow, the tests 21.5,
+place and route 4.1. Both targets are met (d1aa93f, the commit that first
+met them, took 28.2 and 55.8). CPU time on this machine grows when other
+work shares it (reports/ci.md): the 2-core run of commit 0dc68aa, which did
+not record what else ran, took 59.9 minutes and 116.7 CPU-minutes, about
+twice d1aa93f's in every stage, place and route included, whose code had
+not changed between them. On all 8 cores (commit f9654b0, issue 27's tests
+included, 643 passed) the run took 11.0 minutes and 71.9 CPU-minutes
+(f9adde4: 17.1 and 119.2). Before issue 26 (commit 2e7aa51) the same run
+took 116.9 minutes and 231 CPU-minutes on two cores (with other work on the
+machine) and 49.4 minutes and 361 CPU-minutes on eight (commit 4deb513).
 
 ## Packages
 

@@ -4,65 +4,66 @@ Made by `verify/ci_report.py` from reports/ci.json: each run is a fresh clone's 
 
 CPU time is what the cores spent on the run, and on this machine (8 virtual cores) it grows when other work runs beside it: one clock-to-output table run of tspc_tgl_x1 at typ (char/measure.py seq_table) took 5.5 CPU-s alone and 5.6 to 8.2 CPU-s as one of eight at once (2026-12-17). A run's note says what else the machine ran.
 
-## 2 cores: commit d1aa93f, 2026-12-17
+## 2 cores: commit 54f0843, 2026-12-17
 
-`.ci/run` on a fresh clone with an empty HOME: **28.2 min wall, 55.8 CPU-min** (user + system of every process). The machine's six other cores ran nothing else for the whole run but a few seconds of single-process checks.
+`.ci/run` on a fresh clone with an empty HOME: **29.8 min wall, 58.1 CPU-min** (user + system of every process). The machine ran nothing else for the whole run.
 
 | stage | wall min | CPU min |
 |---|---:|---:|
-| venv and tool build | 0.4 | 0.6 |
-| place and route | 1.8 | 3.4 |
+| venv and tool build | 0.6 | 0.9 |
+| place and route | 2.2 | 4.1 |
 | extraction | 0.1 | 0.2 |
-| characterisation typ | 6.7 | 13.3 |
-| characterisation slow | 6.5 | 13.0 |
+| characterisation typ | 7.5 | 15.0 |
+| characterisation slow | 7.4 | 14.8 |
 | demo block (OpenROAD) | 0.2 | 0.3 |
-| cell reports (kit DRC, LVS) | 0.9 | 1.6 |
-| tests | 11.8 | 23.3 |
+| cell reports (kit DRC, LVS) | 0.7 | 1.3 |
+| tests | 11.2 | 21.5 |
 
 Characterisation, per job kind (a job: a sequential cell's clock-to-output table in one divider mode, setup and hold at one pair of slews (setup_hold) or of one data direction at every pair (setup_hold_table), a pulse-width search, a combinational table point or state; CPU of the worker and its ngspice runs):
 
 | corner | job kind | jobs | CPU min | mean CPU s per job |
 |---|---|---:|---:|---:|
-| slow | seq_table | 8 | 4.9 | 37.1 |
-| slow | setup_hold_table | 8 | 3.0 | 22.3 |
-| slow | comb_point | 350 | 2.9 | 0.5 |
-| slow | min_pulse_width | 12 | 1.4 | 7.1 |
-| slow | seq_leakage | 6 | 0.4 | 3.8 |
-| slow | data_cap_div23 | 2 | 0.2 | 6.2 |
+| slow | seq_table | 8 | 5.9 | 44.6 |
+| slow | setup_hold_table | 8 | 3.4 | 25.8 |
+| slow | comb_point | 350 | 3.0 | 0.5 |
+| slow | min_pulse_width | 12 | 1.7 | 8.4 |
+| slow | seq_leakage | 6 | 0.3 | 3.5 |
+| slow | data_cap_div23 | 2 | 0.2 | 6.1 |
 | slow | comb_leakage | 37 | 0.1 | 0.1 |
-| typ | seq_table | 8 | 6.0 | 44.8 |
-| typ | setup_hold_table | 8 | 2.7 | 20.2 |
-| typ | comb_point | 350 | 2.5 | 0.4 |
-| typ | min_pulse_width | 12 | 1.4 | 7.2 |
+| typ | seq_table | 8 | 6.4 | 47.7 |
+| typ | setup_hold_table | 8 | 3.3 | 24.7 |
+| typ | comb_point | 350 | 3.1 | 0.5 |
+| typ | min_pulse_width | 12 | 1.6 | 8.1 |
 | typ | seq_leakage | 6 | 0.4 | 3.9 |
-| typ | data_cap_div23 | 2 | 0.2 | 5.5 |
+| typ | data_cap_div23 | 2 | 0.2 | 5.6 |
 | typ | comb_leakage | 37 | 0.1 | 0.1 |
 
 Tests, per file (a session-wide fixture counts in the first test that uses it):
 
 | test file | tests | wall min (summed over workers) | CPU min |
 |---|---:|---:|---:|
-| tests/test_inject.py | 166 | 10.3 | 9.8 |
-| tests/test_ftoggle.py | 47 | 3.6 | 3.7 |
-| tests/test_block.py | 7 | 1.9 | 2.3 |
-| tests/test_function.py | 40 | 1.7 | 1.7 |
-| tests/test_liberty.py | 37 | 1.1 | 1.1 |
+| tests/test_inject.py | 175 | 9.7 | 9.2 |
+| tests/test_ftoggle.py | 51 | 3.3 | 3.3 |
+| tests/test_block.py | 7 | 1.6 | 2.0 |
+| tests/test_function.py | 41 | 1.4 | 1.4 |
+| tests/test_spacing.py | 5 | 1.2 | 1.1 |
+| tests/test_liberty.py | 39 | 1.0 | 1.0 |
 | tests/test_equiv.py | 55 | 1.0 | 1.0 |
-| tests/test_array.py | 5 | 0.9 | 0.9 |
-| tests/test_spacing.py | 4 | 1.0 | 0.9 |
-| tests/test_damage.py | 4 | 0.6 | 0.5 |
+| tests/test_array.py | 6 | 0.7 | 0.7 |
+| tests/test_damage.py | 4 | 0.5 | 0.4 |
 | tests/test_cdl.py | 9 | 0.4 | 0.4 |
-| tests/test_hygiene.py | 10 | 0.3 | 0.3 |
-| tests/test_drc.py | 24 | 0.3 | 0.3 |
-| tests/test_lef.py | 44 | 0.1 | 0.1 |
+| tests/test_hygiene.py | 12 | 0.3 | 0.3 |
+| tests/test_drc.py | 31 | 0.3 | 0.2 |
 | tests/test_readback.py | 21 | 0.1 | 0.1 |
+| tests/test_lef.py | 44 | 0.1 | 0.1 |
 | tests/test_flow_spec.py | 49 | 0.0 | 0.0 |
-| tests/test_unmet.py | 15 | 0.0 | 0.0 |
+| tests/test_kit_xor.py | 3 | 0.0 | 0.0 |
+| tests/test_unmet.py | 18 | 0.0 | 0.0 |
 | tests/test_ci_report.py | 5 | 0.0 | 0.0 |
-| tests/test_birdiv_cli.py | 9 | 0.0 | 0.0 |
-| tests/test_kit_xor.py | 2 | 0.0 | 0.0 |
+| tests/test_birdiv_cli.py | 14 | 0.0 | 0.0 |
 | tests/test_lvs.py | 22 | 0.0 | 0.0 |
-| tests/test_char_search.py | 17 | 0.0 | 0.0 |
+| tests/test_char_missing.py | 12 | 0.0 | 0.0 |
+| tests/test_char_search.py | 18 | 0.0 | 0.0 |
 | tests/test_checkout.py | 3 | 0.0 | 0.0 |
 | tests/test_power.py | 18 | 0.0 | 0.0 |
 | tests/test_tech.py | 1 | 0.0 | 0.0 |
