@@ -51,6 +51,7 @@ cell divides (it is never counted as a failing frequency).
 from __future__ import annotations
 
 import argparse
+import bisect
 import concurrent.futures as cf
 import dataclasses
 import json
@@ -246,7 +247,8 @@ def judge(t, clk, out, T: float, n: int, c: spice.Corner, t0: float, t1: float) 
         z = spice.crossings(t, clk, c.hi if rising else c.lo, rising, after=t0)
         # each edge from its start crossing to the first end crossing after it
         # (the window may open mid-edge: the k-th end is not the k-th start's)
-        d = [y - x for x in a for y in [next((y for y in z if y > x), None)] if y is not None and y - x < T]
+        ends = [bisect.bisect_right(z, x) for x in a]
+        d = [z[i] - x for x, i in zip(a, ends) if i < len(z) and z[i] - x < T]
         if not d:
             return Verdict(f, False, f"no complete {'rising' if rising else 'falling'} clock edge at the cell pin")
         slew.append(sum(d) / len(d))

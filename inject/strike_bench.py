@@ -19,6 +19,7 @@ Python 3.11 standard library only.
 from __future__ import annotations
 
 import dataclasses
+import functools
 import hashlib
 import json
 import os
@@ -231,17 +232,24 @@ class Bench:
                 "passed": not changed and not late}
 
 
+@functools.cache
+def _code_digest() -> bytes:
+    """The judge's and the protocol's code (this file and protocol.py), read
+    once per process: every cached verdict looks it up."""
+    h = hashlib.sha256()
+    for name in ("strike_bench.py", "protocol.py"):
+        with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), name), "rb") as f:
+            h.update(b"\0" + f.read())
+    return h.digest()
+
+
 def rule_fingerprint() -> str:
     """A hex digest of what turns a struck run into a verdict besides its
     deck: the [strike] settings of spec/bench.toml (the pass rule, the
     polarity rule's bound) and the code of the judge and of the protocol
-    (this file and protocol.py). A kept verdict is used again only while all
-    of them are unchanged."""
-    h = hashlib.sha256(json.dumps(protocol(), sort_keys=True).encode())
-    for name in ("strike_bench.py", "protocol.py"):
-        with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), name), "rb") as f:
-            h.update(b"\0" + f.read())
-    return h.hexdigest()
+    (_code_digest). A kept verdict is used again only while all of them are
+    unchanged."""
+    return hashlib.sha256(json.dumps(protocol(), sort_keys=True).encode() + _code_digest()).hexdigest()
 
 
 def _cache_path(deck: str, kind: str) -> str:

@@ -118,21 +118,8 @@ def test_the_table_passes_the_sampling_rise_on(monkeypatch):
 
 def test_a_search_that_ends_at_its_reference_is_an_error(monkeypatch):
     """A register whose output takes the data only when it changes at the
-    early reference offset itself: the setup search can only return that
-    offset, which is the search's end, not a measured setup time."""
-    runs = []
-    far = measure.FAR * measure.CONSTRAINT_PERIOD
-
-    def run(b, data_edges, start_bit, clk_slew, data_slew, last_edge):
-        runs.append(last_edge)
-        (te, new), = data_edges
-        q, out = start_bit, []
-        for r in range(last_edge + 1):
-            tr = 0.5e-9 + r * measure.CONSTRAINT_PERIOD
-            if r == 3 and te <= tr - far * 0.9999:   # sampled only from (within 0.2 ps of) the far end
-                q = new
-            out.append(q)
-        return out
-    monkeypatch.setattr(measure, "_constraint_run", run)
+    early reference offset itself (within 0.2 ps): the setup search can only
+    return that offset, which is the search's end, not a measured setup time."""
+    _sampler(monkeypatch, {3}, setup=0.9999 * measure.FAR * measure.CONSTRAINT_PERIOD)
     with pytest.raises(measure.spice.SimError, match="setup search ends at its reference offset"):
         measure.setup_hold(FAKE, True, 0.03e-9, 0.03e-9)
