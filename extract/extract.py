@@ -169,7 +169,7 @@ def run_magic(gds, cell, workdir, mode, labels=""):
 
 
 def extract_cell(cell, build, outdir, mode, cells_dir=None):
-    gds = os.path.join(build, cell + ".gds")
+    gds = os.path.abspath(os.path.join(build, cell + ".gds"))  # Magic runs in a scratch directory
     route_path = os.path.join(build, cell + ".route")
     netlist = os.path.join(cells_dir or os.path.join(REPO, "cells"), cell + ".net")
     for f in (gds, route_path, netlist):

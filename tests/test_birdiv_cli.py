@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import REPO
+from conftest import CELLS, REPO
 
 CASES = os.path.join(REPO, "tests", "cases")
 
@@ -70,6 +70,7 @@ def test_infeasible_separation_is_a_clear_error(birdiv, tmp_path):
     ("bad_model.net", ":3:", "unknown device model"),
     ("bad_syntax.net", ":3:", "device needs"),
     ("bad_bulk.net", ":3:", "bulk must be VSS"),
+    ("bad_metal3.net", ":2:", "unknown birdiv annotation"),
 ])
 def test_bad_netlist_is_one_line_error(birdiv, tmp_path, case, where, what):
     p = birdiv("place", os.path.join(CASES, case), "--template", "tall12", "-o", tmp_path)
@@ -126,3 +127,58 @@ def test_a_mistyped_option_is_an_error(birdiv, tmp_path, args, bad):
     p = birdiv(*[str(tmp_path / a) if a.endswith((".place", ".route", ".lef")) else a for a in args])
     assert p.returncode != 0 and len(p.err_lines) == 1 and f"unknown option {bad}" in p.err_lines[0], p.stderr
     assert not any(tmp_path.iterdir())
+
+
+def route_layers(path):
+    return {ln.split()[1] for ln in open(path) if ln.startswith("rect ")}
+
+
+def test_metal3_only_where_the_netlist_asks(birdiv, tmp_path, build_dir):
+    """Metal3 and Via2 are drawn in a cell whose netlist says `metal3 yes`
+    and in no other: in the built library, and in a small cell placed here
+    with and without the annotation (a `metal3` value that is neither yes
+    nor no in a placement is a one-line error)."""
+    for c in CELLS:
+        asked = "* birdiv: metal3 yes" in open(os.path.join(REPO, "cells", c + ".net")).read()
+        if not asked:
+            assert not {"Metal3", "Via2"} & route_layers(os.path.join(build_dir, c + ".route")), c
+            assert "Metal3" not in open(os.path.join(build_dir, c + ".lef")).read(), c
+    net = tmp_path / "cqual_x1.net"
+    src = open(os.path.join(REPO, "cells", "cqual_x1.net")).read()
+    for annotated in (False, True):
+        net.write_text(src.replace(".subckt", "* birdiv: metal3 yes\n.subckt", 1) if annotated else src)
+        assert birdiv("place", net, "--template", "tall12", "-o", tmp_path).returncode == 0
+        assert ("metal3 yes" in (tmp_path / "cqual_x1.place").read_text()) == annotated
+        assert birdiv("route", tmp_path / "cqual_x1.place").returncode == 0
+    bad = tmp_path / "bad.place"
+    bad.write_text((tmp_path / "cqual_x1.place").read_text().replace("metal3 yes", "metal3 maybe"))
+    p = birdiv("route", bad, "-o", tmp_path)
+    assert p.returncode != 0 and len(p.err_lines) == 1 and "bad.place:" in p.err_lines[0], p.stderr
+
+
+def test_metal3_route_is_kit_clean(birdiv, verify, tmp_path, run_dir):
+    """The study variant v2_rot_ckbuf of tmr_tspc_tgl_x1 (73 devices: a clock
+    buffer per copy), which one row cannot route on Metal1 and Metal2
+    (docs/study/tmr_tspc_tgl_x1/README.md), routed from a committed placement
+    with Metal3: Metal3 runs horizontally only, keeps its half spacing from
+    the outline, and the cell is clean in the kit's DRC and matches its
+    netlist in the kit's LVS."""
+    place = tmp_path / "v2.place"
+    text = open(os.path.join(CASES, "v2_rot_ckbuf_metal3.place")).read()
+    netlist = os.path.join(REPO, "docs", "study", "tmr_tspc_tgl_x1", "v2_rot_ckbuf.net")
+    place.write_text(text.replace("template tech/tall12.tech", "template " + os.path.join(REPO, "tech", "tall12.tech")))
+    p = birdiv("route", place, "-o", tmp_path)
+    assert p.returncode == 0, p.stderr
+    rects = [ln.split() for ln in open(tmp_path / "tmr_tspc_tgl_x1.route") if ln.startswith("rect Metal3 ")]
+    head = open(tmp_path / "tmr_tspc_tgl_x1.route").read().split("\n")[1].split()
+    width, height = int(head[3]), int(head[5])
+    assert rects
+    for r in rects:
+        x0, y0, x1, y1 = map(int, r[3:7])
+        assert y1 - y0 <= 200 and x1 - x0 >= 200, r          # horizontal: Metal3 width across, a landing at least along
+        assert min(x0, y0, width - x1, height - y1) >= 105, r  # M3_b / 2 from every edge
+    gds = tmp_path / "tmr_tspc_tgl_x1.gds"
+    d = verify("drc.py", gds, "tmr_tspc_tgl_x1", run_dir / "drc")
+    assert d.returncode == 0 and "DRC tmr_tspc_tgl_x1: 0 errors" in d.out, d.out
+    v = verify("lvs.py", gds, netlist, "tmr_tspc_tgl_x1", run_dir / "lvs")
+    assert v.returncode == 0 and "LVS tmr_tspc_tgl_x1: match" in v.out, v.out

@@ -7,7 +7,7 @@ sys.path.insert(0, VERIFY)
 import tech  # noqa: E402  (pure Python: fine in the venv without klayout)
 
 CONTRACT_LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.txt",
-                   "Via1", "Metal2", "Metal2.pin", "Metal2.txt", "NWell", "pSD",
+                   "Via1", "Metal2", "Metal2.pin", "Metal2.txt", "Via2", "Metal3", "NWell", "pSD",
                    "prBoundary"]
 
 

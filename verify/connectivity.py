@@ -1,10 +1,10 @@
 """Net extraction of one flat cell with klayout.db, shared by the checks that
-need nets but not devices (rails_check.py, spacing.py). Conductors: Metal2
--Via1- Metal1 -Cont- diffusion (Activ outside GatPoly); an n-tap (that
+need nets but not devices (rails_check.py, spacing.py). Conductors: Metal3
+-Via2- Metal2 -Via1- Metal1 -Cont- diffusion (Activ outside GatPoly); an n-tap (that
 diffusion in NWell, outside pSD) also joins NWell. Layers come from the tech file."""
 import klayout.db as kdb
 
-LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD")
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell", "pSD")
 
 
 def load_flat(gds, topcell):
@@ -26,7 +26,7 @@ def extract(ly, top, t):
     l2n.register(diff, "diff")
     ntap = (diff & reg["NWell"]) - reg["pSD"]
     l2n.register(ntap, "ntap")
-    conductors = [reg["Metal2"], reg["Via1"], reg["Metal1"], reg["Cont"], diff, ntap, reg["NWell"]]
+    conductors = [reg["Metal3"], reg["Via2"], reg["Metal2"], reg["Via1"], reg["Metal1"], reg["Cont"], diff, ntap, reg["NWell"]]
     for c in conductors:
         l2n.connect(c)
     for a, b in zip(conductors, conductors[1:]):

@@ -5,9 +5,9 @@ extracts the cell's conductors with klayout.db and checks:
      `.subckt TOPCELL` in NETLIST, and every pin has a label;
   2. each pin's labels sit on one net, and different pins on different nets
      (so VDD and VSS are not connected to each other);
-  3. every Metal1 and Metal2 shape belongs to a labelled net (no floating
-     metal, nothing that is not part of a pin).
-Conductors: Metal2 -Via1- Metal1 -Cont- Activ outside GatPoly; an n-tap
+  3. every Metal1, Metal2 and Metal3 shape belongs to a labelled net (no
+     floating metal, nothing that is not part of a pin).
+Conductors: Metal3 -Via2- Metal2 -Via1- Metal1 -Cont- Activ outside GatPoly; an n-tap
 (that Activ in NWell, outside pSD) also joins NWell. Poly is left out: the
 cells this is for have none, and a gate is no connection anyway. Layers come from the tech file (verify/tech.py).
 usage: rails_check.py GDS TOPCELL [NETLIST]   (NETLIST default cells/TOPCELL.net)
@@ -72,7 +72,7 @@ def check(gds, topcell, netlist, t):
     # Every metal shape must belong to a labelled net.
     circuit = l2n.netlist().circuit_by_name(topcell)
     nets = list(circuit.each_net()) if circuit else []
-    for layer in ("Metal1", "Metal2"):
+    for layer in ("Metal1", "Metal2", "Metal3"):
         all_metal = kdb.Region(top.begin_shapes_rec(li[layer]))
         covered = kdb.Region()
         for net in nets:

@@ -105,7 +105,7 @@ std::string cellLef(const std::string &cell, int width, int height, const std::v
     o << "    END\n  END " << pin << "\n";
   }
   o << "  OBS\n";
-  for (const char *layer : {"Metal1", "Via1", "Metal2"}) {
+  for (const char *layer : {"Metal1", "Via1", "Metal2", "Via2", "Metal3"}) {
     bool header = false;
     for (const auto &s : shapes) {
       if (s.layer != layer) continue;

@@ -85,12 +85,14 @@ Netlist Netlist::parse(const std::string &path) {
         if (nl.minSites <= 0) throw fileError(path, ll.line, "sites needs a positive count");
       } else if (tok[0] == "taps" && tok.size() == 2 && (tok[1] == "yes" || tok[1] == "no")) {
         nl.taps = tok[1] == "yes";
+      } else if (tok[0] == "metal3" && tok.size() == 2 && (tok[1] == "yes" || tok[1] == "no")) {
+        nl.metal3 = tok[1] == "yes";
       } else if (tok[0] == "blocks" && (tok.size() == 2 || tok.size() == 3) &&
                  (tok[1] == "gather" || tok[1] == "compact" || tok[1] == "cross")) {
         nl.blocks = tok[1];
         nl.spread = tok.size() == 3 ? std::atoi(tok[2].c_str()) : 0;
         if (nl.spread < 0) throw fileError(path, ll.line, "blocks: the spread cannot be negative");
-      } else throw fileError(path, ll.line, "unknown birdiv annotation (expected clock, copy, group, sites, taps or blocks)");
+      } else throw fileError(path, ll.line, "unknown birdiv annotation (expected clock, copy, group, sites, taps, metal3 or blocks)");
       continue;
     }
     if (head == ".SUBCKT") {

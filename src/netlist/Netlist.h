@@ -35,6 +35,7 @@ struct Netlist {
   int spread = 0;                 // with it, the default --spread
   int minSites = 0;
   bool taps = true;
+  bool metal3 = false;            // the router may also use Metal3 (horizontal) and Via2
   std::map<std::string, std::vector<std::string>> copies;  // storage copies
   std::map<std::string, std::vector<std::string>> groups;  // placement blocks
 

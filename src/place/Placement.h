@@ -30,6 +30,7 @@ struct Placement {
   int slots = 0;
   int minSites = 0;
   bool taps = true;
+  bool metal3 = false;      // routing may use Metal3 (the netlist's `metal3 yes`)
   bool proven = false;      // the width is the narrowest possible
   bool spanProven = false;  // and the spans the shortest at that width
   int spread = 0;    // slots added beyond the optimum so that the cell routes

@@ -81,6 +81,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   pl.copies = nl.copies;
   pl.minSites = nl.minSites;
   pl.taps = nl.taps;
+  pl.metal3 = nl.metal3;
   pl.spread = opt.spread;
   pl.blocks = opt.blocks;
   pl.fingers = splitIntoFingers(nl, t);

@@ -17,7 +17,8 @@ namespace birdiv {
 
 namespace {
 
-enum Layer { M1 = 0, M2 = 1 };
+enum Layer { M1 = 0, M2 = 1, M3 = 2 };
+const char *const kMetal[] = {"Metal1", "Metal2", "Metal3"};
 
 struct Node {
   int layer, xi, yi;
@@ -42,6 +43,16 @@ class Router {
     m1w_ = t.rule("M1_a");
     m2w_ = t.rule("M2_a");
     via_ = t.rule("V1_a");
+    top_ = pl.metal3 ? M3 : M2;
+    if (pl.metal3) {
+      m3w_ = t.rule("M3_a");
+      via2_ = t.rule("V2_a");
+      // Metal3 runs horizontally: the endcap along the track, the side enclosure across it.
+      m3PadW_ = via2_ + 2 * t.rule("M3_c1");
+      m3PadH_ = std::max(m3w_, via2_ + 2 * t.rule("M3_c"));
+      v2m2PadW_ = std::max(m2w_, via2_ + 2 * t.rule("M2_c"));
+      v2m2PadH_ = via2_ + 2 * t.rule("M2_c1");
+    }
     // Via landings. Metal1 gets the endcap on all four sides: a landing that
     // only covers the wire's direction leaves notches beside diffusion straps.
     m1PadW_ = via_ + 2 * t.rule("V1_c1");
@@ -58,7 +69,7 @@ class Router {
     const std::vector<std::string> order = netsToRoute();
     check_ = std::make_unique<SpacingChecker>(t_, cell_.width, cell_.height);
     for (const auto &s : cell_.shapes)
-      if (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1") check_->commit(s, false);
+      if (isRouted(s.layer)) check_->commit(s, false);
     std::set<std::string> dirty(order.begin(), order.end());
     // A cell placed for least column crossing (--blocks cross) is one too
     // dense for the other arrangements: its negotiation gets longer.
@@ -86,12 +97,13 @@ class Router {
           for (const auto &s : routes_[net].shapes) result_.wires.push_back(s);
         for (const auto &net : order)
           for (const auto &l : routes_[net].labels) result_.labels.push_back(l);
-        if (dense) {  // a gap filler as narrow as a diagonal overlap is a neck: widen it
-          widenNecks("Metal1", "M1_a");
-          widenNecks("Metal2", "M2_a");
-        }
+        // A gap filler as narrow as a diagonal overlap is a neck: widen it.
+        widenNecks("Metal1", "M1_a");
+        widenNecks("Metal2", "M2_a");
+        if (top_ == M3) widenNecks("Metal3", "M3_a");
         meetArea("Metal1", "M1_d");
         meetArea("Metal2", "M2_d");
+        if (top_ == M3) meetArea("Metal3", "M3_d");
         result_.attempts = round;
         return result_;
       }
@@ -119,6 +131,11 @@ class Router {
   std::vector<int> xs_, ys_;
   std::set<int> trackX_;
   int m1w_, m2w_, via_, m1PadW_, m1PadH_, m2PadW_, m2PadH_;
+  int top_ = M2;  // the highest layer this cell may use (Metal3 where its netlist says `metal3 yes`)
+  int m3w_ = 0, via2_ = 0, m3PadW_ = 0, m3PadH_ = 0, v2m2PadW_ = 0, v2m2PadH_ = 0;
+  static bool isRouted(const std::string &layer) {
+    return layer == "Metal1" || layer == "Metal2" || layer == "Via1" || layer == "Metal3" || layer == "Via2";
+  }
   std::unique_ptr<SpacingChecker> check_;
   RouteResult result_;
   struct NetRoute {
@@ -147,7 +164,7 @@ class Router {
   // net's shapes already drawn (no notch is left behind).
   void addSoft(const std::string &net, const Shape &s, const Node &at) {
     routes_[net].shapes.push_back(s);
-    if (s.layer != "Metal1" && s.layer != "Metal2" && s.layer != "Via1") return;
+    if (!isRouted(s.layer)) return;
     std::vector<Shape> fillers;
     check_->allowed(s, {}, &fillers);
     routes_[net].metal.push_back({s, at});
@@ -187,17 +204,22 @@ class Router {
   int x(const Node &n) const { return xs_[n.xi]; }
   int y(const Node &n) const { return ys_[n.yi]; }
 
-  std::vector<Shape> viaShapes(const Node &n, const std::string &net) const {
-    return {{"Via1", net, centredRect(x(n), y(n), via_, via_)},
-            {"Metal1", net, centredRect(x(n), y(n), m1PadW_, m1PadH_)},
-            {"Metal2", net, centredRect(x(n), y(n), m2PadW_, m2PadH_)}};
+  // The via at n from `lower` to the layer above, with its landings on both.
+  std::vector<Shape> viaShapes(const Node &n, int lower, const std::string &net) const {
+    if (lower == M1)
+      return {{"Via1", net, centredRect(x(n), y(n), via_, via_)},
+              {"Metal1", net, centredRect(x(n), y(n), m1PadW_, m1PadH_)},
+              {"Metal2", net, centredRect(x(n), y(n), m2PadW_, m2PadH_)}};
+    return {{"Via2", net, centredRect(x(n), y(n), via2_, via2_)},
+            {"Metal2", net, centredRect(x(n), y(n), v2m2PadW_, v2m2PadH_)},
+            {"Metal3", net, centredRect(x(n), y(n), m3PadW_, m3PadH_)}};
   }
 
   std::vector<Shape> stepShapes(const Node &a, const Node &b, const std::string &net) const {
-    if (a.layer != b.layer) return viaShapes(a, net);
-    const int hw = (a.layer == M1 ? m1w_ : m2w_) / 2;
+    if (a.layer != b.layer) return viaShapes(a, std::min(a.layer, b.layer), net);
+    const int hw = (a.layer == M1 ? m1w_ : a.layer == M2 ? m2w_ : m3w_) / 2;
     Rect r{std::min(x(a), x(b)) - hw, std::min(y(a), y(b)) - hw, std::max(x(a), x(b)) + hw, std::max(y(a), y(b)) + hw};
-    return {{a.layer == M1 ? "Metal1" : "Metal2", net, r}};
+    return {{kMetal[a.layer], net, r}};
   }
 
   bool legal(const std::vector<Shape> &shapes, const std::vector<Shape> &pending) const {
@@ -211,9 +233,12 @@ class Router {
     };
     push(n.layer, n.xi - 1, n.yi);
     push(n.layer, n.xi + 1, n.yi);
-    push(n.layer, n.xi, n.yi - 1);
-    push(n.layer, n.xi, n.yi + 1);
-    push(1 - n.layer, n.xi, n.yi);
+    if (n.layer != M3) {  // Metal3 runs horizontally only: the verticals stay Metal2's
+      push(n.layer, n.xi, n.yi - 1);
+      push(n.layer, n.xi, n.yi + 1);
+    }
+    if (n.layer > M1) push(n.layer - 1, n.xi, n.yi);
+    if (n.layer < top_) push(n.layer + 1, n.xi, n.yi);
     return out;
   }
 
@@ -221,6 +246,7 @@ class Router {
     if (a.layer != b.layer) return 600;
     long len = std::abs(x(a) - x(b)) + std::abs(y(a) - y(b));
     if (a.layer == M1) return a.xi == b.xi ? 2 * len : len;  // Metal1 prefers horizontal
+    if (a.layer == M3) return len;                            // Metal3: horizontal only
     return a.xi == b.xi ? len : 2 * len;                      // Metal2 prefers vertical
   }
 
@@ -537,9 +563,8 @@ class Router {
             result_.wires.push_back(grown);
             done = true;
           }
-          if (!done)
-            std::fprintf(stderr, "%s: warning: no room to widen a %s neck of net %s to %s\n", pl_.cell.c_str(), layer.c_str(),
-                         s.net.c_str(), widthRule.c_str());
+          if (!done)  // the kit's DRC would fail the cell: no layout rather than a wrong one
+            throw Error(pl_.cell + ": unroutable: no room to widen a " + layer + " neck of net " + s.net + " to " + widthRule);
         }
       }
     }

@@ -1,5 +1,7 @@
 // Grid router on Metal1 (both directions, horizontal preferred) and Metal2
-// (vertical preferred, on its own tracks and over diffusion columns). Each net
+// (vertical preferred, on its own tracks and over diffusion columns), and on
+// Metal3 (horizontal only, through Via2) for a cell whose netlist says
+// `metal3 yes` (Placement::metal3; docs/template.md). Each net
 // is a Steiner tree grown by Dijkstra from the part already connected; gates
 // take their contact on whichever free track suits the route. Every wire, via
 // and landing is checked by SpacingChecker: against the cell's fixed shapes

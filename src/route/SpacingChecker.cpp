@@ -21,7 +21,7 @@ Rect gapBetween(const Rect &a, const Rect &b) {
 
 bool SpacingChecker::sameNetClash(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const {
   const int l = layerIndex(a.layer);
-  if (l < 0 || l == 2) return false;
+  if (l < 0 || isVia(l)) return false;
   const LayerRules &r = rules_[l];
   const int64_t d2 = distance2(a.r, b.r);
   if (d2 == 0) {
@@ -56,6 +56,9 @@ SpacingChecker::SpacingChecker(const Template &t, int cellWidth, int cellHeight)
   rules_[0] = {t.rule("M1_b"), t.rule("M1_e"), t.rule("M1_e_w"), t.rule("M1_b") / 2, t.rule("M1_a")};
   rules_[1] = {t.rule("M2_b"), t.rule("M2_b"), 1 << 30, t.rule("M2_b") / 2, t.rule("M2_a")};
   rules_[2] = {t.rule("V1_b"), t.rule("V1_b"), 1 << 30, t.rule("V1_b") / 2, t.rule("V1_a")};
+  // Metal3's wide-wire spacing applies above 0.39 um: the router draws none that wide.
+  rules_[3] = {t.rule("M3_b"), t.rule("M3_b"), 1 << 30, t.rule("M3_b") / 2, t.rule("M3_a")};
+  rules_[4] = {t.rule("V2_b"), t.rule("V2_b"), 1 << 30, t.rule("V2_b") / 2, t.rule("V2_a")};
 }
 
 namespace {
@@ -65,8 +68,12 @@ constexpr int kBands = 6;      // bands of the cell height per index bucket
 }  // namespace
 
 int SpacingChecker::layerIndex(const std::string &layer) {
-  if (layer.size() == 6 && layer.compare(0, 5, "Metal") == 0) return layer[5] == '1' ? 0 : layer[5] == '2' ? 1 : -1;
-  return layer == "Via1" ? 2 : -1;
+  if (layer == "Metal1") return 0;
+  if (layer == "Metal2") return 1;
+  if (layer == "Via1") return 2;
+  if (layer == "Metal3") return 3;
+  if (layer == "Via2") return 4;
+  return -1;
 }
 
 int SpacingChecker::netId(const std::string &net) const {
@@ -138,7 +145,7 @@ bool SpacingChecker::tooClose(int layer, const Rect &a, const Rect &b) const {
   const LayerRules &r = rules_[layer];
   const bool wide = std::min(b.width(), b.height()) > r.wideWidth || std::min(a.width(), a.height()) > r.wideWidth;
   const int64_t need = wide ? r.wideSpace : r.space;
-  if (layer == 2 && a == b) return false;  // the same via twice
+  if (isVia(layer) && a == b) return false;  // the same via twice
   return distance2(a, b) < need * need;
 }
 
@@ -148,19 +155,21 @@ bool SpacingChecker::allowed(const Shape &s, const std::vector<Shape> &pending, 
   const LayerRules &r = rules_[l];
   const Rect &a = s.r;
   if (a.x0 < r.edgeKeepout || a.x1 > width_ - r.edgeKeepout) return false;
-  if (l == 1 && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
+  // Metal2 and the layers above keep out at the top and bottom edges as at
+  // the sides, for the cells of the next row (Metal1 holds the rails there).
+  if ((l == 1 || l >= 3) && (a.y0 < r.edgeKeepout || a.y1 > height_ - r.edgeKeepout)) return false;
   const int id = netId(s.net);
   std::vector<const Entry *> close;
   near(l, a, close);
   for (const Entry *ep : close) {
     const Entry &e = *ep;
     const Shape &o = e.shape;
-    if (e.net == id && id >= 0 && l != 2) {
+    if (e.net == id && id >= 0 && !isVia(l)) {
       if (sameNetClash(s, o, pending)) {
         if (!fillable(s, o)) return false;
         if (fillers) fillers->push_back({s.layer, s.net, gapBetween(s.r, o.r)});
       }
-    } else if ((!e.soft || (l == 2 && e.net == id)) && tooClose(l, a, o.r)) {
+    } else if ((!e.soft || (isVia(l) && e.net == id)) && tooClose(l, a, o.r)) {
       return false;
     }
   }

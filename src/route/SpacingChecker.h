@@ -48,13 +48,16 @@ class SpacingChecker {
     int net;  // interned shape.net, -1 for none
   };
   struct LayerRules { int space, wideSpace, wideWidth, edgeKeepout, width; };
-  // The router checks Metal1, Metal2 and Via1 only; other layers are always allowed.
+  // The router checks Metal1, Metal2, Via1, Metal3 and Via2 (in that index
+  // order); other layers are always allowed.
+  static constexpr int kLayers = 5;
   static int layerIndex(const std::string &layer);
+  static bool isVia(int l) { return l == 2 || l == 4; }
   int netId(const std::string &net) const;
   bool tooClose(int layer, const Rect &a, const Rect &b) const;
   bool fits(const Shape &fill) const;  // spacing to other nets' hard shapes
   bool gapFilled(const Shape &a, const Shape &b, const std::vector<Shape> &pending) const;
-  std::array<LayerRules, 3> rules_;
+  std::array<LayerRules, kLayers> rules_;
   // Shapes of one layer with a coarse index by x and by band of the height,
   // rebuilt after changes, so a query looks only at shapes near the one asked about.
   struct LayerStore {
@@ -65,7 +68,7 @@ class SpacingChecker {
   };
   // Entries of a layer within reach of r, in the order they were committed.
   void near(int layer, const Rect &r, std::vector<const Entry *> &out) const;
-  std::array<LayerStore, 3> shapes_;
+  std::array<LayerStore, kLayers> shapes_;
   mutable std::unordered_map<std::string, int> netIds_;
   int width_, height_;
 };

@@ -95,6 +95,25 @@ access point (DRT-0073, seen on div23_tmr_x1/IN in the block of `block/`).
 pin; the whole net's wiring as PORT (hundreds of rectangles in the TMR
 cells) made TritonRoute's pin access search run for over ten minutes.
 
+## Metal3, for a cell that asks for it
+
+A cell routes on Metal1 and Metal2 only, unless its netlist says `* birdiv:
+metal3 yes`. Then the router may also run Metal3 horizontally on the Metal1
+tracks (0.42 pitch; Mn.a 0.20 + Mn.b 0.21 = 0.41), reached by Via2 (0.19)
+whose Metal3 landing is 0.29 along the track and 0.20 across it (endcap
+0.05, side enclosure 0.005: M3_c1 and M3_c in tech/tall12.tech), so two
+landings on neighbouring tracks keep Mn.b. It keeps Mn.b/2 from all four edges, as
+Metal2 does, and the LEF lists it as OBS; a block routes its own Metal3
+around it. Metal3 is never vertical in a cell, so the Metal2 pin tracks stay
+open. No library cell asks for it yet; the study variants of
+tmr_tspc_tgl_x1 with a clock buffer per copy do (docs/study/tmr_tspc_tgl_x1):
+a row of three clocked copies, their clock buffers and the voted nets
+between all three copies holds more horizontal wiring than the free Metal1
+tracks of one row, and without Metal3 the router ended with nets still in
+conflict at every arrangement and spread tried. With no annotation a cell
+routes as before: the 21 library cells' routes, GDS and LEF came out the
+same byte for byte when routed again from their placements with this router.
+
 ## TMR separation
 
 `tmr_separation` = 2.0 um is the least Activ-edge-to-Activ-edge distance
