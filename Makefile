@@ -98,22 +98,26 @@ views: library
 	cp $(BUILD)/$(TEMPLATE).tech.lef $(CELLS:%=$(BUILD)/%.lef) lef/
 	cp $(BUILD)/liberty/*.lib liberty/
 
-# The list of what is not met (spec/, verify/unmet.py) is printed before the
-# tests, so that pytest's own summary stays the last thing CI prints. The list
-# does not fail the run; a failing test does. Work stealing: a worker that
-# runs out of tests takes some of another's queue, so a long test late in a
-# queue (the block's DRC) does not leave cores idle at the end.
+# The tests record each outcome (JUnit XML, build/tests.xml), then the list
+# of what is not met (spec/, verify/unmet.py) is printed: a check of the
+# brief counts as built only when every case of its tests passed in this
+# run. The list does not fail the run; a failing test does, and so does a
+# list that cannot be made. Work stealing: a worker that runs out of tests
+# takes some of another's queue, so a long test late in a queue (the block's
+# DRC) does not leave cores idle at the end.
 test: library
-	@$(PYTHON) verify/unmet.py
-	$(VENV)/bin/python -m pytest -n $(JOBS) --dist worksteal tests
+	@rm -f $(BUILD)/tests.xml
+	@$(VENV)/bin/python -m pytest -n $(JOBS) --dist worksteal --junitxml=$(BUILD)/tests.xml tests; rc=$$?; \
+	  $(PYTHON) verify/unmet.py --test-results $(BUILD)/tests.xml || rc=$$?; exit $$rc
 
-# One line per target or brief item that the committed measurements do not
-# meet (UNMET ...), then the count.
+# One line per target or brief item that the committed measurements (and
+# the last make test's outcomes) do not meet (UNMET ...), then the count.
 unmet:
 	@$(PYTHON) verify/unmet.py
 
-# A release archive in build/release/, refused while the list holds a row.
-release: library
+# A release archive in build/release/, refused while the list holds a row;
+# after the tests, whose outcomes the list reads.
+release: test
 	$(PYTHON) verify/release.py --build $(BUILD)
 
 bench: library

@@ -58,7 +58,9 @@ def test_spec_names_real_cells_and_corners():
 def test_brief_markers_follow_the_evidence():
     """An item marked "not built" has rows; an item that says where it is
     built has none. The marker cannot remove a row: evidence does."""
-    for item, rows in unmet.brief_rows():
+    # The tests' outcomes are this very session's, judged by the list `make
+    # test` prints after it: here a check item's evidence is its test functions.
+    for item, rows in unmet.brief_rows(test_results=False):
         if item["where"] == "not built":
             assert rows, f"{item['id']} is marked not built but its evidence is complete: say where it is"
         else:
@@ -272,3 +274,73 @@ def test_qcrit_ratio_without_the_kit_figure_is_a_row(repo_copy):
     p.write_text(json.dumps(d))
     rows = [r for r in _rows(repo_copy, "qcrit.plain") if r.subject.endswith(" typ")]
     assert rows and all("the kit's table has no weakest node" in r.why for r in rows), rows
+
+
+# ---------------------------------------------------------------- check items: the last run's outcomes
+
+def _check_tests():
+    """Every test a check item of the brief names that exists."""
+    _, items = spec.brief()
+    return [t for i in items if i["kind"] == "check" for t in i["tests"]
+            if re.search(r"^def " + re.escape(t.split("::")[1]) + r"\(", open(os.path.join(REPO, t.split("::")[0])).read(), re.M)]
+
+
+def _junit(path, cases):
+    """A JUnit file as pytest writes it: cases = [(test, outcome)], test
+    `tests/test_x.py::test_f[param]`, outcome passed | failed | error | skipped."""
+    body = []
+    for test, outcome in cases:
+        f, name = test.split("::")
+        inner = {"passed": "", "failed": '<failure message="x">x</failure>', "error": '<error message="x">x</error>',
+                 "skipped": '<skipped message="x" />'}[outcome]
+        body.append(f'<testcase classname="{f[:-3].replace("/", ".")}" name="{name}" time="0.1">{inner}</testcase>')
+    path.write_text('<?xml version="1.0" encoding="utf-8"?><testsuites><testsuite name="pytest">'
+                    + "".join(body) + "</testsuite></testsuites>")
+    return str(path)
+
+
+def _check_rows(results):
+    return [r for item, rows in unmet.brief_rows(test_results=results) if item["kind"] == "check" for r in rows
+            if r.why != "no such test"]
+
+
+def test_check_item_needs_its_tests_passed(tmp_path):
+    """A check item of the brief is built when every case of each of its
+    tests passed in the last make test: one failed, errored or skipped case
+    of a parametrised test is a row (the other cases passing), as is a test
+    missing from the run; all passed, no row."""
+    tests = _check_tests()
+    drc = "tests/test_drc.py::test_cell_drc_clean"
+    assert drc in tests
+    every = [(t + "[a]", "passed") for t in tests] + [(t + "[b]", "passed") for t in tests]
+    assert _check_rows(_junit(tmp_path / "all.xml", every)) == []
+    for outcome in ("failed", "error", "skipped"):
+        one = [(t, outcome if t == drc + "[b]" else o) for t, o in every]
+        rows = _check_rows(_junit(tmp_path / f"{outcome}.xml", one))
+        assert [(r.id, r.subject) for r in rows] == [("ci.drc", drc)], rows
+        assert "1 of 2 cases did not pass" in rows[0].why
+    rows = _check_rows(_junit(tmp_path / "missing.xml", [c for c in every if not c[0].startswith(drc)]))
+    assert [(r.id, r.subject) for r in rows] == [("ci.drc", drc)] and "not run in the last make test" in rows[0].why
+
+
+def test_check_item_without_results_is_a_row(tmp_path):
+    """No results file: every check test is a row (not run), never a pass."""
+    rows = _check_rows(str(tmp_path / "none.xml"))
+    assert {r.subject for r in rows} == set(_check_tests())
+    assert all("not run: no " in r.why for r in rows)
+
+
+@pytest.mark.parametrize("text,why", [
+    ("<testsuites><testsuite>", "not JUnit XML"),
+    ('<?xml version="1.0"?><testsuites><testsuite name="pytest"></testsuite></testsuites>', "no test case"),
+    ('<testsuites><testsuite><testcase name="test_x" /></testsuite></testsuites>', "without classname"),
+])
+def test_garbled_results_are_an_error(tmp_path, text, why):
+    """A results file that is truncated, empty of cases or unreadable is
+    no evidence either way: unmet.py stops with one line naming it."""
+    f = tmp_path / "tests.xml"
+    f.write_text(text)
+    p = run_unmet("--test-results", str(f))
+    assert p.returncode == 2 and p.stdout == "", p.stdout
+    err = p.stderr.strip()
+    assert len(err.splitlines()) == 1 and str(f) in err and why in err, err

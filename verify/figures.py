@@ -5,6 +5,7 @@ reader returns None where nothing has been measured, so that a missing
 figure is a row of the list and never a pass."""
 import json
 import os
+import xml.etree.ElementTree as ET
 
 import cellinfo
 import liberty_check
@@ -14,10 +15,16 @@ import spec
 class Figures:
     """The measurements of one checkout (repo), read once each."""
 
-    def __init__(self, repo):
+    def __init__(self, repo, test_results=None):
+        """test_results: the JUnit file of the last `make test` (default
+        <build>/tests.xml), or False to judge check items by their test
+        functions only (for a test that runs inside that very session)."""
         self.repo = repo
         self._json = {}
         self._text = {}
+        build = os.environ.get("BIRDIV_BUILD") or os.path.join(repo, "build")
+        self.test_results_path = os.path.join(build, "tests.xml") if test_results is None else test_results
+        self._results = None
 
     def path(self, *parts):
         return os.path.join(self.repo, *parts)
@@ -29,6 +36,33 @@ class Figures:
             p = self.path(rel)
             self._text[rel] = open(p).read() if os.path.isfile(p) else None
         return self._text[rel]
+
+    def test_outcomes(self):
+        """{"tests/test_x.py::test_f": [outcome of each case]} from the last
+        `make test` (pytest's JUnit XML; outcome passed, failed or skipped),
+        None when there is no such file. A file that is not JUnit XML, or
+        holds no test case, is an error: it is no evidence either way."""
+        if self._results is None:
+            p = self.test_results_path
+            if not os.path.isfile(p):
+                return None
+            try:
+                root = ET.parse(p).getroot()
+            except ET.ParseError as e:
+                raise spec.SpecError(f"{p}: not JUnit XML ({e})")
+            out = {}
+            for case in root.iter("testcase"):
+                cls, name = case.get("classname"), case.get("name")
+                if not cls or not name:
+                    raise spec.SpecError(f"{p}: a testcase without classname or name")
+                test = cls.replace(".", "/") + ".py::" + name.split("[", 1)[0]
+                bad = {c.tag for c in case} & {"failure", "error", "skipped"}
+                outcome = "failed" if bad & {"failure", "error"} else "skipped" if bad else "passed"
+                out.setdefault(test, []).append(outcome)
+            if not out:
+                raise spec.SpecError(f"{p}: no test case in it")
+            self._results = out
+        return self._results
 
     def report(self, name):
         """reports/<name>.json, or None when it was never made."""

@@ -44,7 +44,7 @@ def main():
     ap.add_argument("--build", default=os.path.join(REPO, "build"))
     ap.add_argument("--out", default=os.path.join(REPO, "build", "release"))
     a = ap.parse_args()
-    rows = unmet.rows()
+    rows = unmet.rows(test_results=os.path.join(a.build, "tests.xml"))
     if rows:
         for r in rows:
             print(r.line())

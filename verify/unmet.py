@@ -3,7 +3,7 @@
 spec/targets.toml and every item of spec/brief.toml, evaluated against the
 committed measurements and files of a checkout.
 
-usage: unmet.py [--repo DIR] [--spec DIR]
+usage: unmet.py [--repo DIR] [--spec DIR] [--test-results FILE]
 
 Prints one line per unmet row, each beginning `UNMET `, then `unmet: N`.
 A row goes only when a measurement meets its limit (or the item's evidence
@@ -308,10 +308,22 @@ def _usage(item, fig, views, library):
 
 
 def _check(item, fig, views, library):
+    """A check is built when each of its tests exists and every case of it
+    passed in the last `make test` (its JUnit file: fig.test_outcomes)."""
+    outcomes = fig.test_outcomes() if fig.test_results_path is not False else {}
     for t in item["tests"]:
         path, func = t.split("::")
         if not re.search(r"^def " + re.escape(func) + r"\(", fig.text(path) or "", re.M):
             yield t, "no such test"
+        elif fig.test_results_path is False:
+            continue
+        elif outcomes is None:
+            yield t, f"not run: no {fig.test_results_path} (make test writes it)"
+        elif t not in outcomes:
+            yield t, f"not run in the last make test ({fig.test_results_path})"
+        elif any(o != "passed" for o in outcomes[t]):
+            n = sum(o != "passed" for o in outcomes[t])
+            yield t, f"{n} of {len(outcomes[t])} cases did not pass in the last make test"
 
 
 def _report(item, fig, views, library):
@@ -331,25 +343,27 @@ def target_rows(repo=REPO, spec_dir=spec.SPEC):
     return [Row(t["id"], s, w) for t in targets for s, w in EVALUATORS[t["figure"]](t, fig, kit)]
 
 
-def brief_rows(repo=REPO, spec_dir=spec.SPEC):
-    """[(item, [Row])] for every item of the brief."""
+def brief_rows(repo=REPO, spec_dir=spec.SPEC, test_results=None):
+    """[(item, [Row])] for every item of the brief (test_results: see figures.Figures)."""
     views, items = spec.brief(spec_dir)
-    fig = figures.Figures(repo)
+    fig = figures.Figures(repo, test_results)
     library = figures.repo_cells(repo)
     return [(i, [Row(i["id"], s, w) for s, w in EVIDENCE[i["kind"]](i, fig, views, library)]) for i in items]
 
 
-def rows(repo=REPO, spec_dir=spec.SPEC):
-    return target_rows(repo, spec_dir) + [r for _, rs in brief_rows(repo, spec_dir) for r in rs]
+def rows(repo=REPO, spec_dir=spec.SPEC, test_results=None):
+    return target_rows(repo, spec_dir) + [r for _, rs in brief_rows(repo, spec_dir, test_results) for r in rs]
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--repo", default=REPO, help="the checkout whose measurements are read")
     ap.add_argument("--spec", default=None, help="the spec folder (default: <repo>/spec)")
+    ap.add_argument("--test-results", default=None,
+                    help="JUnit XML of the last make test (default: <build>/tests.xml)")
     a = ap.parse_args()
     try:
-        rs = rows(a.repo, a.spec or os.path.join(a.repo, "spec"))
+        rs = rows(a.repo, a.spec or os.path.join(a.repo, "spec"), a.test_results)
     except (spec.SpecError, spice.SimError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2

@@ -22,7 +22,7 @@ Python at `$PYTHON_EXE`, OpenROAD, cmake, g++):
 
 ```
 make          # builds birdiv and the whole library into build/ (and the routed demo block), writes reports/cells.md
-make test     # proves it: prints the list of what is not met, then kit DRC and LVS of every cell, an abutment array and the block, views, damage tests
+make test     # proves it: kit DRC and LVS of every cell, an abutment array and the block, views, damage tests; then the list of what is not met
 ```
 
 `make unmet` prints that list alone; `make release` packs the library into
@@ -55,7 +55,9 @@ one `UNMET` line per target and corner that a measurement misses or that
 nothing has measured, and per brief item whose evidence is missing, then
 `unmet: N`. A row goes only when a measurement meets its limit; editing
 spec/ does not remove one (tests/test_unmet.py). `make test`, and so CI,
-prints the list before the tests; it does not fail the run.
+prints the list after the tests, whose outcomes it reads: a check item of
+the brief is built only when every case of its tests passed in that run
+(pytest's JUnit file, build/tests.xml). The list does not fail the run.
 
 ## The flow
 

@@ -85,6 +85,20 @@ holds through a strike is set by its voters' one-path delay, while its fmax
 is set by the two-path delay; making the rest of the cell faster (clock
 buffers, Metal3, wider devices) moves fmax further from the clock it holds.
 
+Where the time goes, from the same v2 strike with every node probed beside
+the unstruck run (1.752 GHz typ, T = 571 ps; times from the CLK pin's
+rises): the copy clock CK1 rises about 0.3 T after the pin (the bench's two
+kit inverters, then the copy's own two); stage 1's X1, pulled up through
+the clock PMOS and two series PMOS gated by QB nodes that only fall to
+0.1-0.3 V, is still rising at the next CK1 rise (0.63 V at 0.02 T before
+the pin's rise, 0.95 V at 0.1 T after); the QB nodes swing between about
+0.1-0.3 V and 1.0-1.07 V, as the issue measured on today's cell. With QB0
+struck high at 0.75 T, X1 keeps one of its two pull-up paths and is at
+0.39 V instead of 0.63 V at the rise, and copy 1 evaluates wrong. So the
+voter's three-PMOS pull-up, fed by QB nodes of poor swing, is the slow path
+even unstruck; the state buffers of v3 (full-swing static copies of QB for
+the voters) address both, at 85 devices.
+
 The stage-2 vote (v6 to v9) has a second limit of its own. Its inputs X_k
 are dynamic stage-1 nodes that the copies' own stage 3 pulls low during the
 very phase in which the other copies evaluate them, so a copy that is one
