@@ -166,6 +166,8 @@ datasheets:
 # standard-bench fmax until every strike on every copy node passes), then every
 # register's Qcrit table beside the kit toggle's: reports/qcrit.md and
 # reports/qcrit.json (committed). Hours on 8 cores; run after `make ftoggle`.
+# Then each TMR copy's unstruck swing at the tables' clocks (reports/swing.json).
 .PHONY: qcrit
 qcrit: library
 	$(PYTHON) inject/inject.py --report --corner typ,slow
+	$(PYTHON) inject/swing.py --corner typ,slow

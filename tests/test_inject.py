@@ -477,3 +477,26 @@ def test_report_json_is_sorted_json():
     """The committed report is what report.save writes (sorted keys)."""
     text = open(report.REPORT_JSON).read()
     assert text == json.dumps(json.loads(text), indent=1, sort_keys=True) + "\n"
+
+
+# ---------------------------------------------------------------- unstruck swing (inject/swing.py)
+
+def test_committed_swing_resimulates():
+    """reports/swing.json's worst storage node of tmr_tspc_tgl_x1 at typ,
+    re-derived on ftoggle's standard bench (its own deck and instance, not
+    the strike bench that made the report) at the report's clock: its
+    lowest and highest voltage over 40 input cycles after 10 to settle
+    agree within 20 mV (the figure is 0.3 V off a rail: a factor of two,
+    or a low taken for a high, is far outside)."""
+    import ftoggle
+    import spice
+    e = json.load(open(os.path.join(REPO, "reports", "swing.json")))["cells"]["tmr_tspc_tgl_x1"]["typ"]
+    node, (lo, hi) = max(e["nodes"].items(), key=lambda kv: max(kv[1][0], e["vdd"] - kv[1][1]))
+    b = ftoggle.make_bench("tmr_tspc_tgl_x1", "typ")
+    text, _ = ftoggle.deck(b, e["rate_hz"])
+    probe = f"v(xdut.{node.lower()})"
+    assert "wrdata out.txt v(clk) v(out)" in text
+    w = spice.run_deck(text.replace("wrdata out.txt v(clk) v(out)", f"wrdata out.txt v(clk) v(out) {probe}"))
+    T = 1.0 / e["rate_hz"]
+    v = [x for t, x in zip(w["time"], w[probe]) if t >= 10.5 * T]
+    assert abs(min(v) - lo) < 0.02 and abs(max(v) - hi) < 0.02, (node, min(v), max(v), lo, hi)

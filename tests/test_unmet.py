@@ -128,6 +128,57 @@ def test_area_row_goes_by_measurement(repo_copy):
         assert bool(_rows(repo_copy, "area.tmr_tspc_tgl_x1")) == unmet_, width
 
 
+def test_area_um2_row_goes_by_measurement(repo_copy):
+    """tmr_tspc_tgl_x1 no larger than 120.96 um2: 24.00 um wide (5.04 tall)
+    meets it, one site wider does not, and a LEF without its SIZE is a row."""
+    lef = repo_copy / "lef" / "tmr_tspc_tgl_x1.lef"
+    text = lef.read_text()
+    for width, unmet_ in ((24.0, False), (24.48, True)):
+        lef.write_text(re.sub(r"SIZE \S+ BY", f"SIZE {width:.3f} BY", text))
+        assert bool(_rows(repo_copy, "area.tmr_tspc_tgl_x1.nogrow")) == unmet_, width
+    lef.write_text(re.sub(r"\n\s*SIZE [^\n]*", "", text))
+    rows = _rows(repo_copy, "area.tmr_tspc_tgl_x1.nogrow")
+    assert rows and "not measured" in rows[0].why
+
+
+def _set_swing(repo, cell, corner, nodes):
+    p = repo / "reports" / "swing.json"
+    d = json.loads(p.read_text())
+    d["cells"][cell][corner]["nodes"] = nodes
+    p.write_text(json.dumps(d))
+
+
+@pytest.mark.parametrize("rail", ["low", "high"])
+@pytest.mark.parametrize("first", [True, False])
+def test_swing_row_goes_by_measurement(repo_copy, rail, first):
+    """A storage node that stays 0.10 x VDD from a rail meets swing.tmr; 1 mV
+    further, it does not, and the row names it, whether it comes first or
+    last among nodes that swing rail to rail (the worst node is the one
+    furthest from a rail, on either side)."""
+    d = json.loads((repo_copy / "reports" / "swing.json").read_text())
+    vdd = d["cells"]["tmr_tspc_dff_x1"]["typ"]["vdd"]
+    good = {"A": [0.0, vdd], "B": [-0.02, vdd + 0.01]}
+    for off, unmet_ in ((0.0, False), (0.001, True)):
+        edge = 0.1 * vdd + off
+        bad = [edge, vdd] if rail == "low" else [0.0, vdd - edge]
+        nodes = {"W": bad, **good} if first else {**good, "W": bad}
+        _set_swing(repo_copy, "tmr_tspc_dff_x1", "typ", nodes)
+        rows = [r for r in _rows(repo_copy, "swing.tmr") if r.subject == "tmr_tspc_dff_x1 typ"]
+        assert bool(rows) == unmet_, (off, rows)
+        if unmet_:
+            assert rows[0].why.startswith("W swings"), rows[0].why
+
+
+def test_swing_not_measured_is_a_row(repo_copy):
+    """No reports/swing.json, or a cell and corner missing from it: a row."""
+    _set_swing(repo_copy, "tmr_tspc_dff_x1", "typ", {})
+    rows = [r for r in _rows(repo_copy, "swing.tmr") if r.subject == "tmr_tspc_dff_x1 typ"]
+    assert rows and "not measured" in rows[0].why
+    os.remove(repo_copy / "reports" / "swing.json")
+    rows = _rows(repo_copy, "swing.tmr")
+    assert len(rows) == 6 and all("not measured" in r.why for r in rows)
+
+
 def test_missing_measurement_is_a_row(repo_copy):
     """A figure nobody measured is a row, never a pass."""
     os.remove(repo_copy / "reports" / "ftoggle.json")

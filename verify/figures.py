@@ -110,6 +110,16 @@ class Figures:
     def cell_area(self, cell):
         return self.lef_area(self.path("lef", cell + ".lef"), cell)
 
+    def copy_swing(self, cell, corner):
+        """(fraction of VDD, node, lowest V, highest V) of the storage node of
+        a TMR copy that stays furthest from a rail, unstruck (reports/
+        swing.json, inject/swing.py), or None when not measured."""
+        e = (self.report("swing") or {}).get("cells", {}).get(cell, {}).get(corner)
+        if not e or not e.get("nodes"):
+            return None
+        vdd = e["vdd"]
+        return max((max(lo / vdd, (vdd - hi) / vdd), n, lo, hi) for n, (lo, hi) in sorted(e["nodes"].items()))
+
     def kit_area(self, kit):
         return self.lef_area(spec.kit_lef(kit), kit["toggle"])
 

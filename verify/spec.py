@@ -16,6 +16,8 @@ FIGURES = {
     "rated_ratio": ("cells", "corners", "side", "limit"),
     "rated_reported": ("cells", "corners"),
     "area_ratio": ("cells", "side", "limit"),
+    "area_um2": ("cells", "side", "limit"),
+    "copy_swing": ("cells", "corners", "side", "limit"),
     "power_ratio": ("cells", "corners", "side", "limit"),
     "pin_cap": ("cells", "corners", "side", "limit"),
     "qcrit_ratio": ("cells", "corners", "side", "limit"),

@@ -102,6 +102,26 @@ def _area_ratio(t, fig, kit):
                  for cell in t["cells"])
 
 
+def _area_um2(t, fig, kit):
+    for cell in t["cells"]:
+        a = fig.cell_area(cell)
+        a = None if a is None else round(a, 6)   # width x height of 0.005 um grid values, without float residue
+        if a is None:
+            yield cell, f"area not measured (lef/{cell}.lef)"
+        elif not spec.holds(a, t["side"], t["limit"]):
+            yield cell, f"{a:.2f} um2, target {t['side']} {t['limit']} um2"
+
+
+def _copy_swing(t, fig, kit):
+    for cell, c in _cells_corners(t):
+        s = fig.copy_swing(cell, c)
+        if s is None:
+            yield f"{cell} {c}", "unstruck swing not measured (reports/swing.json: python3 inject/swing.py)"
+        elif not spec.holds(s[0], t["side"], t["limit"]):
+            yield f"{cell} {c}", (f"{s[1]} swings {s[2]:.3f}..{s[3]:.3f} V, {s[0]:.2f} x VDD from a rail, "
+                                  f"target {t['side']} {t['limit']}")
+
+
 def _power_ratio(t, fig, kit):
     return _rows((f"{cell} {c}",
                   _ratio(t, fig.power(cell, c), fig.power(kit["toggle"], c),
@@ -224,7 +244,8 @@ def _ci_minutes(key, what):
 
 EVALUATORS = {
     "fmax_ratio": _fmax_ratio, "rated_ratio": _rated_ratio, "rated_reported": _rated_reported,
-    "area_ratio": _area_ratio, "power_ratio": _power_ratio, "pin_cap": _pin_cap,
+    "area_ratio": _area_ratio, "area_um2": _area_um2, "copy_swing": _copy_swing,
+    "power_ratio": _power_ratio, "pin_cap": _pin_cap,
     "qcrit_ratio": _qcrit_ratio, "strike_hold": _strike_hold, "qcrit_complete": _qcrit_complete,
     "fmin_stated": _fmin_stated,
     "ci_wall": _ci_minutes("wall_s", "min wall"), "ci_cpu": _ci_minutes("cpu_s", "CPU-min"),
