@@ -15,6 +15,7 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
@@ -30,6 +31,16 @@ class CellSpec:
     data: str | None = None       # constrained pin of a register
     drive: int = 1                # scales the load index
     pins: list = dataclasses.field(default_factory=list)   # schematic order, rails last
+    # Not for a synthesis or resizing tool to use on its own: a cell whose
+    # Liberty function hides what it is for (setf_x1's is a buffer's).
+    dont_use: bool = False
+
+    @property
+    def footprint(self):
+        """The cell's name without its drive (_xN): cells of one footprint are
+        the same function and interface in other drives, which a resizer may
+        swap in place; a TMR cell and its plain twin differ in name, so never."""
+        return re.sub(r"_x\d+$", "", self.name)
 
     @property
     def outputs(self):
@@ -55,7 +66,7 @@ SPECS = [
     CellSpec("decap", "phys"),
     CellSpec("maj3_x1", "comb", {"Y": MAJ}),
     CellSpec("maj3_x2", "comb", {"Y": MAJ}, drive=2),
-    CellSpec("setf_x1", "comb", {"Y": "A"}),
+    CellSpec("setf_x1", "comb", {"Y": "A"}, dont_use=True),   # a transient filter, not a buffer
     CellSpec("cqual_x1", "comb", {"CONQ": "CON&!A&!B"}),
     CellSpec("tspc_dff_x1", "dff", clock="CLK", data="D"),
     CellSpec("tmr_tspc_dff_x1", "dff", clock="CLK", data="D"),

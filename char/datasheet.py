@@ -246,6 +246,10 @@ def datasheet(cell, ours, kit, figures, build):
                               "toggle": "divide-by-2, Q toggles at every CLK rise",
                               "div23": "divide-by-2/3: OUT period = 2 IN periods with CON = 0, 3 with CON = 1",
                               "tie": "constant output", "phys": "no logic (physical cell)"}[spec.kind], ""]
+    if spec.dont_use:
+        L += [f"In the Liberty {cell} is `dont_use`: its function alone reads as a buffer's, so a resizer "
+              f"would insert it as one or remove it. Instantiate it by hand and keep each instance with "
+              f"`set_dont_touch` (OpenSTA, OpenROAD) so that no optimisation step removes or resizes it.", ""]
     L += ["| pin | direction | " + " | ".join(f"capacitance {c} (fF)" for c in corners) + " |",
           "|---|---|" + "---|" * len(corners)]
     for p in spec.inputs + spec.outputs:

@@ -36,6 +36,7 @@ class Writer:
                      ("pulling_resistance_unit", '"1kohm"')]:
             self.w(1, f"{k} : {v};")
         self.w(1, "capacitive_load_unit (1,pf);")
+        self.w(1, "in_place_swap_mode : match_footprint;")
         for k in ("input_threshold_pct", "output_threshold_pct"):
             for d in ("rise", "fall"):
                 self.w(1, f"{k}_{d} : 50;")
@@ -86,7 +87,8 @@ class Writer:
         d = 1
         self.w(d, f"cell ({spec.name}) {{")
         self.w(d + 1, f"area : {num(area)};")
-        if spec.kind == "phys":
+        self.w(d + 1, f'cell_footprint : "{spec.footprint}";')
+        if spec.kind == "phys" or spec.dont_use:
             self.w(d + 1, "dont_use : true;")
         leak = res.get("leakage", {})
         if not leak and res.get("has_devices", True):

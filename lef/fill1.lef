@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO fill1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN fill1 0 0 ;
   SIZE 0.480 BY 5.040 ;

@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO fill4
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN fill4 0 0 ;
   SIZE 1.920 BY 5.040 ;

@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN tap 0 0 ;
   SIZE 0.960 BY 5.040 ;

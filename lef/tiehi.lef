@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO tiehi
-  CLASS CORE ;
+  CLASS CORE TIEHIGH ;
   ORIGIN 0 0 ;
   FOREIGN tiehi 0 0 ;
   SIZE 1.920 BY 5.040 ;

@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO tielo
-  CLASS CORE ;
+  CLASS CORE TIELOW ;
   ORIGIN 0 0 ;
   FOREIGN tielo 0 0 ;
   SIZE 1.920 BY 5.040 ;

@@ -120,7 +120,7 @@ void writeViews(const RoutedCell &rc, const Template &t, const std::string &dir)
     pins[pin] = d == "input" ? PinDirection::Input : d == "output" ? PinDirection::Output
                 : d == "power" ? PinDirection::Power : PinDirection::Ground;
   writeFileAtomically(dir + "/" + rc.cell + ".gds", gdsStream(rc.cell, rc.shapes, rc.labels, t));
-  writeFileAtomically(dir + "/" + rc.cell + ".lef", cellLef(rc.cell, rc.width, rc.height, rc.shapes, pins, t));
+  writeFileAtomically(dir + "/" + rc.cell + ".lef", cellLef(rc.cell, rc.lefClass, rc.width, rc.height, rc.shapes, pins, t));
 }
 
 int cmdPlace(const Args &a) {
@@ -162,7 +162,7 @@ int cmdRoute(const Args &a) {
   Template t = Template::load(pl.templatePath);
   CellLayout cell = drawCell(pl, t);
   RouteResult rr = routeCell(pl, cell, t);
-  RoutedCell rc{pl.cell, cell.width, cell.height, cell.shapes, cell.labels, {}};
+  RoutedCell rc{pl.cell, cell.width, cell.height, cell.shapes, cell.labels, {}, pl.lefClass};
   rc.shapes.insert(rc.shapes.end(), rr.wires.begin(), rr.wires.end());
   rc.labels.insert(rc.labels.end(), rr.labels.begin(), rr.labels.end());
   for (const auto &p : pl.pins) rc.pinDirections[p] = pinDirection(pl, p);

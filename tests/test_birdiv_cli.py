@@ -71,6 +71,7 @@ def test_infeasible_separation_is_a_clear_error(birdiv, tmp_path):
     ("bad_syntax.net", ":3:", "device needs"),
     ("bad_bulk.net", ":3:", "bulk must be VSS"),
     ("bad_metal3.net", ":2:", "unknown birdiv annotation"),
+    ("bad_lef_class.net", ":2:", "unknown birdiv annotation"),
 ])
 def test_bad_netlist_is_one_line_error(birdiv, tmp_path, case, where, what):
     p = birdiv("place", os.path.join(CASES, case), "--template", "tall12", "-o", tmp_path)

@@ -64,3 +64,19 @@ def test_lef_pin_wiring_left_in_obs_is_caught(verify, cell_file, tmp_path):
     bad.write_text(cut)
     p = verify("lef_vs_gds.py", bad, cell_file("tspc_tgl_x1", "route"))
     assert p.returncode == 1 and "OBS RECT on the pin shape" in p.out, p.out
+
+
+# The LEF class a placer and OpenROAD's physical-cell commands go by: taps
+# are well taps, fillers and the decap spacers (as the kit's sg13g2_fill_*
+# and sg13g2_decap_*), the tie cells tie cells; every other cell plain CORE.
+LEF_CLASS = {"tap": "CORE WELLTAP", "fill1": "CORE SPACER", "fill2": "CORE SPACER", "fill4": "CORE SPACER",
+             "decap": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
+
+
+@pytest.mark.lef
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_class(cell, cell_file):
+    """The MACRO's CLASS, in the built LEF and in the committed lef/ copy."""
+    for path in (cell_file(cell, "lef"), os.path.join(os.path.dirname(VERIFY), "lef", cell + ".lef")):
+        m = re.search(r"^MACRO \S+\n\s+CLASS ([^;]+?) ;", open(path).read(), re.M)
+        assert m and m.group(1) == LEF_CLASS.get(cell, "CORE"), (path, m and m.group(1))

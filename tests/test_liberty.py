@@ -135,3 +135,32 @@ def test_liberty_check_refuses_what_it_cannot_check(tmp_path, build_dir):
     p = subprocess.run([sys.executable, os.path.join(REPO, "verify", "liberty_check.py"), str(empty),
                         "--corner", "typ", "--build", build_dir], capture_output=True, text=True)
     assert p.returncode == 2 and "no cell to check" in p.stdout, p.stdout + p.stderr
+
+
+def _cell_groups(text):
+    """{cell: its group's text up to the next cell} of a Liberty file."""
+    parts = re.split(r"^\s*cell \((\w+)\) \{", text, flags=re.M)
+    return dict(zip(parts[1::2], parts[2::2]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_footprints_keep_tmr_cells_from_their_plain_twins(corner):
+    """Every cell has a cell_footprint and the library swaps in place by
+    footprint: drives of one function share one (inv_x1, inv_x4), a TMR cell
+    never shares its plain twin's (a resizer could otherwise put the plain
+    cell where the hardened one stands), and setf_x1, whose function reads
+    as a buffer's, is dont_use."""
+    text = open(os.path.join(REPO, "liberty", LIBS[corner])).read()
+    assert re.search(r"^\s*in_place_swap_mode : match_footprint;", text, re.M)
+    groups = _cell_groups(text)
+    fp = {}
+    for cell, body in groups.items():
+        m = re.search(r'^\s*cell_footprint : "([^"]+)";', body, re.M)
+        assert m, f"{cell}: no cell_footprint"
+        fp[cell] = m.group(1)
+    assert fp["inv_x1"] == fp["inv_x4"] and fp["buf_x2"] == fp["buf_x8"] and fp["maj3_x1"] == fp["maj3_x2"]
+    for tmr, plain in (("tmr_tspc_tgl_x1", "tspc_tgl_x1"), ("tmr_tspc_dff_x1", "tspc_dff_x1"),
+                       ("div23_tmr_x1", "div23_x1")):
+        assert fp[tmr] != fp[plain], (tmr, plain, fp[tmr])
+    assert len(set(fp.values())) == len(fp) - 3, fp    # only the three drive pairs share
+    assert re.search(r"^\s*dont_use : true;", groups["setf_x1"], re.M), "setf_x1 is not dont_use"

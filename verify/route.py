@@ -13,6 +13,7 @@ class Route:
         self.rects = []    # (layer, net, x0, y0, x1, y1), x0<x1, y0<y1
         self.labels = []   # (layer, text, x, y)
         self.pins = {}     # name -> input|output|power|ground
+        self.lef_class = ""  # the LEF CORE subclass (WELLTAP, SPACER, ...), "" for plain CORE
         with open(path) as f:
             for n, raw in enumerate(f, 1):
                 w = raw.split()
@@ -29,6 +30,8 @@ class Route:
                                            max(x0, x1), max(y0, y1)))
                     elif w[0] == "pin":
                         self.pins[w[1]] = w[2]
+                    elif w[0] == "class":
+                        (self.lef_class,) = w[1:]
                     elif w[0] == "label":
                         self.labels.append((w[1], w[2], int(w[3]), int(w[4])))
                     else:

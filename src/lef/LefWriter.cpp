@@ -76,11 +76,12 @@ std::string siteLef(const Template &t) {
   return o.str();
 }
 
-std::string cellLef(const std::string &cell, int width, int height, const std::vector<Shape> &shapes,
-                    const std::map<std::string, PinDirection> &pins, const Template &t) {
+std::string cellLef(const std::string &cell, const std::string &lefClass, int width, int height,
+                    const std::vector<Shape> &shapes, const std::map<std::string, PinDirection> &pins,
+                    const Template &t) {
   std::ostringstream o;
   o << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-    << "MACRO " << cell << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell << " 0 0 ;\n"
+    << "MACRO " << cell << "\n  CLASS CORE" << (lefClass.empty() ? "" : " " + lefClass) << " ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell << " 0 0 ;\n"
     << "  SIZE " << um(width) << " BY " << um(height) << " ;\n  SYMMETRY X Y ;\n  SITE " << siteName(t) << " ;\n";
   std::set<const Shape *> inPort;
   for (const auto &[pin, dir] : pins) {

@@ -13,8 +13,10 @@ namespace birdiv {
 
 enum class PinDirection { Input, Output, Power, Ground };
 
-std::string cellLef(const std::string &cell, int width, int height, const std::vector<Shape> &shapes,
-                    const std::map<std::string, PinDirection> &pins, const Template &t);
+// lefClass: the CORE subclass (WELLTAP, SPACER, TIEHIGH, TIELOW), "" for plain CORE.
+std::string cellLef(const std::string &cell, const std::string &lefClass, int width, int height,
+                    const std::vector<Shape> &shapes, const std::map<std::string, PinDirection> &pins,
+                    const Template &t);
 
 std::string siteLef(const Template &t);
 

@@ -87,12 +87,15 @@ Netlist Netlist::parse(const std::string &path) {
         nl.taps = tok[1] == "yes";
       } else if (tok[0] == "metal3" && tok.size() == 2 && (tok[1] == "yes" || tok[1] == "no")) {
         nl.metal3 = tok[1] == "yes";
+      } else if (tok[0] == "lef_class" && tok.size() == 2 &&
+                 (tok[1] == "WELLTAP" || tok[1] == "SPACER" || tok[1] == "TIEHIGH" || tok[1] == "TIELOW")) {
+        nl.lefClass = tok[1];
       } else if (tok[0] == "blocks" && (tok.size() == 2 || tok.size() == 3) &&
                  (tok[1] == "gather" || tok[1] == "compact" || tok[1] == "cross")) {
         nl.blocks = tok[1];
         nl.spread = tok.size() == 3 ? std::atoi(tok[2].c_str()) : 0;
         if (nl.spread < 0) throw fileError(path, ll.line, "blocks: the spread cannot be negative");
-      } else throw fileError(path, ll.line, "unknown birdiv annotation (expected clock, copy, group, sites, taps, metal3 or blocks)");
+      } else throw fileError(path, ll.line, "unknown birdiv annotation (expected clock, copy, group, sites, taps, metal3, lef_class or blocks)");
       continue;
     }
     if (head == ".SUBCKT") {

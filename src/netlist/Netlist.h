@@ -36,6 +36,7 @@ struct Netlist {
   int minSites = 0;
   bool taps = true;
   bool metal3 = false;            // the router may also use Metal3 (horizontal) and Via2
+  std::string lefClass;           // LEF CORE subclass (WELLTAP, SPACER, TIEHIGH, TIELOW), "" for plain CORE
   std::map<std::string, std::vector<std::string>> copies;  // storage copies
   std::map<std::string, std::vector<std::string>> groups;  // placement blocks
 

@@ -31,6 +31,7 @@ struct Placement {
   int minSites = 0;
   bool taps = true;
   bool metal3 = false;      // routing may use Metal3 (the netlist's `metal3 yes`)
+  std::string lefClass;     // the netlist's `lef_class`, "" for plain CORE
   bool proven = false;      // the width is the narrowest possible
   bool spanProven = false;  // and the spans the shortest at that width
   int spread = 0;    // slots added beyond the optimum so that the cell routes

@@ -82,6 +82,7 @@ Placement placeCell(const Netlist &nl, const Template &t, const PlaceOptions &op
   pl.minSites = nl.minSites;
   pl.taps = nl.taps;
   pl.metal3 = nl.metal3;
+  pl.lefClass = nl.lefClass;
   pl.spread = opt.spread;
   pl.blocks = opt.blocks;
   pl.fingers = splitIntoFingers(nl, t);

@@ -11,6 +11,7 @@ std::string RoutedCell::text() const {
   std::ostringstream o;
   o << "# birdiv routed cell; coordinates in nm. pin NAME DIRECTION; rect LAYER NET x0 y0 x1 y1 ('-' = no net); label LAYER TEXT x y\n"
     << "cell " << cell << " width " << width << " height " << height << "\n";
+  if (!lefClass.empty()) o << "class " << lefClass << "\n";
   for (const auto &[pin, dir] : pinDirections) o << "pin " << pin << " " << dir << "\n";
   for (const auto &s : shapes)
     o << "rect " << s.layer << " " << (s.net.empty() ? "-" : s.net) << " " << s.r.x0 << " " << s.r.y0 << " " << s.r.x1
@@ -31,6 +32,7 @@ RoutedCell RoutedCell::read(const std::string &path) {
     ss >> key;
     bool ok = true;
     if (key == "cell") ok = bool(ss >> c.cell >> w >> c.width >> h >> c.height);
+    else if (key == "class") ok = bool(ss >> c.lefClass);
     else if (key == "rect") {
       Shape s;
       ok = bool(ss >> s.layer >> s.net >> s.r.x0 >> s.r.y0 >> s.r.x1 >> s.r.y1);

@@ -16,6 +16,7 @@ struct RoutedCell {
   std::vector<Shape> shapes;
   std::vector<Label> labels;
   std::map<std::string, std::string> pinDirections;  // pin -> input|output|power|ground
+  std::string lefClass;  // LEF CORE subclass, "" for plain CORE
 
   std::string text() const;
   static RoutedCell read(const std::string &path);

@@ -94,8 +94,8 @@ removed; a PMOS one: charge added).
 - `cells/<cell>.net`: the hand-written schematic (a SPICE subcircuit of
   `sg13_lv_nmos`/`sg13_lv_pmos`). It is the LVS reference; it is never derived
   from a layout. Comments `* birdiv: clock NET`, `* birdiv: copy NAME DEV...`
-  (TMR storage copies), `* birdiv: sites N`, `* birdiv: taps no`, `* birdiv: metal3 yes`
-  (docs/template.md) guide the tool.
+  (TMR storage copies), `* birdiv: sites N`, `* birdiv: taps no`, `* birdiv: metal3 yes`,
+  `* birdiv: lef_class WELLTAP|SPACER|TIEHIGH|TIELOW` (docs/template.md) guide the tool.
   `cells/LIBRARY` lists the cells that `make` builds.
 - `.place`: every transistor finger with its slot (gate column), row and
   orientation, plus whether z3 proved the optimum and how long it took.

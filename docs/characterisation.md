@@ -57,6 +57,15 @@ half the time; waveforms agree within 1e-5 V). Each corner writes what its
 jobs cost, per job kind, to `build/char/<corner>.cost.json`
 (reports/ci.md shows it for a CI run).
 
+For OpenROAD's resizer each cell has a `cell_footprint`, its name without
+the drive suffix (`inv_x1` and `inv_x4`: `inv`), and the library swaps in
+place only within a footprint (`in_place_swap_mode : match_footprint`): a
+TMR cell and its plain twin (`tmr_tspc_tgl_x1`, `tspc_tgl_x1`) never share
+one, so no optimisation step can put the plain cell where the hardened one
+stands. The physical cells and setf_x1 are `dont_use`: setf_x1's Liberty
+function is a buffer's (Y = A), so a resizer would insert it as a buffer or
+remove it; its datasheet says to keep its instances with `set_dont_touch`.
+
 A sequential cell's whole clock-to-output table is one run per divider mode
 (`seq_table`): one instance of the cell per load, each with its own clock
 source, D source and supply, and a clock whose edges take each slew in turn

@@ -86,6 +86,12 @@ Signal pins are Metal2 on a Metal2 track, at least 0.72 um long (M2.d /
 M2.a), labelled on Metal2 text (10/25) and drawn on Metal2 pin (10/2). VDD
 and VSS are the Metal1 rails (8/2, text 8/25).
 
+Each MACRO is `CLASS CORE`, except those whose netlist names a subclass
+(`* birdiv: lef_class ...`), as the kit's own physical cells are classed:
+`tap` is `CORE WELLTAP`, `fill1`, `fill2`, `fill4` and `decap` are `CORE
+SPACER` (the kit's sg13g2_fill_* and sg13g2_decap_*), `tiehi` and `tielo`
+are `CORE TIEHIGH` and `CORE TIELOW`.
+
 In the LEF a signal pin's PORT is its pin shape plus the Metal2 wiring of
 its own net that joins it (touching, directly or through one another) within
 `lef_port_window` = 0.60 um of it; everything else is OBS. Written as OBS,

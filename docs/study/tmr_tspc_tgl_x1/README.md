@@ -56,8 +56,10 @@ Magic extraction (`extract/extract.py`), `char/ftoggle.py --corner typ,slow
 | v8_vote_stage2_sized | 28.80 (145.15) | cross | 2.608 / 1.586 | none down to 1.956 / 1.190 | 1.974 GHz X1 t10 remove, cycle lost; 1.200 GHz X1 t10 remove, cycle lost |
 | v9_vote_stage2_held | 31.20 (157.25) | cross | 2.660 / 1.667 | none down to 1.995 / 1.250 | 2.013 GHz CK0 t0 add, copy c0 not back in step; 1.262 GHz X0 t2 remove, edges moved |
 
-Not in the table (no netlist kept): v3_rot_ckbuf_sbuf (85 devices) did not
-route with Metal3 at gather spread 0 (the only arrangement tried). w1 with
+Not in the table: v3_rot_ckbuf_sbuf (85 devices) did not route with Metal3
+either, at gather, compact and cross, spread 0 and 1 (nets still in conflict
+after 80 or 300 rounds; at cross spread 0 only CK1 and V1m2). No netlist is
+kept of the next variant: w1 with
 its voter PMOS as two fingers (2.24 um) routed at 40.80 um (205.6 um2) with
 an extracted fmax of 2.014 / 1.261 GHz, below v2's; its rated scan was
 stopped at 1.70 GHz typ and 1.02 GHz slow, each still failing (QB2 t11
@@ -97,7 +99,8 @@ struck high at 0.75 T, X1 keeps one of its two pull-up paths and is at
 0.39 V instead of 0.63 V at the rise, and copy 1 evaluates wrong. So the
 voter's three-PMOS pull-up, fed by QB nodes of poor swing, is the slow path
 even unstruck; the state buffers of v3 (full-swing static copies of QB for
-the voters) address both, at 85 devices.
+the voters) address both, at 85 devices, which one row does not route even
+with Metal3: the two-row cell the issue names is the way to try it.
 
 The stage-2 vote (v6 to v9) has a second limit of its own. Its inputs X_k
 are dynamic stage-1 nodes that the copies' own stage 3 pulls low during the
