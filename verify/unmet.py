@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The one list of what is not met (issue 12): every target of
 spec/targets.toml and every item of spec/brief.toml, evaluated against the
-committed measurements and files of a checkout.
+committed measurements and files of a checkout, and a check item against
+the outcomes of the last `make test` (its JUnit file).
 
 usage: unmet.py [--repo DIR] [--spec DIR] [--test-results FILE]
 
