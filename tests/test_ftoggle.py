@@ -380,6 +380,7 @@ def test_judge_clock_slew_wherever_the_window_opens(start):
     (["tspc_tgl_x1", "--corner", "hot"], "unknown corner"),
     (["tspc_tgl_x1", "--corner", "typ", "--ext", "/nonexistent"], "no extracted netlist"),
     (["tspc_tgl_x1", "--corner", "typ", "--mode", "3"], "no mode 3"),
+    (["--all", "--corner", "typ", "--ext", "/nonexistent"], "no extracted netlist"),   # no cell is left out
 ])
 def test_bad_input_exit_2(args, msg):
     p = subprocess.run([sys.executable, FTOGGLE, *args], capture_output=True, text=True)
