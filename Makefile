@@ -170,4 +170,4 @@ datasheets:
 .PHONY: qcrit
 qcrit: library
 	$(PYTHON) inject/inject.py --report --corner typ,slow
-	$(PYTHON) inject/swing.py --corner typ,slow
+	$(PYTHON) inject/inject.py --swing --corner typ,slow

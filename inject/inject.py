@@ -41,6 +41,7 @@ import qcrit_search  # noqa: E402
 import rated  # noqa: E402
 import report  # noqa: E402
 import spice  # noqa: E402
+import swing  # noqa: E402
 import tables  # noqa: E402
 from cellnet import InjectError  # noqa: E402
 from spice import SimError  # noqa: E402
@@ -96,6 +97,8 @@ def main(argv: list) -> int:
     ap.add_argument("--rated", metavar="CELLS", help="TMR cells (comma-separated): rated-clock scan")
     ap.add_argument("--report", action="store_true", help="rated clocks and every report cell's table")
     ap.add_argument("--md", action="store_true", help="only rewrite reports/qcrit.md from reports/qcrit.json")
+    ap.add_argument("--swing", action="store_true",
+                    help="only measure the TMR copies' unstruck swing at the tables' clocks (reports/swing.json)")
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -109,6 +112,10 @@ def main(argv: list) -> int:
         if a.md:
             report.save(data)
             print(f"inject: wrote {os.path.relpath(report.REPORT_MD, REPO)}")
+            return 0
+        if a.swing:
+            print("\n".join(swing.write(corners)))
+            print(f"inject: wrote {os.path.relpath(swing.SWING_JSON, REPO)}")
             return 0
         with cf.ThreadPoolExecutor(a.jobs) as pool:
             if a.rated or a.report:

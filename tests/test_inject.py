@@ -479,7 +479,7 @@ def test_report_json_is_sorted_json():
     assert text == json.dumps(json.loads(text), indent=1, sort_keys=True) + "\n"
 
 
-# ---------------------------------------------------------------- unstruck swing (inject/swing.py)
+# ---------------------------------------------------------------- unstruck swing (inject.py --swing)
 
 def test_committed_swing_resimulates():
     """reports/swing.json's worst storage node of tmr_tspc_tgl_x1 at typ,

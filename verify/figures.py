@@ -113,7 +113,7 @@ class Figures:
     def copy_swing(self, cell, corner):
         """(fraction of VDD, node, lowest V, highest V) of the storage node of
         a TMR copy that stays furthest from a rail, unstruck (reports/
-        swing.json, inject/swing.py), or None when not measured."""
+        swing.json, inject.py --swing), or None when not measured."""
         e = (self.report("swing") or {}).get("cells", {}).get(cell, {}).get(corner)
         if not e or not e.get("nodes"):
             return None

@@ -117,7 +117,7 @@ def _copy_swing(t, fig, kit):
     for cell, c in _cells_corners(t):
         s = fig.copy_swing(cell, c)
         if s is None:
-            yield f"{cell} {c}", "unstruck swing not measured (reports/swing.json: python3 inject/swing.py)"
+            yield f"{cell} {c}", "unstruck swing not measured (reports/swing.json: python3 inject/inject.py --swing)"
         elif not spec.holds(s[0], t["side"], t["limit"]):
             yield f"{cell} {c}", (f"{s[1]} swings {s[2]:.3f}..{s[3]:.3f} V, {s[0]:.2f} x VDD from a rail, "
                                   f"target {t['side']} {t['limit']}")

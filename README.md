@@ -128,7 +128,7 @@ narrower than the width rule where spacing allows.
 | `src/gds`, `src/lef` | our GDSII and LEF writers |
 | `extract/` | Magic extraction recipe (Tcl) and its driver; names internal nodes after the schematic |
 | `char/` | characterisation: Liberty (`char.py`, `measure.py`, `liberty.py`, `cells.py`), `ftoggle.py`, `power.py`, datasheets |
-| `inject/` | single-event strikes, one module a stage: cells and nodes (`cellnet`), the struck bench (`strike_bench`), the strike protocol (`protocol`), Qcrit bisection (`qcrit_search`), the rated clock (`rated`), a cell's table (`tables`), the report (`report`), the copies' unstruck swing (`swing.py`, a command of its own); `inject.py` is the command |
+| `inject/` | single-event strikes, one module a stage: cells and nodes (`cellnet`), the struck bench (`strike_bench`), the strike protocol (`protocol`), Qcrit bisection (`qcrit_search`), the rated clock (`rated`), a cell's table (`tables`), the report (`report`), the copies' unstruck swing (`swing`); `inject.py` is the command |
 | `verilog/`, `cdl/`, `lef/`, `liberty/` | committed views: behavioural Verilog with specify blocks, CDL, LEF, Liberty at typ and slow |
 | `verify/` | KLayout Python drivers of the kit's run_drc.py / run_lvs.py, the abutment array, read-back, spacing, kit XOR, reports (the deliberate layout faults of the tests are in tests/damage/) |
 | `sim/` | the ngspice engine (`spice.py`) and the function checks of every cell (`bench.py`, schematic or extracted, any corner) |

@@ -151,14 +151,14 @@ TMR cell, whose table starts with the full strike grid at that charge
 first strike time of a node is bisected, a later one only when it trips just
 below the best charge so far.
 
-## Unstruck swing (`inject/swing.py`, reports/swing.json)
+## Unstruck swing (`inject.py --swing`, `inject/swing.py`, reports/swing.json)
 
 At each TMR cell's table clock (its rated clock, else 0.8 x its fmax), the
 strike bench's unstruck run in every mode gives the lowest and highest
 voltage of every storage node of every copy (a copy node that drives a
 gate), from the first struck cycle's clock rise to the end. The list
 compares the node furthest from a rail with spec/targets.toml `swing.tmr`
-(within 0.10 x VDD of both rails). `python3 inject/swing.py`, run on the
+(within 0.10 x VDD of both rails). `python3 inject/inject.py --swing`, run on the
 reports/qcrit.json committed with it: QB1 of tmr_tspc_tgl_x1 swings
 0.330..1.176 V at typ (1.352 GHz) and 0.295..1.075 V at slow (0.839 GHz);
 QB1 of div23_tmr_x1 0.253..1.224 V and 0.210..1.103 V; every storage node
