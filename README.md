@@ -222,12 +222,14 @@ sample of 24 strikes per TMR cell and corner over every node class and
 verdict (spec/bench.toml [sample]; the full grid is `make qcrit`'s); the
 fmax tests simulate on the extraction `make` made.
 
-Measured (reports/ci.md): a fresh clone of commit 54f0843 with an empty
-HOME under `taskset -c 0,1`, nothing else running on the machine, passed
-`.ci/run` (685 tests) in 29.8 minutes wall and 58.1 CPU-minutes:
-characterisation 15.0 CPU-minutes at typ and 14.8 at slow, the tests 21.5,
-place and route 4.1. Both targets are met (d1aa93f, the commit that first
-met them, took 28.2 and 55.8). CPU time on this machine grows when other
+Measured (reports/ci.md): a fresh clone of commit 58aad96 with an empty
+HOME under `taskset -c 0,1` passed `.ci/run` (724 tests) in 35.5 minutes
+wall and 69.9 CPU-minutes: characterisation 17.0 CPU-minutes at typ and
+17.4 at slow, the tests 26.7, place and route 5.3. Single pytest processes
+ran beside it on other cores, and the characterisation, whose code had not
+changed, took 12-15 % more CPU than in the run of 54f0843 (685 tests, 29.8
+minutes and 58.1 CPU-minutes, nothing else running). Both targets are met
+(d1aa93f, the commit that first met them, took 28.2 and 55.8). CPU time on this machine grows when other
 work shares it (reports/ci.md): the 2-core run of commit 0dc68aa, which did
 not record what else ran, took 59.9 minutes and 116.7 CPU-minutes, about
 twice d1aa93f's in every stage, place and route included, whose code had
