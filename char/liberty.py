@@ -13,6 +13,24 @@ def num(x: float) -> str:
     return "0" if s in ("-0", "0") else s
 
 
+def max_capacitance(loads, arcs, limit):
+    """The largest load on an output at which every arc's rise and fall
+    transition at the table's largest input slew stays within `limit`
+    (default_max_transition): linear between two loads of the table where
+    the worst transition crosses it; the table's last load where none
+    reaches it (a larger one would be extrapolation). A pin whose transition
+    is past the limit even at the smallest load has no such load: an error."""
+    worst = [max(a[k][-1][j] for a in arcs for k in ("rise_transition", "fall_transition")) for j in range(len(loads))]
+    if worst[0] > limit:
+        raise ValueError(f"transition {worst[0] * 1e9:.3f} ns past default_max_transition {limit * 1e9:.3f} ns "
+                         f"even at the smallest load")
+    for j in range(1, len(loads)):
+        if worst[j] > limit:
+            a, b = worst[j - 1], worst[j]
+            return loads[j - 1] + (limit - a) / (b - a) * (loads[j] - loads[j - 1])
+    return loads[-1]
+
+
 def values_2d(rows):
     return ", \\\n".join('"' + ", ".join(num(v) for v in row) + '"' for row in rows)
 
@@ -153,7 +171,15 @@ class Writer:
         self.w(d, f"pin ({pin}) {{")
         self.w(d + 1, "direction : output;")
         self.w(d + 1, 'related_power_pin : "VDD"; related_ground_pin : "VSS";')
-        self.w(d + 1, f"max_capacitance : {num(loads[-1] * 1e12)};")
+        arcs = [a for a in res["arcs"] if a["out"] == pin]
+        if arcs:
+            try:
+                cmax = max_capacitance(loads, arcs, self.slews[-1])
+            except ValueError as e:
+                raise ValueError(f"{spec.name} pin {pin}: {e}") from None
+        else:   # a tie cell's output: nothing switches, the table's last load
+            cmax = loads[-1]
+        self.w(d + 1, f"max_capacitance : {num(cmax * 1e12)};")
         fn = {"dff": "IQ", "toggle": "IQ"}.get(spec.kind, spec.functions.get(pin))
         if fn is not None:
             self.w(d + 1, f'function : "{fn}";')

@@ -73,6 +73,8 @@ CHANGES = [
      1.08, 1.09),
     ("liberty/birdiv_typ_1p20V_25C.lib", "max_capacitance : 0.4;", "max_capacitance : 0.41;",
      "buf_x8/X max_capacitance (pF)", 0.4, 0.41),
+    ("liberty/birdiv_slow_1p08V_125C.lib", "max_capacitance : 0.03338;", "max_capacitance : 0.05;",
+     "cqual_x1/CONQ max_capacitance (pF)", 0.03338, 0.05),   # one corner's own value
     # Settings that must stay absent, added: a derate, an SDC limit, an SDC
     # command or option the spec does not hold, wire RC and timing-driven
     # placement in pnr.tcl, the SDC read before the layout is made.
@@ -202,6 +204,9 @@ def test_a_missing_file_is_a_one_line_error(tmp_path):
     ("period_ns = 0.4 ", "period_ns = 0.4.1 ", "(at line "),        # tomllib's own message names the line
     ("period_ns = 0.4 ", "period_s = 0.4 ", "[sdc] has no period_ns"),
     ("period_ns = 0.4 ", "period_ns = \"0.4\" ", "[sdc] period_ns = '0.4': expected number"),
+    # a per-corner max_capacitance without one of the corners
+    ("cqual_x1 = { typ = 0.05, slow = 0.03338 }", "cqual_x1 = { typ = 0.05 }",
+     "[limits.max_capacitance_pf] cqual_x1 = {'typ': 0.05}: expected a number or one per corner"),
 ])
 def test_a_bad_flow_toml_is_a_one_line_error(old, new, message, tmp_path):
     text = open(flow_spec.SPEC).read()

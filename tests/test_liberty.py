@@ -164,3 +164,64 @@ def test_footprints_keep_tmr_cells_from_their_plain_twins(corner):
         assert fp[tmr] != fp[plain], (tmr, plain, fp[tmr])
     assert len(set(fp.values())) == len(fp) - 3, fp    # only the three drive pairs share
     assert re.search(r"^\s*dont_use : true;", groups["setf_x1"], re.M), "setf_x1 is not dont_use"
+
+
+def _table(body, key):
+    """(index_1, index_2, rows) of the first `key` table in a Liberty text."""
+    m = re.search(key + r' \(\w+\) \{\s*(?:index_1 \("([^"]+)"\);\s*)?(?:index_2 \("([^"]+)"\);\s*)?values \( \\\s*(.*?)\);',
+                  body, re.S)
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', m.group(3))]
+    return m.group(1), m.group(2), rows
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_max_capacitance_meets_the_transition_criterion(corner):
+    """Every switching output's max_capacitance is the load at which its
+    worst transition (every arc, rise and fall) at the largest input slew
+    reaches default_max_transition, interpolated in its own tables, or the
+    table's last load where it never does (docs/characterisation.md)."""
+    text = open(os.path.join(REPO, "liberty", LIBS[corner])).read()
+    limit = float(re.search(r"default_max_transition : ([\d.]+);", text).group(1))
+    slews = [float(x) for x in re.search(r'lu_table_template \(delay_5x5\) \{.*?index_1 \("([^"]+)"\)', text, re.S)
+             .group(1).split(",")]
+    assert slews[-1] == limit
+    checked = 0
+    for cell, body in _cell_groups(text).items():
+        parts = re.split(r"^\s*(?:pg_)?pin \((\w+)\) \{", body, flags=re.M)
+        for pin, pbody in zip(parts[1::2], parts[2::2]):
+            if "direction : output;" not in pbody:
+                continue
+            tables = [m.start() for m in re.finditer(r"(rise|fall)_transition \(", pbody)]
+            if not tables:
+                continue
+            cmax = float(re.search(r"max_capacitance : ([\d.e-]+);", pbody).group(1))
+            worst = None
+            for start in tables:
+                _, _, rows = _table(pbody[start:], r"(?:rise|fall)_transition")
+                loads = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', pbody[start:]).group(1).split(",")]
+                last = rows[-1]
+                j = min(max(1, sum(x <= cmax for x in loads)), len(loads) - 1)
+                t = last[j - 1] + (cmax - loads[j - 1]) / (loads[j] - loads[j - 1]) * (last[j] - last[j - 1])
+                worst = t if worst is None else max(worst, t)
+            assert worst <= limit * 1.002, (cell, pin, cmax, worst)
+            assert abs(cmax - loads[-1]) <= 1e-4 * loads[-1] or worst >= limit * 0.998, (cell, pin, cmax, worst, loads)
+            checked += 1
+    assert checked == 14, checked    # every output of the 14 cells with timing arcs
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_takes_the_worst_arc(order):
+    """Two arcs, one slower: the limit comes from the slower in either order,
+    interpolated where its transition crosses the limit; a pin past the limit
+    at the smallest load is an error."""
+    sys.path.insert(0, os.path.join(REPO, "char"))
+    import liberty as lib
+    loads = [1e-15, 2e-15, 4e-15]
+    fast = {"rise_transition": [[0, 0, 0], [1e-10, 2e-10, 3e-10]], "fall_transition": [[0, 0, 0], [1e-10, 1e-10, 1e-10]]}
+    slow = {"rise_transition": [[0, 0, 0], [1e-10, 2e-10, 3e-10]], "fall_transition": [[0, 0, 0], [2e-10, 4e-10, 6e-10]]}
+    arcs = [fast, slow] if order == 0 else [slow, fast]
+    assert lib.max_capacitance(loads, arcs, 3e-10) == pytest.approx(2.5e-15)   # slow's fall: 4e-10 at 2 fF, 6e-10 at 4
+    assert lib.max_capacitance(loads, [fast], 3e-10) == pytest.approx(4e-15)
+    assert lib.max_capacitance(loads, arcs, 7e-10) == loads[-1]
+    with pytest.raises(ValueError, match="even at the smallest load"):
+        lib.max_capacitance(loads, arcs, 1.5e-10)

@@ -201,8 +201,11 @@ def load_spec(path: str = SPEC) -> dict:
     if not isinstance(caps.get("source"), str):
         raise FlowSpecError(f"{at}: [limits.max_capacitance_pf] has no source")
     for cell, v in caps.items():
-        if cell != "source" and not fits(v, IS_NUM):
-            raise FlowSpecError(f"{at}: [limits.max_capacitance_pf] {cell} = {v!r}: expected number")
+        # one number for every corner, or a table of one number per corner
+        per_corner = isinstance(v, dict) and set(v) == set(spec["corners"]) and all(fits(x, IS_NUM) for x in v.values())
+        if cell != "source" and not fits(v, IS_NUM) and not per_corner:
+            raise FlowSpecError(f"{at}: [limits.max_capacitance_pf] {cell} = {v!r}: expected a number "
+                                f"or one per corner ({', '.join(spec['corners'])})")
     return spec
 
 
@@ -255,12 +258,12 @@ def compare_corners(spec, files: Files) -> list[Difference]:
 LIB_ATTR = re.compile(r"^\s*(\w+)\s*:\s*(.*?)\s*;\s*$")
 
 
-def compare_liberty(spec, files: Files, c: dict) -> list[Difference]:
+def compare_liberty(spec, files: Files, corner: str, c: dict) -> list[Difference]:
     rel = c["liberty"]
     lines = files.lines(rel)
     f = files.shown(rel)
     lim = spec["limits"]
-    caps = {k: v for k, v in lim["max_capacitance_pf"].items() if k != "source"}
+    caps = {k: v[corner] if isinstance(v, dict) else v for k, v in lim["max_capacitance_pf"].items() if k != "source"}
     diffs = []
     head = {}                  # library-level attribute -> (line, value text)
     pins = {}                  # (cell, pin) -> {attribute: (line, value text)}
@@ -791,8 +794,8 @@ def compare(spec_path: str = SPEC, repo: str = REPO, files: dict[str, str] | Non
     spec = load_spec(spec_path)
     fs = Files(repo, files)
     diffs = compare_corners(spec, fs)
-    for c in spec["corners"].values():
-        diffs += compare_liberty(spec, fs, c)
+    for name, c in spec["corners"].items():
+        diffs += compare_liberty(spec, fs, name, c)
     diffs += compare_extraction(spec, fs)
     diffs += compare_pnr(spec, fs)
     for key in spec["sdc_files"]:

@@ -57,6 +57,16 @@ half the time; waveforms agree within 1e-5 V). Each corner writes what its
 jobs cost, per job kind, to `build/char/<corner>.cost.json`
 (reports/ci.md shows it for a CI run).
 
+An output's `max_capacitance` is the load at which its worst transition
+(every arc to it, rise and fall) at the table's largest input slew reaches
+`default_max_transition` (that largest slew), interpolated linearly between
+the two table loads around it; where no transition reaches it within the
+table, the table's last load (a larger one would be extrapolated), and a
+pin already past it at the smallest load is an error (char/liberty.py
+max_capacitance). A tie cell's output, with no arc, keeps the table's last
+load. So a load OpenSTA or the resizer accepts never gives a transition the
+library's own tables put outside the slews they were measured at.
+
 For OpenROAD's resizer each cell has a `cell_footprint`, its name without
 the drive suffix (`inv_x1` and `inv_x4`: `inv`), and the library swaps in
 place only within a footprint (`in_place_swap_mode : match_footprint`): a
