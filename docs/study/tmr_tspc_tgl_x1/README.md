@@ -34,12 +34,13 @@ cells/tmr_tspc_tgl_x1.net`); v1..v5 at commit f342078, v6 at f02bdcd.
 One row, Metal1/Metal2 only: `birdiv place V.net --template tall12 --blocks
 B [--spread N]`, then `birdiv route`. Every variant with a clock buffer per
 copy ended "unroutable: nets still in conflict" (v2 to v4 at gather,
-compact, gather spread 2 and 4; v2 at compact and cross up to spread 10; v6
-at gather, compact and cross, spread 0 to 2): one row's free Metal1 tracks
+compact, gather spread 2 and 4; v2 at compact and cross, spread 2, 6 and
+10; v6 at gather, compact and cross, spread 0 to 2): one row's free Metal1 tracks
 do not hold the horizontal wiring of three copies' clocks and the voted
 nets. With Metal3 (horizontal, `metal3 yes`) they route.
 
-Then, per variant, on a scratch copy of the repository: `birdiv place`
+Then, per variant, on a scratch copy of the repository at commit f02bdcd
+with the router of commit 25361a4 (Metal3): `birdiv place`
 with the blocks arrangement and spread of the table (for w1 the first that
 routed of gather, compact and cross at spread 0, then 1), `birdiv route`, the kit's DRC and LVS (`verify/drc.py`, `verify/lvs.py`),
 Magic extraction (`extract/extract.py`), `char/ftoggle.py --corner typ,slow
