@@ -11,6 +11,7 @@ import pytest
 
 from conftest import CELLS, REPO
 
+from liberty_check import interpolate, parse, table  # noqa: E402  (the project's Liberty reader)
 import spice  # noqa: E402
 
 CORNERS = list(spice.corners())
@@ -137,10 +138,10 @@ def test_liberty_check_refuses_what_it_cannot_check(tmp_path, build_dir):
     assert p.returncode == 2 and "no cell to check" in p.stdout, p.stdout + p.stderr
 
 
-def _cell_groups(text):
-    """{cell: its group's text up to the next cell} of a Liberty file."""
-    parts = re.split(r"^\s*cell \((\w+)\) \{", text, flags=re.M)
-    return dict(zip(parts[1::2], parts[2::2]))
+
+def _library(corner):
+    """The committed Liberty of a corner, parsed by the project's reader."""
+    return parse(open(os.path.join(REPO, "liberty", LIBS[corner])).read()).children[0]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -150,28 +151,18 @@ def test_footprints_keep_tmr_cells_from_their_plain_twins(corner):
     never shares its plain twin's (a resizer could otherwise put the plain
     cell where the hardened one stands), and setf_x1, whose function reads
     as a buffer's, is dont_use."""
-    text = open(os.path.join(REPO, "liberty", LIBS[corner])).read()
-    assert re.search(r"^\s*in_place_swap_mode : match_footprint;", text, re.M)
-    groups = _cell_groups(text)
+    lib = _library(corner)
+    assert lib.attrs.get("in_place_swap_mode") == "match_footprint"
     fp = {}
-    for cell, body in groups.items():
-        m = re.search(r'^\s*cell_footprint : "([^"]+)";', body, re.M)
-        assert m, f"{cell}: no cell_footprint"
-        fp[cell] = m.group(1)
+    for cell in lib.find("cell"):
+        assert "cell_footprint" in cell.attrs, f"{cell.name}: no cell_footprint"
+        fp[cell.name] = cell.attrs["cell_footprint"]
     assert fp["inv_x1"] == fp["inv_x4"] and fp["buf_x2"] == fp["buf_x8"] and fp["maj3_x1"] == fp["maj3_x2"]
     for tmr, plain in (("tmr_tspc_tgl_x1", "tspc_tgl_x1"), ("tmr_tspc_dff_x1", "tspc_dff_x1"),
                        ("div23_tmr_x1", "div23_x1")):
         assert fp[tmr] != fp[plain], (tmr, plain, fp[tmr])
     assert len(set(fp.values())) == len(fp) - 3, fp    # only the three drive pairs share
-    assert re.search(r"^\s*dont_use : true;", groups["setf_x1"], re.M), "setf_x1 is not dont_use"
-
-
-def _table(body, key):
-    """(index_1, index_2, rows) of the first `key` table in a Liberty text."""
-    m = re.search(key + r' \(\w+\) \{\s*(?:index_1 \("([^"]+)"\);\s*)?(?:index_2 \("([^"]+)"\);\s*)?values \( \\\s*(.*?)\);',
-                  body, re.S)
-    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', m.group(3))]
-    return m.group(1), m.group(2), rows
+    assert lib.find("cell", "setf_x1")[0].attrs.get("dont_use") == "true", "setf_x1 is not dont_use"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -180,34 +171,23 @@ def test_max_capacitance_meets_the_transition_criterion(corner):
     worst transition (every arc, rise and fall) at the largest input slew
     reaches default_max_transition, interpolated in its own tables, or the
     table's last load where it never does (docs/characterisation.md)."""
-    text = open(os.path.join(REPO, "liberty", LIBS[corner])).read()
-    limit = float(re.search(r"default_max_transition : ([\d.]+);", text).group(1))
-    slews = [float(x) for x in re.search(r'lu_table_template \(delay_5x5\) \{.*?index_1 \("([^"]+)"\)', text, re.S)
-             .group(1).split(",")]
+    lib = _library(corner)
+    limit = float(lib.attrs["default_max_transition"])
+    slews = [float(x) for x in lib.find("lu_table_template", "delay_5x5")[0].attrs["index_1"][0][0].split(",")]
     assert slews[-1] == limit
     checked = 0
-    for cell, body in _cell_groups(text).items():
-        parts = re.split(r"^\s*(?:pg_)?pin \((\w+)\) \{", body, flags=re.M)
-        for pin, pbody in zip(parts[1::2], parts[2::2]):
-            if "direction : output;" not in pbody:
+    for cell in lib.find("cell"):
+        for pin in cell.find("pin"):
+            trans = [g for t in pin.find("timing") for g in t.children if g.kind in ("rise_transition", "fall_transition")]
+            if pin.attrs.get("direction") != "output" or not trans:
                 continue
-            tables = [m.start() for m in re.finditer(r"(rise|fall)_transition \(", pbody)]
-            if not tables:
-                continue
-            cmax = float(re.search(r"max_capacitance : ([\d.e-]+);", pbody).group(1))
-            worst = None
-            for start in tables:
-                _, _, rows = _table(pbody[start:], r"(?:rise|fall)_transition")
-                loads = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', pbody[start:]).group(1).split(",")]
-                last = rows[-1]
-                j = min(max(1, sum(x <= cmax for x in loads)), len(loads) - 1)
-                t = last[j - 1] + (cmax - loads[j - 1]) / (loads[j] - loads[j - 1]) * (last[j] - last[j - 1])
-                worst = t if worst is None else max(worst, t)
-            assert worst <= limit * 1.002, (cell, pin, cmax, worst)
-            assert abs(cmax - loads[-1]) <= 1e-4 * loads[-1] or worst >= limit * 0.998, (cell, pin, cmax, worst, loads)
+            cmax = float(pin.attrs["max_capacitance"])
+            loads = [float(x) for x in trans[0].attrs["index_2"][0][0].split(",")]
+            worst = max(interpolate(table(g), slews, loads, slews[-1], cmax) for g in trans)
+            assert worst <= limit * 1.002, (cell.name, pin.name, cmax, worst)
+            assert abs(cmax - loads[-1]) <= 1e-4 * loads[-1] or worst >= limit * 0.998, (cell.name, pin.name, cmax, worst)
             checked += 1
     assert checked == 14, checked    # every output of the 14 cells with timing arcs
-
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_max_capacitance_takes_the_worst_arc(order):
