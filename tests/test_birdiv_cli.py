@@ -7,6 +7,8 @@ import subprocess
 
 import pytest
 
+import route
+import tech
 from conftest import CELLS, REPO
 
 CASES = os.path.join(REPO, "tests", "cases")
@@ -130,10 +132,6 @@ def test_a_mistyped_option_is_an_error(birdiv, tmp_path, args, bad):
     assert not any(tmp_path.iterdir())
 
 
-def route_layers(path):
-    return {ln.split()[1] for ln in open(path) if ln.startswith("rect ")}
-
-
 def test_metal3_only_where_the_netlist_asks(birdiv, tmp_path, build_dir):
     """Metal3 and Via2 are drawn in a cell whose netlist says `metal3 yes`
     and in no other: in the built library, and in a small cell placed here
@@ -142,7 +140,8 @@ def test_metal3_only_where_the_netlist_asks(birdiv, tmp_path, build_dir):
     for c in CELLS:
         asked = "* birdiv: metal3 yes" in open(os.path.join(REPO, "cells", c + ".net")).read()
         if not asked:
-            assert not {"Metal3", "Via2"} & route_layers(os.path.join(build_dir, c + ".route")), c
+            layers = {r[0] for r in route.Route(os.path.join(build_dir, c + ".route")).rects}
+            assert not {"Metal3", "Via2"} & layers, c
             assert "Metal3" not in open(os.path.join(build_dir, c + ".lef")).read(), c
     net = tmp_path / "cqual_x1.net"
     src = open(os.path.join(REPO, "cells", "cqual_x1.net")).read()
@@ -170,14 +169,14 @@ def test_metal3_route_is_kit_clean(birdiv, verify, tmp_path, run_dir):
     place.write_text(text.replace("template tech/tall12.tech", "template " + os.path.join(REPO, "tech", "tall12.tech")))
     p = birdiv("route", place, "-o", tmp_path)
     assert p.returncode == 0, p.stderr
-    rects = [ln.split() for ln in open(tmp_path / "tmr_tspc_tgl_x1.route") if ln.startswith("rect Metal3 ")]
-    head = open(tmp_path / "tmr_tspc_tgl_x1.route").read().split("\n")[1].split()
-    width, height = int(head[3]), int(head[5])
+    rt = route.Route(tmp_path / "tmr_tspc_tgl_x1.route")
+    t = tech.load()
+    width, keep = t.nm(t.rules["M3_a"]), t.nm(t.rules["M3_b"]) / 2
+    rects = [r for r in rt.rects if r[0] == "Metal3"]
     assert rects
-    for r in rects:
-        x0, y0, x1, y1 = map(int, r[3:7])
-        assert y1 - y0 <= 200 and x1 - x0 >= 200, r          # horizontal: Metal3 width across, a landing at least along
-        assert min(x0, y0, width - x1, height - y1) >= 105, r  # M3_b / 2 from every edge
+    for _, _, x0, y0, x1, y1 in rects:
+        assert y1 - y0 <= width <= x1 - x0, (x0, y0, x1, y1)              # horizontal: one wire width across
+        assert min(x0, y0, rt.width - x1, rt.height - y1) >= keep, (x0, y0, x1, y1)  # M3_b / 2 from every edge
     gds = tmp_path / "tmr_tspc_tgl_x1.gds"
     d = verify("drc.py", gds, "tmr_tspc_tgl_x1", run_dir / "drc")
     assert d.returncode == 0 and "DRC tmr_tspc_tgl_x1: 0 errors" in d.out, d.out
