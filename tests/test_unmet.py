@@ -333,7 +333,7 @@ def _check_tests():
     """Every test a check item of the brief names that exists."""
     _, items = spec.brief()
     return [t for i in items if i["kind"] == "check" for t in i["tests"]
-            if re.search(r"^def " + re.escape(t.split("::")[1]) + r"\(", open(os.path.join(REPO, t.split("::")[0])).read(), re.M)]
+            if unmet.defines_test(open(os.path.join(REPO, t.split("::")[0])).read(), t.split("::")[1])]
 
 
 def _junit(path, cases):

@@ -329,13 +329,18 @@ def _usage(item, fig, views, library):
                       f"blocks {e.get('blocks')})")
 
 
+def defines_test(text, func):
+    """Whether a test file's text (None: no file) defines the function `func`."""
+    return bool(re.search(r"^def " + re.escape(func) + r"\(", text or "", re.M))
+
+
 def _check(item, fig, views, library):
     """A check is built when each of its tests exists and every case of it
     passed in the last `make test` (its JUnit file: fig.test_outcomes)."""
     outcomes = fig.test_outcomes() if fig.test_results_path is not False else {}
     for t in item["tests"]:
         path, func = t.split("::")
-        if not re.search(r"^def " + re.escape(func) + r"\(", fig.text(path) or "", re.M):
+        if not defines_test(fig.text(path), func):
             yield t, "no such test"
         elif fig.test_results_path is False:
             continue
