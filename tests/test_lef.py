@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import CELLS, VERIFY
+from conftest import CELLS, REPO, VERIFY
 
 
 @pytest.mark.lef
@@ -77,6 +77,6 @@ LEF_CLASS = {"tap": "CORE WELLTAP", "fill1": "CORE SPACER", "fill2": "CORE SPACE
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_class(cell, cell_file):
     """The MACRO's CLASS, in the built LEF and in the committed lef/ copy."""
-    for path in (cell_file(cell, "lef"), os.path.join(os.path.dirname(VERIFY), "lef", cell + ".lef")):
+    for path in (cell_file(cell, "lef"), os.path.join(REPO, "lef", cell + ".lef")):
         m = re.search(r"^MACRO \S+\n\s+CLASS ([^;]+?) ;", open(path).read(), re.M)
         assert m and m.group(1) == LEF_CLASS.get(cell, "CORE"), (path, m and m.group(1))

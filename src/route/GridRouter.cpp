@@ -69,7 +69,7 @@ class Router {
     const std::vector<std::string> order = netsToRoute();
     check_ = std::make_unique<SpacingChecker>(t_, cell_.width, cell_.height);
     for (const auto &s : cell_.shapes)
-      if (isRouted(s.layer)) check_->commit(s, false);
+      if (SpacingChecker::checks(s.layer)) check_->commit(s, false);
     std::set<std::string> dirty(order.begin(), order.end());
     // A cell placed for least column crossing (--blocks cross) is one too
     // dense for the other arrangements: its negotiation gets longer.
@@ -133,9 +133,6 @@ class Router {
   int m1w_, m2w_, via_, m1PadW_, m1PadH_, m2PadW_, m2PadH_;
   int top_ = M2;  // the highest layer this cell may use (Metal3 where its netlist says `metal3 yes`)
   int m3w_ = 0, via2_ = 0, m3PadW_ = 0, m3PadH_ = 0, v2m2PadW_ = 0, v2m2PadH_ = 0;
-  static bool isRouted(const std::string &layer) {
-    return layer == "Metal1" || layer == "Metal2" || layer == "Via1" || layer == "Metal3" || layer == "Via2";
-  }
   std::unique_ptr<SpacingChecker> check_;
   RouteResult result_;
   struct NetRoute {
@@ -164,7 +161,7 @@ class Router {
   // net's shapes already drawn (no notch is left behind).
   void addSoft(const std::string &net, const Shape &s, const Node &at) {
     routes_[net].shapes.push_back(s);
-    if (!isRouted(s.layer)) return;
+    if (!SpacingChecker::checks(s.layer)) return;
     std::vector<Shape> fillers;
     check_->allowed(s, {}, &fillers);
     routes_[net].metal.push_back({s, at});

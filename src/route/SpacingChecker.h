@@ -40,6 +40,8 @@ class SpacingChecker {
   }
   void removeSoft(const std::string &net);
   std::vector<Shape> on(const std::string &layer) const;
+  // Whether the checker holds a layer's rules (the layers the router draws).
+  static bool checks(const std::string &layer) { return layerIndex(layer) >= 0; }
 
  private:
   struct Entry {
