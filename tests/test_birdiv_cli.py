@@ -182,3 +182,18 @@ def test_metal3_route_is_kit_clean(birdiv, verify, tmp_path, run_dir):
     assert d.returncode == 0 and "DRC tmr_tspc_tgl_x1: 0 errors" in d.out, d.out
     v = verify("lvs.py", gds, netlist, "tmr_tspc_tgl_x1", run_dir / "lvs")
     assert v.returncode == 0 and "LVS tmr_tspc_tgl_x1: match" in v.out, v.out
+
+
+def test_a_lef_class_the_tool_does_not_write_is_an_error(birdiv, tmp_path, build_dir):
+    """A placement or route file naming a LEF subclass other than WELLTAP,
+    SPACER, TIEHIGH or TIELOW (the netlist annotation's) is a one-line error
+    naming the file and line, and writes nothing."""
+    place = tmp_path / "bad.place"
+    place.write_text(open(os.path.join(build_dir, "fill1.place")).read().replace("lef_class SPACER", "lef_class FILLER"))
+    rt = tmp_path / "bad.route"
+    rt.write_text(open(os.path.join(build_dir, "fill1.route")).read().replace("class SPACER", "class FILLER"))
+    out = tmp_path / "out"
+    for args, name in ((("route", place, "-o", out), "bad.place:"), (("write", rt, "-o", out), "bad.route:")):
+        p = birdiv(*args)
+        assert p.returncode != 0 and len(p.err_lines) == 1 and name in p.err_lines[0], p.stderr
+    assert not out.exists()

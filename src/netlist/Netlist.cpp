@@ -87,8 +87,7 @@ Netlist Netlist::parse(const std::string &path) {
         nl.taps = tok[1] == "yes";
       } else if (tok[0] == "metal3" && tok.size() == 2 && (tok[1] == "yes" || tok[1] == "no")) {
         nl.metal3 = tok[1] == "yes";
-      } else if (tok[0] == "lef_class" && tok.size() == 2 &&
-                 (tok[1] == "WELLTAP" || tok[1] == "SPACER" || tok[1] == "TIEHIGH" || tok[1] == "TIELOW")) {
+      } else if (tok[0] == "lef_class" && tok.size() == 2 && isLefClass(tok[1])) {
         nl.lefClass = tok[1];
       } else if (tok[0] == "blocks" && (tok.size() == 2 || tok.size() == 3) &&
                  (tok[1] == "gather" || tok[1] == "compact" || tok[1] == "cross")) {

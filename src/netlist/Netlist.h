@@ -43,6 +43,8 @@ struct Netlist {
   static Netlist parse(const std::string &path);
   bool isPin(const std::string &net) const;
   static bool isSupply(const std::string &net) { return net == "VDD" || net == "VSS"; }
+  // The LEF CORE subclasses a `lef_class` annotation may name (the kit's physical cells').
+  static bool isLefClass(const std::string &c) { return c == "WELLTAP" || c == "SPACER" || c == "TIEHIGH" || c == "TIELOW"; }
 };
 
 }  // namespace birdiv

@@ -69,7 +69,7 @@ Placement Placement::read(const std::string &path) {
     } else if (key == "slots") ok = bool(ss >> p.slots);
     else if (key == "sites") ok = bool(ss >> p.minSites);
     else if (key == "taps") { std::string v; ok = bool(ss >> v); p.taps = v == "yes"; }
-    else if (key == "lef_class") ok = bool(ss >> p.lefClass);
+    else if (key == "lef_class") ok = bool(ss >> p.lefClass) && Netlist::isLefClass(p.lefClass);
     else if (key == "metal3") { std::string v; ok = bool(ss >> v) && (v == "yes" || v == "no"); p.metal3 = v == "yes"; }
     else if (key == "proven") { std::string v; ok = bool(ss >> v); p.proven = v == "yes"; }
     else if (key == "spread") ok = bool(ss >> p.spread);

@@ -3,6 +3,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "netlist/Netlist.h"
 #include "util/Error.h"
 
 namespace birdiv {
@@ -32,7 +33,7 @@ RoutedCell RoutedCell::read(const std::string &path) {
     ss >> key;
     bool ok = true;
     if (key == "cell") ok = bool(ss >> c.cell >> w >> c.width >> h >> c.height);
-    else if (key == "class") ok = bool(ss >> c.lefClass);
+    else if (key == "class") ok = bool(ss >> c.lefClass) && Netlist::isLefClass(c.lefClass);
     else if (key == "rect") {
       Shape s;
       ok = bool(ss >> s.layer >> s.net >> s.r.x0 >> s.r.y0 >> s.r.x1 >> s.r.y1);
